@@ -1,0 +1,209 @@
+// ============================================================================
+// source.rs : cell source model and builder
+// ============================================================================
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    Nmos,
+    Pmos,
+}
+
+impl MosKind {
+    /// Model name as the kit's CDL writes it.
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nmos => "sg13_lv_nmos",
+            MosKind::Pmos => "sg13_lv_pmos",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Transistor {
+    pub name: String,
+    pub kind: MosKind,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    /// Total width of all fingers, nm.
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+}
+
+impl Transistor {
+    pub fn body(&self) -> &'static str {
+        match self.kind {
+            MosKind::Nmos => "VSS",
+            MosKind::Pmos => "VDD",
+        }
+    }
+}
+
+/// One gate column: the P and N devices that share its poly.
+#[derive(Clone, Debug, PartialEq, Eq, Default)]
+pub struct Column {
+    pub p: Option<String>,
+    pub n: Option<String>,
+}
+
+/// Horizontal place on the symbolic grid.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum At {
+    /// The gate of column i.
+    Gate(usize),
+    /// The diffusion contact left of column i.
+    Left(usize),
+    /// The diffusion contact right of column i.
+    Right(usize),
+    /// The free place between column i and column i + 1, where the diffusion breaks.
+    Gap(usize),
+}
+
+/// Wires are drawn on the symbolic grid in x and at heights in nm from the cell's bottom.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Wire {
+    /// Vertical Metal1 at a place, from one height to another.
+    M1 { net: String, at: At, from: i64, to: i64 },
+    /// Horizontal Metal1 at a height, between two places.
+    M1h { net: String, y: i64, from: At, to: At },
+    /// Horizontal Metal2 at a height, with a Via1 at each place.
+    M2 { net: String, y: i64, vias: Vec<At> },
+    /// Horizontal GatPoly strap at a height, joining two places on the poly.
+    Poly { net: String, y: i64, from: At, to: At },
+    /// Gate contact at a height on the poly of a place, its pad pushed sideways by dx nm.
+    Pad { net: String, at: At, y: i64, dx: i64 },
+}
+
+impl Wire {
+    pub fn net(&self) -> &str {
+        match self {
+            Wire::M1 { net, .. }
+            | Wire::M1h { net, .. }
+            | Wire::M2 { net, .. }
+            | Wire::Poly { net, .. }
+            | Wire::Pad { net, .. } => net,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Function {
+    /// Output = Boolean expression over inputs (! & | ^ and parentheses).
+    Comb { output: String, expr: String },
+}
+
+#[derive(Clone, Debug, PartialEq, Eq, Default)]
+pub struct CellSource {
+    pub name: String,
+    pub ports: Vec<Port>,
+    pub functions: Vec<Function>,
+    pub transistors: Vec<Transistor>,
+    pub columns: Vec<Column>,
+    pub wires: Vec<Wire>,
+}
+
+// ----------------------------------------------------------------------------
+// Builder
+// ----------------------------------------------------------------------------
+
+impl CellSource {
+    pub fn new(name: &str) -> Self {
+        CellSource { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn port(&mut self, name: &str, direction: Direction) -> &mut Self {
+        self.ports.push(Port { name: name.to_string(), direction });
+        self
+    }
+
+    pub fn function(&mut self, output: &str, expr: &str) -> &mut Self {
+        self.functions.push(Function::Comb { output: output.to_string(), expr: expr.to_string() });
+        self
+    }
+
+    /// Adds a transistor; w and l are in nm.
+    #[allow(clippy::too_many_arguments)]
+    pub fn mos(&mut self, name: &str, kind: MosKind, drain: &str, gate: &str, source: &str, w: i64, l: i64, fingers: u32) -> &mut Self {
+        self.transistors.push(Transistor {
+            name: name.to_string(),
+            kind,
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            source: source.to_string(),
+            w,
+            l,
+            fingers,
+        });
+        self
+    }
+
+    pub fn nmos(&mut self, name: &str, drain: &str, gate: &str, source: &str, w: i64) -> &mut Self {
+        self.mos(name, MosKind::Nmos, drain, gate, source, w, 130, 1)
+    }
+
+    pub fn pmos(&mut self, name: &str, drain: &str, gate: &str, source: &str, w: i64) -> &mut Self {
+        self.mos(name, MosKind::Pmos, drain, gate, source, w, 130, 1)
+    }
+
+    pub fn column(&mut self, p: Option<&str>, n: Option<&str>) -> &mut Self {
+        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string) });
+        self
+    }
+
+    pub fn wire(&mut self, wire: Wire) -> &mut Self {
+        self.wires.push(wire);
+        self
+    }
+
+    pub fn m1(&mut self, net: &str, at: At, from: i64, to: i64) -> &mut Self {
+        self.wire(Wire::M1 { net: net.to_string(), at, from, to })
+    }
+
+    pub fn m1h(&mut self, net: &str, y: i64, from: At, to: At) -> &mut Self {
+        self.wire(Wire::M1h { net: net.to_string(), y, from, to })
+    }
+
+    pub fn m2(&mut self, net: &str, y: i64, vias: &[At]) -> &mut Self {
+        self.wire(Wire::M2 { net: net.to_string(), y, vias: vias.to_vec() })
+    }
+
+    pub fn poly(&mut self, net: &str, y: i64, from: At, to: At) -> &mut Self {
+        self.wire(Wire::Poly { net: net.to_string(), y, from, to })
+    }
+
+    pub fn pad(&mut self, net: &str, at: At, y: i64, dx: i64) -> &mut Self {
+        self.wire(Wire::Pad { net: net.to_string(), at, y, dx })
+    }
+
+    pub fn transistor(&self, name: &str) -> Option<&Transistor> {
+        self.transistors.iter().find(|t| t.name == name)
+    }
+
+    /// Ports in the kit's CDL order: outputs, inputs, then VDD and VSS.
+    pub fn ordered_ports(&self) -> Vec<&Port> {
+        let rank = |d: Direction| match d {
+            Direction::Output => 0,
+            Direction::Input => 1,
+            Direction::Power => 2,
+            Direction::Ground => 3,
+        };
+        let mut ports: Vec<&Port> = self.ports.iter().collect();
+        ports.sort_by_key(|p| rank(p.direction));
+        ports
+    }
+}
