@@ -1,1 +1,12 @@
+// ============================================================================
+// lib.rs : the library's cell sources
+// ============================================================================
 
+use layout::CellSource;
+
+pub mod be_xor3_1;
+
+/// Every cell of the library, in the plan's order of work.
+pub fn all() -> Vec<CellSource> {
+    vec![be_xor3_1::cell()]
+}

@@ -86,7 +86,8 @@ pub enum Wire {
     /// Horizontal GatPoly strap at a height, joining two places on the poly.
     Poly { net: String, y: i64, from: At, to: At },
     /// Gate contact at a height on the poly of a place, its pad pushed sideways by dx nm.
-    Pad { net: String, at: At, y: i64, dx: i64 },
+    /// A tall pad meets the Metal1 area rule on its own.
+    Pad { net: String, at: At, y: i64, dx: i64, tall: bool },
 }
 
 impl Wire {
@@ -187,7 +188,12 @@ impl CellSource {
     }
 
     pub fn pad(&mut self, net: &str, at: At, y: i64, dx: i64) -> &mut Self {
-        self.wire(Wire::Pad { net: net.to_string(), at, y, dx })
+        self.wire(Wire::Pad { net: net.to_string(), at, y, dx, tall: false })
+    }
+
+    /// A pad whose Metal1 stands alone, as on a pin or under a Metal2 wire.
+    pub fn tall_pad(&mut self, net: &str, at: At, y: i64, dx: i64) -> &mut Self {
+        self.wire(Wire::Pad { net: net.to_string(), at, y, dx, tall: true })
     }
 
     pub fn transistor(&self, name: &str) -> Option<&Transistor> {

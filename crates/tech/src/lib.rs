@@ -1,18 +1,37 @@
 // ============================================================================
 // tech : rule table and the kit's facts
 // ============================================================================
-//
-// Interface fixed for the other crates; bodies to be written.
 
 use std::collections::BTreeMap;
 use std::fmt;
+use std::fs;
 use std::path::{Path, PathBuf};
+
+mod kit;
+mod layers;
+mod lef;
+mod row;
+mod rules;
+
+pub use kit::{
+    MetalLayers, CELL_GDS, CELL_LEF, KIT_NAME, LAYER_MAP, LAYER_PROPERTIES, METALS, PITCH_CELL,
+    ROW_CELL, RULE_DECK, RULE_VALUES, TECH_LEF,
+};
 
 /// Error naming the file it concerns.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct TechError {
     pub file: PathBuf,
     pub message: String,
+}
+
+impl TechError {
+    pub fn new(file: impl Into<PathBuf>, message: impl Into<String>) -> TechError {
+        TechError {
+            file: file.into(),
+            message: message.into(),
+        }
+    }
 }
 
 impl fmt::Display for TechError {
@@ -29,7 +48,8 @@ impl std::error::Error for TechError {}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Rule {
-    /// Key in the kit's rule values, such as M1_b.
+    /// Key in the kit's rule values, such as M1_b; a table key only when a
+    /// deck gives the value.
     pub key: String,
     /// Value in um, as the kit gives it.
     pub value: f64,
@@ -37,27 +57,16 @@ pub struct Rule {
     pub rule: String,
     /// The rule's text in the deck.
     pub text: String,
+    /// Rule deck whose output line gives the value, for rules the kit's
+    /// values file has no key for.
+    pub deck: Option<String>,
 }
 
-impl Rule {
-    /// Value in nm (lengths) or in 1e-6 um2 (areas), rounded.
-    pub fn nm(&self) -> i64 {
-        todo!()
-    }
-}
-
+/// Rules by key, with the file they were read from.
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct Rules {
     pub rules: BTreeMap<String, Rule>,
-}
-
-impl Rules {
-    pub fn load(path: &Path) -> Result<Rules, TechError> { todo!() }
-    pub fn parse(text: &str, origin: &Path) -> Result<Rules, TechError> { todo!() }
-    /// Value of a length rule in nm; a missing key is an error.
-    pub fn nm(&self, key: &str) -> Result<i64, TechError> { todo!() }
-    /// Every value equals the kit's, and every key exists in the kit's values.
-    pub fn trace(&self, kit: &Kit) -> Result<(), TechError> { todo!() }
+    origin: PathBuf,
 }
 
 // ----------------------------------------------------------------------------
@@ -131,17 +140,27 @@ pub struct Kit {
     pub row: RowFacts,
     /// The DRC deck's rule values (sg13g2_tech_default.json).
     pub rule_values: BTreeMap<String, f64>,
+    /// Values of the rule deck's output lines (sg13g2_maximal.drc), by rule
+    /// name such as M2.c1.
+    pub deck_values: BTreeMap<String, f64>,
     /// Manufacturing grid, nm.
     pub grid: i64,
 }
 
-impl Kit {
-    /// Reads every fact from pdk_root/kit; kit must be ihp-sg13g2.
-    pub fn load(pdk_root: &Path, kit: &str) -> Result<Kit, TechError> { todo!() }
-    /// As load, with PDK_ROOT from the environment.
-    pub fn from_env(kit: &str) -> Result<Kit, TechError> { todo!() }
-    pub fn layer(&self, name: &str) -> Result<(i16, i16), TechError> { todo!() }
-    pub fn routing_layer(&self, name: &str) -> Result<&RoutingLayer, TechError> { todo!() }
-    /// Kit-relative path, such as libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds.
-    pub fn path(&self, relative: &str) -> PathBuf { todo!() }
+// ----------------------------------------------------------------------------
+// Shared readers
+// ----------------------------------------------------------------------------
+
+pub(crate) fn read_text(path: &Path) -> Result<String, TechError> {
+    fs::read_to_string(path).map_err(|error| TechError::new(path, format!("cannot read: {error}")))
+}
+
+/// A length in um as whole nm; a value off the nm grid is an error.
+pub(crate) fn um_to_nm(value: f64) -> Result<i64, String> {
+    let scaled = value * 1e3;
+    let whole = scaled.round();
+    if !scaled.is_finite() || (scaled - whole).abs() > 1e-6 {
+        return Err(format!("{value} um is not a whole number of nm"));
+    }
+    Ok(whole as i64)
 }

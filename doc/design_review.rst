@@ -1,0 +1,186 @@
+==========================
+bedge design review record
+==========================
+
+This record follows each finding of the design review and each case found in a
+second reading of the plan to the test or run that covers it. A row is closed
+only when that test or run exists in the project and passes on every landing.
+A row whose part is not built stays open and names the part, which the pending
+list holds. The record is brought up to date in the landing that builds the
+part.
+
+1 Findings of the design review
+===============================
+
+The findings below are those of the design review, section 1, each restated as
+the case that fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 18 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - DR1
+     - Measuring every sensitising side state on full tables, with a process
+       per point, needs hours of one core for each run, far beyond the time
+       that CI gives to characterisation.
+     - high
+     - One ngspice process per table, side states screened at five points,
+       3 x 3 constraint tables, bisection of 8 steps, a printed job count and
+       CPU time, and a 5 x 5 grid if the budget is missed (the plan, sections
+       4.5 and 10).
+     - The characteriser's printed job count and CPU time, and the stage
+       times recorded under two cores.
+     - Open until the characteriser (tool char) is built.
+   * - DR2
+     - With Q pulled low only through the window's series devices, Q does not
+       reach half swing on the larger loads of the CLK-to-Q tables within the
+       window, and at the slow corner not even on 10 fF.
+     - high
+     - The state is kept on an internal node, and Q is driven from it by a
+       static inverter (the plan, section 5.1).
+     - CLK-to-Q tables complete up to 300 fF at both corners, and the
+       schematic study of be_detff_1.
+     - Open until be_detff_1 is built.
+   * - DR3
+     - MN1 and MN2 are parallel devices, as are MN3 and MN4, so exchanging C1
+       and C2 yields the same netlist with names exchanged, and the logic
+       check cannot see the fault.
+     - high
+     - C1 and C2 are formed from different taps of the chain, and the fault
+       exchanges the delayed taps, which turns both windows into levels (the
+       plan, sections 5.1 and 7.3).
+     - A schematic run of the exchanged taps, and the fault dfff_taps_swapped
+       caught by logic.
+     - Open until be_detff_1 and its fault are built.
+   * - DR4
+     - A NOR of CLKB and CLKD gives no window, and a NOR of CLKB and CLKBD
+       gives a level that lasts the whole high phase.
+     - high
+     - C1 = NOR(t1, t4) and C2 = NOR(CLK, t3), with matched windows at the
+       slow and fast corners (the plan, section 5.1). CLK and the taps are
+       now taken after two restoring inverters (SR2).
+     - Schematic runs of both windows at the typical, slow and fast corners
+       in the sizing table of be_detff_1.
+     - Open until be_detff_1 is built.
+   * - DR5
+     - The flow's platform reads bedge's Liberty only through its per-corner
+       variables, so synthesis stops on a missing module, and CI builds no
+       fast Liberty for a flow that asks for one.
+     - high
+     - The typical and slow Liberty are given through their own variables,
+       CI runs the slow and typical corners, and a test reads the flow's logs
+       (the plan, section 8).
+     - make test-blocks.
+     - Open until the central block and test-blocks are built.
+   * - DR6
+     - A block of all nine cells cannot be built while only the central cells
+       exist, and the central configuration's routed LVS lacks the other
+       cells' schematics.
+     - high
+     - A central block for the central configuration and a full block for the
+       library's (the plan, sections 7.1 and 8).
+     - The routed check in both signoff runs.
+     - Open until block_central and block are built.
+   * - DR7
+     - Building into the committed views makes the rebuilt check compare a
+       file with itself, and a Liberty fault that rebuilds only the cell's
+       file never reaches the merged file that arcs reads.
+     - high
+     - Views are merged under build, the committed views are compared with
+       them, and each Liberty fault's build ends with the merge (the plan,
+       sections 2, 7.1 and 7.3).
+     - The rebuilt entries of both configurations, and arcs catching both
+       Liberty faults.
+     - Open until the merge, the Liberty writer and both Liberty faults are
+       built.
+   * - DR8
+     - A fault build that characterises a broken flop runs for minutes and
+       ends in a characteriser error, which the faults check counts as no
+       catch.
+     - high
+     - Fault builds draw and extract only, and logic judges the patched
+       transistors against the clean Liberty (the plan, section 7.3).
+     - The faults check's time in the recorded stage times, and each fault
+       caught by its named check, none by a crash.
+     - Open until the faults are built.
+   * - DR9
+     - A mismatch row that reuses the constraint deck repeats the whole
+       search for each of 30 samples.
+     - medium
+     - One transient a sample at the stated pulse width and hold (the plan,
+       section 7.2).
+     - The mismatch bench of the row detff_mismatch.
+     - Open until be_detff_1 and its benches are built.
+   * - DR10
+     - The compressor's stages need more contacted columns than a width of
+       30 sites holds.
+     - medium
+     - A width goal of 36 sites (the plan, section 1.1).
+     - The measured width in the datasheet of be_cmp42_1.
+     - Open until be_cmp42_1 is built.
+
+2 Cases of a second reading
+===========================
+
+The plan was read a second time for the states a DET flop meets outside
+ordinary clocking and for what its models tell other tools. The four cases
+below were found. None of them has been simulated yet, because be_detff_1 and
+be_detff_tg_1 are not built. Each fix is now in the part's description, and a
+row of the pending list holds the case open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 16 28 18
+
+   * - No.
+     - Case
+     - Where it bites
+     - Fix in the part's description
+     - Pending row
+   * - SR1
+     - When CLK stops, nothing holds node X or the internal state node at one
+       of their levels. Leakage then moves the node, most of all in the fast
+       process when hot and with D opposite to the stored value, and the
+       flop loses its state.
+     - be_detff_1 with CLK stopped at either level
+     - Weak keepers on X and on the state node, each losing to its write
+       path, and the retention row detff_retention.
+     - unbuilt:spec:detff_retention
+   * - SR2
+     - C2 = NOR(CLK, t3) compares the CLK pin itself with a tap behind the
+       first inverter. The NOR and that inverter switch at different
+       thresholds, and on a slow CLK edge the time between the two crossings
+       can exceed the chain's delay, so the falling-edge window shrinks or
+       vanishes. The design review, section 3, records full windows at the
+       slowest table slew for a chain of kit gates, and the case stays open
+       until the sized cell is simulated.
+     - be_detff_1 at the slowest CLK slew of the tables
+     - Two restoring inverters between the CLK pin and the chain, with every
+       tap taken after them, and the slowest table slew in the sizing study
+       and in the row detff_slow_clock.
+     - unbuilt:spec:detff_slow_clock
+   * - SR3
+     - The fallback Liberty model, an ff group with clocked_on_also, is read
+       by a mapper as a flop of one edge, which may then put a DET flop where
+       a single-edge flop was meant, or the reverse.
+     - Synthesis with bedge's Liberty, and equivalence proofs that read
+       models from it
+     - Both DET flops are marked dont_use in their Liberty, so that no mapper
+       picks them and a netlist holds them only by explicit instantiation.
+       Mapped netlists are proved against the double-edge Verilog models,
+       never against models read from Liberty.
+     - unbuilt:cell:be_detff_tg_1 and unbuilt:study:synthesis
+   * - SR4
+     - Thirty passing mismatch samples bound the failure rate of one flop only
+       loosely, and a block holds many flops, so the row detff_mismatch alone
+       says little about a block's yield.
+     - be_detff_1's write window under mismatch
+     - The row detff_write_margin, judged as the mean less five standard
+       deviations, beside detff_mismatch.
+     - unbuilt:spec:detff_write_margin

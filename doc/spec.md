@@ -1,0 +1,62 @@
+# bedge library specification
+
+## 1 Library
+
+bedge is a library of IHP SG13G2 standard cells that sg13g2_stdcell does not have. Its core is a pair of double-edge triggered flip-flops, and arithmetic cells complete it. Every cell is built from 1.2 V sg13_lv devices, sits in the kit's CoreSite rows (0.48 x 3.78 um) beside the kit's own cells and uses the kit's pin names. Drive _1 matches the output stage of the kit's _1 cells.
+
+Every figure that is not met and every cell, corner, row and fault that is not built is listed in the pending list, which CI prints on every run. In the tables below, "not built" marks such an item.
+
+## 2 Cells
+
+The cells and their functions are given in the following table, in the order in which they are built.
+
+| Cell | Function | Group | Width goal (sites) | Status |
+|---|---|---|---|---|
+| be_detff_1 | Q takes D at both CLK edges, pulsed feedback flop | central | 22 | not built |
+| be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | not built |
+| be_fa_1 | S = A^B^CI, CO = maj(A,B,CI) | central | 16 | not built |
+| be_xor3_1 | X = A^B^C | central | 14 | drawn, no Liberty yet |
+| be_xnor3_1 | Y = !(A^B^C) | second | 14 | not built |
+| be_fa_2 | as be_fa_1, twice the output drive | second | 18 | not built |
+| be_ha_1 | S = A^B, CO = A&B | second | 10 | not built |
+| be_maj3_1 | X = maj(A,B,C) | second | 8 | not built |
+| be_cmp42_1 | S = X1^X2^X3^X4^CI, CO = maj(X1,X2,X3), C = maj(X1^X2^X3, X4, CI) | second | 36 | not built |
+
+In be_cmp42_1, CO does not depend on CI, and CI reaches S and C through one stage. Reset and scan variants of both DET flops and a denser row are left to the next release.
+
+## 3 Corners
+
+The library is characterised at the corners of the following table. Their names are those of the kit's Liberty files.
+
+| Corner | Process | VDD (V) | Temperature (C) | Status |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 | 25 | in the central sign-off, no Liberty yet |
+| slow_1p08V_125C | ss | 1.08 | 125 | in the central sign-off, no Liberty yet |
+| fast_1p32V_m40C | ff | 1.32 | -40 | not built |
+| typ_1p50V_25C | tt | 1.50 | 25 | not built |
+| slow_1p35V_125C | ss | 1.35 | 125 | not built |
+| fast_1p65V_m40C | ff | 1.65 | -40 | not built |
+
+## 4 Specification rows
+
+Each row of the following table is judged by signoff on the extracted netlists at every corner of its configuration, unless its figure names other conditions. None of the rows is built yet.
+
+| Row | Cell | Figure | Limit |
+|---|---|---|---|
+| detff_hold | be_detff_1 | hold time after either CLK edge, worst of D rising and falling (ps) | at most 200 |
+| detff_pulse | be_detff_1 | shortest CLK high or low phase that still captures (ps) | at most 400 |
+| detff_x_quiet | be_detff_1 | transitions of node X over 16 CLK edges with D held (count) | at most 0 |
+| detff_mismatch | be_detff_1 | capture at the stated pulse width and hold in every one of 30 mismatch samples (1 = all captured) | at least 1 |
+| detff_retention | be_detff_1 | both stored values held for 10 us with CLK stopped at each level and D opposite, ff process at 125 C (1 = both held) | at least 1 |
+| detff_slow_clock | be_detff_1 | capture on both CLK edges at a CLK slew of 2.51 ns, the slowest of the tables (1 = both captured) | at least 1 |
+| detff_write_margin | be_detff_1 | window width less the width needed to write, over mismatch samples at the worst corner, as mean less 5 sigma (ps) | at least 0 |
+| detff_tg_hold | be_detff_tg_1 | as detff_hold (ps) | at most 100 |
+| detff_tg_pulse | be_detff_tg_1 | as detff_pulse (ps) | at most 300 |
+| cmp42_late_ci | be_cmp42_1 | slowest CI to S or C delay over fastest X4 to S or C delay (ratio) | at most 0.8 |
+| synth_wins | library | designs of the synthesis study's four on which the kit with bedge beats the kit alone in area or delay (count) | at least 3 |
+
+## 5 Liberty model of the DET flops
+
+Both DET flops, be_detff_1 and be_detff_tg_1, are marked dont_use in their Liberty. A synthesis mapper therefore never picks them, and a netlist holds them only by explicit instantiation. A mapped netlist is proved against the double-edge Verilog models of the flops, never against models read from Liberty, because an ff group read from Liberty describes a flop of one edge.
+
+The storage of each DET flop is modelled either by a statetable in which both edges load D or by an ff group with clocked_on_also. The choice is made in the third issue, when the sequential characteriser is built, and is given here with its reason. No Liberty is built yet.
