@@ -9,8 +9,8 @@ use std::time::Instant;
 use layout::CellSource;
 use tech::{Kit, Rules};
 
-const USAGE: &str = "usage: bedge draw (CELL... | --all) [--build DIR] [--rules FILE]
-       bedge kit";
+const USAGE: &str = "usage: bedge draw (CELL... | --all) [--build DIR] [--rules FILE] [--kit NAME]
+       bedge kit [--rules FILE] [--kit NAME]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -29,19 +29,21 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut all = false;
     let mut build = PathBuf::from("build");
     let mut rules_path = PathBuf::from("tech/sg13g2_rules.toml");
+    let mut kit_name = tech::KIT_NAME.to_string();
     let mut rest = args[1..].iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--all" => all = true,
             "--build" => build = rest.next().ok_or("--build needs a folder")?.into(),
             "--rules" => rules_path = rest.next().ok_or("--rules needs a file")?.into(),
+            "--kit" => kit_name = rest.next().ok_or("--kit needs a name")?.clone(),
             other if other.starts_with('-') => return Err(format!("unknown option {other}\n{USAGE}")),
             other => cells.push(other.to_string()),
         }
     }
 
     // kit facts and the rule table, traced before anything is drawn
-    let kit = Kit::from_env(tech::KIT_NAME).map_err(|e| e.to_string())?;
+    let kit = Kit::from_env(&kit_name).map_err(|e| e.to_string())?;
     let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
     rules.trace(&kit).map_err(|e| e.to_string())?;
 

@@ -59,4 +59,4 @@ Each row of the following table is judged by signoff on the extracted netlists a
 
 Both DET flops, be_detff_1 and be_detff_tg_1, are marked dont_use in their Liberty. A synthesis mapper therefore never picks them, and a netlist holds them only by explicit instantiation. A mapped netlist is proved against the double-edge Verilog models of the flops, never against models read from Liberty, because an ff group read from Liberty describes a flop of one edge.
 
-The storage of each DET flop is modelled either by a statetable in which both edges load D or by an ff group with clocked_on_also. The choice is made in the third issue, when the sequential characteriser is built, and is given here with its reason. No Liberty is built yet.
+The storage of each DET flop is modelled either by a statetable in which both edges load D or by an ff group with clocked_on_also. The choice is made with the sequential characteriser (the plan, section 12, step 3) and is given here with its reason. No Liberty is built yet.

@@ -1,0 +1,35 @@
+# bedge
+
+bedge is a library of IHP SG13G2 standard cells that sg13g2_stdcell does not have, and the Rust tool that draws, characterises and documents them. Every cell sits in the kit's CoreSite rows (0.48 x 3.78 um) beside the kit's own cells and is built from 1.2 V sg13_lv devices. The library's core is a pair of double-edge triggered flip-flops, and arithmetic cells complete it. The cells, corners and specification rows are listed in doc/spec.md.
+
+Each cell has one Rust source in cells/src/, which gives its ports, its logic function, its transistors and a symbolic placement of those transistors and their wires. `bedge draw` turns a source into GDS, a CDL schematic, LEF and a functional Verilog model. No cell of the kit is copied, and every rule value that the generator uses is traced to the kit's DRC deck in tech/sg13g2_rules.toml.
+
+## 1 Use
+
+Two commands serve on a fresh machine, from the repository's root:
+
+| Command | Result |
+|---|---|
+| `make` | builds every view of every cell that exists into build/ |
+| `make check` | runs every test and sign-off, prints the pending list and the stage times |
+
+CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## 2 Tools
+
+The tools in the following table must be on PATH, with PDK_ROOT naming the folder that holds the ihp-sg13g2 kit.
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | the bedge tool and its tests |
+| ngspice | the schematic bench and signoff's simulations |
+| KLayout | the kit's DRC deck, run by signoff |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| signoff | sign-off of the library |
+| make, bash, gawk | the build and the benches |
+
+The Rust crates gds21 and lef21 (3.0.0-pre.2) serialise GDS and LEF. The geometry, the rule checks and every other writer are the project's own.
+
+## 3 Sign-off
+
+The library is signed off by the machine's `signoff` command, from signoff/central.toml for the central cells. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which also holds every planned cell, corner, view, study and fault that is not built yet. `make check` fails when signoff says FAIL or ERROR, or ends without a verdict.
