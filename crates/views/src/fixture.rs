@@ -91,6 +91,8 @@ pub fn buffer_layout() -> CellLayout {
         shape(GatPoly, rect(650, 300, 780, 3400), Some("A")),
         shape(GatPoly, rect(1130, 300, 1260, 3400), Some("net1")),
         shape(Cont, rect(890, 700, 1050, 860), Some("net1")),
+        shape(Cont, rect(1350, 700, 1510, 860), Some("X")),
+        shape(Cont, rect(1350, 2500, 1510, 2660), Some("X")),
         shape(PSd, rect(0, 2100, 1920, 3500), None),
         shape(NWell, rect(-150, 2000, 2070, 4000), None),
     ];

@@ -5,7 +5,7 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
-use geom::Rect;
+use geom::{Rect, Region};
 use layout::{CellLayout, CellSource, Direction, Layer};
 use lef21::{
     LefAntennaModel, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
@@ -14,12 +14,6 @@ use lef21::{
 use tech::Kit;
 
 use crate::{save_error, write_atomic, GENERATED};
-
-/// Diffusion length per device for ANTENNADIFFAREA, nm. The source gives no
-/// drawn diffusion, so each device whose drain or source is on the net adds
-/// w * 0.29 um. The kit's cells have 0.19 um where two gates share a drain and
-/// 0.34 um at the end of a row.
-const DIFFUSION_LENGTH: i64 = 290;
 
 pub fn write(layout: &CellLayout, source: &CellSource, kit: &Kit) -> Result<String, String> {
     let cell = &source.name;
@@ -59,7 +53,7 @@ pub fn write(layout: &CellLayout, source: &CellSource, kit: &Kit) -> Result<Stri
             ..Default::default()
         };
         if !supply {
-            antenna(&mut lef_pin, source);
+            antenna(&mut lef_pin, source, layout);
         }
         pins.push(lef_pin);
     }
@@ -113,11 +107,10 @@ pub fn save(path: &Path, layout: &CellLayout, source: &CellSource, kit: &Kit) ->
 
 /// Gate area of the devices a signal drives and diffusion area of the devices
 /// on it, in um^2 on Metal1, as the kit's LEF gives them.
-fn antenna(pin: &mut LefPin, source: &CellSource) {
+fn antenna(pin: &mut LefPin, source: &CellSource, layout: &CellLayout) {
     let net = pin.name.as_str();
     let gate: i64 = source.transistors.iter().filter(|t| t.gate == net).map(|t| t.w * t.l).sum();
-    let diffusion: i64 =
-        source.transistors.iter().filter(|t| t.drain == net || t.source == net).map(|t| t.w * DIFFUSION_LENGTH).sum();
+    let diffusion = diffusion_area(layout, net);
 
     let attribute = |key: &str, nm2: i64| LefPinAntennaAttr {
         key: key.to_string(),
@@ -131,6 +124,19 @@ fn antenna(pin: &mut LefPin, source: &CellSource) {
     if diffusion > 0 {
         pin.antenna_attrs.push(attribute("ANTENNADIFFAREA", diffusion));
     }
+}
+
+/// Drawn source and drain area of a net: the pieces of Activ outside the
+/// gates that hold one of the net's contacts.
+fn diffusion_area(layout: &CellLayout, net: &str) -> i64 {
+    let region = |layer: Layer| Region::from_rects(layout.rects(layer).copied());
+    let pieces = region(Layer::Activ).difference(&region(Layer::GatPoly)).components();
+    let contacts: Vec<&Rect> = layout.net_rects(Layer::Cont, net).collect();
+    pieces
+        .iter()
+        .filter(|piece| contacts.iter().any(|c| piece.contains(c.centre())))
+        .map(|piece| piece.area() as i64)
+        .sum()
 }
 
 fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
@@ -275,8 +281,8 @@ mod tests {
     #[test]
     fn output_carries_diffusion_area() {
         let block = pin_block(&text(), "X");
-        // (0.74 + 1.12) um * 0.29 um
-        assert!(block.contains(&"ANTENNADIFFAREA 0.5394 LAYER Metal1 ;".to_string()), "{block:?}");
+        // right of the second gate: 0.44 um * (0.74 + 1.12) um
+        assert!(block.contains(&"ANTENNADIFFAREA 0.8184 LAYER Metal1 ;".to_string()), "{block:?}");
         assert!(!block.iter().any(|l| l.starts_with("ANTENNAMODEL") || l.starts_with("ANTENNAGATEAREA")), "{block:?}");
     }
 
