@@ -5,6 +5,7 @@
 pub mod expr;
 pub mod checks;
 pub mod generate;
+pub mod invariants;
 pub mod model;
 pub mod source;
 

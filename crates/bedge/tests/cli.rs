@@ -1,0 +1,183 @@
+// ============================================================================
+// cli.rs : the command line's exits, messages and files
+// ============================================================================
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{self, Command, Output};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use tech::{Kit, CELL_GDS, CELL_LEF, KIT_NAME, LAYER_MAP, LAYER_PROPERTIES, RULE_DECK, RULE_VALUES, TECH_LEF};
+
+/// Every kit file Kit::load reads.
+const KIT_FILES: [&str; 7] = [RULE_VALUES, RULE_DECK, LAYER_PROPERTIES, LAYER_MAP, CELL_LEF, TECH_LEF, CELL_GDS];
+
+fn repository() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds the kit"))
+}
+
+/// A fresh path under the temporary folder, removed on drop.
+struct Temp {
+    path: PathBuf,
+}
+
+impl Temp {
+    fn new(name: &str) -> Temp {
+        static COUNT: AtomicUsize = AtomicUsize::new(0);
+        let number = COUNT.fetch_add(1, Ordering::Relaxed);
+        let path = std::env::temp_dir().join(format!("bedge-cli-{}-{number}-{name}", process::id()));
+        if path.exists() {
+            fs::remove_dir_all(&path).unwrap();
+        }
+        Temp { path }
+    }
+
+    /// A copy of the kit's files in a folder laid out as PDK_ROOT.
+    fn kit(name: &str) -> Temp {
+        let temp = Temp::new(name);
+        let source = pdk_root().join(KIT_NAME);
+        for relative in KIT_FILES {
+            let target = temp.path.join(KIT_NAME).join(relative);
+            fs::create_dir_all(target.parent().unwrap()).unwrap();
+            fs::copy(source.join(relative), &target).unwrap();
+        }
+        temp
+    }
+
+    fn kit_file(&self, relative: &str) -> PathBuf {
+        self.path.join(KIT_NAME).join(relative)
+    }
+
+    /// Every file below the path, at any depth; none when it does not exist.
+    fn files(&self) -> Vec<PathBuf> {
+        let mut found = Vec::new();
+        let mut folders = vec![self.path.clone()];
+        while let Some(folder) = folders.pop() {
+            let Ok(entries) = fs::read_dir(&folder) else { continue };
+            for entry in entries {
+                let path = entry.unwrap().path();
+                if path.is_dir() {
+                    folders.push(path);
+                } else {
+                    found.push(path);
+                }
+            }
+        }
+        found.sort();
+        found
+    }
+}
+
+impl Drop for Temp {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.path);
+    }
+}
+
+fn bedge(args: &[&str], pdk_root: Option<&Path>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_bedge"));
+    command.args(args).current_dir(repository());
+    match pdk_root {
+        Some(root) => command.env("PDK_ROOT", root),
+        None => command.env_remove("PDK_ROOT"),
+    };
+    command.output().expect("bedge did not start")
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+/// A draw that must fail with a message holding each word and write nothing.
+fn draw_fails(args: &[&str], pdk_root: Option<&Path>, words: &[&str]) {
+    let build = Temp::new("build");
+    let build_arg = build.path.to_str().unwrap();
+    let mut full = vec!["draw", "--all", "--build", build_arg];
+    full.extend_from_slice(args);
+
+    let output = bedge(&full, pdk_root);
+    let message = stderr(&output);
+    assert!(!output.status.success(), "bedge {full:?} succeeded");
+    for word in words {
+        assert!(message.contains(word), "stderr does not name {word}: {message}");
+    }
+    let files = build.files();
+    assert!(files.is_empty(), "bedge {full:?} wrote {files:?}");
+}
+
+// ----------------------------------------------------------------------------
+// Refused runs
+// ----------------------------------------------------------------------------
+
+#[test]
+fn pdk_root_unset_fails() {
+    draw_fails(&[], None, &["PDK_ROOT"]);
+}
+
+#[test]
+fn unknown_kit_fails() {
+    draw_fails(&["--kit", "nokit"], Some(&pdk_root()), &["nokit"]);
+}
+
+#[test]
+fn missing_kit_file_fails_naming_it() {
+    for relative in KIT_FILES {
+        let kit = Temp::kit("missing");
+        fs::remove_file(kit.kit_file(relative)).unwrap();
+        draw_fails(&[], Some(&kit.path), &[relative]);
+    }
+}
+
+#[test]
+fn truncated_layer_properties_fail_naming_them() {
+    let kit = Temp::kit("truncated");
+    let file = kit.kit_file(LAYER_PROPERTIES);
+    let bytes = fs::read(&file).unwrap();
+    fs::write(&file, &bytes[..bytes.len() / 2]).unwrap();
+    draw_fails(&[], Some(&kit.path), &[LAYER_PROPERTIES]);
+}
+
+#[test]
+fn garbled_rules_fail_naming_them() {
+    let folder = Temp::new("rules");
+    fs::create_dir_all(&folder.path).unwrap();
+    let rules = folder.path.join("broken_rules.toml");
+    fs::write(&rules, "[M1_b\nvalue = 0.18\n").unwrap();
+    draw_fails(&["--rules", rules.to_str().unwrap()], Some(&pdk_root()), &["broken_rules.toml"]);
+}
+
+// ----------------------------------------------------------------------------
+// Runs that succeed
+// ----------------------------------------------------------------------------
+
+#[test]
+fn draw_all_writes_four_files_per_cell() {
+    let build = Temp::new("build");
+    let output = bedge(&["draw", "--all", "--build", build.path.to_str().unwrap()], Some(&pdk_root()));
+    assert!(output.status.success(), "bedge draw --all failed: {}", stderr(&output));
+
+    let library = cells::all();
+    assert!(!library.is_empty(), "the library holds no cells");
+    let mut expected: Vec<PathBuf> = library.iter().flat_map(|cell| bedge::draw::paths(&build.path, &cell.name)).collect();
+    expected.sort();
+    assert_eq!(build.files(), expected);
+}
+
+#[test]
+fn kit_prints_the_site() {
+    let kit = Kit::from_env(KIT_NAME).unwrap_or_else(|e| panic!("{e}"));
+    let output = bedge(&["kit"], Some(&pdk_root()));
+    assert!(output.status.success(), "bedge kit failed: {}", stderr(&output));
+
+    let text = String::from_utf8_lossy(&output.stdout);
+    let site = &kit.site;
+    let line = text.lines().find(|line| line.starts_with("site")).unwrap_or_else(|| panic!("no site line in:\n{text}"));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    for value in [site.name.clone(), site.width.to_string(), site.height.to_string()] {
+        assert!(words.contains(&value.as_str()), "site line {line:?} lacks {value}");
+    }
+}

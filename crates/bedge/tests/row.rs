@@ -1,0 +1,30 @@
+// ============================================================================
+// row.rs : row invariants on every library cell
+// ============================================================================
+
+use std::path::Path;
+
+use tech::{Kit, Rules};
+
+#[test]
+fn every_cell_keeps_the_row() {
+    let kit = Kit::from_env(tech::KIT_NAME).unwrap_or_else(|e| panic!("{e}"));
+    let rules_path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2_rules.toml");
+    let rules = Rules::load(&rules_path).unwrap_or_else(|e| panic!("{e}"));
+
+    let library = cells::all();
+    assert!(!library.is_empty(), "the library holds no cells");
+
+    let mut faults = Vec::new();
+    for source in &library {
+        match layout::generate(source, &kit, &rules) {
+            Ok(drawn) => {
+                if let Err(found) = layout::invariants::check(&drawn, &kit) {
+                    faults.extend(found);
+                }
+            }
+            Err(e) => faults.push(format!("{e}")),
+        }
+    }
+    assert!(faults.is_empty(), "row invariants broken:\n{}", faults.join("\n"));
+}

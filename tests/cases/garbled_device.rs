@@ -1,0 +1,23 @@
+// ============================================================================
+// garbled_device.rs : inverter with one device name used twice
+// ============================================================================
+
+use layout::{At, CellSource, Direction};
+
+pub fn cell() -> CellSource {
+    let mut c = CellSource::new("case_device_1");
+
+    c.port("Y", Direction::Output)
+        .port("A", Direction::Input)
+        .port("VDD", Direction::Power)
+        .port("VSS", Direction::Ground);
+    c.function("Y", "!A");
+
+    // both devices are named MN
+    c.pmos("MN", "Y", "A", "VDD", 640).nmos("MN", "Y", "A", "VSS", 420);
+    c.column(Some("MN"), Some("MN"));
+
+    c.m1("Y", At::Right(0), 700, 2900);
+    c.tall_pad("A", At::Gate(0), 2100, -110);
+    c
+}
