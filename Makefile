@@ -19,8 +19,11 @@ all: draw
 $(BEDGE): $(SOURCES)
 	$(CARGO) build --release --locked -p bedge
 
-draw: $(BEDGE)
+draw: build/draw.stamp
+
+build/draw.stamp: $(BEDGE)
 	$(BEDGE) draw --all
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Checks

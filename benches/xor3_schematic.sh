@@ -20,6 +20,15 @@ corners=(
 vectors=(000 100 010 110 001 101 011 111)
 inputs=(a b c)
 
+# delay check
+# The deck writes C and X around the C rise at 32 ns that takes X low; the
+# delay taken from those samples must match c_to_x_fall_first within 2 %
+# or 2 ps, the larger.
+wave_file=wave_c_rise_32ns.txt
+wave_start=32e-9
+check_relative=0.02
+check_absolute=2e-12
+
 stop() {
     echo "xor3_schematic: $*" >&2
     exit 2
@@ -150,6 +159,91 @@ near() {
     }'
 }
 
+# delay from the wave file
+# Prints the 50 % delay from the first C rise through HALF after START to
+# the first X fall through HALF after that, each time interpolated between
+# the two samples around it; a crossing the other way is passed over. Fails
+# with the reason when the file is empty, garbled or lacks either crossing.
+wave_delay() {
+    local file=$1 start=$2 half=$3
+    awk -v start="$start" -v half="$half" -v name="$(basename "$file")" '
+        function refuse(message) {
+            print message
+            refused = 1
+            exit 1
+        }
+
+        function crossing(time0, value0, time1, value1) {
+            return time0 + (half - value0) * (time1 - time0) / (value1 - value0)
+        }
+
+        FNR == 1 {
+            if (NF != 3 || $1 != "wave_time" || $2 != "wave_c" || $3 != "wave_x")
+                refuse(name ":1: expected the header wave_time wave_c wave_x")
+            next
+        }
+
+        {
+            if (NF != 3) refuse(name ":" FNR ": unparsed line")
+            for (i = 1; i <= 3; i++)
+                if ($i !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/)
+                    refuse(name ":" FNR ": unparsed line")
+            time = $1 + 0
+            c = $2 + 0
+            x = $3 + 0
+            samples++
+            if (samples == 1 && time > start)
+                refuse(name ": first sample at " time " s, after the edge at " start " s")
+            if (samples > 1 && time <= last_time) refuse(name ":" FNR ": time not increasing")
+
+            # C rise, then X fall
+            if (samples > 1 && !c_found) {
+                if (last_c < half && c >= half && crossing(last_time, last_c, time, c) >= start) {
+                    c_time = crossing(last_time, last_c, time, c)
+                    c_found = 1
+                } else if (last_c > half && c <= half && crossing(last_time, last_c, time, c) >= start) {
+                    c_wrong = 1
+                }
+            }
+            if (samples > 1 && c_found && !x_found) {
+                if (last_x > half && x <= half && crossing(last_time, last_x, time, x) >= c_time) {
+                    x_time = crossing(last_time, last_x, time, x)
+                    x_found = 1
+                } else if (last_x < half && x >= half && crossing(last_time, last_x, time, x) >= c_time) {
+                    x_wrong = 1
+                }
+            }
+            last_time = time
+            last_c = c
+            last_x = x
+        }
+
+        END {
+            if (refused) exit 1
+            if (FNR == 0) refuse(name " is empty")
+            if (samples == 0) refuse(name " has no samples")
+            if (!c_found && c_wrong) refuse(name ": C falls through VDD/2 after the edge start, no rise")
+            if (!c_found) refuse(name ": no C rise through VDD/2 after the edge start")
+            if (!x_found && x_wrong) refuse(name ": X rises through VDD/2 after the C rise, no fall")
+            if (!x_found) refuse(name ": no X fall through VDD/2 after the C rise")
+            printf "%.9e\n", x_time - c_time
+        }
+    ' "$file"
+}
+
+# meas against wave delay
+# Exits 0 when the two differ by at most the larger of check_relative of
+# the meas figure and check_absolute; prints the limit.
+agree() {
+    awk -v meas="$1" -v wave="$2" -v relative="$check_relative" -v absolute="$check_absolute" 'BEGIN {
+        limit = relative * (meas < 0 ? -meas : meas)
+        if (limit < absolute) limit = absolute
+        printf "%.9e\n", limit
+        difference = wave - meas
+        exit !(difference <= limit && -difference <= limit)
+    }'
+}
+
 failures=()
 fail() {
     failures+=("$corner: $*")
@@ -244,6 +338,51 @@ for row in "${corners[@]}"; do
         done
         printf '  %-6s  %-12s  %s\n' "${input^^}" "${shown[0]}" "${shown[1]}"
     done
+
+    # delay check
+    half=$(awk -v v="$vdd" 'BEGIN { printf "%.9g", 0.5 * v }')
+    first_shown=-
+    check_shown=-
+    limit_shown=-
+    verdict=fail
+    if first=$(figure "$log" c_to_x_fall_first); then
+        first_shown=$(awk -v v="$first" 'BEGIN { printf "%.3f", v * 1e12 }')
+    else
+        fail "c_to_x_fall_first $first"
+        first_shown=$first
+        first=
+    fi
+    if [[ ! -f $run/$wave_file ]]; then
+        fail "wave file $wave_file not found"
+        check_shown=absent
+        check=
+    elif [[ ! -s $run/$wave_file ]]; then
+        fail "wave file $wave_file is empty"
+        check_shown=empty
+        check=
+    elif check=$(wave_delay "$run/$wave_file" "$wave_start" "$half"); then
+        check_shown=$(awk -v v="$check" 'BEGIN { printf "%.3f", v * 1e12 }')
+    else
+        fail "$check"
+        check_shown=refused
+        check=
+    fi
+    if [[ -n $first && -n $check ]]; then
+        if limit=$(agree "$first" "$check"); then
+            verdict=pass
+        else
+            fail "c_to_x_fall_check = $check s, c_to_x_fall_first = $first s, apart by more than $limit s"
+        fi
+        limit_shown=$(awk -v v="$limit" 'BEGIN { printf "%.3f", v * 1e12 }')
+    fi
+    echo
+    echo "  C rise at 32 ns, X falls: meas against the wave samples"
+    echo
+    printf '  %-18s  %-12s  %s\n' figure method "delay (ps)"
+    printf '  %-18s  %-12s  %s\n' c_to_x_fall_first meas "$first_shown"
+    printf '  %-18s  %-12s  %s\n' c_to_x_fall_check "wave, awk" "$check_shown"
+    printf '  %-18s  %-12s  %s\n' limit "2 % or 2 ps" "$limit_shown"
+    printf '  %-18s  %-12s  %s\n' check "" "$verdict"
     echo
     echo "  ngspice $elapsed s, status $status"
 done

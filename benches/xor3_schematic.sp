@@ -90,6 +90,24 @@ meas tran delay_22 trig v(c) val=$&half rise=1 td=44n targ v(x) val=$&half fall=
 meas tran delay_23 trig v(b) val=$&half fall=1 td=46n targ v(x) val=$&half rise=1 td=46n
 meas tran delay_24 trig v(c) val=$&half fall=1 td=48n targ v(x) val=$&half fall=1 td=48n
 
+* delay check wave
+* C and X from 31.9 to 33.9 ns, around the C rise at 32 ns (100 to 101,
+* X falls, delay_16), to wave_c_rise_32ns.txt in the run folder;
+* benches/xor3_schematic.sh takes this delay again from the samples.
+let after_start = time ge 31.9n
+let before_end = time le 33.9n
+let window_first = floor(length(time)*(1 - mean(after_start)) + 0.5)
+let window_last = floor(length(time)*mean(before_end) + 0.5) - 1
+let wave_time = time[window_first,window_last]
+let wave_c = v(c)[window_first,window_last]
+let wave_x = v(x)[window_first,window_last]
+setscale wave_c wave_time
+setscale wave_x wave_time
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wave_c_rise_32ns.txt wave_c wave_x
+
 * settled X range per vector
 let x_000_min = min(min(level_00, level_02), min(level_06, level_24))
 let x_000_max = max(max(level_00, level_02), max(level_06, level_24))
@@ -115,6 +133,9 @@ let b_to_x_rise = max(max(delay_03, delay_13), max(delay_15, delay_23))
 let b_to_x_fall = max(max(delay_06, delay_10), max(delay_12, delay_18))
 let c_to_x_rise = max(max(delay_07, delay_17), max(delay_19, delay_21))
 let c_to_x_fall = max(max(delay_14, delay_16), max(delay_22, delay_24))
+
+* delay check transition
+let c_to_x_fall_first = delay_16
 
 * figures
 echo
@@ -142,6 +163,7 @@ print b_to_x_rise
 print b_to_x_fall
 print c_to_x_rise
 print c_to_x_fall
+print c_to_x_fall_first
 .endc
 
 .end

@@ -59,8 +59,10 @@ fi
 : > "$empty"
 
 # stand-in simulator
-# Writes a log like the deck's from corner.inc; FAKE_* variables move one
-# figure past a limit or break the log.
+# Writes a log and a wave file like the deck's from corner.inc; FAKE_*
+# variables move one figure past a limit or break the log or the wave file.
+# The wave file has C rising from 32 to 32.16667 ns and X falling in 100 ps,
+# FAKE_WAVE_DELAY after C, sampled every 5 ps from 31.9 to 33.9 ns.
 fake="$scratch/ngspice"
 cat > "$fake" << 'EOF'
 #!/usr/bin/env bash
@@ -70,7 +72,7 @@ awk -v vdd="$vdd" -v temperature="$temperature" \
     -v high="${FAKE_HIGH:-1}" -v low="${FAKE_LOW:-0}" -v delay="${FAKE_DELAY:-3e-10}" \
     -v supply_offset="${FAKE_SUPPLY_OFFSET:-0}" -v temperature_offset="${FAKE_TEMPERATURE_OFFSET:-0}" \
     -v drop="${FAKE_DROP:-}" -v garble="${FAKE_GARBLE:-}" -v repeat="${FAKE_REPEAT:-}" \
-    -v extra="${FAKE_EXTRA:-}" '
+    -v extra="${FAKE_EXTRA:-}" -v first="${FAKE_FIRST:-3e-10}" '
     function emit(name, value) {
         if (name == drop) return
         if (name == garble) { printf "%s = %s\n", name, "1.2.3e-1"; return }
@@ -94,7 +96,33 @@ awk -v vdd="$vdd" -v temperature="$temperature" \
             emit(inputs[i] "_to_x_rise", delay)
             emit(inputs[i] "_to_x_fall", delay)
         }
+        emit("c_to_x_fall_first", first)
     }'
+[[ ${FAKE_WAVE:-} == missing ]] && exit "${FAKE_STATUS:-0}"
+awk -v vdd="$vdd" -v delay="${FAKE_WAVE_DELAY:-3e-10}" -v shape="${FAKE_WAVE:-}" '
+    function ramp(time, begin, end) {
+        if (time <= begin) return 0
+        if (time >= end) return 1
+        return (time - begin) / (end - begin)
+    }
+    BEGIN {
+        if (shape == "empty") exit
+        c_begin = 32e-9
+        c_end   = 32.16667e-9
+        x_begin = (c_begin + c_end) / 2 + delay - 50e-12
+        x_end   = x_begin + 100e-12
+        print " wave_time           wave_c              wave_x"
+        for (i = 0; i <= 400; i++) {
+            time = 31.9e-9 + i * 5e-12
+            if (shape == "late") time += 0.2e-9
+            c = (shape == "x_only") ? 0 : vdd * ramp(time, c_begin, c_end)
+            x = vdd * (1 - ramp(time, x_begin, x_end))
+            if (shape == "c_only") x = vdd
+            if (shape == "x_rises") x = vdd - x
+            if (shape == "garbled" && i == 200) { printf " %.12e  %.12e  1.2.3\n", time, c; continue }
+            printf " %.12e  %.12e  %.12e\n", time, c, x
+        }
+    }' > wave_c_rise_32ns.txt
 exit "${FAKE_STATUS:-0}"
 EOF
 chmod +x "$fake"
@@ -133,6 +161,21 @@ check figure_unparsed fail "x_011_max unparsed"   "${stand_in[@]}" FAKE_GARBLE=x
 check figure_repeated fail "supply repeated"      "${stand_in[@]}" FAKE_REPEAT=supply "$runner" "$good" "$outdir/figure_repeated"
 check ngspice_status  fail "exited with status 1" "${stand_in[@]}" FAKE_STATUS=1 "$runner" "$good" "$outdir/ngspice_status"
 check ngspice_error   fail "log has errors"       "${stand_in[@]}" "FAKE_EXTRA=Error: measure delay_07 : out of interval" "$runner" "$good" "$outdir/ngspice_error"
+
+# delay check
+check check_inside     pass "xor3_schematic: pass" "${stand_in[@]}" FAKE_FIRST=3.0612e-10 "$runner" "$good" "$outdir/check_inside"
+check check_outside    fail "apart by more than"   "${stand_in[@]}" FAKE_FIRST=3.0613e-10 "$runner" "$good" "$outdir/check_outside"
+check check_floor_in   pass "xor3_schematic: pass" "${stand_in[@]}" FAKE_WAVE_DELAY=5e-11 FAKE_FIRST=4.801e-11 "$runner" "$good" "$outdir/check_floor_in"
+check check_floor_out  fail "apart by more than"   "${stand_in[@]}" FAKE_WAVE_DELAY=5e-11 FAKE_FIRST=4.799e-11 "$runner" "$good" "$outdir/check_floor_out"
+check check_double     fail "apart by more than"   "${stand_in[@]}" FAKE_FIRST=6e-10 "$runner" "$good" "$outdir/check_double"
+check first_absent     fail "c_to_x_fall_first absent" "${stand_in[@]}" FAKE_DROP=c_to_x_fall_first "$runner" "$good" "$outdir/first_absent"
+check wave_missing     fail "wave file wave_c_rise_32ns.txt not found" "${stand_in[@]}" FAKE_WAVE=missing "$runner" "$good" "$outdir/wave_missing"
+check wave_empty       fail "wave file wave_c_rise_32ns.txt is empty"  "${stand_in[@]}" FAKE_WAVE=empty "$runner" "$good" "$outdir/wave_empty"
+check wave_garbled     fail "wave_c_rise_32ns.txt:202: unparsed line"  "${stand_in[@]}" FAKE_WAVE=garbled "$runner" "$good" "$outdir/wave_garbled"
+check wave_late        fail "after the edge at"                        "${stand_in[@]}" FAKE_WAVE=late "$runner" "$good" "$outdir/wave_late"
+check wave_c_only      fail "no X fall through VDD/2 after the C rise" "${stand_in[@]}" FAKE_WAVE=c_only "$runner" "$good" "$outdir/wave_c_only"
+check wave_x_only      fail "no C rise through VDD/2"                  "${stand_in[@]}" FAKE_WAVE=x_only "$runner" "$good" "$outdir/wave_x_only"
+check wave_x_rises     fail "X rises through VDD/2 after the C rise, no fall" "${stand_in[@]}" FAKE_WAVE=x_rises "$runner" "$good" "$outdir/wave_x_rises"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -177,9 +177,9 @@ const QUADRANTS: [(Coord, Coord); 4] = [(1, 1), (-1, 1), (-1, -1), (1, -1)];
 
 /// Euclidean distances below min between an upward-pointing convex corner of
 /// lower and a downward-pointing one of upper facing it. A pair level on one
-/// axis has no projection overlap and is measured here too. A pair with any
-/// shield shape inside the box between them is skipped: the shape is closer
-/// to both and is measured on its own.
+/// axis has no projection overlap and is measured here too. A pair with a
+/// shield shape inside the box between them is left out, because the shape
+/// is closer to both and is measured on its own.
 fn corner_pairs(lower: &Region, upper: &Region, shields: &[&Region], min: Coord) -> Vec<Violation> {
     if min <= 0 {
         return Vec::new();
