@@ -330,7 +330,6 @@ impl<'a> Drawing<'a> {
                 let (b0, b1) = self.band(p.row, width);
                 self.contact_column(half, b0, b1, &net, &name);
             }
-            let _ = (y0, y1);
         }
 
         // poly of each column, from the lower device's endcap to the upper one's
@@ -597,7 +596,7 @@ pub fn generate(cell: &CellSource, kit: &Kit, rules: &Rules) -> Result<CellLayou
 
     // try each grid step of one site for the narrowest cell whose pins reach the track grid
     let base = drawing.shapes.clone();
-    let mut best: Option<(i64, i64, Vec<Pin>)> = None;
+    let mut best: Option<(i64, i64)> = None;
     let mut failures = String::new();
     let mut extra = 0;
     while extra < site {
@@ -611,16 +610,16 @@ pub fn generate(cell: &CellSource, kit: &Kit, rules: &Rules) -> Result<CellLayou
         }
         let width = (right + site - 1) / site * site;
         match pins(cell, &drawing.shapes, width, height, (m1_pitch, m1_offset), (m2_pitch, m2_offset)) {
-            Ok(found) => {
-                if best.as_ref().map_or(true, |(w, _, _)| width < *w) {
-                    best = Some((width, shift + extra, found));
+            Ok(_) => {
+                if best.map_or(true, |(w, _)| width < w) {
+                    best = Some((width, shift + extra));
                 }
             }
             Err(e) => failures = e,
         }
         extra += grid;
     }
-    let Some((width, offset, pin_list)) = best else {
+    let Some((width, offset)) = best else {
         return Err(err(format!("no placement puts every pin on an access point: {failures}")));
     };
 
@@ -629,7 +628,7 @@ pub fn generate(cell: &CellSource, kit: &Kit, rules: &Rules) -> Result<CellLayou
     drawing.row(kit, width);
     let shapes = drawing.shapes;
     let pin_list = pins(cell, &shapes, width, height, (m1_pitch, m1_offset), (m2_pitch, m2_offset))
-        .map_err(|e| err(format!("{e} (cell offset {offset} nm, {} pins)", pin_list.len())))?;
+        .map_err(|e| err(format!("{e} (cell offset {offset} nm)")))?;
     let layout = CellLayout { name: cell.name.clone(), width, height, shapes, pins: pin_list };
     crate::checks::check(&layout, &template, rules).map_err(err)?;
     Ok(layout)
@@ -653,7 +652,7 @@ fn pins(
 ) -> Result<Vec<Pin>, String> {
     let mut list = Vec::new();
     for port in cell.ordered_ports() {
-        let mut rects: Vec<Rect> = shapes
+        let rects: Vec<Rect> = shapes
             .iter()
             .filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(port.name.as_str()))
             .map(|s| s.rect)

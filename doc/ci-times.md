@@ -10,7 +10,7 @@ The stages and their times are given in the following table, as `make check` pri
 |---|---|---|---|
 | cargo-test | 161.2 | 6 | fetch and compile the workspace in release, run every Rust test |
 | draw | 0.3 | 1 | `bedge draw --all`, one cell in 0.03 s |
-| bench-xor3 | 37.6 | | the schematic bench of be_xor3_1 at both CI corners and its 28 cases |
+| bench-xor3 | 37.6 | 6 | the schematic bench of be_xor3_1 at both CI corners and its 28 cases |
 | signoff-central | 47.2 | 4 | `signoff run signoff/central.toml` |
 | test-plan | 0.3 | 6 | every planned item built or listed |
 | total | 246.6 | 56 | |
