@@ -2,19 +2,24 @@
 # Makefile : views, tests and sign-off of the bedge library
 # ============================================================================
 
-CARGO   ?= cargo
-BEDGE   := target/release/bedge
-STAGE   := scripts/stage.sh
-CELLS   := $(patsubst cells/src/%.rs,%,$(filter cells/src/be_%.rs,$(wildcard cells/src/*.rs)))
-SOURCES := $(shell find crates cells -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock tech/sg13g2_rules.toml
+CARGO    ?= cargo
+BEDGE    := target/release/bedge
+STAGE    := scripts/stage.sh
+CELLS    := $(patsubst cells/src/%.rs,%,$(filter cells/src/be_%.rs,$(wildcard cells/src/*.rs)))
+SOURCES  := $(shell find crates cells -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock tech/sg13g2_rules.toml
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+TYPICAL  := typ_1p20V_25C
+EXTRACT  := signoff/central.toml
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+CHARZ    := $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) crates/bedge/src/char.rs crates/views/src/measurements.rs signoff/central.limits.toml
 
-.PHONY: all draw check test test-plan test-bench-xor3 signoff-central pending times clean
+.PHONY: all draw extract char liberty verilog sheet merge views check test test-plan test-bench-xor3 signoff-central pending times clean
 
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
-all: draw
+all: merge sheet
 
 $(BEDGE): $(SOURCES)
 	$(CARGO) build --release --locked -p bedge
@@ -24,6 +29,59 @@ draw: build/draw.stamp
 build/draw.stamp: $(BEDGE)
 	$(BEDGE) draw --all
 	touch $@
+
+extract: $(NETLISTS)
+
+build/extracted/%.spice: build/draw.stamp
+	signoff extract $(EXTRACT) $* --out build/extract/$*
+
+# A netlist extracted again with the same content characterises nothing again:
+# the sum changes only with the content, and the check has its own stamp.
+build/char/netlists.sum: build/char/netlists.stamp ;
+
+build/char/netlists.stamp: $(NETLISTS)
+	mkdir -p build/char
+	sha256sum $(NETLISTS) > build/char/netlists.new
+	if cmp -s build/char/netlists.new build/char/netlists.sum; then rm build/char/netlists.new; else mv build/char/netlists.new build/char/netlists.sum; fi
+	touch $@
+
+char: $(CORNERS:%=build/char/%.stamp)
+
+build/char/%.stamp: build/char/netlists.sum $(CHARZ) | $(BEDGE)
+	$(BEDGE) char --all --corner $*
+	touch $@
+
+liberty: $(CORNERS:%=build/lib/%.stamp)
+
+build/lib/%.stamp: build/char/%.stamp $(BEDGE)
+	$(BEDGE) liberty --all --corner $*
+	touch $@
+
+verilog: build/verilog.stamp
+
+build/verilog.stamp: build/char/$(TYPICAL).stamp build/draw.stamp $(BEDGE)
+	$(BEDGE) verilog --all
+	touch $@
+
+# Datasheets are committed beside the documents, and rebuilt on every run.
+sheet: build/sheet.stamp
+
+build/sheet.stamp: $(CORNERS:%=build/char/%.stamp) build/draw.stamp $(BEDGE)
+	$(BEDGE) sheet --all
+	mkdir -p doc/datasheets
+	cp build/doc/*.md build/doc/*.svg doc/datasheets/
+	touch $@
+
+merge: build/views.stamp
+
+build/views.stamp: build/draw.stamp $(CORNERS:%=build/lib/%.stamp) build/verilog.stamp $(BEDGE)
+	$(BEDGE) merge
+	touch $@
+
+# The committed views, which the rebuilt check holds to build/views; CI never runs this.
+views: build/views.stamp
+	mkdir -p views
+	cp build/views/* views/
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -38,7 +96,7 @@ test-plan:
 test-bench-xor3: draw
 	bash tests/bench_xor3.sh build/cdl/be_xor3_1.cdl
 
-signoff-central: draw
+signoff-central: merge
 	bash scripts/signoff.sh signoff/central.toml
 
 pending:
@@ -52,7 +110,7 @@ times:
 check:
 	rm -f build/stage-times.tsv
 	$(STAGE) cargo-test $(MAKE) --no-print-directory test
-	$(STAGE) draw $(MAKE) --no-print-directory draw
+	$(STAGE) views $(MAKE) --no-print-directory all
 	$(STAGE) bench-xor3 $(MAKE) --no-print-directory test-bench-xor3
 	$(STAGE) signoff-central $(MAKE) --no-print-directory signoff-central
 	$(STAGE) test-plan $(MAKE) --no-print-directory test-plan

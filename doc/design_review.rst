@@ -36,7 +36,13 @@ the case that fails.
        4.5 and 10).
      - The characteriser's printed job count and CPU time, and the stage
        times recorded under two cores.
-     - Open until the characteriser (tool char) is built.
+     - Partly closed. The characteriser runs one ngspice process per table,
+       screens side states at five points and prints its job count and CPU
+       time, and its measurement on be_xor3_1 under two cores is recorded in
+       the CI stage times. That measurement projects the nine cells past the
+       budget at 7 x 7, so the grid is 5 x 5 (the specification, section 6).
+       The projection still misses the budget at 5 x 5 and is listed. The
+       constraint tables stay open until be_detff_tg_1 is built.
    * - DR2
      - With Q pulled low only through the window's series devices, Q does not
        reach half swing on the larger loads of the CLK-to-Q tables within the
@@ -97,8 +103,9 @@ the case that fails.
        sections 2, 7.1 and 7.3).
      - The rebuilt entries of both configurations, and arcs catching both
        Liberty faults.
-     - Open until the merge, the Liberty writer and both Liberty faults are
-       built.
+     - Partly closed. Views are merged into build/views, and the rebuilt
+       entries of the central configuration hold views/ to them. The Liberty
+       faults stay open until be_detff_tg_1 is built.
    * - DR8
      - A fault build that characterises a broken flop runs for minutes and
        ends in a characteriser error, which the faults check counts as no

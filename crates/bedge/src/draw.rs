@@ -1,5 +1,5 @@
 // ============================================================================
-// draw.rs : cell sources to GDS, CDL, LEF and Verilog
+// draw.rs : cell sources to GDS, CDL and LEF
 // ============================================================================
 
 use std::fs;
@@ -14,7 +14,6 @@ pub struct Drawn {
     pub gds: Vec<u8>,
     pub cdl: String,
     pub lef: String,
-    pub verilog: String,
 }
 
 pub fn make(source: &CellSource, kit: &Kit, rules: &Rules) -> Result<Drawn, String> {
@@ -23,25 +22,26 @@ pub fn make(source: &CellSource, kit: &Kit, rules: &Rules) -> Result<Drawn, Stri
     let gds = views::gds::write(&layout, kit).map_err(|e| format!("{name}: gds: {e}"))?;
     let cdl = views::cdl::write(source);
     let lef = views::lef::write(&layout, source, kit).map_err(|e| format!("{name}: lef: {e}"))?;
-    let verilog = views::verilog::write(source).map_err(|e| format!("{name}: verilog: {e}"))?;
-    Ok(Drawn { layout, gds, cdl, lef, verilog })
+    views::verilog::write(source).map_err(|e| format!("{name}: verilog: {e}"))?;
+    Ok(Drawn { layout, gds, cdl, lef })
 }
 
 /// Paths of a cell's views under the build folder.
-pub fn paths(build: &Path, cell: &str) -> [PathBuf; 4] {
+pub fn paths(build: &Path, cell: &str) -> [PathBuf; 3] {
     [
         build.join("gds").join(format!("{cell}.gds")),
         build.join("cdl").join(format!("{cell}.cdl")),
         build.join("lef").join(format!("{cell}.lef")),
-        build.join("verilog").join(format!("{cell}.v")),
     ]
 }
 
-/// Draws a cell and writes its four views; a cell that fails writes nothing.
+/// Draws a cell and writes its three drawn views; a cell that fails writes
+/// nothing. The Verilog model waits for the typical Liberty (bedge verilog),
+/// but its function is checked here.
 pub fn draw(source: &CellSource, kit: &Kit, rules: &Rules, build: &Path) -> Result<CellLayout, String> {
     let drawn = make(source, kit, rules)?;
     let paths = paths(build, &source.name);
-    let contents: [&[u8]; 4] = [&drawn.gds, drawn.cdl.as_bytes(), drawn.lef.as_bytes(), drawn.verilog.as_bytes()];
+    let contents: [&[u8]; 3] = [&drawn.gds, drawn.cdl.as_bytes(), drawn.lef.as_bytes()];
     for (path, bytes) in paths.iter().zip(contents) {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;

@@ -2,15 +2,13 @@
 // main.rs : bedge command line
 // ============================================================================
 
-use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
 
-use layout::CellSource;
+use bedge::options::Options;
 use tech::{Kit, Rules};
 
-const USAGE: &str = "usage: bedge draw (CELL... | --all) [--build DIR] [--rules FILE] [--kit NAME]
-       bedge kit [--rules FILE] [--kit NAME]";
+const USAGE: &str = "usage: bedge COMMAND ... (draw, char, liberty, verilog, sheet, merge, kit)";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -25,57 +23,58 @@ fn main() -> ExitCode {
 
 fn run(args: &[String]) -> Result<(), String> {
     let Some(command) = args.first() else { return Err(USAGE.to_string()) };
-    let mut cells = Vec::new();
-    let mut all = false;
-    let mut build = PathBuf::from("build");
-    let mut rules_path = PathBuf::from("tech/sg13g2_rules.toml");
-    let mut kit_name = tech::KIT_NAME.to_string();
-    let mut rest = args[1..].iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--all" => all = true,
-            "--build" => build = rest.next().ok_or("--build needs a folder")?.into(),
-            "--rules" => rules_path = rest.next().ok_or("--rules needs a file")?.into(),
-            "--kit" => kit_name = rest.next().ok_or("--kit needs a name")?.clone(),
-            other if other.starts_with('-') => return Err(format!("unknown option {other}\n{USAGE}")),
-            other => cells.push(other.to_string()),
-        }
-    }
-
-    // kit facts and the rule table, traced before anything is drawn
-    let kit = Kit::from_env(&kit_name).map_err(|e| e.to_string())?;
-    let rules = Rules::load(&rules_path).map_err(|e| e.to_string())?;
-    rules.trace(&kit).map_err(|e| e.to_string())?;
-
+    let rest = &args[1..];
     match command.as_str() {
-        "kit" => {
-            print!("{}", bedge::kit::report(&kit));
-            Ok(())
-        }
-        "draw" => draw(&select(&cells, all)?, &kit, &rules, &build),
+        "draw" => draw(rest),
+        "char" => char(rest),
+        "kit" => kit(rest),
+        "liberty" => bedge::liberty::run(rest),
+        "verilog" => bedge::verilog::run(rest),
+        "sheet" => bedge::sheet::run(rest),
+        "merge" => bedge::merge::run(rest),
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }
 }
 
-fn select(names: &[String], all: bool) -> Result<Vec<CellSource>, String> {
-    let library = cells::all();
-    if all {
-        return Ok(library);
-    }
-    if names.is_empty() {
-        return Err(format!("no cell named\n{USAGE}"));
-    }
-    names
-        .iter()
-        .map(|name| library.iter().find(|c| &c.name == name).cloned().ok_or(format!("no cell {name} in the library")))
-        .collect()
+// ----------------------------------------------------------------------------
+// Commands
+// ----------------------------------------------------------------------------
+
+const DRAW: &str = "usage: bedge draw (CELL... | --all) [--build DIR] [--rules FILE] [--kit NAME]";
+const CHAR: &str = "usage: bedge char (CELL... | --all) --corner NAME [--jobs N] [--build DIR] [--rules FILE] [--kit NAME]";
+const KIT: &str = "usage: bedge kit [--rules FILE] [--kit NAME]";
+
+/// Kit facts and the rule table, traced before anything is drawn.
+fn setup(options: &Options) -> Result<(Kit, Rules), String> {
+    let kit = Kit::from_env(&options.kit).map_err(|e| e.to_string())?;
+    let rules = Rules::load(&options.rules).map_err(|e| e.to_string())?;
+    rules.trace(&kit).map_err(|e| e.to_string())?;
+    Ok((kit, rules))
 }
 
-fn draw(sources: &[CellSource], kit: &Kit, rules: &Rules, build: &std::path::Path) -> Result<(), String> {
+fn kit(args: &[String]) -> Result<(), String> {
+    let options = Options::parse(args, &["--rules", "--kit"], KIT)?;
+    let (kit, _) = setup(&options)?;
+    print!("{}", bedge::kit::report(&kit));
+    Ok(())
+}
+
+fn char(args: &[String]) -> Result<(), String> {
+    let options = Options::parse(args, &["--all", "--corner", "--jobs", "--build", "--rules", "--kit"], CHAR)?;
+    let sources = options.select(CHAR)?;
+    setup(&options)?;
+    let corner = options.corner.as_deref().ok_or(format!("char needs --corner NAME\n{CHAR}"))?;
+    bedge::char::run(&sources, corner, options.jobs, &options.build)
+}
+
+fn draw(args: &[String]) -> Result<(), String> {
+    let options = Options::parse(args, &["--all", "--build", "--rules", "--kit"], DRAW)?;
+    let sources = options.select(DRAW)?;
+    let (kit, rules) = setup(&options)?;
     let start = Instant::now();
     let mut failed = Vec::new();
-    for source in sources {
-        match bedge::draw::draw(source, kit, rules, build) {
+    for source in &sources {
+        match bedge::draw::draw(source, &kit, &rules, &options.build) {
             Ok(layout) => println!(
                 "{:<16} {:>3} sites  {:>6.2} x {:.2} um",
                 source.name,

@@ -155,7 +155,7 @@ fn garbled_rules_fail_naming_them() {
 // ----------------------------------------------------------------------------
 
 #[test]
-fn draw_all_writes_four_files_per_cell() {
+fn draw_all_writes_three_files_per_cell() {
     let build = Temp::new("build");
     let output = bedge(&["draw", "--all", "--build", build.path.to_str().unwrap()], Some(&pdk_root()));
     assert!(output.status.success(), "bedge draw --all failed: {}", stderr(&output));

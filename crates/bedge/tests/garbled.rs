@@ -87,7 +87,7 @@ fn refused(source: &CellSource) -> String {
 }
 
 #[test]
-fn control_draws_four_files() {
+fn control_draws_three_files() {
     let source = good_inverter::cell();
     let build = Build::new(&source.name);
     bedge::draw::draw(&source, kit(), &rules(), &build.path).unwrap_or_else(|e| panic!("{e}"));

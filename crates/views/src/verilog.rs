@@ -1,5 +1,5 @@
 // ============================================================================
-// verilog.rs : functional Verilog model from the cell's functions
+// verilog.rs : Verilog model from the cell's functions
 // ============================================================================
 
 use std::collections::BTreeMap;
@@ -8,21 +8,58 @@ use std::path::Path;
 use layout::expr::{self, Expr};
 use layout::{CellSource, Direction, Function};
 
-use crate::{save_error, write_atomic, GENERATED};
+use crate::liberty;
+use crate::measurements::{Arc, Measurements, Quantity, LOADS, SLEWS};
+use crate::{generated, save_error, write_atomic, GENERATED};
+
+/// Index of the table point that gives the specify delays: slew 0.0966 ns,
+/// load 0.0234 pF.
+pub const SPECIFY_SLEW: usize = 1;
+pub const SPECIFY_LOAD: usize = 1;
 
 /// The model is written from the source's functions and never from its
 /// transistors, so that comparing it with the netlist tests the netlist.
 pub fn write(source: &CellSource) -> Result<String, String> {
+    Ok(module(source, &functions(source)?, GENERATED, None))
+}
+
+/// The model with a specify block of path delays from the typical corner's
+/// measurements.
+pub fn write_timed(source: &CellSource, typical: &Measurements) -> Result<String, String> {
+    let cell = &source.name;
+    if typical.meta.cell != *cell {
+        return Err(format!("{}: measurements of cell {}, not {cell}", typical.origin, typical.meta.cell));
+    }
+
+    let functions = functions(source)?;
+    let arcs = liberty::timing_arcs(source, &functions, typical)?;
+    let mut block = format!(
+        "    // cell_rise and cell_fall of the {} tables at slew {} ns, load {} pF, as its Liberty carries them\n",
+        typical.meta.corner, SLEWS[SPECIFY_SLEW], LOADS[SPECIFY_LOAD]
+    );
+    block += "    specify\n";
+    for arc in arcs {
+        let (rise, fall) = specify_delays(arc);
+        block += &format!("        ({} => {}) = ({}, {});\n", arc.related, arc.output, liberty::number(rise), liberty::number(fall));
+    }
+    block += "    endspecify\n";
+    Ok(module(source, &functions, &generated("verilog"), Some(&block)))
+}
+
+/// Rise and fall delay in ns of a path, at the specify point.
+pub fn specify_delays(arc: &Arc) -> (f64, f64) {
+    let at = |quantity| arc.table(quantity)[SPECIFY_SLEW][SPECIFY_LOAD];
+    (at(Quantity::CellRise), at(Quantity::CellFall))
+}
+
+/// Each output's parsed function, checked against the ports.
+pub(crate) fn functions(source: &CellSource) -> Result<BTreeMap<String, Expr>, String> {
     let cell = &source.name;
     let ports = source.ordered_ports();
-    let names = |direction: Direction| -> Vec<&str> {
-        ports.iter().filter(|p| p.direction == direction).map(|p| p.name.as_str()).collect()
-    };
-    let outputs = names(Direction::Output);
-    let inputs = names(Direction::Input);
+    let outputs = port_names(source, Direction::Output);
+    let inputs = port_names(source, Direction::Input);
 
-    // functions by output
-    let mut functions: BTreeMap<&str, Expr> = BTreeMap::new();
+    let mut functions = BTreeMap::new();
     for function in &source.functions {
         let Function::Comb { output, expr } = function;
         if !outputs.contains(&output.as_str()) {
@@ -32,18 +69,29 @@ pub fn write(source: &CellSource) -> Result<String, String> {
         if let Some(name) = parsed.inputs().into_iter().find(|name| !inputs.contains(&name.as_str())) {
             return Err(format!("{cell}: function of {output} names {name}, which is not an input port"));
         }
-        if functions.insert(output, parsed).is_some() {
+        if functions.insert(output.clone(), parsed).is_some() {
             return Err(format!("{cell}: output {output} has more than one function"));
         }
     }
-    if let Some(output) = outputs.iter().find(|output| !functions.contains_key(*output)) {
-        return Err(format!("{cell}: output {output} has no function"));
+    if let Some(output) = ports.iter().find(|p| p.direction == Direction::Output && !functions.contains_key(&p.name)) {
+        return Err(format!("{cell}: output {} has no function", output.name));
     }
+    Ok(functions)
+}
 
-    // module
+/// Names of the ports of one direction, in CDL order.
+pub(crate) fn port_names(source: &CellSource, direction: Direction) -> Vec<&str> {
+    source.ordered_ports().into_iter().filter(|p| p.direction == direction).map(|p| p.name.as_str()).collect()
+}
+
+fn module(source: &CellSource, functions: &BTreeMap<String, Expr>, first_line: &str, specify: Option<&str>) -> String {
+    let cell = &source.name;
+    let outputs = port_names(source, Direction::Output);
+    let inputs = port_names(source, Direction::Input);
+
     let mut signals = outputs.clone();
     signals.extend(&inputs);
-    let mut text = format!("// {GENERATED}\n`timescale 1ns/1ps\n`celldefine\n\n");
+    let mut text = format!("// {first_line}\n`timescale 1ns/1ps\n`celldefine\n\n");
     text += &format!("module {cell} ({});\n\n", signals.join(", "));
     for output in &outputs {
         text += &format!("    output {output};\n");
@@ -53,10 +101,14 @@ pub fn write(source: &CellSource) -> Result<String, String> {
     }
     text += "\n";
     for output in &outputs {
-        text += &format!("    assign {output} = {};\n", functions[output].to_verilog());
+        text += &format!("    assign {output} = {};\n", functions[*output].to_verilog());
+    }
+    if let Some(block) = specify {
+        text += "\n";
+        text += block;
     }
     text += "\nendmodule\n`endcelldefine\n";
-    Ok(text)
+    text
 }
 
 pub fn save(path: &Path, source: &CellSource) -> Result<(), String> {
@@ -72,6 +124,7 @@ pub fn save(path: &Path, source: &CellSource) -> Result<(), String> {
 mod tests {
     use super::*;
     use crate::fixture::{buffer_source, TempDir};
+    use crate::measurements::{self, synthetic};
 
     fn full_adder() -> CellSource {
         let mut source = CellSource::new("be_fa_test");
@@ -186,5 +239,79 @@ endmodule
         let other = dir.path().join("broken.v");
         assert!(save(&other, &broken).is_err());
         assert!(!other.exists());
+    }
+
+    // ---- specify block
+
+    fn xor3_source() -> CellSource {
+        let mut source = CellSource::new("be_xor3_test");
+        source
+            .port("X", Direction::Output)
+            .port("A", Direction::Input)
+            .port("B", Direction::Input)
+            .port("C", Direction::Input)
+            .port("VDD", Direction::Power)
+            .port("VSS", Direction::Ground)
+            .function("X", "A ^ B ^ C");
+        source
+    }
+
+    fn typical(edit: impl FnOnce(&mut Vec<String>)) -> Measurements {
+        let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
+        edit(&mut lines);
+        measurements::parse(&synthetic::text(&lines), "be_xor3_test.csv").unwrap()
+    }
+
+    /// The synthetic tables at slew 0.0966 ns and load 0.0234 pF give arc k
+    /// cell_rise = 0.0312 (1 + k/8) + 0.41 x 0.0966 + 2.3 x 0.0234 ns and
+    /// cell_fall = 0.0268 (1 + k/8) + 0.37 x 0.0966 + 1.9 x 0.0234 ns.
+    #[test]
+    fn specify_delays_are_the_tables_at_the_stated_point() {
+        let text = write_timed(&xor3_source(), &typical(|_| {})).unwrap();
+        let block = "\
+    // cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF, as its Liberty carries them
+    specify
+        (A => X) = (0.124626, 0.107002);
+        (B => X) = (0.128526, 0.110352);
+        (C => X) = (0.132426, 0.113702);
+    endspecify
+
+endmodule
+`endcelldefine
+";
+        assert!(text.ends_with(block), "{text}");
+    }
+
+    #[test]
+    fn timed_model_is_the_functional_one_with_its_own_first_line() {
+        let timed = write_timed(&xor3_source(), &typical(|_| {})).unwrap();
+        let plain = write(&xor3_source()).unwrap();
+        assert!(timed.starts_with("// Generated by bedge verilog; do not edit.\n"));
+
+        let start = timed.find("\n    // cell_rise").unwrap();
+        let end = timed.find("    endspecify\n").unwrap() + "    endspecify\n".len();
+        let stripped = format!("{}{}", &timed[..start], &timed[end..]);
+        assert_eq!(stripped.replacen("bedge verilog", "bedge draw", 1), plain);
+    }
+
+    #[test]
+    fn specify_follows_the_table_point_by_point() {
+        let measured = typical(|_| {});
+        for (k, arc) in measured.arcs.iter().enumerate() {
+            let (rise, fall) = specify_delays(arc);
+            assert_eq!(rise, synthetic::value(Quantity::CellRise, k, 1, 1));
+            assert_eq!(fall, synthetic::value(Quantity::CellFall, k, 1, 1));
+        }
+    }
+
+    #[test]
+    fn timed_model_of_incomplete_or_foreign_measurements_fails() {
+        let measured = typical(|lines| lines.retain(|l| !l.contains(",X,B,")));
+        assert_eq!(write_timed(&xor3_source(), &measured).unwrap_err(), "be_xor3_test.csv: no arc B -> X");
+
+        let mut source = xor3_source();
+        source.name = "be_xor3_other".to_string();
+        let error = write_timed(&source, &typical(|_| {})).unwrap_err();
+        assert_eq!(error, "be_xor3_test.csv: measurements of cell be_xor3_test, not be_xor3_other");
     }
 }

@@ -1,0 +1,353 @@
+// ============================================================================
+// deck.rs : ngspice decks of a job's steps
+// ============================================================================
+
+use std::fmt::Write;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::arcs::Edge;
+use crate::cell::Cell;
+use crate::corner::Corner;
+use crate::grid::{self, DELAY_SHARE, SLEW_HIGH, SLEW_LOW, STEP_SHARE};
+
+/// File names inside a job folder.
+pub const DECK: &str = "deck.sp";
+pub const MEASURED: &str = "measured.txt";
+pub const LOG: &str = "ngspice.log";
+pub const SPICEINIT: &str = ".spiceinit";
+
+// ----------------------------------------------------------------------------
+// Model setup
+// ----------------------------------------------------------------------------
+
+/// The kit's model setup for a process, as signoff's own decks write it.
+#[derive(Clone, Debug)]
+pub struct Models {
+    pub lines: Vec<String>,
+    pub spiceinit: PathBuf,
+}
+
+impl Models {
+    pub fn load(pdk_root: &Path, process: &str) -> Result<Models, String> {
+        let kit = pdk_root.join(tech::KIT_NAME).join("libs.tech/ngspice");
+        let models = kit.join("models");
+        let (mos, dio) = match process {
+            "tt" | "ss" | "ff" => (format!("mos_{process}"), format!("dio_{process}")),
+            other => return Err(format!("process {other} has no model sections (tt, ss or ff)")),
+        };
+        let libraries = [
+            ("cornerMOSlv.lib", mos.as_str()),
+            ("cornerMOShv.lib", mos.as_str()),
+            ("cornerRES.lib", "res_typ"),
+            ("cornerCAP.lib", "cap_typ"),
+            ("cornerHBT.lib", "hbt_typ"),
+            ("cornerDIO.lib", dio.as_str()),
+        ];
+
+        let mut lines = Vec::new();
+        for (file, section) in libraries {
+            let path = models.join(file);
+            let text = fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            let has_section = text.lines().any(|line| {
+                let mut words = line.split_whitespace();
+                words.next().is_some_and(|w| w.eq_ignore_ascii_case(".lib"))
+                    && words.next().is_some_and(|w| w.eq_ignore_ascii_case(section))
+            });
+            if !has_section {
+                return Err(format!("{}: no section {section}", path.display()));
+            }
+            lines.push(format!(".lib {} {section}", path.display()));
+        }
+        let bondpad = models.join("sg13g2_bondpad.lib");
+        exists(&bondpad)?;
+        lines.push(format!(".include {}", bondpad.display()));
+
+        let spiceinit = kit.join(SPICEINIT);
+        exists(&spiceinit)?;
+        Ok(Models { lines, spiceinit })
+    }
+}
+
+fn exists(path: &Path) -> Result<(), String> {
+    if path.is_file() {
+        Ok(())
+    } else {
+        Err(format!("{}: no such model file", path.display()))
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Steps
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Drive {
+    Level(bool),
+    /// A straight ramp of the given 20% to 80% slew (ns), from RAMP_START.
+    Ramp(Edge, f64),
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Analysis {
+    /// transient to a stop time (ns)
+    Tran(f64),
+    Op,
+}
+
+/// Each measure gives one number in the step's line of the measured file.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Measure {
+    /// 50% of the input to the last 50% crossing of the output (s).
+    Delay { input: String, input_edge: Edge, output: String, output_edge: Edge },
+    /// 20% to 80% of the output's last edge (s).
+    Transition { output: String, edge: Edge },
+    /// Charge through the power source over the transient (C, positive into the source).
+    SupplyCharge,
+    /// Charge through an input's source over the transient (C, positive into the source).
+    InputCharge { input: String },
+    /// node voltage at the ends (V)
+    First { node: String },
+    Last { node: String },
+    /// operating point supply current (A)
+    SupplyCurrent,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Step {
+    /// one per input
+    pub drives: Vec<Drive>,
+    /// one per output (pF)
+    pub loads: Vec<f64>,
+    pub analysis: Analysis,
+    pub measures: Vec<Measure>,
+}
+
+// ----------------------------------------------------------------------------
+// Deck
+// ----------------------------------------------------------------------------
+
+/// A whole deck: model setup, the cell and its sources, and a control block
+/// that runs the steps in order and appends one line per step to the
+/// measured file.
+pub fn write(title: &str, cell: &Cell, corner: &Corner, models: &Models, steps: &[Step]) -> String {
+    let vdd = corner.vdd;
+    let mut deck = String::new();
+    let mut line = |text: String| {
+        deck.push_str(&text);
+        deck.push('\n');
+    };
+
+    line(format!("* {title}"));
+    for model in &models.lines {
+        line(model.clone());
+    }
+    line(".option seed=1".to_string());
+    line(format!(".temp {}", corner.temp));
+    line(format!(".param vdd={vdd}"));
+    line(format!(".include \"{}\"", cell.include.display()));
+    line(format!("xdut {} {}", cell.ports.join(" "), cell.name));
+    line(format!("vvdd {} 0 {vdd}", cell.power));
+    line(format!("vvss {} 0 0", cell.ground));
+    for input in &cell.inputs {
+        line(format!("vin_{input} {input} 0 pulse({})", pulse(Drive::Level(false), vdd).join(" ")));
+    }
+    for output in &cell.outputs {
+        line(format!("cload_{output} {output} 0 {}", number(grid::LOADS[0] * 1e-12)));
+    }
+    // abstol follows the supply as in signoff's decks: 4e-10 at 1.2 V, 3.6e-10 at 1.08 V
+    line(format!(
+        ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol={}",
+        significant(vdd / 3e9, 3)
+    ));
+
+    line(".control".to_string());
+    line("set num_threads=1".to_string());
+    for (index, step) in steps.iter().enumerate() {
+        for command in control(index, step, cell, vdd) {
+            line(command);
+        }
+    }
+    line("quit".to_string());
+    line(".endc".to_string());
+    line(".end".to_string());
+    deck
+}
+
+fn control(index: usize, step: &Step, cell: &Cell, vdd: f64) -> Vec<String> {
+    let mut commands = Vec::new();
+    for (input, drive) in cell.inputs.iter().zip(&step.drives) {
+        commands.push(format!("alter @vin_{input}[pulse] = [ {} ]", pulse(*drive, vdd).join(" ")));
+    }
+    for (output, load) in cell.outputs.iter().zip(&step.loads) {
+        commands.push(format!("alter cload_{output} c={}", number(load * 1e-12)));
+    }
+
+    match step.analysis {
+        Analysis::Tran(stop) => {
+            let stop = stop * 1e-9;
+            let most = stop * STEP_SHARE;
+            commands.push(format!("tran {} {} 0 {}", number(most / 10.0), number(stop), number(most)));
+        }
+        Analysis::Op => commands.push("op".to_string()),
+    }
+
+    let mut echo = format!("echo \"{index}");
+    for (number, measure) in step.measures.iter().enumerate() {
+        commands.push(measure_command(&format!("m{number}"), measure, vdd));
+        write!(echo, " $&m{number}").unwrap();
+    }
+    commands.push(format!("{echo}\" >> {MEASURED}"));
+    commands.push("destroy all".to_string());
+    commands
+}
+
+fn measure_command(name: &str, measure: &Measure, vdd: f64) -> String {
+    let level = |share: f64| number(share * vdd);
+    match measure {
+        Measure::Delay { input, input_edge, output, output_edge } => format!(
+            "meas tran {name} trig v({input}) val={} {}=1 targ v({output}) val={} {}=last",
+            level(DELAY_SHARE),
+            input_edge.name(),
+            level(DELAY_SHARE),
+            output_edge.name()
+        ),
+        Measure::Transition { output, edge } => {
+            let (from, to) = match edge {
+                Edge::Rise => (SLEW_LOW, SLEW_HIGH),
+                Edge::Fall => (SLEW_HIGH, SLEW_LOW),
+            };
+            let edge = edge.name();
+            format!(
+                "meas tran {name} trig v({output}) val={} {edge}=last targ v({output}) val={} {edge}=last",
+                level(from),
+                level(to)
+            )
+        }
+        Measure::SupplyCharge => format!("meas tran {name} integ i(vvdd)"),
+        Measure::InputCharge { input } => format!("meas tran {name} integ i(vin_{input})"),
+        Measure::First { node } => format!("let {name} = v({node})[0]"),
+        Measure::Last { node } => format!("let {name} = v({node})[length(time)-1]"),
+        Measure::SupplyCurrent => format!("let {name} = i(vvdd)"),
+    }
+}
+
+/// Pulse source values: low, high, delay, rise, fall, width, period. A level
+/// is a pulse between equal values; a ramp never reaches its falling edge.
+fn pulse(drive: Drive, vdd: f64) -> [String; 7] {
+    let rail = |high: bool| if high { vdd } else { 0.0 };
+    let (from, to, duration) = match drive {
+        Drive::Level(high) => (rail(high), rail(high), 1e-11),
+        Drive::Ramp(edge, slew) => {
+            let (from, to) = edge.levels();
+            (rail(from), rail(to), grid::ramp(slew) * 1e-9)
+        }
+    };
+    [from, to, grid::RAMP_START * 1e-9, duration, duration, 1.0, 2.0].map(number)
+}
+
+/// Numbers in decks, to nine significant digits.
+fn number(value: f64) -> String {
+    significant(value, 9)
+}
+
+/// A number rounded to some significant digits, in the shortest form.
+pub fn significant(value: f64, digits: usize) -> String {
+    let rounded: f64 = format!("{:.*e}", digits.saturating_sub(1), value).parse().unwrap_or(value);
+    format!("{rounded:e}")
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arcs::Arc;
+
+    fn cell() -> Cell {
+        Cell {
+            name: "be_test_1".to_string(),
+            inputs: vec!["A".to_string(), "B".to_string()],
+            outputs: vec!["X".to_string()],
+            power: "VDD".to_string(),
+            ground: "VSS".to_string(),
+            arcs: Vec::<Arc>::new(),
+            netlist: PathBuf::from("build/extracted/be_test_1.spice"),
+            include: PathBuf::from("/abs/be_test_1.spice"),
+            ports: ["X", "A", "B", "VDD", "VSS"].map(String::from).to_vec(),
+        }
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "typ_1p20V_25C".to_string(), process: "tt".to_string(), vdd: 1.2, temp: 25.0 }
+    }
+
+    fn models() -> Models {
+        Models { lines: vec![".lib models/cornerMOSlv.lib mos_tt".to_string()], spiceinit: PathBuf::from(".spiceinit") }
+    }
+
+    #[test]
+    fn ramp_pulse_lasts_slew_over_sixty_percent() {
+        let values = pulse(Drive::Ramp(Edge::Fall, 0.3), 1.2);
+        assert_eq!(values[0], "1.2e0");
+        assert_eq!(values[1], "0e0");
+        assert_eq!(values[2], "2e-11");
+        let duration: f64 = values[3].parse().unwrap();
+        assert!((duration - 0.5e-9).abs() < 1e-20);
+    }
+
+    #[test]
+    fn deck_runs_each_step_and_appends_its_line() {
+        let step = Step {
+            drives: vec![Drive::Ramp(Edge::Rise, 0.0186), Drive::Level(true)],
+            loads: vec![0.3],
+            analysis: Analysis::Tran(4.0),
+            measures: vec![
+                Measure::Delay {
+                    input: "A".to_string(),
+                    input_edge: Edge::Rise,
+                    output: "X".to_string(),
+                    output_edge: Edge::Fall,
+                },
+                Measure::Last { node: "X".to_string() },
+            ],
+        };
+        let deck = write("be_test_1 typ_1p20V_25C table_A_X_fall", &cell(), &corner(), &models(), &[step]);
+        let lines: Vec<&str> = deck.lines().collect();
+        assert_eq!(lines[0], "* be_test_1 typ_1p20V_25C table_A_X_fall");
+        assert!(lines.contains(&".option seed=1"));
+        assert!(lines.contains(&".temp 25"));
+        assert!(lines.contains(&"xdut X A B VDD VSS be_test_1"));
+        assert!(lines.contains(&"vvdd VDD 0 1.2"));
+        assert!(deck.contains("abstol=4e-10\n"));
+        assert!(lines.contains(&"alter @vin_B[pulse] = [ 1.2e0 1.2e0 2e-11 1e-11 1e-11 1e0 2e0 ]"));
+        assert!(lines.contains(&"alter cload_X c=3e-13"));
+        assert!(lines.contains(&"tran 4e-12 4e-9 0 4e-11"));
+        assert!(lines.contains(&"meas tran m0 trig v(A) val=6e-1 rise=1 targ v(X) val=6e-1 fall=last"));
+        assert!(lines.contains(&"let m1 = v(X)[length(time)-1]"));
+        assert!(lines.contains(&"echo \"0 $&m0 $&m1\" >> measured.txt"));
+        assert_eq!(&lines[lines.len() - 3..], ["quit", ".endc", ".end"]);
+    }
+
+    #[test]
+    fn abstol_follows_the_supply() {
+        assert_eq!(significant(1.08 / 3e9, 3), "3.6e-10");
+        assert_eq!(significant(1.2 / 3e9, 3), "4e-10");
+    }
+
+    #[test]
+    fn transition_of_a_fall_runs_from_eighty_to_twenty_percent() {
+        let command = measure_command("m1", &Measure::Transition { output: "X".to_string(), edge: Edge::Fall }, 1.0);
+        assert_eq!(command, "meas tran m1 trig v(X) val=8e-1 fall=last targ v(X) val=2e-1 fall=last");
+    }
+
+    #[test]
+    fn unknown_process_and_missing_kit_fail() {
+        let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_default();
+        assert!(Models::load(&root, "xx").unwrap_err().contains("process xx"));
+        let error = Models::load(Path::new("nokit"), "tt").unwrap_err();
+        assert!(error.contains("cornerMOSlv.lib"), "{error}");
+    }
+}

@@ -1,0 +1,440 @@
+// ============================================================================
+// jobs.rs : characterisation jobs, their steps and one ngspice run each
+// ============================================================================
+
+use std::fs::{self, File};
+use std::io;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use crate::arcs::{all_states, Edge};
+use crate::cell::Cell;
+use crate::corner::Corner;
+use crate::deck::{self, Analysis, Drive, Measure, Models, Step, DECK, LOG, MEASURED, SPICEINIT};
+use crate::grid::{self, LOADS, SCREEN, SLEWS};
+use crate::measure;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Task {
+    /// Every sensitising state of an arc at the screening points, for one output edge.
+    Screen { arc: usize, edge: Edge },
+    /// The full table of an arc's output edge in one state.
+    Table { arc: usize, edge: Edge, state: usize },
+    /// one input's charge
+    Capacitance { input: usize },
+    /// every full input state
+    Leakage,
+}
+
+impl Task {
+    /// Name of the job and its folder, such as table_A_X_rise.
+    pub fn name(&self, cell: &Cell) -> String {
+        match *self {
+            Task::Screen { arc, edge } => {
+                let arc = &cell.arcs[arc];
+                format!("screen_{}_{}_{}", arc.input, arc.output, edge.name())
+            }
+            Task::Table { arc, edge, .. } => {
+                let arc = &cell.arcs[arc];
+                format!("table_{}_{}_{}", arc.input, arc.output, edge.name())
+            }
+            Task::Capacitance { input } => format!("capacitance_{}", cell.inputs[input]),
+            Task::Leakage => "leakage".to_string(),
+        }
+    }
+}
+
+/// Measurements of one table point or screening point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    /// ns
+    pub delay: f64,
+    /// ns
+    pub transition: f64,
+    /// into the power source (C)
+    pub supply_charge: f64,
+    /// output at start and stop (V)
+    pub first: f64,
+    pub last: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Outcome {
+    /// five points per state
+    Screen(Vec<Vec<Point>>),
+    /// every table point, slew-major
+    Table(Vec<Point>),
+    /// pF, input rising and falling
+    Capacitance { rise: f64, fall: f64 },
+    /// W per full input state
+    Leakage(Vec<f64>),
+}
+
+// ----------------------------------------------------------------------------
+// Steps of a task
+// ----------------------------------------------------------------------------
+
+pub fn steps(task: Task, cell: &Cell) -> Vec<Step> {
+    match task {
+        Task::Screen { arc, edge } => (0..cell.arcs[arc].states.len())
+            .flat_map(|state| SCREEN.iter().map(move |&(slew, load)| point_step(cell, arc, state, edge, slew, load)))
+            .collect(),
+        Task::Table { arc, edge, state } => (0..SLEWS.len())
+            .flat_map(|slew| (0..LOADS.len()).map(move |load| point_step(cell, arc, state, edge, slew, load)))
+            .collect(),
+        Task::Capacitance { input } => {
+            let (arc, state) = capacitance_state(cell, input);
+            let arc = &cell.arcs[arc];
+            [Edge::Rise, Edge::Fall]
+                .into_iter()
+                .map(|edge| {
+                    let mut drives: Vec<Drive> = arc.levels(state, false).into_iter().map(Drive::Level).collect();
+                    drives[input] = Drive::Ramp(edge, SLEWS[0]);
+                    Step {
+                        drives,
+                        loads: vec![LOADS[0]; cell.outputs.len()],
+                        analysis: Analysis::Tran(grid::stop_time(SLEWS[0], LOADS[0])),
+                        measures: vec![
+                            Measure::InputCharge { input: cell.inputs[input].clone() },
+                            Measure::First { node: arc.output.clone() },
+                            Measure::Last { node: arc.output.clone() },
+                        ],
+                    }
+                })
+                .collect()
+        }
+        Task::Leakage => all_states(cell.inputs.len())
+            .into_iter()
+            .map(|levels| Step {
+                drives: levels.into_iter().map(Drive::Level).collect(),
+                loads: vec![LOADS[0]; cell.outputs.len()],
+                analysis: Analysis::Op,
+                measures: vec![Measure::SupplyCurrent],
+            })
+            .collect(),
+    }
+}
+
+/// The first arc that an input drives, and that arc's first sensitising state.
+pub fn capacitance_state(cell: &Cell, input: usize) -> (usize, usize) {
+    let arc = cell.arcs.iter().position(|a| a.pin == input).expect("every input drives an arc");
+    (arc, 0)
+}
+
+fn point_step(cell: &Cell, arc: usize, state: usize, edge: Edge, slew: usize, load: usize) -> Step {
+    let arc = &cell.arcs[arc];
+    let input_edge = arc.input_edge(state, edge);
+    let mut drives: Vec<Drive> = arc.levels(state, false).into_iter().map(Drive::Level).collect();
+    drives[arc.pin] = Drive::Ramp(input_edge, SLEWS[slew]);
+    let mut loads = vec![LOADS[0]; cell.outputs.len()];
+    let output = cell.outputs.iter().position(|o| *o == arc.output).expect("arcs end at outputs");
+    loads[output] = LOADS[load];
+
+    Step {
+        drives,
+        loads,
+        analysis: Analysis::Tran(grid::stop_time(SLEWS[slew], LOADS[load])),
+        measures: vec![
+            Measure::Delay {
+                input: arc.input.clone(),
+                input_edge,
+                output: arc.output.clone(),
+                output_edge: edge,
+            },
+            Measure::Transition { output: arc.output.clone(), edge },
+            Measure::SupplyCharge,
+            Measure::First { node: arc.output.clone() },
+            Measure::Last { node: arc.output.clone() },
+        ],
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Measured values to outcomes
+// ----------------------------------------------------------------------------
+
+pub fn interpret(task: Task, cell: &Cell, vdd: f64, values: &[Vec<f64>]) -> Result<Outcome, String> {
+    match task {
+        Task::Screen { edge, .. } => {
+            let points = points(edge, vdd, values, &SCREEN)?;
+            Ok(Outcome::Screen(points.chunks(SCREEN.len()).map(<[Point]>::to_vec).collect()))
+        }
+        Task::Table { edge, .. } => {
+            let grid: Vec<(usize, usize)> =
+                (0..SLEWS.len()).flat_map(|s| (0..LOADS.len()).map(move |l| (s, l))).collect();
+            Ok(Outcome::Table(points(edge, vdd, values, &grid)?))
+        }
+        Task::Capacitance { input } => {
+            let (arc, state) = capacitance_state(cell, input);
+            let arc = &cell.arcs[arc];
+            let mut farads = [0.0; 2];
+            for (step, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+                let output_edge = if arc.input_edge(state, Edge::Rise) == edge { Edge::Rise } else { Edge::Fall };
+                let [charge, first, last] = values[step][..] else { unreachable!("parse counts the values") };
+                settle(step, output_edge, first, last, vdd, (0, 0))?;
+                // the source delivers charge on the input's rise and takes it back on its fall
+                let drawn = if edge == Edge::Rise { -charge } else { charge };
+                if drawn <= 0.0 {
+                    return Err(format!("step {step}: the input drew no charge ({drawn:e} C)"));
+                }
+                farads[step] = drawn / vdd;
+            }
+            Ok(Outcome::Capacitance { rise: farads[0] * 1e12, fall: farads[1] * 1e12 })
+        }
+        Task::Leakage => Ok(Outcome::Leakage(values.iter().map(|v| -v[0] * vdd).collect())),
+    }
+}
+
+fn points(edge: Edge, vdd: f64, values: &[Vec<f64>], grid: &[(usize, usize)]) -> Result<Vec<Point>, String> {
+    values
+        .iter()
+        .enumerate()
+        .map(|(step, v)| {
+            let [delay, transition, supply_charge, first, last] = v[..] else {
+                unreachable!("parse counts the values")
+            };
+            settle(step, edge, first, last, vdd, grid[step % grid.len()])?;
+            Ok(Point { delay: delay * 1e9, transition: transition * 1e9, supply_charge, first, last })
+        })
+        .collect()
+}
+
+/// The output starts at one rail and ends at the other, each within the
+/// settled share of VDD; an output short of its rail at the stop time means
+/// the transient needed more steps than its stop time allows.
+fn settle(step: usize, edge: Edge, first: f64, last: f64, vdd: f64, (slew, load): (usize, usize)) -> Result<(), String> {
+    let rail = |high: bool| if high { vdd } else { 0.0 };
+    let (from, to) = edge.levels();
+    let at = format!("step {step} (slew {} ns, load {} pF)", SLEWS[slew], LOADS[load]);
+    if !grid::settled(first, rail(from), vdd) {
+        return Err(format!("{at}: the output starts at {first:.4} V, not at its {} rail", if from { "upper" } else { "lower" }));
+    }
+    if !grid::settled(last, rail(to), vdd) {
+        return Err(format!(
+            "{at}: the transient exceeded its step count: the output ends at {last:.4} V, not within {}% of {} V",
+            grid::SETTLED_SHARE * 100.0,
+            rail(to)
+        ));
+    }
+    Ok(())
+}
+
+fn counts(steps: &[Step]) -> Vec<usize> {
+    steps.iter().map(|s| s.measures.len()).collect()
+}
+
+// ----------------------------------------------------------------------------
+// One job: its folder, its deck and one ngspice process
+// ----------------------------------------------------------------------------
+
+/// What a job needs besides its cell and task.
+pub struct Context<'a> {
+    pub corner: &'a Corner,
+    pub models: &'a Models,
+    pub pdk_root: &'a Path,
+    pub ngspice: &'a Path,
+}
+
+pub struct Finished {
+    pub outcome: Outcome,
+    pub cpu_seconds: f64,
+}
+
+/// Runs a task in a fresh folder; errors name no cell or job, the caller does.
+pub fn execute(task: Task, cell: &Cell, folder: &Path, context: &Context) -> Result<Finished, String> {
+    if folder.exists() {
+        fs::remove_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    fs::copy(&context.models.spiceinit, folder.join(SPICEINIT))
+        .map_err(|e| format!("{}: {e}", context.models.spiceinit.display()))?;
+
+    let steps = steps(task, cell);
+    let title = format!("bedge char: {} {} {}", cell.name, context.corner.name, task.name(cell));
+    let text = deck::write(&title, cell, context.corner, context.models, &steps);
+    fs::write(folder.join(DECK), text).map_err(|e| format!("{}: {e}", folder.join(DECK).display()))?;
+
+    let (status, cpu_seconds) = simulate(context, folder)?;
+    let log_path = folder.join(LOG);
+    let log = fs::read_to_string(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
+    let log_error = measure::check_log(&log);
+    if let Some(status) = status {
+        let reason = log_error.err().map(|e| format!(": {e}")).unwrap_or_default();
+        return Err(format!("ngspice {status}{reason} (log {})", log_path.display()));
+    }
+    log_error.map_err(|e| format!("{e} (log {})", log_path.display()))?;
+
+    let measured_path = folder.join(MEASURED);
+    let measured = fs::read_to_string(&measured_path).map_err(|e| format!("{}: {e}", measured_path.display()))?;
+    let values = measure::parse(&measured, &counts(&steps)).map_err(|e| format!("{}: {e}", measured_path.display()))?;
+    let outcome = interpret(task, cell, context.corner.vdd, &values)?;
+    Ok(Finished { outcome, cpu_seconds })
+}
+
+/// Runs ngspice in the folder; gives a failed exit as text, and the child's CPU time.
+fn simulate(context: &Context, folder: &Path) -> Result<(Option<String>, f64), String> {
+    let log_path = folder.join(LOG);
+    let log = File::create(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
+    let errors = log.try_clone().map_err(|e| format!("{}: {e}", log_path.display()))?;
+    let child = Command::new(context.ngspice)
+        .arg("-b")
+        .arg(DECK)
+        .current_dir(folder)
+        .env("PDK_ROOT", context.pdk_root)
+        .env("PDK", tech::KIT_NAME)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(log)
+        .stderr(errors)
+        .spawn()
+        .map_err(|e| format!("cannot start {}: {e}", context.ngspice.display()))?;
+    wait(child.id()).map_err(|e| format!("waiting for {}: {e}", context.ngspice.display()))
+}
+
+/// Waits for a child with wait4, which also gives its user and system time.
+fn wait(pid: u32) -> io::Result<(Option<String>, f64)> {
+    let pid = pid as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data, and wait4 writes only to the two locals.
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        let waited = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if waited == pid {
+            break;
+        }
+        let error = io::Error::last_os_error();
+        if error.kind() != io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    let cpu = seconds(usage.ru_utime) + seconds(usage.ru_stime);
+    let failure = if libc::WIFEXITED(status) {
+        match libc::WEXITSTATUS(status) {
+            0 => None,
+            code => Some(format!("exited with status {code}")),
+        }
+    } else if libc::WIFSIGNALED(status) {
+        Some(format!("was ended by signal {}", libc::WTERMSIG(status)))
+    } else {
+        Some(format!("stopped with wait status {status}"))
+    };
+    Ok((failure, cpu))
+}
+
+/// build/char/CORNER/CELL/JOB
+pub fn folder(build: &Path, corner: &str, cell: &str, job: &str) -> PathBuf {
+    build.join("char").join(corner).join(cell).join(job)
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use layout::{CellSource, Direction};
+
+    fn xor2() -> Cell {
+        let mut source = CellSource::new("be_x_1");
+        source
+            .port("X", Direction::Output)
+            .port("A", Direction::Input)
+            .port("B", Direction::Input)
+            .port("VDD", Direction::Power)
+            .port("VSS", Direction::Ground)
+            .function("X", "A ^ B");
+        let inputs = vec!["A".to_string(), "B".to_string()];
+        let outputs = vec!["X".to_string()];
+        Cell {
+            name: "be_x_1".to_string(),
+            arcs: crate::arcs::arcs(&source, &inputs, &outputs).unwrap(),
+            inputs,
+            outputs,
+            power: "VDD".to_string(),
+            ground: "VSS".to_string(),
+            netlist: PathBuf::from("n.spice"),
+            include: PathBuf::from("n.spice"),
+            ports: ["X", "A", "B", "VDD", "VSS"].map(String::from).to_vec(),
+        }
+    }
+
+    fn point(delay: f64, first: f64, last: f64) -> Vec<f64> {
+        vec![delay, 1e-10, -1e-14, first, last]
+    }
+
+    #[test]
+    fn job_names() {
+        let cell = xor2();
+        assert_eq!(Task::Screen { arc: 1, edge: Edge::Fall }.name(&cell), "screen_B_X_fall");
+        assert_eq!(Task::Table { arc: 0, edge: Edge::Rise, state: 1 }.name(&cell), "table_A_X_rise");
+        assert_eq!(Task::Capacitance { input: 1 }.name(&cell), "capacitance_B");
+        assert_eq!(Task::Leakage.name(&cell), "leakage");
+    }
+
+    #[test]
+    fn screen_drives_each_state_with_the_edge_that_gives_the_output_edge() {
+        let cell = xor2();
+        let steps = steps(Task::Screen { arc: 0, edge: Edge::Rise }, &cell);
+        assert_eq!(steps.len(), 2 * SCREEN.len());
+        assert_eq!(steps[0].drives, [Drive::Ramp(Edge::Rise, SLEWS[0]), Drive::Level(false)]);
+        assert_eq!(steps[5].drives, [Drive::Ramp(Edge::Fall, SLEWS[0]), Drive::Level(true)]);
+        assert_eq!(steps[4].drives[0], Drive::Ramp(Edge::Rise, SLEWS[2]));
+        assert_eq!(steps[4].loads, [LOADS[2]]);
+    }
+
+    #[test]
+    fn table_has_every_point_slew_major() {
+        let steps = steps(Task::Table { arc: 1, edge: Edge::Fall, state: 1 }, &xor2());
+        assert_eq!(steps.len(), 25);
+        assert_eq!(steps[6].drives, [Drive::Level(true), Drive::Ramp(Edge::Rise, SLEWS[1])]);
+        assert_eq!(steps[6].loads, [LOADS[1]]);
+        assert_eq!(steps[24].drives[1], Drive::Ramp(Edge::Rise, SLEWS[4]));
+        assert_eq!(steps[24].loads, [LOADS[4]]);
+    }
+
+    #[test]
+    fn leakage_covers_every_full_state() {
+        let steps = steps(Task::Leakage, &xor2());
+        assert_eq!(steps.len(), 4);
+        assert_eq!(steps[2].drives, [Drive::Level(true), Drive::Level(false)]);
+        let outcome = interpret(Task::Leakage, &xor2(), 1.2, &[vec![-1e-10], vec![-2e-10], vec![0.0], vec![-1e-10]]);
+        let Outcome::Leakage(watts) = outcome.unwrap() else { panic!() };
+        assert!((watts[1] - 2.4e-10).abs() < 1e-22);
+    }
+
+    #[test]
+    fn settled_output_passes_and_one_short_of_its_rail_fails() {
+        let cell = xor2();
+        let task = Task::Screen { arc: 0, edge: Edge::Rise };
+        let good: Vec<Vec<f64>> = (0..10).map(|_| point(2e-10, 0.01, 1.19)).collect();
+        let Outcome::Screen(states) = interpret(task, &cell, 1.2, &good).unwrap() else { panic!() };
+        assert_eq!(states.len(), 2);
+        assert!((states[1][4].delay - 0.2).abs() < 1e-12);
+
+        let mut short = good.clone();
+        short[7] = point(2e-10, 0.0, 1.2 * 0.979);
+        let error = interpret(task, &cell, 1.2, &short).unwrap_err();
+        assert!(error.contains("step 7 (slew 2.5074 ns, load 0.001 pF)"), "{error}");
+        assert!(error.contains("exceeded its step count"), "{error}");
+
+        let mut wrong_start = good;
+        wrong_start[0] = point(2e-10, 0.03, 1.2);
+        assert!(interpret(task, &cell, 1.2, &wrong_start).unwrap_err().contains("starts at 0.0300 V"));
+    }
+
+    #[test]
+    fn capacitance_is_charge_over_swing_for_both_edges() {
+        let cell = xor2();
+        let values = [vec![-1.2e-15, 0.0, 1.2], vec![1.08e-15, 1.2, 0.0]];
+        let outcome = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &values).unwrap();
+        let Outcome::Capacitance { rise, fall } = outcome else { panic!() };
+        assert!((rise - 0.001).abs() < 1e-12 && (fall - 0.0009).abs() < 1e-12);
+
+        let backwards = [vec![1.2e-15, 0.0, 1.2], vec![1.08e-15, 1.2, 0.0]];
+        let error = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &backwards).unwrap_err();
+        assert!(error.contains("drew no charge"), "{error}");
+    }
+}

@@ -1,0 +1,19 @@
+// ============================================================================
+// charz : ngspice job runner and measurements
+// ============================================================================
+
+pub mod arcs;
+pub mod cell;
+pub mod corner;
+pub mod deck;
+pub mod grid;
+pub mod jobs;
+pub mod measure;
+pub mod pool;
+pub mod record;
+pub mod run;
+
+pub use arcs::{Arc, Edge, Sense};
+pub use cell::Cell;
+pub use corner::Corner;
+pub use run::{characterise, csv_path, Setup, Summary};

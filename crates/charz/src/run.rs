@@ -1,0 +1,184 @@
+// ============================================================================
+// run.rs : characterising cells at a corner through the worker pool
+// ============================================================================
+
+use std::fs;
+use std::io::Write;
+use std::path::{Path, PathBuf};
+
+use layout::CellSource;
+
+use crate::arcs::{slowest, Edge};
+use crate::cell::Cell;
+use crate::corner::Corner;
+use crate::deck::Models;
+use crate::jobs::{self, Context, Finished, Outcome, Task};
+use crate::pool;
+use crate::record::{self, Measured, Meta, Screen};
+
+pub struct Setup {
+    pub corner: Corner,
+    /// folder holding the kit
+    pub pdk_root: PathBuf,
+    /// reads extracted/, writes char/
+    pub build: PathBuf,
+    pub workers: usize,
+    /// ngspice, or a program that stands in for it: a name on PATH or an absolute path.
+    pub ngspice: PathBuf,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Summary {
+    pub cell: String,
+    pub jobs: usize,
+    pub cpu_seconds: f64,
+    pub csv: PathBuf,
+}
+
+pub fn csv_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("char").join(corner).join(format!("{cell}.csv"))
+}
+
+pub fn netlist_path(build: &Path, cell: &str) -> PathBuf {
+    build.join("extracted").join(format!("{cell}.spice"))
+}
+
+/// Jobs of a cell: two per arc and output edge (a screen, then a table), one
+/// per input and one for leakage.
+fn job_count(cell: &Cell) -> usize {
+    4 * cell.arcs.len() + cell.inputs.len() + 1
+}
+
+struct Progress {
+    remaining: usize,
+    jobs: usize,
+    cpu_seconds: f64,
+    measured: Measured,
+}
+
+/// Characterises every cell at the setup's corner and writes each one's raw
+/// measurements once all its jobs have succeeded. The first failure ends the
+/// run; a failed cell has no file, and an older one of it is removed.
+pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary>, String> {
+    let corner = &setup.corner;
+    let setup_error = |cells: &[&str], message: String| {
+        for cell in cells {
+            remove_csv(setup, cell);
+        }
+        format!("{} {} setup: {message}", cells.join(" "), corner.name)
+    };
+    let names: Vec<&str> = sources.iter().map(|s| s.name.as_str()).collect();
+    let pdk_root = fs::canonicalize(&setup.pdk_root)
+        .map_err(|e| setup_error(&names, format!("PDK_ROOT {}: {e}", setup.pdk_root.display())))?;
+    let models = Models::load(&pdk_root, &corner.process).map_err(|e| setup_error(&names, e))?;
+    let cells = sources
+        .iter()
+        .map(|source| {
+            Cell::plan(source, &netlist_path(&setup.build, &source.name)).map_err(|e| setup_error(&[&source.name], e))
+        })
+        .collect::<Result<Vec<Cell>, String>>()?;
+    let context = Context { corner, models: &models, pdk_root: &pdk_root, ngspice: &setup.ngspice };
+
+    let mut jobs = Vec::new();
+    let mut progress = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        for arc in 0..cell.arcs.len() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                jobs.push((index, Task::Screen { arc, edge }));
+            }
+        }
+        jobs.extend((0..cell.inputs.len()).map(|input| (index, Task::Capacitance { input })));
+        jobs.push((index, Task::Leakage));
+        progress.push(Progress { remaining: job_count(cell), jobs: 0, cpu_seconds: 0.0, measured: Measured::default() });
+    }
+    let total: usize = cells.iter().map(job_count).sum();
+    let mut finished = 0;
+    let mut summaries = Vec::new();
+    bar(0, total);
+
+    // a failed job's cell loses its older file at once, also when the failure
+    // comes from a job that was still running after the first one
+    let job_error = |cell: &Cell, task: Task, message: String| {
+        remove_csv(setup, &cell.name);
+        format!("{} {} {}: {message}", cell.name, corner.name, task.name(cell))
+    };
+    let result = pool::run(
+        jobs,
+        setup.workers,
+        |&(index, task)| {
+            let cell = &cells[index];
+            let folder = jobs::folder(&setup.build, &corner.name, &cell.name, &task.name(cell));
+            jobs::execute(task, cell, &folder, &context).map_err(|e| job_error(cell, task, e))
+        },
+        |(index, task), result| {
+            let cell = &cells[index];
+            let Finished { outcome, cpu_seconds } = result?;
+            finished += 1;
+            bar(finished, total);
+
+            let state = &mut progress[index];
+            state.remaining -= 1;
+            state.jobs += 1;
+            state.cpu_seconds += cpu_seconds;
+            let follow = collect(task, outcome, &mut state.measured).map_err(|e| job_error(cell, task, e))?;
+            if state.remaining == 0 {
+                summaries.push(save(cell, setup, state).map_err(|e| job_error(cell, task, e))?);
+            }
+            Ok(follow.into_iter().map(|task| (index, task)).collect())
+        },
+    );
+    eprintln!();
+
+    result.map_err(|errors| errors.join("\n"))?;
+    summaries.sort_by_key(|s| names.iter().position(|n| *n == s.cell));
+    Ok(summaries)
+}
+
+/// Files a job's outcome; a screen names the table job that follows it.
+fn collect(task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<Task>, String> {
+    match (task, outcome) {
+        (Task::Screen { arc, edge }, Outcome::Screen(points)) => {
+            let delays: Vec<Vec<f64>> = points.iter().map(|state| state.iter().map(|p| p.delay).collect()).collect();
+            let state = slowest(&delays).ok_or("no sensitising state was screened")?;
+            measured.screens.insert((arc, edge), Screen { points, slowest: state });
+            Ok(vec![Task::Table { arc, edge, state }])
+        }
+        (Task::Table { arc, edge, .. }, Outcome::Table(points)) => {
+            measured.tables.insert((arc, edge), points);
+            Ok(vec![])
+        }
+        (Task::Capacitance { input }, Outcome::Capacitance { rise, fall }) => {
+            measured.capacitances.insert(input, (rise, fall));
+            Ok(vec![])
+        }
+        (Task::Leakage, Outcome::Leakage(watts)) => {
+            measured.leakage = watts;
+            Ok(vec![])
+        }
+        (task, _) => Err(format!("job {task:?} gave an outcome of another kind")),
+    }
+}
+
+fn save(cell: &Cell, setup: &Setup, progress: &Progress) -> Result<Summary, String> {
+    let meta = Meta { corner: &setup.corner, jobs: progress.jobs, cpu_seconds: progress.cpu_seconds };
+    let text = record::write(cell, &meta, &progress.measured)?;
+    let path = csv_path(&setup.build, &setup.corner.name, &cell.name);
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    views::write_atomic(&path, text.as_bytes()).map_err(|e| format!("{}: {e}", path.display()))?;
+    Ok(Summary { cell: cell.name.clone(), jobs: progress.jobs, cpu_seconds: progress.cpu_seconds, csv: path })
+}
+
+fn remove_csv(setup: &Setup, cell: &str) {
+    let _ = fs::remove_file(csv_path(&setup.build, &setup.corner.name, cell));
+}
+
+/// `[########..........] 12/40 jobs` on stderr, redrawn in place.
+fn bar(done: usize, total: usize) {
+    const WIDTH: usize = 30;
+    let filled = (WIDTH * done).checked_div(total).unwrap_or(WIDTH);
+    let mut stderr = std::io::stderr();
+    let _ = write!(stderr, "\r[{}{}] {done}/{total} jobs", "#".repeat(filled), ".".repeat(WIDTH - filled));
+    let _ = stderr.flush();
+}

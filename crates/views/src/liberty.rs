@@ -1,0 +1,844 @@
+// ============================================================================
+// liberty.rs : Liberty of one corner, per cell and merged
+// ============================================================================
+
+use std::collections::BTreeMap;
+
+use layout::expr::{self, Expr};
+use layout::{CellSource, Direction};
+
+use crate::generated;
+use crate::measurements::{Arc, Measurements, Quantity, Sense, Table, LOADS, SLEWS};
+use crate::verilog::{functions, port_names};
+
+/// bedge's own names, since the kit's stand for its 7 x 7 index
+pub const DELAY_TEMPLATE: &str = "TIMING_DELAY_5x5";
+pub const POWER_TEMPLATE: &str = "POWER_5x5";
+
+/// Pin limits as the kit's Liberty gives them for its _1 cells.
+const MIN_CAPACITANCE_PF: f64 = 0.001;
+const MAX_CAPACITANCE_PF: f64 = 0.3;
+const MAX_TRANSITION_NS:  f64 = 2.5074;
+
+/// The library's simple attributes around its nominal conditions, in the
+/// kit's order and with its values. The kit's wire-load models are left out.
+const BEFORE_CONDITIONS: [(&str, &str); 17] = [
+    ("delay_model",                   "table_lookup"),
+    ("current_unit",                  "\"1uA\""),
+    ("leakage_power_unit",            "\"1pW\""),
+    ("pulling_resistance_unit",       "\"1kohm\""),
+    ("time_unit",                     "\"1ns\""),
+    ("voltage_unit",                  "\"1V\""),
+    ("default_cell_leakage_power",    "0"),
+    ("default_fanout_load",           "1"),
+    ("default_inout_pin_cap",         "0.006"),
+    ("default_input_pin_cap",         "0.006"),
+    ("default_leakage_power_density", "0"),
+    ("default_max_capacitance",       "0.3"),
+    ("default_max_fanout",            "8"),
+    ("default_max_transition",        "2.5074"),
+    ("default_output_pin_cap",        "0"),
+    ("input_threshold_pct_fall",      "50"),
+    ("input_threshold_pct_rise",      "50"),
+];
+
+const AFTER_CONDITIONS: [(&str, &str); 7] = [
+    ("output_threshold_pct_fall",     "50"),
+    ("output_threshold_pct_rise",     "50"),
+    ("slew_derate_from_library",      "1"),
+    ("slew_lower_threshold_pct_fall", "20"),
+    ("slew_lower_threshold_pct_rise", "20"),
+    ("slew_upper_threshold_pct_fall", "80"),
+    ("slew_upper_threshold_pct_rise", "80"),
+];
+
+/// The kit gives process 1 at every corner.
+const PROCESS: &str = "1";
+
+pub fn library_name(corner: &str) -> String {
+    format!("bedge_{corner}")
+}
+
+// ----------------------------------------------------------------------------
+// Library
+// ----------------------------------------------------------------------------
+
+/// A whole Liberty file of one cell at the corner of its measurements.
+pub fn write(source: &CellSource, area_um2: f64, measurements: &Measurements) -> Result<String, String> {
+    let meta = &measurements.meta;
+    let cell = cell(source, area_um2, measurements)?;
+    Ok(format!("/* {} */\n{}{cell}}}\n", generated("liberty"), header(&meta.corner, meta.vdd, meta.temp)))
+}
+
+/// The library group's opening line and everything before its first cell.
+pub fn header(corner: &str, vdd: f64, temp: f64) -> String {
+    let library = library_name(corner);
+    let (temp, vdd) = (number(temp), number(vdd));
+    let simple = |(name, value): &(&str, &str)| format!("  {name} : {value};\n");
+
+    // units, defaults and thresholds, with capacitive_load_unit second as in the kit
+    let mut text = format!("library ({library}) {{\n");
+    text += &simple(&BEFORE_CONDITIONS[0]);
+    text += "  capacitive_load_unit (1,pf);\n";
+    text += &BEFORE_CONDITIONS[1..].iter().map(simple).collect::<String>();
+    text += &simple(&("nom_process", PROCESS));
+    text += &simple(&("nom_temperature", &temp));
+    text += &simple(&("nom_voltage", &vdd));
+    text += &AFTER_CONDITIONS.iter().map(simple).collect::<String>();
+
+    // conditions
+    text += &format!("  operating_conditions ({library}) {{\n");
+    text += &format!("    process : {PROCESS};\n    temperature : {temp};\n    voltage : {vdd};\n  }}\n");
+    text += &format!("  default_operating_conditions : {library};\n");
+
+    // templates
+    let index = format!("    index_1 (\"{}\");\n    index_2 (\"{}\");\n", row(&SLEWS), row(&LOADS));
+    text += &format!("  power_lut_template ({POWER_TEMPLATE}) {{\n");
+    text += "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n";
+    text += &format!("{index}  }}\n");
+    text += &format!("  lu_table_template ({DELAY_TEMPLATE}) {{\n");
+    text += "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n";
+    text += &format!("{index}  }}\n");
+    text
+}
+
+/// One library of the corner holding every cell of the per-cell files,
+/// whose headers must agree.
+pub fn merge(corner: &str, files: &[(String, String)]) -> Result<String, String> {
+    let first_line = format!("/* {} */", generated("liberty"));
+    let opening = format!("library ({}) {{", library_name(corner));
+    let mut common: Option<(&str, &str)> = None;
+    let mut names: BTreeMap<&str, &str> = BTreeMap::new();
+    let mut cells = String::new();
+
+    for (origin, text) in files {
+        let Some(body) = text.strip_prefix(&first_line).and_then(|rest| rest.strip_prefix('\n')) else {
+            return Err(format!("{origin}: the first line is not '{first_line}'"));
+        };
+        if body.lines().next() != Some(opening.as_str()) {
+            return Err(format!("{origin}: the second line is not '{opening}'"));
+        }
+        let start = body.find("\n  cell (").ok_or(format!("{origin}: no cell group"))? + 1;
+        let end = body.strip_suffix("\n}\n").ok_or(format!("{origin}: the library group does not end the file"))?.len() + 1;
+        let (header, group) = (&body[..start], &body[start..end]);
+
+        match common {
+            None => common = Some((origin, header)),
+            Some((first, expected)) if expected != header => {
+                return Err(format!("{origin}: the library header differs from that of {first}"));
+            }
+            Some(_) => {}
+        }
+        let name = group["  cell (".len()..].split(')').next().unwrap_or_default();
+        if group.matches("\n  cell (").count() > 0 || !group.ends_with("\n  }\n") {
+            return Err(format!("{origin}: expected one cell group"));
+        }
+        if let Some(first) = names.insert(name, origin) {
+            return Err(format!("{origin}: cell {name} is also in {first}"));
+        }
+        cells += group;
+    }
+
+    let (_, header) = common.ok_or("no cell to merge")?;
+    Ok(format!("/* {} */\n{header}{cells}}}\n", generated("merge")))
+}
+
+// ----------------------------------------------------------------------------
+// Cell
+// ----------------------------------------------------------------------------
+
+/// The cell group, from the source's pins and functions and the
+/// measurements of one corner.
+pub fn cell(source: &CellSource, area_um2: f64, measurements: &Measurements) -> Result<String, String> {
+    let name = &source.name;
+    let origin = &measurements.origin;
+    let meta = &measurements.meta;
+    if meta.cell != *name {
+        return Err(format!("{origin}: measurements of cell {}, not {name}", meta.cell));
+    }
+    let (vdd, temp) = corner_conditions(&meta.corner).map_err(|e| format!("{origin}: {e}"))?;
+    if (meta.vdd - vdd).abs() > 1e-9 || meta.temp != temp {
+        return Err(format!(
+            "{origin}: vdd {} V and temp {} C are not those of corner {} ({vdd} V, {temp} C)",
+            meta.vdd, meta.temp, meta.corner
+        ));
+    }
+    if !(area_um2.is_finite() && area_um2 > 0.0) {
+        return Err(format!("{name}: area {area_um2} um^2"));
+    }
+
+    let functions = functions(source)?;
+    let arcs = timing_arcs(source, &functions, measurements)?;
+    let inputs = port_names(source, Direction::Input);
+    let leakages = leakage_states(&inputs, measurements)?;
+    for pin in measurements.capacitances.keys() {
+        if !inputs.contains(&pin.as_str()) {
+            return Err(format!("{origin}: capacitance of {pin}, which is not an input of {name}"));
+        }
+    }
+
+    let mut text = format!("  cell ({name}) {{\n    area : {};\n", number(area_um2));
+    let mean = leakages.iter().map(|(_, value)| value).sum::<f64>() / leakages.len() as f64;
+    text += &format!("    cell_leakage_power : {};\n", number(mean));
+    for (when, value) in &leakages {
+        text += &format!("    leakage_power () {{\n      value : {};\n      when : \"{when}\";\n    }}\n", number(*value));
+    }
+
+    for port in source.ordered_ports() {
+        let pin = &port.name;
+        match port.direction {
+            Direction::Output => {
+                text += &format!("    pin ({pin}) {{\n      direction : \"output\";\n");
+                text += &format!("      function : \"{}\";\n", function_text(&functions[pin]));
+                text += &format!("      min_capacitance : {};\n", number(MIN_CAPACITANCE_PF));
+                text += &format!("      max_capacitance : {};\n", number(MAX_CAPACITANCE_PF));
+                let own: Vec<&Arc> = arcs.iter().copied().filter(|arc| arc.output == *pin).collect();
+                for arc in &own {
+                    text += &format!("      timing () {{\n        related_pin : \"{}\";\n", arc.related);
+                    text += &format!("        timing_sense : {};\n        timing_type : combinational;\n", arc.sense.name());
+                    for quantity in [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition] {
+                        text += &table(quantity.name(), DELAY_TEMPLATE, arc.table(quantity));
+                    }
+                    text += "      }\n";
+                }
+                for arc in &own {
+                    text += &format!("      internal_power () {{\n        related_pin : \"{}\";\n", arc.related);
+                    text += &table("rise_power", POWER_TEMPLATE, arc.table(Quantity::RiseEnergy));
+                    text += &table("fall_power", POWER_TEMPLATE, arc.table(Quantity::FallEnergy));
+                    text += "      }\n";
+                }
+                text += "    }\n";
+            }
+            Direction::Input => {
+                let capacitance = measurements.capacitances.get(pin).ok_or(format!("{origin}: no capacitance of input {pin}"))?;
+                text += &format!("    pin ({pin}) {{\n      direction : \"input\";\n");
+                text += &format!("      max_transition : {};\n", number(MAX_TRANSITION_NS));
+                text += &format!("      capacitance : {};\n", number((capacitance.rise + capacitance.fall) / 2.0));
+                text += &format!("      rise_capacitance : {};\n", number(capacitance.rise));
+                text += &format!("      fall_capacitance : {};\n", number(capacitance.fall));
+                text += "    }\n";
+            }
+            // the kit's Liberty has no supply pins
+            Direction::Power | Direction::Ground => {}
+        }
+    }
+    text += "  }\n";
+    Ok(text)
+}
+
+/// The arc of every input that each output depends on, outputs and inputs
+/// in port order. The measured sense must be the function's, since the
+/// timing group carries no when and so stands for every side state.
+pub(crate) fn timing_arcs<'a>(
+    source: &CellSource,
+    functions: &BTreeMap<String, Expr>,
+    measurements: &'a Measurements,
+) -> Result<Vec<&'a Arc>, String> {
+    let origin = &measurements.origin;
+    let inputs = port_names(source, Direction::Input);
+    let mut arcs = Vec::new();
+
+    for output in port_names(source, Direction::Output) {
+        for &input in &inputs {
+            let sense = function_sense(&functions[output], input, &inputs);
+            match (sense, measurements.arc(output, input)) {
+                (Some(sense), Some(arc)) if arc.sense == sense => arcs.push(arc),
+                (Some(sense), Some(arc)) => {
+                    return Err(format!(
+                        "{origin}:{}: arc {input} -> {output} is {}, but the function of {output} makes it {}",
+                        arc.line,
+                        arc.sense.name(),
+                        sense.name()
+                    ));
+                }
+                (Some(_), None) => return Err(format!("{origin}: no arc {input} -> {output}")),
+                (None, _) => {}
+            }
+        }
+    }
+
+    if let Some(arc) = measurements.arcs.iter().find(|arc| !arcs.iter().any(|a| std::ptr::eq(*a, *arc))) {
+        return Err(format!(
+            "{origin}:{}: arc {} -> {}: {} has no output {} that depends on input {}",
+            arc.line, arc.related, arc.output, source.name, arc.output, arc.related
+        ));
+    }
+    Ok(arcs)
+}
+
+/// How an output follows one input over every state of the others; None
+/// where it does not depend on it.
+pub fn function_sense(function: &Expr, input: &str, inputs: &[&str]) -> Option<Sense> {
+    let others: Vec<&str> = inputs.iter().copied().filter(|name| *name != input).collect();
+    let (mut rises, mut falls) = (false, false);
+    for state in 0..1u32 << others.len() {
+        let value = |level: bool| {
+            function.eval(&|name| {
+                if name == input {
+                    level
+                } else {
+                    others.iter().position(|other| *other == name).is_some_and(|k| state >> k & 1 == 1)
+                }
+            })
+        };
+        match (value(false), value(true)) {
+            (false, true) => rises = true,
+            (true, false) => falls = true,
+            _ => {}
+        }
+    }
+    match (rises, falls) {
+        (true, false) => Some(Sense::PositiveUnate),
+        (false, true) => Some(Sense::NegativeUnate),
+        (true, true) => Some(Sense::NonUnate),
+        (false, false) => None,
+    }
+}
+
+/// Leakage of every full input state, one row each, in the file's order.
+fn leakage_states(inputs: &[&str], measurements: &Measurements) -> Result<Vec<(String, f64)>, String> {
+    let origin = &measurements.origin;
+    let mut parsed = Vec::new();
+    for leakage in &measurements.leakages {
+        let when = expr::parse(&leakage.when).map_err(|e| format!("{origin}: leakage state '{}': {e}", leakage.when))?;
+        if let Some(name) = when.inputs().into_iter().find(|name| !inputs.contains(&name.as_str())) {
+            return Err(format!("{origin}: leakage state '{}' names {name}, which is not an input", leakage.when));
+        }
+        parsed.push(when);
+    }
+
+    let mut covered = vec![Vec::new(); parsed.len()];
+    for state in 0..1u32 << inputs.len() {
+        let level = |name: &str| inputs.iter().position(|input| *input == name).is_some_and(|k| state >> k & 1 == 1);
+        let matching: Vec<usize> = (0..parsed.len()).filter(|&k| parsed[k].eval(&level)).collect();
+        let describe = || inputs.iter().map(|name| if level(name) { name.to_string() } else { format!("!{name}") }).collect::<Vec<_>>().join("&");
+        match matching[..] {
+            [k] => covered[k].push(state),
+            [] => return Err(format!("{origin}: no leakage of state {}", describe())),
+            [first, second, ..] => {
+                return Err(format!(
+                    "{origin}: leakage states '{}' and '{}' both hold in {}",
+                    measurements.leakages[first].when,
+                    measurements.leakages[second].when,
+                    describe()
+                ));
+            }
+        }
+    }
+    if let Some(k) = covered.iter().position(|states| states.len() != 1) {
+        return Err(format!("{origin}: leakage state '{}' is not one full input state", measurements.leakages[k].when));
+    }
+
+    Ok(measurements.leakages.iter().map(|leakage| (leakage.when.clone(), leakage.value)).collect())
+}
+
+/// Supply and temperature that a corner's name gives: typ_1p20V_25C is
+/// 1.2 V and 25 C, m40C is -40 C.
+pub fn corner_conditions(corner: &str) -> Result<(f64, f64), String> {
+    let unknown = || format!("corner name '{corner}' is not PROCESS_VOLTSV_TEMPC");
+    let [_, volts, temp] = corner.split('_').collect::<Vec<_>>()[..] else { return Err(unknown()) };
+    let volts: f64 = volts.strip_suffix('V').map(|v| v.replacen('p', ".", 1)).and_then(|v| v.parse().ok()).ok_or_else(unknown)?;
+    let temp = temp.strip_suffix('C').ok_or_else(unknown)?;
+    let temp: f64 = match temp.strip_prefix('m') {
+        Some(below) => below.parse::<f64>().map(|t| -t),
+        None => temp.parse(),
+    }
+    .map_err(|_| unknown())?;
+    Ok((volts, temp))
+}
+
+// ----------------------------------------------------------------------------
+// Text
+// ----------------------------------------------------------------------------
+
+/// Liberty's Boolean syntax, every binary operation in parentheses.
+pub fn function_text(function: &Expr) -> String {
+    match function {
+        Expr::Var(name) => name.clone(),
+        Expr::Not(a) => format!("!{}", function_text(a)),
+        Expr::And(a, b) => format!("({}&{})", function_text(a), function_text(b)),
+        Expr::Xor(a, b) => format!("({}^{})", function_text(a), function_text(b)),
+        Expr::Or(a, b) => format!("({}|{})", function_text(a), function_text(b)),
+    }
+}
+
+fn table(group: &str, template: &str, values: &Table) -> String {
+    let mut text = format!("        {group} ({template}) {{\n");
+    text += &format!("          index_1 (\"{}\");\n          index_2 (\"{}\");\n", row(&SLEWS), row(&LOADS));
+    text += "          values ( \\\n";
+    let rows: Vec<String> = values.iter().map(|values| format!("            \"{}\"", row(values))).collect();
+    text += &rows.join(", \\\n");
+    text += " \\\n          );\n        }\n";
+    text
+}
+
+fn row(values: &[f64]) -> String {
+    values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", ")
+}
+
+/// Six significant digits, as C's %g prints them and the kit's Liberty
+/// shows them.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let scientific = format!("{value:.5e}");
+    let (mantissa, exponent) = scientific.split_once('e').expect("Rust's exponent format");
+    let exponent: i32 = exponent.parse().expect("Rust's exponent format");
+    if !(-4..6).contains(&exponent) {
+        let sign = if exponent < 0 { '-' } else { '+' };
+        format!("{}e{sign}{:02}", trim(mantissa), exponent.abs())
+    } else {
+        let decimals = (5 - exponent) as usize;
+        trim(&format!("{value:.decimals$}")).to_string()
+    }
+}
+
+fn trim(text: &str) -> &str {
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.')
+    } else {
+        text
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measurements::synthetic::{self, text};
+    use crate::measurements::{self, PinCapacitance};
+    use liberty_parser::liberty::Group;
+    use liberty_parser::Value;
+
+    const TYPICAL: &str = "typ_1p20V_25C";
+    const SLOW: &str = "slow_1p08V_125C";
+    const ORIGIN: &str = "build/char/typ_1p20V_25C/be_xor3_test.csv";
+
+    fn xor3_source() -> CellSource {
+        let mut source = CellSource::new("be_xor3_test");
+        source
+            .port("X", Direction::Output)
+            .port("A", Direction::Input)
+            .port("B", Direction::Input)
+            .port("C", Direction::Input)
+            .port("VDD", Direction::Power)
+            .port("VSS", Direction::Ground)
+            .function("X", "A ^ B ^ C");
+        source
+    }
+
+    fn inverter_source() -> CellSource {
+        let mut source = CellSource::new("be_inv_test");
+        source
+            .port("VSS", Direction::Ground)
+            .port("A", Direction::Input)
+            .port("X", Direction::Output)
+            .port("VDD", Direction::Power)
+            .function("X", "!A");
+        source
+    }
+
+    fn xor3(corner: &str, vdd: f64, temp: f64) -> Measurements {
+        measurements::parse(&text(&synthetic::xor3(corner, vdd, temp)), ORIGIN).unwrap()
+    }
+
+    fn typical() -> Measurements {
+        xor3(TYPICAL, 1.2, 25.0)
+    }
+
+    fn edited(edit: impl FnOnce(&mut Vec<String>)) -> Measurements {
+        let mut lines = synthetic::xor3(TYPICAL, 1.2, 25.0);
+        edit(&mut lines);
+        measurements::parse(&text(&lines), ORIGIN).unwrap()
+    }
+
+    fn read_back(text: &str) -> Group {
+        let mut libraries = liberty_parser::parse_lib(text).unwrap_or_else(|e| {
+            let message = format!("{e:?}");
+            panic!("not read: {}", &message[..message.len().min(400)])
+        });
+        assert_eq!(libraries.len(), 1);
+        libraries.0.remove(0)
+    }
+
+    fn float(group: &Group, name: &str) -> f64 {
+        group.simple_attribute(name).unwrap_or_else(|| panic!("{} has no {name}", group.name)).float()
+    }
+
+    fn string(group: &Group, name: &str) -> String {
+        group.simple_attribute(name).unwrap_or_else(|| panic!("{} has no {name}", group.name)).string()
+    }
+
+    fn close(written: f64, expected: f64) -> bool {
+        (written - expected).abs() <= 5e-6 * expected.abs()
+    }
+
+    fn table_values(group: &Group, name: &str) -> Vec<Vec<f64>> {
+        let table = group.iter_subgroups_of_type(name).next().unwrap_or_else(|| panic!("no {name}"));
+        assert_eq!(table.complex_attribute("index_1").unwrap()[0].float_group(), SLEWS);
+        assert_eq!(table.complex_attribute("index_2").unwrap()[0].float_group(), LOADS);
+        table.complex_attribute("values").unwrap().iter().map(Value::float_group).collect()
+    }
+
+    // ---- numbers and names
+
+    #[test]
+    fn numbers_as_the_kit_prints_them() {
+        for (value, text) in [
+            (0.0807687, "0.0807687"),
+            (1.27008e6, "1.27008e+06"),
+            (0.01011, "0.01011"),
+            (2.5074, "2.5074"),
+            (1.0e-5, "1e-05"),
+            (25.0, "25"),
+            (-40.0, "-40"),
+            (0.3, "0.3"),
+            (14.5152, "14.5152"),
+            (-0.001234567, "-0.00123457"),
+            (9.9999996, "10"),
+            (123456.7, "123457"),
+            (0.0, "0"),
+        ] {
+            assert_eq!(number(value), text, "{value}");
+        }
+    }
+
+    #[test]
+    fn conditions_from_corner_names() {
+        assert_eq!(corner_conditions(TYPICAL), Ok((1.2, 25.0)));
+        assert_eq!(corner_conditions(SLOW), Ok((1.08, 125.0)));
+        assert_eq!(corner_conditions("fast_1p32V_m40C"), Ok((1.32, -40.0)));
+        for garbled in ["typ", "typ_1p20_25C", "typ_1p20V_25", "typ_1p20V_25C_x", "typ_1pxV_25C", "typ_1p20V_mC"] {
+            assert!(corner_conditions(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn functions_in_liberty_syntax() {
+        for (source, liberty) in [("A ^ B ^ C", "((A^B)^C)"), ("!(A & B) | C", "(!(A&B)|C)"), ("!A", "!A")] {
+            assert_eq!(function_text(&expr::parse(source).unwrap()), liberty);
+        }
+    }
+
+    #[test]
+    fn senses_from_functions() {
+        let inputs = ["A", "B", "C"];
+        for (function, input, sense) in [
+            ("A & B", "A", Some(Sense::PositiveUnate)),
+            ("!(A & B)", "B", Some(Sense::NegativeUnate)),
+            ("A ^ B ^ C", "C", Some(Sense::NonUnate)),
+            ("A & B", "C", None),
+            ("A | !A & B", "A", Some(Sense::PositiveUnate)),
+            ("A & !A | B", "A", None),
+        ] {
+            assert_eq!(function_sense(&expr::parse(function).unwrap(), input, &inputs), sense, "{function} {input}");
+        }
+    }
+
+    // ---- header against the kit
+
+    fn kit_header(corner: &str) -> Group {
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds the kit");
+        let path = std::path::Path::new(&root)
+            .join(tech::KIT_NAME)
+            .join(format!("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"));
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+        let header = &text[..text.find("\n  cell (").expect("a cell in the kit's Liberty")];
+
+        // the parser cannot read the wire-load selection, which bedge leaves out
+        let start = header.find("\n  wire_load_selection (").expect("the kit's wire-load selection");
+        let end = start + header[start..].find("\n  }").expect("its end") + "\n  }".len();
+        read_back(&format!("{}{}\n}}\n", &header[..start], &header[end..]))
+    }
+
+    #[test]
+    fn header_follows_the_kit_at_both_corners() {
+        for (corner, vdd, temp) in [(TYPICAL, 1.2, 25.0), (SLOW, 1.08, 125.0)] {
+            let kit = kit_header(corner);
+            let ours = read_back(&format!("{}}}\n", header(corner, vdd, temp)));
+            assert_eq!(ours.name, format!("bedge_{corner}"));
+
+            for (name, value) in ours.iter_simple_attributes() {
+                let expected = match name.as_str() {
+                    "default_operating_conditions" => Value::Expression(ours.name.clone()),
+                    _ => kit.simple_attribute(name).unwrap_or_else(|| panic!("the kit has no {name}")).clone(),
+                };
+                assert_eq!(*value, expected, "{corner} {name}");
+            }
+            assert_eq!(ours.iter_simple_attributes().count(), 28);
+            assert_eq!(ours.complex_attribute("capacitive_load_unit"), kit.complex_attribute("capacitive_load_unit"));
+
+            let conditions = ours.iter_subgroups_of_type("operating_conditions").next().unwrap();
+            assert_eq!(conditions.name, ours.name);
+            let kit_conditions = kit.iter_subgroups_of_type("operating_conditions").next().unwrap();
+            assert_eq!(conditions.attributes, kit_conditions.attributes, "{corner}");
+
+            // own names, the kit's variables, an index drawn from the kit's
+            for (template, name, kit_name) in [
+                ("power_lut_template", POWER_TEMPLATE, "POWER_7x7ds1"),
+                ("lu_table_template",  DELAY_TEMPLATE, "TIMING_DELAY_7x7ds1"),
+            ] {
+                let groups: Vec<&Group> = ours.iter_subgroups_of_type(template).collect();
+                assert_eq!(groups.len(), 1, "{corner} {template}");
+                let group = groups[0];
+                assert_eq!(group.name, name);
+                assert!(kit.iter_subgroups().all(|g| g.name != name), "{corner}: the kit has a {name}");
+                let kit_group = kit.iter_subgroups_of_type(template).find(|g| g.name == kit_name).unwrap();
+                for variable in ["variable_1", "variable_2"] {
+                    assert_eq!(group.simple_attribute(variable), kit_group.simple_attribute(variable), "{corner} {template} {variable}");
+                }
+                for (index, values) in [("index_1", &SLEWS[..]), ("index_2", &LOADS[..])] {
+                    let own = group.complex_attribute(index).unwrap()[0].float_group();
+                    let kit_values = kit_group.complex_attribute(index).unwrap()[0].float_group();
+                    assert_eq!(own, values, "{corner} {template} {index}");
+                    assert!(own.iter().all(|v| kit_values.contains(v)), "{corner} {template} {index}: {own:?} against {kit_values:?}");
+                    assert_eq!((own.first(), own.last()), (kit_values.first(), kit_values.last()), "{corner} {template} {index}");
+                }
+                assert_eq!(group.attributes.len(), 4, "{corner} {template}");
+            }
+        }
+    }
+
+    // ---- cells read back
+
+    #[test]
+    fn every_table_value_reads_back_as_measured() {
+        let measured = typical();
+        let text = write(&xor3_source(), 34.4736, &measured).unwrap();
+        assert!(text.starts_with("/* Generated by bedge liberty; do not edit. */\nlibrary (bedge_typ_1p20V_25C) {\n"));
+
+        let library = read_back(&text);
+        let cell = library.get_cell("be_xor3_test").unwrap();
+        let pin = cell.get_pin("X").unwrap();
+        assert_eq!(string(pin, "direction"), "output");
+        assert_eq!(string(pin, "function"), "((A^B)^C)");
+        assert_eq!(float(pin, "max_capacitance"), 0.3);
+
+        let timings: Vec<&Group> = pin.iter_subgroups_of_type("timing").collect();
+        let powers: Vec<&Group> = pin.iter_subgroups_of_type("internal_power").collect();
+        assert_eq!((timings.len(), powers.len()), (3, 3));
+        for (k, input) in ["A", "B", "C"].into_iter().enumerate() {
+            let timing = timings[k];
+            assert_eq!(string(timing, "related_pin"), input);
+            assert_eq!(timing.simple_attribute("timing_sense"), Some(&Value::Expression("non_unate".to_string())));
+            assert_eq!(timing.simple_attribute("timing_type"), Some(&Value::Expression("combinational".to_string())));
+            assert!(timing.simple_attribute("when").is_none());
+            assert_eq!(string(powers[k], "related_pin"), input);
+
+            let groups = [
+                (timing, "cell_rise", Quantity::CellRise),
+                (timing, "rise_transition", Quantity::RiseTransition),
+                (timing, "cell_fall", Quantity::CellFall),
+                (timing, "fall_transition", Quantity::FallTransition),
+                (powers[k], "rise_power", Quantity::RiseEnergy),
+                (powers[k], "fall_power", Quantity::FallEnergy),
+            ];
+            for (group, name, quantity) in groups {
+                let values = table_values(group, name);
+                assert_eq!(values.len(), SLEWS.len());
+                for (i, row) in values.iter().enumerate() {
+                    assert_eq!(row.len(), LOADS.len());
+                    for (j, value) in row.iter().enumerate() {
+                        let expected = synthetic::value(quantity, k, i, j);
+                        assert!(close(*value, expected), "{input} {name} [{i}][{j}]: {value} against {expected}");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn area_pins_capacitance_and_leakage_read_back() {
+        let text = write(&xor3_source(), 34.4736, &typical()).unwrap();
+        let library = read_back(&text);
+        let cell = library.get_cell("be_xor3_test").unwrap();
+        assert_eq!(float(cell, "area"), 34.4736);
+        assert!(cell.simple_attribute("dont_use").is_none());
+
+        // pins in CDL order, no supplies
+        let pins: Vec<&str> = cell.iter_pins().map(|p| p.name.as_str()).collect();
+        assert_eq!(pins, ["X", "A", "B", "C"]);
+        for (p, name) in ["A", "B", "C"].into_iter().enumerate() {
+            let pin = cell.get_pin(name).unwrap();
+            let (rise, fall) = (synthetic::capacitance(p, false), synthetic::capacitance(p, true));
+            assert_eq!(string(pin, "direction"), "input");
+            assert_eq!(float(pin, "max_transition"), 2.5074);
+            assert!(close(float(pin, "rise_capacitance"), rise));
+            assert!(close(float(pin, "fall_capacitance"), fall));
+            assert!(close(float(pin, "capacitance"), (rise + fall) / 2.0));
+        }
+
+        // 100 + 7.5 k pW for k = 0 to 7, mean 126.25 pW
+        assert_eq!(float(cell, "cell_leakage_power"), 126.25);
+        let leakages: Vec<&Group> = cell.iter_subgroups_of_type("leakage_power").collect();
+        assert_eq!(leakages.len(), 8);
+        assert_eq!(string(leakages[5], "when"), "A&!B&C");
+        assert_eq!(float(leakages[5], "value"), 137.5);
+    }
+
+    #[test]
+    fn inverter_reads_back_with_a_negative_arc() {
+        let measured = measurements::parse(&text(&synthetic::inverter()), ORIGIN).unwrap();
+        let library = read_back(&write(&inverter_source(), 5.4432, &measured).unwrap());
+        let cell = library.get_cell("be_inv_test").unwrap();
+        let pin = cell.get_pin("X").unwrap();
+        assert_eq!(string(pin, "function"), "!A");
+        let timing = pin.iter_subgroups_of_type("timing").next().unwrap();
+        assert_eq!(timing.simple_attribute("timing_sense"), Some(&Value::Expression("negative_unate".to_string())));
+        assert!(close(table_values(timing, "cell_fall")[3][2], synthetic::value(Quantity::CellFall, 0, 3, 2)));
+        assert_eq!(cell.iter_pins().map(|p| p.name.as_str()).collect::<Vec<_>>(), ["X", "A"]);
+    }
+
+    #[test]
+    fn slow_corner_header_from_its_measurements() {
+        let library = read_back(&write(&xor3_source(), 34.4736, &xor3(SLOW, 1.08, 125.0)).unwrap());
+        assert_eq!(library.name, "bedge_slow_1p08V_125C");
+        assert_eq!(float(&library, "nom_voltage"), 1.08);
+        assert_eq!(float(&library, "nom_temperature"), 125.0);
+    }
+
+    // ---- refusals
+
+    fn refused(source: &CellSource, measured: &Measurements, words: &str) {
+        let error = write(source, 34.4736, measured).unwrap_err();
+        assert!(error.contains(words), "{error}");
+    }
+
+    #[test]
+    fn conditions_other_than_the_corner_fail() {
+        refused(&xor3_source(), &xor3(TYPICAL, 1.08, 25.0), "are not those of corner typ_1p20V_25C");
+        refused(&xor3_source(), &xor3(TYPICAL, 1.2, 125.0), "are not those of corner typ_1p20V_25C");
+        refused(&xor3_source(), &xor3("typical", 1.2, 25.0), "corner name 'typical'");
+    }
+
+    #[test]
+    fn measurements_of_another_cell_fail() {
+        let mut source = xor3_source();
+        source.name = "be_xor3_other".to_string();
+        refused(&source, &typical(), "measurements of cell be_xor3_test, not be_xor3_other");
+    }
+
+    #[test]
+    fn sense_other_than_the_function_fails_naming_the_line() {
+        let measured = edited(|lines| {
+            for line in lines.iter_mut().filter(|l| l.contains(",X,B,") && l.contains(",non_unate,")) {
+                *line = line.replace(",non_unate,", ",positive_unate,");
+            }
+        });
+        let line = measured.arc("X", "B").unwrap().line;
+        refused(&xor3_source(), &measured, &format!("{ORIGIN}:{line}: arc B -> X is positive_unate, but the function of X makes it non_unate"));
+    }
+
+    #[test]
+    fn missing_or_extra_arc_fails() {
+        let measured = edited(|lines| lines.retain(|l| !l.contains(",X,C,")));
+        refused(&xor3_source(), &measured, "no arc C -> X");
+
+        let mut source = xor3_source();
+        source.functions.clear();
+        source.function("X", "A ^ B");
+        source.ports.retain(|p| p.name != "C");
+        let measured = edited(|lines| {
+            lines.retain(|l| !l.starts_with("capacitance_") || !l.contains(",C,"));
+        });
+        refused(&source, &measured, "arc C -> X: be_xor3_test has no output X that depends on input C");
+    }
+
+    #[test]
+    fn capacitance_must_be_of_every_input_and_only_inputs() {
+        let measured = edited(|lines| lines.retain(|l| !l.starts_with("capacitance_") || !l.contains(",B,")));
+        refused(&xor3_source(), &measured, "no capacitance of input B");
+
+        let mut measured = typical();
+        measured.capacitances.insert("X".to_string(), PinCapacitance { rise: 0.002, fall: 0.002 });
+        refused(&xor3_source(), &measured, "capacitance of X, which is not an input");
+    }
+
+    #[test]
+    fn leakage_must_cover_each_input_state_once() {
+        let measured = edited(|lines| lines.retain(|l| !l.starts_with("leakage,,,A&B&C,")));
+        refused(&xor3_source(), &measured, "no leakage of state A&B&C");
+
+        let measured = edited(|lines| lines.push("leakage,,,A&B,,,,150".to_string()));
+        refused(&xor3_source(), &measured, "leakage states 'A&B&!C' and 'A&B' both hold in A&B&!C");
+
+        let measured = edited(|lines| {
+            lines.retain(|l| !l.starts_with("leakage,,,A&B&C,") && !l.starts_with("leakage,,,A&B&!C,"));
+            lines.push("leakage,,,A&B,,,,150".to_string());
+        });
+        refused(&xor3_source(), &measured, "leakage state 'A&B' is not one full input state");
+
+        let measured = edited(|lines| lines.push("leakage,,,A&B&C&D,,,,150".to_string()));
+        refused(&xor3_source(), &measured, "leakage state 'A&B&C&D' names D, which is not an input");
+    }
+
+    #[test]
+    fn area_that_is_not_positive_fails() {
+        for area in [0.0, -1.0, f64::NAN] {
+            assert!(write(&xor3_source(), area, &typical()).is_err(), "{area}");
+        }
+    }
+
+    // ---- merge
+
+    fn files() -> Vec<(String, String)> {
+        let inverter = measurements::parse(&text(&synthetic::inverter()), ORIGIN).unwrap();
+        vec![
+            ("be_xor3_test.lib".to_string(), write(&xor3_source(), 34.4736, &typical()).unwrap()),
+            ("be_inv_test.lib".to_string(), write(&inverter_source(), 5.4432, &inverter).unwrap()),
+        ]
+    }
+
+    #[test]
+    fn merge_holds_one_header_and_every_cell() {
+        let files = files();
+        let merged = merge(TYPICAL, &files).unwrap();
+        assert!(merged.starts_with("/* Generated by bedge merge; do not edit. */\nlibrary (bedge_typ_1p20V_25C) {\n"));
+        assert_eq!(merged.matches("library (").count(), 1);
+        assert_eq!(merged.matches("lu_table_template (").count(), 1);
+
+        let library = read_back(&merged);
+        let cells: Vec<&str> = library.iter_cells().map(|c| c.name.as_str()).collect();
+        assert_eq!(cells, ["be_xor3_test", "be_inv_test"]);
+        for (_, text) in &files {
+            let single = read_back(text);
+            let cell = single.iter_cells().next().unwrap();
+            assert_eq!(library.get_cell(&cell.name), Some(cell));
+        }
+    }
+
+    #[test]
+    fn merge_refuses_what_it_cannot_join() {
+        let files = files();
+        assert_eq!(merge(TYPICAL, &[]).unwrap_err(), "no cell to merge");
+
+        let error = merge(SLOW, &files).unwrap_err();
+        assert!(error.contains("is not 'library (bedge_slow_1p08V_125C) {'"), "{error}");
+
+        let mut other = files.clone();
+        other[1].1 = other[1].1.replace("nom_temperature : 25;", "nom_temperature : 26;");
+        assert_eq!(merge(TYPICAL, &other).unwrap_err(), "be_inv_test.lib: the library header differs from that of be_xor3_test.lib");
+
+        let mut other = files.clone();
+        other[1].1 = other[1].1.replacen("/* Generated by bedge liberty", "/* Generated elsewhere", 1);
+        assert!(merge(TYPICAL, &other).unwrap_err().starts_with("be_inv_test.lib: the first line"));
+
+        let twice = vec![files[0].clone(), ("copy.lib".to_string(), files[0].1.clone())];
+        assert_eq!(merge(TYPICAL, &twice).unwrap_err(), "copy.lib: cell be_xor3_test is also in be_xor3_test.lib");
+
+        let mut cut = files.clone();
+        let length = cut[0].1.len();
+        cut[0].1.truncate(length - 2);
+        assert!(merge(TYPICAL, &cut).unwrap_err().contains("does not end the file"));
+
+        let mut two = files.clone();
+        let inverter_cell = &files[1].1[files[1].1.find("  cell (").unwrap()..files[1].1.len() - 2];
+        let at = two[0].1.len() - 2;
+        two[0].1.insert_str(at, inverter_cell);
+        assert!(merge(TYPICAL, &two).unwrap_err().contains("expected one cell group"));
+    }
+}

@@ -2,7 +2,7 @@
 
 bedge is a library of IHP SG13G2 standard cells that sg13g2_stdcell does not have, and the Rust tool that draws, characterises and documents them. Every cell sits in the kit's CoreSite rows (0.48 x 3.78 um) beside the kit's own cells and is built from 1.2 V sg13_lv devices. The library's core is a pair of double-edge triggered flip-flops, and arithmetic cells complete it. The cells, corners and specification rows are listed in doc/spec.md.
 
-Each cell has one Rust source in cells/src/, which gives its ports, its logic function, its transistors and a symbolic placement of those transistors and their wires. `bedge draw` turns a source into GDS, a CDL schematic, LEF and a functional Verilog model. No cell of the kit is copied, and every rule value that the generator uses is traced to the kit's DRC deck in tech/sg13g2_rules.toml.
+Each cell has one Rust source in cells/src/, which gives its ports, its logic function, its transistors and a symbolic placement of those transistors and their wires. `bedge draw` turns a source into GDS, a CDL schematic and LEF. `bedge char` characterises the netlist that `signoff extract` writes, at the typical and slow corners, and `bedge liberty`, `bedge verilog` and `bedge sheet` write Liberty, the Verilog model with its timing and the datasheet from those measurements. `bedge merge` joins the views of all cells into the library files in build/views/. No cell of the kit is copied, and every rule value that the generator uses is traced to the kit's DRC deck in tech/sg13g2_rules.toml.
 
 ## 1 Use
 
@@ -10,10 +10,10 @@ Two commands serve on a fresh machine, from the repository's root:
 
 | Command | Result |
 |---|---|
-| `make` | builds every view of every cell that exists into build/ |
+| `make` | builds every view of every cell that exists into build/, and the datasheets into doc/datasheets/ |
 | `make check` | runs every test and sign-off, prints the pending list and the stage times |
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. The library files in views/ are committed. `make views` copies build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
 
 ## 2 Tools
 

@@ -16,3 +16,34 @@ The stages and their times are given in the following table, as `make check` pri
 | total | 246.6 | 56 | |
 
 The budget column is that of the plan, section 10. Stages that do not exist yet (characterisation, the blocks, the abutment test against every kit cell and the studies) take no time in this run.
+
+## 2 Characterisation
+
+The characterisation of be_xor3_1 was timed alone at each CI corner with `taskset -c 0,1 target/release/bedge char --all --corner CORNER --jobs 2`, on the extracted netlist of commit fbb4a95, first on the kit's 7 x 7 index and then on the 5 x 5 grid. The job count and the CPU time are those that `bedge char` prints, and the wall time is that of `/usr/bin/time`. The results are given in the following table.
+
+| Corner | Grid | Jobs | CPU (s) | Wall (s) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 7 x 7 | 16 | 78.5 | 40.4 |
+| slow_1p08V_125C | 7 x 7 | 16 | 73.7 | 40.9 |
+| typ_1p20V_25C | 5 x 5 | 16 | 42.3 | 21.5 |
+| slow_1p08V_125C | 5 x 5 | 16 | 41.5 | 21.7 |
+
+The projection to the nine planned cells counts, for each cell, its jobs and its transients (screening, tables and pin capacitance, and for the DET flops 4 CLK-to-Q tables, 4 constraint tables of 9 points with 8 bisection steps each at twice a table transient's length, and 16 pulse-width steps). Each job costs 0.55 s of CPU to load the models, and each transient 0.125 s for a cell of 22 devices, scaled by the device count. Both figures come from single jobs of be_xor3_1 at the typical corner (a pin-capacitance job of two transients took 0.69 s, a table job of 49 transients 6.7 s). The model is scaled to the measured CPU time of be_xor3_1 at each grid. The device counts of the cells not yet built are estimates.
+
+The projection is given in the following table, in CPU seconds per corner.
+
+| Cell | Devices | Jobs | 7 x 7 (s) | 5 x 5 (s) |
+|---|---|---|---|---|
+| be_xor3_1 | 22 | 16 | 76 | 42 |
+| be_xnor3_1 | 22 | 16 | 76 | 42 |
+| be_fa_1 | 28 | 28 | 172 | 90 |
+| be_fa_2 | 32 | 28 | 194 | 100 |
+| be_ha_1 | 14 | 19 | 58 | 30 |
+| be_maj3_1 | 12 | 16 | 41 | 23 |
+| be_cmp42_1 | 60 | 58 | 1116 | 664 |
+| be_detff_tg_1 | 26 | 13 | 154 | 106 |
+| be_detff_1 | 30 | 13 | 176 | 122 |
+| all, one corner | | | 2064 | 1220 |
+| both corners on 2 cores (min) | | | 34.4 | 20.3 |
+
+At 7 x 7 the library would take 34 minutes against the budget of 20, so the grid became 5 x 5 on a subset of the kit's index values, as the plan's section 4.5 requires (the specification, section 6). At 5 x 5 the projection is 20.3 minutes, still just over the budget, and the pending list holds it. The compressor is 55% of it, because each of its five inputs reaches S in 16 side states, and every state is screened.

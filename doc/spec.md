@@ -15,7 +15,7 @@ The cells and their functions are given in the following table, in the order in 
 | be_detff_1 | Q takes D at both CLK edges, pulsed feedback flop | central | 22 | not built |
 | be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | not built |
 | be_fa_1 | S = A^B^CI, CO = maj(A,B,CI) | central | 16 | not built |
-| be_xor3_1 | X = A^B^C | central | 14 | drawn, no Liberty yet |
+| be_xor3_1 | X = A^B^C | central | 14 | built, 19 sites |
 | be_xnor3_1 | Y = !(A^B^C) | second | 14 | not built |
 | be_fa_2 | as be_fa_1, twice the output drive | second | 18 | not built |
 | be_ha_1 | S = A^B, CO = A&B | second | 10 | not built |
@@ -30,8 +30,8 @@ The library is characterised at the corners of the following table. Their names 
 
 | Corner | Process | VDD (V) | Temperature (C) | Status |
 |---|---|---|---|---|
-| typ_1p20V_25C | tt | 1.20 | 25 | in the central sign-off, no Liberty yet |
-| slow_1p08V_125C | ss | 1.08 | 125 | in the central sign-off, no Liberty yet |
+| typ_1p20V_25C | tt | 1.20 | 25 | built |
+| slow_1p08V_125C | ss | 1.08 | 125 | built |
 | fast_1p32V_m40C | ff | 1.32 | -40 | not built |
 | typ_1p50V_25C | tt | 1.50 | 25 | not built |
 | slow_1p35V_125C | ss | 1.35 | 125 | not built |
@@ -59,4 +59,19 @@ Each row of the following table is judged by signoff on the extracted netlists a
 
 Both DET flops, be_detff_1 and be_detff_tg_1, are marked dont_use in their Liberty. A synthesis mapper therefore never picks them, and a netlist holds them only by explicit instantiation. A mapped netlist is proved against the double-edge Verilog models of the flops, never against models read from Liberty, because an ff group read from Liberty describes a flop of one edge.
 
-The storage of each DET flop is modelled either by a statetable in which both edges load D or by an ff group with clocked_on_also. The choice is made with the sequential characteriser (the plan, section 12, step 3) and is given here with its reason. No Liberty is built yet.
+The storage of each DET flop is modelled either by a statetable in which both edges load D or by an ff group with clocked_on_also. The choice is made with the sequential characteriser (the plan, section 12, step 3) and is given here with its reason. No DET flop is built yet.
+
+## 6 Characterisation
+
+Every cell is characterised on the netlist that signoff extracts from its layout, with the model files, corner sections and options of signoff's own decks. Inputs are driven by straight ramps whose 20% to 80% time is the table's slew. Delays are taken at 50% of the supply, and transitions from 20% to 80%.
+
+The tables are 5 x 5 on a subset of the kit's index values, given in the following table. The kit's 7 x 7 index was measured on be_xor3_1 and projected to the nine planned cells at 34 minutes of the 20 that CI allows for characterisation on 2 cores, so every second value was dropped where the quoted points allow (CI stage times, section 2).
+
+| Index | Values |
+|---|---|
+| input slew (ns) | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 |
+| output load (pF) | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
+
+A combinational arc is measured in every side-input state that sensitises it at the four corners and the centre of the table (0.3294 ns, 0.0648 pF), and its full table in the state with the greatest sum of those five delays, separately for each output edge. Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply, in the input's first sensitising state. Leakage is given for every input state. The internal energy of an output edge is the supply energy less the leakage over the same time and, for a rising output, less the energy that charged the load.
+
+The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.
