@@ -12,8 +12,8 @@ module be_xor3_1 (X, A, B, C);
 
     // cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF, as its Liberty carries them
     specify
-        (A => X) = (0.363656, 0.386733);
-        (B => X) = (0.321115, 0.356772);
+        (A => X) = (0.397046, 0.40239);
+        (B => X) = (0.346591, 0.356772);
         (C => X) = (0.198206, 0.199775);
     endspecify
 

@@ -93,6 +93,12 @@ impl Arc {
         when(self.side.iter().map(|&i| (inputs[i].as_str(), self.states[state].levels[i])))
     }
 
+    /// Side state as names and digits, such as `B0C1`, for folder names;
+    /// empty when the function reads no other input.
+    pub fn tag(&self, state: usize, inputs: &[String]) -> String {
+        self.side.iter().map(|&i| format!("{}{}", inputs[i], u8::from(self.states[state].levels[i]))).collect()
+    }
+
     /// full levels with the input set
     pub fn levels(&self, state: usize, input: bool) -> Vec<bool> {
         let mut levels = self.states[state].levels.clone();
@@ -164,16 +170,36 @@ fn arc(function: &Expr, output: &str, inputs: &[String], read: &[usize], pin: us
     Ok(Arc { output: output.to_string(), input: inputs[pin].clone(), pin, sense, states, side })
 }
 
-/// The state whose delays sum the greatest; the first of equal sums wins.
-pub fn slowest(delays: &[Vec<f64>]) -> Option<usize> {
-    let sums: Vec<f64> = delays.iter().map(|d| d.iter().sum()).collect();
-    let mut best: Option<usize> = None;
-    for (i, &sum) in sums.iter().enumerate() {
-        if best.is_none_or(|b| sum > sums[b]) {
-            best = Some(i);
-        }
+/// At each point, the row whose delay is the greatest there; the first of
+/// equal delays wins. Rows are states or candidates, each with one delay per point.
+pub fn slowest_at_each(delays: &[Vec<f64>]) -> Result<Vec<usize>, String> {
+    let Some(first) = delays.first() else {
+        return Err("no state to choose from".to_string());
+    };
+    if first.is_empty() {
+        return Err("no point to choose at".to_string());
     }
-    best
+    if let Some(row) = delays.iter().position(|d| d.len() != first.len()) {
+        return Err(format!("row {row} has {} delays where row 0 has {}", delays[row].len(), first.len()));
+    }
+    let slowest = |point: usize| {
+        let mut best = 0;
+        for (row, d) in delays.iter().enumerate().skip(1) {
+            if d[point] > delays[best][point] {
+                best = row;
+            }
+        }
+        best
+    };
+    Ok((0..first.len()).map(slowest).collect())
+}
+
+/// The states slowest at one screening point or more, in state order.
+pub fn candidates(delays: &[Vec<f64>]) -> Result<Vec<usize>, String> {
+    let mut states = slowest_at_each(delays)?;
+    states.sort_unstable();
+    states.dedup();
+    Ok(states)
 }
 
 // ----------------------------------------------------------------------------
@@ -211,6 +237,7 @@ mod tests {
         assert_eq!(whens, ["!B&!C", "!B&C", "B&!C", "B&C"]);
         assert_eq!(arcs[1].when(0, &inputs), "!A&!C");
         assert_eq!(arcs[2].when(3, &inputs), "A&B");
+        assert_eq!(arcs[1].tag(1, &inputs), "A0C1");
     }
 
     #[test]
@@ -244,6 +271,7 @@ mod tests {
         let (arcs, inputs) = arcs_of("A", &["A"]).unwrap();
         assert_eq!(arcs[0].sense, Sense::Positive);
         assert_eq!(arcs[0].when(0, &inputs), "");
+        assert_eq!(arcs[0].tag(0, &inputs), "");
     }
 
     #[test]
@@ -280,28 +308,48 @@ mod tests {
     }
 
     #[test]
-    fn slowest_picks_the_greatest_sum_in_either_order() {
-        let fast = vec![0.10, 0.20, 0.30, 0.40, 0.25];
-        let slow = vec![0.10, 0.20, 0.30, 0.45, 0.25];
-        assert_eq!(slowest(&[fast.clone(), slow.clone()]), Some(1));
-        assert_eq!(slowest(&[slow.clone(), fast.clone()]), Some(0));
+    fn crossing_states_each_win_where_they_are_slower_in_either_order() {
+        let early = vec![0.30, 0.25, 0.50, 0.90, 0.40];
+        let late  = vec![0.20, 0.35, 0.60, 0.80, 0.40];
+        assert_eq!(slowest_at_each(&[early.clone(), late.clone()]).unwrap(), [0, 1, 1, 0, 0]);
+        assert_eq!(slowest_at_each(&[late.clone(), early.clone()]).unwrap(), [1, 0, 0, 1, 0]);
+        assert_eq!(candidates(&[early.clone(), late.clone()]).unwrap(), [0, 1]);
+        assert_eq!(candidates(&[late, early]).unwrap(), [0, 1]);
     }
 
     #[test]
-    fn slowest_sums_all_five_points() {
-        // the greatest single delay is not the greatest sum
+    fn equal_delays_go_to_the_first() {
+        let a = vec![0.2, 0.3, 0.4];
+        let b = vec![0.2, 0.3, 0.4];
+        assert_eq!(slowest_at_each(&[a.clone(), b.clone()]).unwrap(), [0, 0, 0]);
+        assert_eq!(candidates(&[a, b]).unwrap(), [0]);
+
+        // just past equal, the later wins
+        let c = vec![0.2, 0.3 + 1e-12, 0.4];
+        assert_eq!(slowest_at_each(&[vec![0.2, 0.3, 0.4], c]).unwrap(), [0, 1, 0]);
+    }
+
+    #[test]
+    fn one_state_wins_everywhere_alone_and_when_slower_throughout() {
+        let only = vec![0.1, 0.2, 0.3, 0.4, 0.5];
+        assert_eq!(slowest_at_each(std::slice::from_ref(&only)).unwrap(), [0; 5]);
+        assert_eq!(candidates(std::slice::from_ref(&only)).unwrap(), [0]);
+
+        let faster = vec![0.09, 0.19, 0.29, 0.39, 0.49];
+        assert_eq!(candidates(&[faster.clone(), only.clone(), faster.clone()]).unwrap(), [1]);
+        // slowest at one point only
         let peak = vec![0.1, 0.1, 0.1, 0.9, 0.1];
         let broad = vec![0.3, 0.3, 0.3, 0.3, 0.3];
-        assert_eq!(slowest(&[peak.clone(), broad.clone()]), Some(1));
-        assert_eq!(slowest(&[broad, peak]), Some(0));
+        assert_eq!(candidates(&[peak, broad]).unwrap(), [0, 1]);
     }
 
     #[test]
-    fn slowest_tie_goes_to_the_first() {
-        let a = vec![0.2, 0.3];
-        let b = vec![0.3, 0.2];
-        assert_eq!(slowest(&[a.clone(), b.clone()]), Some(0));
-        assert_eq!(slowest(&[b, a]), Some(0));
-        assert_eq!(slowest(&[]), None);
+    fn no_state_or_unequal_rows_fail() {
+        assert_eq!(slowest_at_each(&[]).unwrap_err(), "no state to choose from");
+        assert_eq!(candidates(&[]).unwrap_err(), "no state to choose from");
+        let error = slowest_at_each(&[vec![0.1, 0.2], vec![0.1]]).unwrap_err();
+        assert_eq!(error, "row 1 has 1 delays where row 0 has 2");
+        assert!(slowest_at_each(&[vec![0.1], vec![0.1, 0.2]]).is_err());
+        assert_eq!(candidates(&[vec![], vec![]]).unwrap_err(), "no point to choose at");
     }
 }

@@ -18,7 +18,7 @@ use crate::measure;
 pub enum Task {
     /// Every sensitising state of an arc at the screening points, for one output edge.
     Screen { arc: usize, edge: Edge },
-    /// The full table of an arc's output edge in one state.
+    /// The full table of an arc's output edge in one candidate state.
     Table { arc: usize, edge: Edge, state: usize },
     /// one input's charge
     Capacitance { input: usize },
@@ -27,16 +27,20 @@ pub enum Task {
 }
 
 impl Task {
-    /// Name of the job and its folder, such as table_A_X_rise.
+    /// Name of the job and its folder, such as table_A_X_rise_B0C1.
     pub fn name(&self, cell: &Cell) -> String {
         match *self {
             Task::Screen { arc, edge } => {
                 let arc = &cell.arcs[arc];
                 format!("screen_{}_{}_{}", arc.input, arc.output, edge.name())
             }
-            Task::Table { arc, edge, .. } => {
+            Task::Table { arc, edge, state } => {
                 let arc = &cell.arcs[arc];
-                format!("table_{}_{}_{}", arc.input, arc.output, edge.name())
+                let name = format!("table_{}_{}_{}", arc.input, arc.output, edge.name());
+                match arc.tag(state, &cell.inputs) {
+                    tag if tag.is_empty() => name,
+                    tag => format!("{name}_{tag}"),
+                }
             }
             Task::Capacitance { input } => format!("capacitance_{}", cell.inputs[input]),
             Task::Leakage => "leakage".to_string(),
@@ -369,7 +373,8 @@ mod tests {
     fn job_names() {
         let cell = xor2();
         assert_eq!(Task::Screen { arc: 1, edge: Edge::Fall }.name(&cell), "screen_B_X_fall");
-        assert_eq!(Task::Table { arc: 0, edge: Edge::Rise, state: 1 }.name(&cell), "table_A_X_rise");
+        assert_eq!(Task::Table { arc: 0, edge: Edge::Rise, state: 1 }.name(&cell), "table_A_X_rise_B1");
+        assert_eq!(Task::Table { arc: 1, edge: Edge::Fall, state: 0 }.name(&cell), "table_B_X_fall_A0");
         assert_eq!(Task::Capacitance { input: 1 }.name(&cell), "capacitance_B");
         assert_eq!(Task::Leakage.name(&cell), "leakage");
     }

@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 
-use crate::arcs::{all_states, when, Edge};
+use crate::arcs::{all_states, slowest_at_each, when, Edge};
 use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::grid::{stop_time, LOADS, SCREEN, SLEWS};
@@ -16,11 +16,13 @@ pub const HEADER: &str = "quantity,pin,related,when,sense,slew,load,value";
 /// Significant digits of measured values.
 const DIGITS: usize = 6;
 
-/// The screening points of every state of an arc's output edge.
+/// The screening points of every state of an arc's output edge, and the
+/// states slowest at one of them or more.
 #[derive(Clone, Debug)]
 pub struct Screen {
     pub points: Vec<Vec<Point>>,
-    pub slowest: usize,
+    /// in state order
+    pub candidates: Vec<usize>,
 }
 
 /// Everything measured for one cell at one corner.
@@ -28,8 +30,8 @@ pub struct Screen {
 pub struct Measured {
     /// per arc and output edge
     pub screens: BTreeMap<(usize, Edge), Screen>,
-    /// per arc and output edge
-    pub tables: BTreeMap<(usize, Edge), Vec<Point>>,
+    /// per arc, output edge and candidate state
+    pub tables: BTreeMap<(usize, Edge, usize), Vec<Point>>,
     /// pF per input, rise and fall
     pub capacitances: BTreeMap<usize, (f64, f64)>,
     /// W per full input state
@@ -83,40 +85,57 @@ pub fn write(cell: &Cell, meta: &Meta, measured: &Measured) -> Result<String, St
 
     for (index, arc) in cell.arcs.iter().enumerate() {
         for edge in [Edge::Rise, Edge::Fall] {
-            let missing = || format!("no {} table of {} to {}", edge.name(), arc.input, arc.output);
-            let screen = measured.screens.get(&(index, edge)).ok_or_else(missing)?;
-            let state = screen.slowest;
-            let table = measured.tables.get(&(index, edge)).ok_or_else(missing)?;
-            let state_when = arc.when(state, &cell.inputs);
+            let of = format!("{} of {} to {}", edge.name(), arc.input, arc.output);
+            let screen = measured.screens.get(&(index, edge)).ok_or_else(|| format!("no screen of the {of}"))?;
             let (delay, transition, energy) = match edge {
                 Edge::Rise => ("cell_rise", "rise_transition", "rise_energy"),
                 Edge::Fall => ("cell_fall", "fall_transition", "fall_energy"),
             };
-            let input_edge = arc.input_edge(state, edge);
-            let leakage = leakage_of(&arc.levels(state, input_edge.levels().1))?;
 
+            // every candidate's table
+            let mut whens = Vec::new();
+            let mut delays = Vec::new();
+            let mut transitions = Vec::new();
             let mut energies = Vec::new();
-            for (number, point) in table.iter().enumerate() {
-                let (slew, load) = (SLEWS[number / LOADS.len()], LOADS[number % LOADS.len()]);
-                let window = stop_time(slew, load);
-                energies.push(internal_energy(point, edge, corner.vdd, leakage, window, load));
+            for &state in &screen.candidates {
+                let state_when = arc.when(state, &cell.inputs);
+                let table = measured
+                    .tables
+                    .get(&(index, edge, state))
+                    .ok_or_else(|| format!("no table of the {of} in state '{state_when}'"))?;
+                if table.len() != SLEWS.len() * LOADS.len() {
+                    return Err(format!(
+                        "the table of the {of} in state '{state_when}' has {} points where the grid has {}",
+                        table.len(),
+                        SLEWS.len() * LOADS.len()
+                    ));
+                }
+                let input_edge = arc.input_edge(state, edge);
+                let leakage = leakage_of(&arc.levels(state, input_edge.levels().1))?;
+                let energy_of = |(number, point): (usize, &Point)| {
+                    let (slew, load) = (SLEWS[number / LOADS.len()], LOADS[number % LOADS.len()]);
+                    internal_energy(point, edge, corner.vdd, leakage, stop_time(slew, load), load)
+                };
+                whens.push(state_when);
+                delays.push(table.iter().map(|p| p.delay).collect::<Vec<f64>>());
+                transitions.push(table.iter().map(|p| p.transition).collect::<Vec<f64>>());
+                energies.push(table.iter().enumerate().map(energy_of).collect::<Vec<f64>>());
             }
-            for (quantity, values) in [
-                (delay, table.iter().map(|p| p.delay).collect::<Vec<f64>>()),
-                (transition, table.iter().map(|p| p.transition).collect()),
-                (energy, energies),
-            ] {
-                for (number, value) in values.iter().enumerate() {
+
+            // at each point the slowest candidate, all three quantities its own
+            let slowest = slowest_at_each(&delays).map_err(|e| format!("the {of}: {e}"))?;
+            for (quantity, values) in [(delay, &delays), (transition, &transitions), (energy, &energies)] {
+                for (number, &candidate) in slowest.iter().enumerate() {
                     let (slew, load) = (SLEWS[number / LOADS.len()], LOADS[number % LOADS.len()]);
                     row([
                         quantity,
                         &arc.output,
                         &arc.input,
-                        &state_when,
+                        &whens[candidate],
                         arc.sense.liberty(),
                         &slew.to_string(),
                         &load.to_string(),
-                        &value_text(*value),
+                        &value_text(values[candidate][number]),
                     ]);
                 }
             }
@@ -208,8 +227,8 @@ mod tests {
         let point = Point { delay: 0.1, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2 };
         let mut measured = Measured::default();
         for edge in [Edge::Rise, Edge::Fall] {
-            measured.screens.insert((0, edge), Screen { points: vec![vec![point; SCREEN.len()]], slowest: 0 });
-            measured.tables.insert((0, edge), vec![point; SLEWS.len() * LOADS.len()]);
+            measured.screens.insert((0, edge), Screen { points: vec![vec![point; SCREEN.len()]], candidates: vec![0] });
+            measured.tables.insert((0, edge, 0), vec![point; SLEWS.len() * LOADS.len()]);
         }
         measured.capacitances.insert(0, (0.002, 0.0021));
         measured.leakage = vec![100e-12, 120e-12];
@@ -247,7 +266,21 @@ mod tests {
     fn missing_measurements_fail() {
         let corner = corner();
         let error = write(&buffer(), &meta(&corner), &Measured::default()).unwrap_err();
-        assert_eq!(error, "no rise table of A to X");
+        assert_eq!(error, "no screen of the rise of A to X");
+
+        let mut measured = complete();
+        measured.tables.remove(&(0, Edge::Fall, 0));
+        assert_eq!(write(&buffer(), &meta(&corner), &measured).unwrap_err(), "no table of the fall of A to X in state ''");
+
+        let mut measured = complete();
+        measured.tables.get_mut(&(0, Edge::Rise, 0)).unwrap().pop();
+        let error = write(&buffer(), &meta(&corner), &measured).unwrap_err();
+        assert_eq!(error, "the table of the rise of A to X in state '' has 24 points where the grid has 25");
+
+        let mut measured = complete();
+        measured.screens.get_mut(&(0, Edge::Rise)).unwrap().candidates.clear();
+        let error = write(&buffer(), &meta(&corner), &measured).unwrap_err();
+        assert_eq!(error, "the rise of A to X: no state to choose from");
 
         let mut measured = complete();
         measured.capacitances.clear();
@@ -256,6 +289,123 @@ mod tests {
         let mut measured = complete();
         measured.leakage.pop();
         assert!(write(&buffer(), &meta(&corner), &measured).unwrap_err().contains("no leakage"));
+    }
+
+    fn xor2() -> Cell {
+        let mut source = CellSource::new("be_xor2_1");
+        source
+            .port("X", Direction::Output)
+            .port("A", Direction::Input)
+            .port("B", Direction::Input)
+            .port("VDD", Direction::Power)
+            .port("VSS", Direction::Ground)
+            .function("X", "A ^ B");
+        let (inputs, outputs) = (vec!["A".to_string(), "B".to_string()], vec!["X".to_string()]);
+        Cell {
+            name: "be_xor2_1".to_string(),
+            arcs: crate::arcs::arcs(&source, &inputs, &outputs).unwrap(),
+            inputs,
+            outputs,
+            power: "VDD".to_string(),
+            ground: "VSS".to_string(),
+            netlist: PathBuf::from("build/extracted/be_xor2_1.spice"),
+            include: PathBuf::from("be_xor2_1.spice"),
+            ports: ["X", "A", "B", "VDD", "VSS"].map(String::from).to_vec(),
+        }
+    }
+
+    /// A table whose delay is `early` at the first slew and `late` elsewhere,
+    /// with a transition and supply charge that tell the state apart.
+    fn crossing_table(early: f64, late: f64, transition: f64, supply_charge: f64) -> Vec<Point> {
+        (0..SLEWS.len() * LOADS.len())
+            .map(|number| {
+                let delay = if number < LOADS.len() { early } else { late };
+                Point { delay, transition, supply_charge, first: 1.2, last: 0.0 }
+            })
+            .collect()
+    }
+
+    /// Arc A -> X falling in both its states, the tables crossing after the first slew.
+    fn crossing(candidates: Vec<usize>, tables: [Vec<Point>; 2]) -> Measured {
+        let point = Point { delay: 0.1, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2 };
+        let mut measured = Measured::default();
+        for arc in 0..2 {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let points = vec![vec![point; SCREEN.len()]; 2];
+                measured.screens.insert((arc, edge), Screen { points, candidates: vec![0] });
+                measured.tables.insert((arc, edge, 0), vec![point; SLEWS.len() * LOADS.len()]);
+            }
+        }
+        measured.screens.get_mut(&(0, Edge::Fall)).unwrap().candidates = candidates;
+        let [first, second] = tables;
+        measured.tables.insert((0, Edge::Fall, 0), first);
+        measured.tables.insert((0, Edge::Fall, 1), second);
+        for input in 0..2 {
+            measured.capacitances.insert(input, (0.002, 0.0021));
+        }
+        measured.leakage = vec![0.0; 4];
+        measured
+    }
+
+    /// (when, value) of a row of arc A -> X at a point.
+    fn at(text: &str, quantity: &str, slew: f64, load: f64) -> (String, String) {
+        let prefix = format!("{quantity},X,A,");
+        let point = format!(",non_unate,{slew},{load},");
+        let line = text.lines().find(|l| l.starts_with(&prefix) && l.contains(&point)).unwrap();
+        let fields: Vec<&str> = line.split(',').collect();
+        (fields[3].to_string(), fields[7].to_string())
+    }
+
+    #[test]
+    fn each_point_takes_the_slowest_candidate_with_its_own_transition_and_energy() {
+        let corner = corner();
+        // state 0 (B low) slower at the first slew, state 1 (B high) after it
+        let low = crossing_table(0.3, 0.2, 0.05, -1e-15);
+        let high = crossing_table(0.1, 0.4, 0.07, -2e-15);
+        let pick = |tables: [Vec<Point>; 2]| {
+            let text = write(&xor2(), &meta(&corner), &crossing(vec![0, 1], tables)).unwrap();
+            let fast = [at(&text, "cell_fall", SLEWS[0], LOADS[3]), at(&text, "fall_transition", SLEWS[0], LOADS[3])];
+            let slow = [at(&text, "cell_fall", SLEWS[2], LOADS[3]), at(&text, "fall_transition", SLEWS[2], LOADS[3])];
+            let energy = [at(&text, "fall_energy", SLEWS[0], LOADS[0]), at(&text, "fall_energy", SLEWS[4], LOADS[0])];
+            (fast, slow, energy)
+        };
+        let owned = |pairs: [(&str, &str); 2]| pairs.map(|(when, value)| (when.to_string(), value.to_string()));
+
+        let (fast, slow, energy) = pick([low.clone(), high.clone()]);
+        assert_eq!(fast, owned([("!B", "0.3"), ("!B", "0.05")]));
+        assert_eq!(slow, owned([("B", "0.4"), ("B", "0.07")]));
+        assert_eq!(energy, owned([("!B", "0.0012"), ("B", "0.0024")]));
+
+        // the tables swapped between the states, the values follow the tables
+        let (fast, slow, energy) = pick([high, low]);
+        assert_eq!(fast, owned([("B", "0.3"), ("B", "0.05")]));
+        assert_eq!(slow, owned([("!B", "0.4"), ("!B", "0.07")]));
+        assert_eq!(energy, owned([("B", "0.0012"), ("!B", "0.0024")]));
+    }
+
+    #[test]
+    fn equal_delays_take_the_first_candidate_and_one_candidate_takes_every_point() {
+        let corner = corner();
+        let first = crossing_table(0.3, 0.3, 0.05, -1e-15);
+        let second = crossing_table(0.3, 0.3, 0.07, -2e-15);
+        let text = write(&xor2(), &meta(&corner), &crossing(vec![0, 1], [first.clone(), second.clone()])).unwrap();
+        assert_eq!(at(&text, "fall_transition", SLEWS[3], LOADS[1]), ("!B".to_string(), "0.05".to_string()));
+
+        let mut measured = crossing(vec![1], [first, second]);
+        measured.tables.remove(&(0, Edge::Fall, 0));
+        let text = write(&xor2(), &meta(&corner), &measured).unwrap();
+        let states: Vec<&str> = text.lines().filter(|l| l.starts_with("fall_energy,X,A,")).map(|l| l.split(',').nth(3).unwrap()).collect();
+        assert_eq!(states, ["B"; 25]);
+        assert_eq!(text.lines().filter(|l| l.starts_with("screen_fall,X,A,")).count(), 2 * SCREEN.len());
+    }
+
+    #[test]
+    fn missing_candidate_table_fails_naming_its_state() {
+        let corner = corner();
+        let table = crossing_table(0.3, 0.2, 0.05, -1e-15);
+        let mut measured = crossing(vec![0, 1], [table.clone(), table]);
+        measured.tables.remove(&(0, Edge::Fall, 1));
+        assert_eq!(write(&xor2(), &meta(&corner), &measured).unwrap_err(), "no table of the fall of A to X in state 'B'");
     }
 
     fn point(supply_charge: f64, first: f64, last: f64) -> Point {

@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use layout::CellSource;
 
-use crate::arcs::{slowest, Edge};
+use crate::arcs::{candidates, Edge};
 use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::deck::Models;
@@ -43,8 +43,9 @@ pub fn netlist_path(build: &Path, cell: &str) -> PathBuf {
     build.join("extracted").join(format!("{cell}.spice"))
 }
 
-/// Jobs of a cell: two per arc and output edge (a screen, then a table), one
-/// per input and one for leakage.
+/// Jobs of a cell foreseen at the start: two per arc and output edge (a
+/// screen, then a table), one per input and one for leakage. A screen with
+/// more than one candidate state adds a table for each further one.
 fn job_count(cell: &Cell) -> usize {
     4 * cell.arcs.len() + cell.inputs.len() + 1
 }
@@ -91,7 +92,7 @@ pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary
         jobs.push((index, Task::Leakage));
         progress.push(Progress { remaining: job_count(cell), jobs: 0, cpu_seconds: 0.0, measured: Measured::default() });
     }
-    let total: usize = cells.iter().map(job_count).sum();
+    let mut total: usize = cells.iter().map(job_count).sum();
     let mut finished = 0;
     let mut summaries = Vec::new();
     bar(0, total);
@@ -114,16 +115,22 @@ pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary
             let cell = &cells[index];
             let Finished { outcome, cpu_seconds } = result?;
             finished += 1;
-            bar(finished, total);
 
             let state = &mut progress[index];
-            state.remaining -= 1;
             state.jobs += 1;
             state.cpu_seconds += cpu_seconds;
             let follow = collect(task, outcome, &mut state.measured).map_err(|e| job_error(cell, task, e))?;
+            // one table of each screen is foreseen
+            let added = match task {
+                Task::Screen { .. } => follow.len() - 1,
+                _ => 0,
+            };
+            total += added;
+            state.remaining = state.remaining + added - 1;
             if state.remaining == 0 {
                 summaries.push(save(cell, setup, state).map_err(|e| job_error(cell, task, e))?);
             }
+            bar(finished, total);
             Ok(follow.into_iter().map(|task| (index, task)).collect())
         },
     );
@@ -134,17 +141,19 @@ pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary
     Ok(summaries)
 }
 
-/// Files a job's outcome; a screen names the table job that follows it.
+/// Files a job's outcome; a screen names the table jobs that follow it, one
+/// per state that is the slowest at one screening point or more.
 fn collect(task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<Task>, String> {
     match (task, outcome) {
         (Task::Screen { arc, edge }, Outcome::Screen(points)) => {
             let delays: Vec<Vec<f64>> = points.iter().map(|state| state.iter().map(|p| p.delay).collect()).collect();
-            let state = slowest(&delays).ok_or("no sensitising state was screened")?;
-            measured.screens.insert((arc, edge), Screen { points, slowest: state });
-            Ok(vec![Task::Table { arc, edge, state }])
+            let states = candidates(&delays).map_err(|e| format!("screen: {e}"))?;
+            let tables = states.iter().map(|&state| Task::Table { arc, edge, state }).collect();
+            measured.screens.insert((arc, edge), Screen { points, candidates: states });
+            Ok(tables)
         }
-        (Task::Table { arc, edge, .. }, Outcome::Table(points)) => {
-            measured.tables.insert((arc, edge), points);
+        (Task::Table { arc, edge, state }, Outcome::Table(points)) => {
+            measured.tables.insert((arc, edge, state), points);
             Ok(vec![])
         }
         (Task::Capacitance { input }, Outcome::Capacitance { rise, fall }) => {
@@ -181,4 +190,47 @@ fn bar(done: usize, total: usize) {
     let mut stderr = std::io::stderr();
     let _ = write!(stderr, "\r[{}{}] {done}/{total} jobs", "#".repeat(filled), ".".repeat(WIDTH - filled));
     let _ = stderr.flush();
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::jobs::Point;
+
+    fn screened(delays: &[[f64; 5]]) -> Outcome {
+        let point = |delay| Point { delay, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2 };
+        Outcome::Screen(delays.iter().map(|state| state.iter().copied().map(point).collect()).collect())
+    }
+
+    #[test]
+    fn a_screen_names_a_table_for_each_candidate() {
+        let mut measured = Measured::default();
+        let screen = Task::Screen { arc: 1, edge: Edge::Rise };
+        let states = [[0.20, 0.85, 0.5, 1.3, 0.50], [0.24, 0.9, 0.4, 1.2, 0.52], [0.18, 0.8, 0.6, 1.4, 0.47]];
+        let follow = collect(screen, screened(&states), &mut measured).unwrap();
+        assert_eq!(
+            follow,
+            [Task::Table { arc: 1, edge: Edge::Rise, state: 1 }, Task::Table { arc: 1, edge: Edge::Rise, state: 2 }]
+        );
+        assert_eq!(measured.screens[&(1, Edge::Rise)].candidates, [1, 2]);
+
+        let follow = collect(screen, screened(&[[0.3; 5], [0.2; 5]]), &mut measured).unwrap();
+        assert_eq!(follow, [Task::Table { arc: 1, edge: Edge::Rise, state: 0 }]);
+
+        let error = collect(screen, Outcome::Screen(vec![]), &mut measured).unwrap_err();
+        assert_eq!(error, "screen: no state to choose from");
+    }
+
+    #[test]
+    fn a_table_is_filed_under_its_state() {
+        let mut measured = Measured::default();
+        let table = Task::Table { arc: 0, edge: Edge::Fall, state: 3 };
+        assert!(collect(table, Outcome::Table(vec![]), &mut measured).unwrap().is_empty());
+        assert!(measured.tables.contains_key(&(0, Edge::Fall, 3)));
+        assert!(collect(table, Outcome::Leakage(vec![]), &mut measured).unwrap_err().contains("another kind"));
+    }
 }

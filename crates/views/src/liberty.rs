@@ -652,6 +652,18 @@ mod tests {
     }
 
     #[test]
+    fn states_that_change_between_points_leave_the_text_as_it_was() {
+        // arc B -> X rises in !A&C at the first slew, A&!C elsewhere
+        let restated = edited(|lines| {
+            for line in lines.iter_mut().filter(|l| l.contains(",X,B,A&!C,non_unate,0.0186,")) {
+                *line = line.replace(",A&!C,", ",!A&C,");
+            }
+        });
+        assert_eq!(restated.arc("X", "B").unwrap().rise_states[0][0], "!A&C");
+        assert_eq!(write(&xor3_source(), 34.4736, &restated).unwrap(), write(&xor3_source(), 34.4736, &typical()).unwrap());
+    }
+
+    #[test]
     fn area_pins_capacitance_and_leakage_read_back() {
         let text = write(&xor3_source(), 34.4736, &typical()).unwrap();
         let library = read_back(&text);

@@ -105,14 +105,19 @@ impl Quantity {
 /// Rows by input slew, columns by output load.
 pub type Table = [[f64; LOADS.len()]; SLEWS.len()];
 
-/// One input to one output, each output edge measured in its slowest side
-/// state.
+/// Side state of each point of an output edge's tables, rows by input
+/// slew; empty where the function reads no other input.
+pub type States = [[String; LOADS.len()]; SLEWS.len()];
+
+/// One input to one output. Each point of an output edge's tables holds the
+/// values of the side state whose delay is the greatest there, which may
+/// differ from point to point.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub output: String,
     pub related: String,
-    pub rise_when: String,
-    pub fall_when: String,
+    pub rise_states: States,
+    pub fall_states: States,
     pub sense: Sense,
     /// Line of the arc's first row.
     pub line: usize,
@@ -122,6 +127,15 @@ pub struct Arc {
 impl Arc {
     pub fn table(&self, quantity: Quantity) -> &Table {
         &self.tables[&quantity]
+    }
+
+    /// The side states of the quantity's output edge.
+    pub fn states(&self, quantity: Quantity) -> &States {
+        if quantity.rises() {
+            &self.rise_states
+        } else {
+            &self.fall_states
+        }
     }
 }
 
@@ -220,9 +234,12 @@ impl Range {
 /// A table point of one quantity, with the line that gave it.
 type Points = [[Option<(f64, usize)>; LOADS.len()]; SLEWS.len()];
 
+/// Side state of each point of one output edge, with the line that gave it.
+type PartialStates = [[Option<(String, usize)>; LOADS.len()]; SLEWS.len()];
+
 struct PartialArc {
-    /// Side state of the rise and the fall tables, with the line that gave it.
-    whens: [Option<(String, usize)>; 2],
+    /// rise, then fall
+    states: [PartialStates; 2],
     sense: Sense,
     line: usize,
     tables: BTreeMap<Quantity, Points>,
@@ -326,7 +343,7 @@ impl Reader {
         let position = match self.arcs.iter().position(|(k, _)| *k == key) {
             Some(position) => position,
             None => {
-                let arc = PartialArc { whens: [None, None], sense, line: number, tables: BTreeMap::new() };
+                let arc = PartialArc { states: Default::default(), sense, line: number, tables: BTreeMap::new() };
                 self.arcs.push((key, arc));
                 self.arcs.len() - 1
             }
@@ -335,13 +352,18 @@ impl Reader {
         if arc.sense != sense {
             return Err(format!("arc {related} -> {output} is {sense_text} here but {} on line {}", arc.sense.name(), arc.line));
         }
+        // one side state per point of an output edge, all its quantities alike
         let edge = if quantity.rises() { "rise" } else { "fall" };
-        match &arc.whens[usize::from(!quantity.rises())] {
+        match &mut arc.states[usize::from(!quantity.rises())][i][j] {
             Some((first, line)) if first != when => {
-                return Err(format!("{edge} tables of arc {related} -> {output} are in state '{when}' here but '{first}' on line {line}"));
+                return Err(format!(
+                    "{edge} tables of arc {related} -> {output} at slew {} ns, load {} pF are in state '{when}' here but '{first}' on line {line}",
+                    SLEWS[i],
+                    LOADS[j]
+                ));
             }
             Some(_) => {}
-            None => arc.whens[usize::from(!quantity.rises())] = Some((when.to_string(), number)),
+            state @ None => *state = Some((when.to_string(), number)),
         }
 
         // the point
@@ -412,8 +434,10 @@ impl Reader {
                 }
                 tables.insert(quantity, table);
             }
-            let [rise_when, fall_when] = partial.whens.map(|when| when.map(|(when, _)| when).unwrap_or_default());
-            arcs.push(Arc { output, related, rise_when, fall_when, sense: partial.sense, line: partial.line, tables });
+            // complete tables leave no point without a state
+            let [rise_states, fall_states] =
+                partial.states.map(|edge| edge.map(|row| row.map(|state| state.map(|(when, _)| when).unwrap_or_default())));
+            arcs.push(Arc { output, related, rise_states, fall_states, sense: partial.sense, line: partial.line, tables });
         }
 
         // capacitances and leakage
@@ -619,7 +643,9 @@ mod tests {
 
         assert_eq!(m.arcs.len(), 3);
         let arc = m.arc("X", "B").unwrap();
-        assert_eq!((arc.rise_when.as_str(), arc.fall_when.as_str(), arc.sense), ("A&!C", "A&C", Sense::NonUnate));
+        assert_eq!(arc.sense, Sense::NonUnate);
+        assert!(arc.rise_states.iter().flatten().all(|state| state == "A&!C"), "{:?}", arc.rise_states);
+        assert!(arc.fall_states.iter().flatten().all(|state| state == "A&C"), "{:?}", arc.fall_states);
         for quantity in Quantity::ALL {
             for i in 0..SLEWS.len() {
                 for j in 0..LOADS.len() {
@@ -792,13 +818,61 @@ mod tests {
         fails_at(&lines, at, &format!("arc A -> X is positive_unate here but negative_unate on line {first}"));
     }
 
+    /// Puts the rows of arc B -> X with the prefix and state at the first slew into another state.
+    fn restate(lines: &mut [String], quantities: &[&str], from: &str, to: &str) {
+        for quantity in quantities {
+            for load in LOADS {
+                let at = line_of(lines, &format!("{quantity},X,B,{from},non_unate,0.0186,{load},"));
+                lines[at - 1] = lines[at - 1].replace(&format!(",{from},"), &format!(",{to},"));
+            }
+        }
+    }
+
     #[test]
-    fn edge_with_two_side_states_fails() {
+    fn states_may_differ_between_points_of_one_table() {
         let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
-        let first = line_of(&lines, "cell_rise,X,A,");
-        let at = line_of(&lines, "rise_energy,X,A,!B&!C,non_unate,0.3294,0.0648,");
+        restate(&mut lines, &["cell_rise", "rise_transition", "rise_energy"], "A&!C", "!A&C");
+        let m = parse_lines(&lines).unwrap();
+        let arc = m.arc("X", "B").unwrap();
+        assert_eq!(arc.rise_states[0], ["!A&C"; 5]);
+        assert!(arc.rise_states[1..].iter().flatten().all(|state| state == "A&!C"));
+        assert_eq!(arc.states(Quantity::RiseEnergy)[0][4], "!A&C");
+        assert_eq!(arc.states(Quantity::CellFall)[0][4], "A&C");
+        assert_eq!(arc.table(Quantity::CellRise)[0][2], synthetic::value(Quantity::CellRise, 1, 0, 2));
+    }
+
+    #[test]
+    fn quantities_of_one_point_in_two_states_fail_in_either_order() {
+        let point = "X,A,!B&!C,non_unate,0.3294,0.0648,";
+        let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
+        let first = line_of(&lines, &format!("cell_rise,{point}"));
+        let at = line_of(&lines, &format!("rise_energy,{point}"));
         lines[at - 1] = lines[at - 1].replace(",!B&!C,", ",B&!C,");
-        fails_at(&lines, at, &format!("rise tables of arc A -> X are in state 'B&!C' here but '!B&!C' on line {first}"));
+        let words = format!("rise tables of arc A -> X at slew 0.3294 ns, load 0.0648 pF are in state 'B&!C' here but '!B&!C' on line {first}");
+        fails_at(&lines, at, &words);
+
+        let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
+        lines[first - 1] = lines[first - 1].replace(",!B&!C,", ",B&!C,");
+        let at = line_of(&lines, &format!("rise_transition,{point}"));
+        let words = format!("rise tables of arc A -> X at slew 0.3294 ns, load 0.0648 pF are in state '!B&!C' here but 'B&!C' on line {first}");
+        fails_at(&lines, at, &words);
+    }
+
+    #[test]
+    fn states_of_a_table_still_need_every_point_once() {
+        // a point given again in another state is a second point
+        let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
+        restate(&mut lines, &["cell_fall", "fall_transition", "fall_energy"], "A&C", "!A&!C");
+        let first = line_of(&lines, "cell_fall,X,B,!A&!C,non_unate,0.0186,0.001,");
+        lines.push(lines[first - 1].clone());
+        fails_at(&lines, lines.len(), &format!("(the first is on line {first})"));
+
+        // and one left out is missing, whatever the states of the others
+        let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
+        restate(&mut lines, &["cell_fall", "fall_transition", "fall_energy"], "A&C", "!A&!C");
+        let arc = line_of(&lines, "cell_rise,X,B,");
+        lines.retain(|l| !l.starts_with("fall_transition,X,B,!A&!C,non_unate,0.0186,0.18,"));
+        fails_at(&lines, arc, "arc B -> X: fall_transition has no value at slew 0.0186 ns, load 0.18 pF");
     }
 
     #[test]

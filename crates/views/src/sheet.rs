@@ -29,15 +29,14 @@ const NM2_PER_UM2: f64 = 1.0e6;
 /// The quantities of one output edge.
 struct Edge {
     name: &'static str,
-    rises: bool,
     delay: Quantity,
     transition: Quantity,
     energy: Quantity,
 }
 
 const EDGES: [Edge; 2] = [
-    Edge { name: "rise", rises: true,  delay: Quantity::CellRise, transition: Quantity::RiseTransition, energy: Quantity::RiseEnergy },
-    Edge { name: "fall", rises: false, delay: Quantity::CellFall, transition: Quantity::FallTransition, energy: Quantity::FallEnergy },
+    Edge { name: "rise", delay: Quantity::CellRise, transition: Quantity::RiseTransition, energy: Quantity::RiseEnergy },
+    Edge { name: "fall", delay: Quantity::CellFall, transition: Quantity::FallTransition, energy: Quantity::FallEnergy },
 ];
 
 /// A corner's measurements with the word that names it in the tables.
@@ -199,9 +198,23 @@ fn capacitance(measured: &Measurements, pin: &str) -> Result<f64, String> {
 
 /// A table value at a point of the table index, in the file's units.
 fn point(measured: &Measurements, arc: &Arc, quantity: Quantity, slew: f64, load: f64) -> Result<f64, String> {
+    let (i, j) = grid_point(measured, arc, quantity, slew, load)?;
+    Ok(arc.table(quantity)[i][j])
+}
+
+/// The side state of a table point as a table cell; none where the function
+/// reads no other input.
+fn state(measured: &Measurements, arc: &Arc, quantity: Quantity, slew: f64, load: f64) -> Result<String, String> {
+    let (i, j) = grid_point(measured, arc, quantity, slew, load)?;
+    let when = &arc.states(quantity)[i][j];
+    Ok(if when.is_empty() { "none".to_string() } else { code(when) })
+}
+
+/// Slew and load indices of a point of the table index.
+fn grid_point(measured: &Measurements, arc: &Arc, quantity: Quantity, slew: f64, load: f64) -> Result<(usize, usize), String> {
     let on = |values: &[f64], value: f64| values.iter().position(|v| (v - value).abs() <= 1e-9 * v.abs());
     match (on(&SLEWS, slew), on(&LOADS, load)) {
-        (Some(i), Some(j)) => Ok(arc.table(quantity)[i][j]),
+        (Some(i), Some(j)) => Ok((i, j)),
         _ => Err(format!(
             "{}: {} of arc {} -> {} has no point at slew {slew} ns, load {load} pF",
             measured.origin,
@@ -326,7 +339,8 @@ fn timing_section(arcs: &[(&str, &str)], corners: &[Corner; 2]) -> Result<String
     text += &format!(
         "Delays run from 50% of the input edge to 50% of the output edge, and transitions from 20% to 80% of the output edge. \
          The following table gives them in ps at an input slew of {:.1} ps, at a load of {:.1} fF and at the largest load of the tables, {:.1} fF. \
-         Each output edge was measured in its slowest side-input state, which the table names.\n\n",
+         At each point the figures are those of the side-input state whose delay is the greatest there, \
+         which the table names beside them.\n\n",
         SLEW * PS_PER_NS,
         LOAD * FF_PER_PF,
         LARGEST_LOAD * FF_PER_PF
@@ -337,19 +351,21 @@ fn timing_section(arcs: &[(&str, &str)], corners: &[Corner; 2]) -> Result<String
         "Arc".to_string(),
         "Corner".to_string(),
         "Output edge".to_string(),
-        "State".to_string(),
+        format!("State, {small}"),
         format!("Delay, {small} (ps)"),
         format!("Transition, {small} (ps)"),
+        format!("State, {large}"),
         format!("Delay, {large} (ps)"),
         format!("Transition, {large} (ps)"),
     ]);
-    text += &row(&["---", "---", "---", "---", "---:", "---:", "---:", "---:"]);
+    text += &row(&["---", "---", "---", "---", "---:", "---:", "---", "---:", "---:"]);
     for (input, output) in arcs {
         for corner in corners {
             let arc = measured_arc(corner.measured, input, output);
             for edge in EDGES {
-                let mut cells = edge_cells(input, output, corner, arc, &edge);
+                let mut cells = edge_cells(input, output, corner, &edge);
                 for load in [LOAD, LARGEST_LOAD] {
+                    cells.push(state(corner.measured, arc, edge.delay, SLEW, load)?);
                     for quantity in [edge.delay, edge.transition] {
                         cells.push(format!("{:.1}", point(corner.measured, arc, quantity, SLEW, load)? * PS_PER_NS));
                     }
@@ -365,7 +381,7 @@ fn energy_section(arcs: &[(&str, &str)], corners: &[Corner; 2]) -> Result<String
     let mut text = "## 5 Energy\n\n".to_string();
     text += &format!(
         "The following table gives the internal energy of each output edge in fJ at an input slew of {:.1} ps and a load of {:.1} fF, \
-         in the states of the timing table. It is the energy drawn from the supply less the leakage over the same time \
+         in the state of the greatest delay at that point, which the table names. It is the energy drawn from the supply less the leakage over the same time \
          and, for a rising output, less the energy that charged the load.\n\n",
         SLEW * PS_PER_NS,
         LOAD * FF_PER_PF
@@ -376,7 +392,8 @@ fn energy_section(arcs: &[(&str, &str)], corners: &[Corner; 2]) -> Result<String
         for corner in corners {
             let arc = measured_arc(corner.measured, input, output);
             for edge in EDGES {
-                let mut cells = edge_cells(input, output, corner, arc, &edge);
+                let mut cells = edge_cells(input, output, corner, &edge);
+                cells.push(state(corner.measured, arc, edge.energy, SLEW, LOAD)?);
                 cells.push(format!("{:.2}", point(corner.measured, arc, edge.energy, SLEW, LOAD)? * FJ_PER_PJ));
                 text += &row(&cells);
             }
@@ -416,10 +433,8 @@ fn measured_arc<'a>(measured: &'a Measurements, input: &str, output: &str) -> &'
     measured.arc(output, input).expect("arcs are checked before the tables")
 }
 
-fn edge_cells(input: &str, output: &str, corner: &Corner, arc: &Arc, edge: &Edge) -> Vec<String> {
-    let when = if edge.rises { &arc.rise_when } else { &arc.fall_when };
-    let state = if when.is_empty() { "none".to_string() } else { code(when) };
-    vec![format!("{input} to {output}"), corner.label.to_string(), edge.name.to_string(), state]
+fn edge_cells(input: &str, output: &str, corner: &Corner, edge: &Edge) -> Vec<String> {
+    vec![format!("{input} to {output}"), corner.label.to_string(), edge.name.to_string()]
 }
 
 /// A code span whose bars do not end the table cell.
@@ -594,11 +609,11 @@ mod tests {
         assert_eq!((SLEWS[1], LOADS[1]), (SLEW, LOAD));
         let text = sheet();
         assert!(text.contains("at an input slew of 96.6 ps, at a load of 23.4 fF and at the largest load of the tables, 300.0 fF."), "{text}");
-        has(&text, "| Arc | Corner | Output edge | State | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |");
+        has(&text, "| Arc | Corner | Output edge | State, 23.4 fF | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | State, 300.0 fF | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |");
 
         // typical: the set points, ns to ps
-        has(&text, "| A to X | typical | rise | `B` | 81.5 | 43.1 | 243.6 | 392.1 |");
-        has(&text, "| A to X | typical | fall | `!B` | 65.2 | 30.7 | 187.4 | 278.5 |");
+        has(&text, "| A to X | typical | rise | `B` | 81.5 | 43.1 | `B` | 243.6 | 392.1 |");
+        has(&text, "| A to X | typical | fall | `!B` | 65.2 | 30.7 | `!B` | 187.4 | 278.5 |");
 
         // slow: rise delay at 23.4 fF and fall delay at 300 fF set, the rest from the
         // synthetic grid at slew index 1 and load index 1 or 4:
@@ -608,8 +623,8 @@ mod tests {
         //   fall delay, 23.4 fF:      0.0268 + 0.37 x 0.0966 + 1.9 x 0.0234 = 0.107002 ns
         //   fall transition, 23.4 fF: 0.0141 + 0.79 x 0.0966 + 2.9 x 0.0234 = 0.158274 ns
         //   fall transition, 300 fF:  0.0141 + 0.79 x 0.0966 + 2.9 x 0.3    = 0.960414 ns
-        has(&text, "| A to X | slow | rise | `B` | 130.2 | 184.1 | 760.8 | 1207.5 |");
-        has(&text, "| A to X | slow | fall | `!B` | 107.0 | 158.3 | 351.7 | 960.4 |");
+        has(&text, "| A to X | slow | rise | `B` | 130.2 | 184.1 | `B` | 760.8 | 1207.5 |");
+        has(&text, "| A to X | slow | fall | `!B` | 107.0 | 158.3 | `!B` | 351.7 | 960.4 |");
 
         // arc B is the second, whose base is 1.125 times as large:
         //   rise delay, 23.4 fF: 0.0351 + 0.41 x 0.0966 + 2.3 x 0.0234 = 0.128526 ns
@@ -619,7 +634,7 @@ mod tests {
         // rows in port order, typical before slow, rise before fall
         let order: Vec<String> = text
             .lines()
-            .filter(|l| l.matches('|').count() == 9 && l.contains(" to X |"))
+            .filter(|l| l.matches('|').count() == 10 && l.contains(" to X |"))
             .map(|l| l.split(" | ").take(4).collect::<Vec<_>>().join(" | "))
             .collect();
         assert_eq!(
@@ -646,6 +661,29 @@ mod tests {
         has(&text, "| A to X | typical | fall | `!B` | 3.88 |");
         has(&text, "| A to X | slow | rise | `B` | 4.47 |");
         has(&text, "| A to X | slow | fall | `!B` | 4.66 |");
+    }
+
+    /// Puts the rows of arc A -> X of one output edge at slew 0.0966 ns and the load into another state.
+    fn restate_a(lines: &mut [String], rises: bool, load: &str, from: &str, to: &str) {
+        let quantities = if rises { ["cell_rise", "rise_transition", "rise_energy"] } else { ["cell_fall", "fall_transition", "fall_energy"] };
+        for quantity in quantities {
+            let at = lines.iter().position(|l| l.starts_with(&format!("{quantity},X,A,{from},non_unate,0.0966,{load},"))).unwrap();
+            lines[at] = lines[at].replace(&format!(",{from},"), &format!(",{to},"));
+        }
+    }
+
+    #[test]
+    fn each_quoted_point_names_its_own_state() {
+        // the rise slowest in !B at the largest load only, the fall in B at the small load only
+        let mut lines = typical_lines();
+        restate_a(&mut lines, true, "0.3", "B", "!B");
+        restate_a(&mut lines, false, "0.0234", "!B", "B");
+        let text = write(&xor2(), &xor2_layout(), 480, &measured(&lines, TYPICAL), &measured(&slow_lines(), SLOW)).unwrap();
+        has(&text, "| A to X | typical | rise | `B` | 81.5 | 43.1 | `!B` | 243.6 | 392.1 |");
+        has(&text, "| A to X | typical | fall | `B` | 65.2 | 30.7 | `!B` | 187.4 | 278.5 |");
+        has(&text, "| A to X | typical | rise | `B` | 4.12 |");
+        has(&text, "| A to X | typical | fall | `B` | 3.88 |");
+        has(&text, "| A to X | slow | fall | `!B` | 107.0 | 158.3 | `!B` | 351.7 | 960.4 |");
     }
 
     #[test]

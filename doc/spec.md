@@ -72,6 +72,6 @@ The tables are 5 x 5 on a subset of the kit's index values, given in the followi
 | input slew (ns) | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 |
 | output load (pF) | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
 
-A combinational arc is measured in every side-input state that sensitises it at the four corners and the centre of the table (0.3294 ns, 0.0648 pF), and its full table in the state with the greatest sum of those five delays, separately for each output edge. Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply, in the input's first sensitising state. Leakage is given for every input state. The internal energy of an output edge is the supply energy less the leakage over the same time and, for a rising output, less the energy that charged the load.
+A combinational arc is measured in every side-input state that sensitises it at the four corners and the centre of the table (0.3294 ns, 0.0648 pF), separately for each output edge. Every state that is the slowest at one of those five points is then measured on the full table, and each point of the arc's table takes the delay, transition and energy of the state that is slowest there, because the states of be_xor3_1 cross inside the table and a table from one state was up to 9% fast at points where another state is slower. Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply, in the input's first sensitising state. Leakage is given for every input state. The internal energy of an output edge is the supply energy less the leakage over the same time and, for a rising output, less the energy that charged the load.
 
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.

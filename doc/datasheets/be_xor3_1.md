@@ -43,41 +43,41 @@ The cell is 19 sites of 0.48 um, 9.12 um wide and 3.78 um high, which gives an a
 
 ## 4 Timing
 
-Delays run from 50% of the input edge to 50% of the output edge, and transitions from 20% to 80% of the output edge. The following table gives them in ps at an input slew of 96.6 ps, at a load of 23.4 fF and at the largest load of the tables, 300.0 fF. Each output edge was measured in its slowest side-input state, which the table names.
+Delays run from 50% of the input edge to 50% of the output edge, and transitions from 20% to 80% of the output edge. The following table gives them in ps at an input slew of 96.6 ps, at a load of 23.4 fF and at the largest load of the tables, 300.0 fF. At each point the figures are those of the side-input state whose delay is the greatest there, which the table names beside them.
 
-| Arc | Corner | Output edge | State | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |
-| --- | --- | --- | --- | ---: | ---: | ---: | ---: |
-| A to X | typical | rise | `B&C` | 363.7 | 108.5 | 1127.7 | 1215.8 |
-| A to X | typical | fall | `B&C` | 386.7 | 91.3 | 997.9 | 911.7 |
-| A to X | slow | rise | `B&C` | 574.7 | 168.9 | 1770.8 | 1875.2 |
-| A to X | slow | fall | `B&C` | 606.1 | 148.6 | 1626.3 | 1502.4 |
-| B to X | typical | rise | `A&C` | 321.1 | 108.4 | 1085.6 | 1216.7 |
-| B to X | typical | fall | `!A&C` | 356.8 | 91.3 | 967.9 | 911.7 |
-| B to X | slow | rise | `!A&C` | 544.5 | 169.2 | 1740.5 | 1875.1 |
-| B to X | slow | fall | `!A&C` | 561.8 | 148.3 | 1581.6 | 1503.1 |
-| C to X | typical | rise | `A&!B` | 198.2 | 109.4 | 962.8 | 1215.7 |
-| C to X | typical | fall | `!A&B` | 199.8 | 90.9 | 810.9 | 911.7 |
-| C to X | slow | rise | `!A&B` | 296.8 | 169.7 | 1493.2 | 1874.2 |
-| C to X | slow | fall | `A&!B` | 301.9 | 148.1 | 1321.7 | 1503.0 |
+| Arc | Corner | Output edge | State, 23.4 fF | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | State, 300.0 fF | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |
+| --- | --- | --- | --- | ---: | ---: | --- | ---: | ---: |
+| A to X | typical | rise | `!B&C` | 397.0 | 108.6 | `!B&C` | 1161.4 | 1216.7 |
+| A to X | typical | fall | `!B&C` | 402.4 | 91.3 | `!B&C` | 1013.5 | 911.6 |
+| A to X | slow | rise | `!B&C` | 628.4 | 169.5 | `!B&C` | 1824.5 | 1875.2 |
+| A to X | slow | fall | `!B&C` | 636.2 | 148.5 | `!B&C` | 1656.1 | 1503.2 |
+| B to X | typical | rise | `!A&C` | 346.6 | 108.6 | `!A&C` | 1111.1 | 1216.6 |
+| B to X | typical | fall | `!A&C` | 356.8 | 91.3 | `!A&C` | 967.9 | 911.7 |
+| B to X | slow | rise | `!A&C` | 544.5 | 169.2 | `!A&C` | 1740.5 | 1875.1 |
+| B to X | slow | fall | `!A&C` | 561.8 | 148.3 | `!A&C` | 1581.6 | 1503.1 |
+| C to X | typical | rise | `A&!B` | 198.2 | 109.4 | `A&!B` | 962.8 | 1215.7 |
+| C to X | typical | fall | `!A&B` | 199.8 | 90.9 | `A&!B` | 810.9 | 911.7 |
+| C to X | slow | rise | `A&!B` | 296.8 | 169.7 | `!A&B` | 1493.2 | 1874.2 |
+| C to X | slow | fall | `!A&B` | 301.9 | 148.1 | `!A&B` | 1321.8 | 1503.2 |
 
 ## 5 Energy
 
-The following table gives the internal energy of each output edge in fJ at an input slew of 96.6 ps and a load of 23.4 fF, in the states of the timing table. It is the energy drawn from the supply less the leakage over the same time and, for a rising output, less the energy that charged the load.
+The following table gives the internal energy of each output edge in fJ at an input slew of 96.6 ps and a load of 23.4 fF, in the state of the greatest delay at that point, which the table names. It is the energy drawn from the supply less the leakage over the same time and, for a rising output, less the energy that charged the load.
 
 | Arc | Corner | Output edge | State | Energy (fJ) |
 | --- | --- | --- | --- | ---: |
-| A to X | typical | rise | `B&C` | 20.65 |
-| A to X | typical | fall | `B&C` | 27.61 |
-| A to X | slow | rise | `B&C` | 16.94 |
-| A to X | slow | fall | `B&C` | 22.37 |
-| B to X | typical | rise | `A&C` | 15.14 |
+| A to X | typical | rise | `!B&C` | 24.89 |
+| A to X | typical | fall | `!B&C` | 23.63 |
+| A to X | slow | rise | `!B&C` | 20.26 |
+| A to X | slow | fall | `!B&C` | 19.27 |
+| B to X | typical | rise | `!A&C` | 23.07 |
 | B to X | typical | fall | `!A&C` | 20.36 |
 | B to X | slow | rise | `!A&C` | 18.55 |
 | B to X | slow | fall | `!A&C` | 16.39 |
 | C to X | typical | rise | `A&!B` | 11.48 |
 | C to X | typical | fall | `!A&B` | 7.93 |
-| C to X | slow | rise | `!A&B` | 9.10 |
-| C to X | slow | fall | `A&!B` | 6.32 |
+| C to X | slow | rise | `A&!B` | 9.10 |
+| C to X | slow | fall | `!A&B` | 6.32 |
 
 ## 6 Leakage
 
