@@ -91,7 +91,7 @@ test:
 	$(CARGO) test --release --locked --workspace
 
 test-plan:
-	$(CARGO) test --release --locked -p bedge --test plan -- --nocapture
+	$(CARGO) test --release --locked --workspace --test plan -- --nocapture
 
 test-bench-xor3: draw
 	bash tests/bench_xor3.sh build/cdl/be_xor3_1.cdl

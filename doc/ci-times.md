@@ -2,20 +2,20 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit 51f3e75, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit ec0eb2a, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate.
 
 The stages and their times are given in the following table, as `make check` printed them.
 
 | Stage | Seconds | Budget (min) | Contents |
 |---|---|---|---|
-| cargo-test | 161.2 | 6 | fetch and compile the workspace in release, run every Rust test |
-| draw | 0.3 | 1 | `bedge draw --all`, one cell in 0.03 s |
-| bench-xor3 | 37.6 | 6 | the schematic bench of be_xor3_1 at both CI corners and its 28 cases |
-| signoff-central | 47.2 | 4 | `signoff run signoff/central.toml` |
-| test-plan | 0.3 | 6 | every planned item built or listed |
-| total | 246.6 | 56 | |
+| cargo-test | 172.5 | 6 | fetch and compile the workspace in release, run every Rust test |
+| views | 63.2 | 1 and 20 | draw, extract, characterise be_xor3_1 at both CI corners, Liberty, Verilog, datasheet and merge |
+| bench-xor3 | 41.9 | 6 | the schematic bench of be_xor3_1 at both CI corners and its 41 cases |
+| signoff-central | 36.2 | 4 | `signoff run signoff/central.toml` |
+| test-plan | 53.3 | 6 | every planned item built or listed |
+| total | 367.1 | 56 | |
 
-The budget column is that of the plan, section 10. Stages that do not exist yet (characterisation, the blocks, the abutment test against every kit cell and the studies) take no time in this run.
+The budget column is that of the plan, section 10. The test-plan stage compiled the workspace a second time in this run, because Cargo resolved the features of one package apart from the workspace's. It now runs with `--workspace` and takes under a second. Stages that do not exist yet (the blocks, the abutment test against every kit cell and the studies) take no time.
 
 ## 2 Characterisation
 
