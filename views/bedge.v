@@ -3,6 +3,30 @@
 
 `celldefine
 
+module be_fa_1 (CO, S, A, B, CI);
+
+    output CO;
+    output S;
+    input A, B, CI;
+
+    assign CO = ((A & B) | (CI & (A | B)));
+    assign S = ((A ^ B) ^ CI);
+
+    // cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF, as its Liberty carries them
+    specify
+        (A => CO) = (0.240438, 0.259756);
+        (B => CO) = (0.239946, 0.25753);
+        (CI => CO) = (0.227758, 0.246915);
+        (A => S) = (0.360641, 0.333953);
+        (B => S) = (0.351449, 0.326659);
+        (CI => S) = (0.344625, 0.321372);
+    endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
+
 module be_xor3_1 (X, A, B, C);
 
     output X;

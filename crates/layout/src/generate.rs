@@ -182,7 +182,7 @@ fn place(cell: &CellSource, err: &dyn Fn(String) -> GenError) -> Result<Placemen
             let f = finger.entry(device).or_default();
             let adjacent = previous.as_ref().filter(|(c, _)| *c + 1 == column).map(|(_, net)| net.clone());
             let next = list.get(k + 1).filter(|(c, _)| *c == column + 1).map(|&(_, d)| &cell.transistors[d]);
-            let (left, right) = orient(t, adjacent.as_deref(), next);
+            let (left, right) = orient(t, adjacent.as_deref(), next, cell.columns[column].flip);
             *f += 1;
             previous = Some((column, right.clone()));
             placed.push(Placed { device, row, column, left, right, width: t.w / t.fingers as i64 });
@@ -206,7 +206,7 @@ fn place(cell: &CellSource, err: &dyn Fn(String) -> GenError) -> Result<Placemen
     Ok(Placement { gates, placed })
 }
 
-fn orient(t: &Transistor, left: Option<&str>, next: Option<&Transistor>) -> (String, String) {
+fn orient(t: &Transistor, left: Option<&str>, next: Option<&Transistor>, flip: bool) -> (String, String) {
     let (s, d) = (t.source.clone(), t.drain.clone());
     if let Some(net) = left {
         if net == s {
@@ -221,8 +221,15 @@ fn orient(t: &Transistor, left: Option<&str>, next: Option<&Transistor>) -> (Str
         if shared(&s) && !shared(&d) {
             return (d, s);
         }
+        if shared(&d) && !shared(&s) {
+            return (s, d);
+        }
     }
-    (s, d)
+    if flip {
+        (d, s)
+    } else {
+        (s, d)
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -271,6 +278,13 @@ impl<'a> Drawing<'a> {
 
     fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>, origin: &str) {
         self.shapes.push(Shape { layer, rect, net: net.map(str::to_string), origin: origin.to_string() });
+    }
+
+    /// A net that is no port, no wire's, and reaches exactly two diffusions.
+    fn series_only(&self, net: &str) -> bool {
+        let cell = self.cell;
+        let terminals = cell.transistors.iter().map(|t| (t.drain == net) as usize + (t.source == net) as usize).sum::<usize>();
+        terminals == 2 && !cell.ports.iter().any(|p| p.name == net) && !cell.wires.iter().any(|w| w.net() == net)
     }
 
     fn supply(&self, direction: Direction) -> Option<&str> {
@@ -324,8 +338,12 @@ impl<'a> Drawing<'a> {
                 self.add(Layer::Activ, Rect::new(left_edge, e0, right_edge, e1), None, &name);
             }
 
-            // contact columns on both sides, within the band shared with the neighbour
+            // contact columns on both sides, within the band shared with the neighbour;
+            // a node that only joins two devices in series gets none
             for (half, net, other) in [(gate - 1, p.left.clone(), left_neighbour), (gate + 1, p.right.clone(), right_neighbour)] {
+                if other.is_some() && self.series_only(&net) {
+                    continue;
+                }
                 let width = other.map_or(p.width, |q| q.width.min(p.width));
                 let (b0, b1) = self.band(p.row, width);
                 self.contact_column(half, b0, b1, &net, &name);
@@ -414,8 +432,8 @@ impl<'a> Drawing<'a> {
             let origin = format!("wire {} ({})", number, wire.net());
             let net = wire.net().to_string();
             match wire {
-                Wire::M1 { at, from, to, .. } => {
-                    let x = self.at(*at).map_err(|e| format!("{origin}: {e}"))?;
+                Wire::M1 { at, dx, from, to, .. } => {
+                    let x = self.at(*at).map_err(|e| format!("{origin}: {e}"))? + dx;
                     let half = t.m1_width / 2;
                     let (y0, y1) = (*from.min(to), *from.max(to));
                     self.add(Layer::Metal1, Rect::new(x - half, y0 - half, x + half, y1 + half), Some(&net), &origin);

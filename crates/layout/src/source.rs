@@ -59,6 +59,8 @@ impl Transistor {
 pub struct Column {
     pub p: Option<String>,
     pub n: Option<String>,
+    /// Where neither neighbour decides, put the drain on the left.
+    pub flip: bool,
 }
 
 /// Horizontal place on the symbolic grid.
@@ -77,8 +79,8 @@ pub enum At {
 /// Wires are drawn on the symbolic grid in x and at heights in nm from the cell's bottom.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Wire {
-    /// Vertical Metal1 at a place, from one height to another.
-    M1 { net: String, at: At, from: i64, to: i64 },
+    /// Vertical Metal1 at a place pushed sideways by dx nm, from one height to another.
+    M1 { net: String, at: At, dx: i64, from: i64, to: i64 },
     /// Horizontal Metal1 at a height, between two places.
     M1h { net: String, y: i64, from: At, to: At },
     /// Horizontal Metal2 at a height, with a Via1 at each place.
@@ -162,7 +164,13 @@ impl CellSource {
     }
 
     pub fn column(&mut self, p: Option<&str>, n: Option<&str>) -> &mut Self {
-        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string) });
+        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string), flip: false });
+        self
+    }
+
+    /// A column whose devices keep their drains on the left where no neighbour shares.
+    pub fn column_flipped(&mut self, p: Option<&str>, n: Option<&str>) -> &mut Self {
+        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string), flip: true });
         self
     }
 
@@ -172,7 +180,12 @@ impl CellSource {
     }
 
     pub fn m1(&mut self, net: &str, at: At, from: i64, to: i64) -> &mut Self {
-        self.wire(Wire::M1 { net: net.to_string(), at, from, to })
+        self.wire(Wire::M1 { net: net.to_string(), at, dx: 0, from, to })
+    }
+
+    /// Vertical Metal1 beside a place, such as under a pushed gate pad.
+    pub fn m1_beside(&mut self, net: &str, at: At, dx: i64, from: i64, to: i64) -> &mut Self {
+        self.wire(Wire::M1 { net: net.to_string(), at, dx, from, to })
     }
 
     pub fn m1h(&mut self, net: &str, y: i64, from: At, to: At) -> &mut Self {
