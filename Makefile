@@ -13,7 +13,7 @@ EXTRACT  := signoff/central.toml
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 CHARZ    := $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) crates/bedge/src/char.rs crates/views/src/measurements.rs signoff/central.limits.toml
 
-.PHONY: all draw extract char liberty verilog sheet merge views check test test-plan test-bench-xor3 signoff-central pending times clean
+.PHONY: all draw extract char liberty verilog sheet merge views check test test-plan test-bench signoff-central pending times clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -93,8 +93,8 @@ test:
 test-plan:
 	$(CARGO) test --release --locked --workspace --test plan -- --nocapture
 
-test-bench-xor3: draw
-	bash tests/bench_xor3.sh build/cdl/be_xor3_1.cdl
+test-bench: draw
+	bash tests/bench_schematic.sh build/cdl
 
 signoff-central: merge
 	bash scripts/signoff.sh signoff/central.toml
@@ -106,13 +106,21 @@ pending:
 times:
 	@bash scripts/times.sh
 
+# be_fa_1 against the kit's composite full adder, from the merged typical Liberty.
+.PHONY: study-cells
+study-cells:
+	bash flow/synth/composite_test.sh
+	bash flow/synth/composite.sh build/study/cells/run
+	bash flow/synth/cells_doc.sh build/study/cells/run doc/study/cells.md
+
 # Stages stop at the first failure; the pending list and the times close every run.
 check:
 	rm -f build/stage-times.tsv
 	$(STAGE) cargo-test $(MAKE) --no-print-directory test
 	$(STAGE) views $(MAKE) --no-print-directory all
-	$(STAGE) bench-xor3 $(MAKE) --no-print-directory test-bench-xor3
+	$(STAGE) bench $(MAKE) --no-print-directory test-bench
 	$(STAGE) signoff-central $(MAKE) --no-print-directory signoff-central
+	$(STAGE) study-cells $(MAKE) --no-print-directory study-cells
 	$(STAGE) test-plan $(MAKE) --no-print-directory test-plan
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory times

@@ -1,10 +1,16 @@
 be_xor3_1 schematic truth table and delays
 * ============================================================================
-* xor3_schematic.sp : be_xor3_1 schematic at one corner
+* be_xor3_1_schematic.sp : be_xor3_1 schematic at one corner
 * ============================================================================
 
 * Run from a run folder that holds corner.inc (model section, vdd, .temp)
-* and be_xor3_1.spice; benches/xor3_schematic.sh writes both.
+* and be_xor3_1.spice; benches/schematic.sh writes both.
+
+* cell description for benches/schematic.sh
+* bench ports   X A B C VDD VSS
+* bench inputs  A B C
+* bench expect  X = A ^ B ^ C
+* bench check   C rise 32n X fall
 
 * corner and cell
 .include corner.inc
@@ -93,7 +99,7 @@ meas tran delay_24 trig v(c) val=$&half fall=1 td=48n targ v(x) val=$&half fall=
 * delay check wave
 * C and X from 31.9 to 33.9 ns, around the C rise at 32 ns (100 to 101,
 * X falls, delay_16), to wave_c_rise_32ns.txt in the run folder;
-* benches/xor3_schematic.sh takes this delay again from the samples.
+* benches/schematic.sh takes this delay again from the samples.
 let after_start = time ge 31.9n
 let before_end = time le 33.9n
 let window_first = floor(length(time)*(1 - mean(after_start)) + 0.5)

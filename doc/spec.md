@@ -14,7 +14,7 @@ The cells and their functions are given in the following table, in the order in 
 |---|---|---|---|---|
 | be_detff_1 | Q takes D at both CLK edges, pulsed feedback flop | central | 22 | not built |
 | be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | not built |
-| be_fa_1 | S = A^B^CI, CO = maj(A,B,CI) | central | 16 | not built |
+| be_fa_1 | S = A^B^CI, CO = maj(A,B,CI) | central | 16 | built, 18 sites |
 | be_xor3_1 | X = A^B^C | central | 14 | built, 19 sites |
 | be_xnor3_1 | Y = !(A^B^C) | second | 14 | not built |
 | be_fa_2 | as be_fa_1, twice the output drive | second | 18 | not built |

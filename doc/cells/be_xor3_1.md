@@ -35,7 +35,7 @@ The output inverter matches the output stage of sg13g2_xor2_1, whose pull-up pat
 
 ## 3 Schematic bench
 
-The CDL schematic that `bedge draw` writes was simulated by benches/xor3_schematic.sh before the layout was drawn, with a 10 fF load on X and input edges of 100 ps from 20% to 80%. Every input toggles in every side state. At both CI corners X settles within 1% of a rail for all eight input vectors, on the correct side. The run is repeated on every landing by `make test-bench-xor3`, which also shows that a netlist with two gates exchanged (tests/cases/xor3_wrong.cdl) and a missing or garbled netlist are refused.
+The CDL schematic that `bedge draw` writes was simulated by `benches/schematic.sh be_xor3_1` before the layout was drawn, with a 10 fF load on X and input edges of 100 ps from 20% to 80%. Every input toggles in every side state. At both CI corners X settles within 1% of a rail for all eight input vectors, on the correct side. The run is repeated on every landing by `make test-bench`, which also shows that a netlist with two gates exchanged (tests/cases/be_xor3_1_wrong.cdl) and a missing or garbled netlist are refused.
 
 ## 4 Layout
 
