@@ -2,20 +2,21 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit ec0eb2a, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit 7762e33, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other simulations were running on the same two cores during this run, so the times are an upper bound.
 
 The stages and their times are given in the following table, as `make check` printed them.
 
 | Stage | Seconds | Budget (min) | Contents |
 |---|---|---|---|
-| cargo-test | 172.5 | 6 | fetch and compile the workspace in release, run every Rust test |
-| views | 63.2 | 1 and 20 | draw, extract, characterise be_xor3_1 at both CI corners, Liberty, Verilog, datasheet and merge |
-| bench-xor3 | 41.9 | 6 | the schematic bench of be_xor3_1 at both CI corners and its 41 cases |
-| signoff-central | 36.2 | 4 | `signoff run signoff/central.toml` |
-| test-plan | 53.3 | 6 | every planned item built or listed |
-| total | 367.1 | 56 | |
+| cargo-test | 192.1 | 6 | fetch and compile the workspace in release, run every Rust test |
+| views | 167.2 | 1 and 20 | draw, extract and characterise be_xor3_1 and be_fa_1 at both CI corners, Liberty, Verilog, datasheets and merge |
+| bench | 115.8 | 6 | the schematic benches of both cells at both CI corners and their 100 cases |
+| signoff-central | 99.6 | 4 | `signoff run signoff/central.toml` |
+| study-cells | 10.5 | 6 | the comparison of be_fa_1 with the kit's composite and its 14 cases |
+| test-plan | 0.4 | 6 | every planned item built or listed |
+| total | 585.6 | 56 | |
 
-The budget column is that of the plan, section 10. The test-plan stage compiled the workspace a second time in this run, because Cargo resolved the features of one package apart from the workspace's. It now runs with `--workspace` and takes under a second. Stages that do not exist yet (the blocks, the abutment test against every kit cell and the studies) take no time.
+The budget column is that of the plan, section 10. Stages that do not exist yet (the blocks, the abutment test against every kit cell and the other studies) take no time.
 
 ## 2 Characterisation
 
