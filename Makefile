@@ -13,7 +13,7 @@ EXTRACT  := signoff/central.toml
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 CHARZ    := $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) crates/bedge/src/char.rs crates/views/src/measurements.rs signoff/central.limits.toml
 
-.PHONY: all draw extract char liberty verilog sheet merge views check test test-plan test-bench signoff-central pending times clean
+.PHONY: all draw extract char liberty verilog sheet merge relib views check test test-plan test-bench signoff-central pending times clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -78,6 +78,13 @@ build/views.stamp: build/draw.stamp $(CORNERS:%=build/lib/%.stamp) build/verilog
 	$(BEDGE) merge
 	touch $@
 
+# Liberty and the merge again from the measurements already taken, as the
+# Liberty faults build them; it characterises nothing.
+relib: $(BEDGE)
+	$(BEDGE) liberty --all --corner typ_1p20V_25C
+	$(BEDGE) liberty --all --corner slow_1p08V_125C
+	$(BEDGE) merge
+
 # The committed views, which the rebuilt check holds to build/views; CI never runs this.
 views: build/views.stamp
 	mkdir -p views
@@ -95,6 +102,7 @@ test-plan:
 
 test-bench: draw
 	bash tests/bench_schematic.sh build/cdl
+	bash tests/bench_detff_tg_constraints.sh build/cdl
 
 signoff-central: merge
 	bash scripts/signoff.sh signoff/central.toml
@@ -105,6 +113,22 @@ pending:
 
 times:
 	@bash scripts/times.sh
+
+# be_detff_tg_1 on its drawn schematic: captures and CLK to Q at both CI corners,
+# then hold and shortest CLK phase, each with its second method.
+.PHONY: bench-detff-tg bench-detff-tg-constraints
+bench-detff-tg: draw
+	bash benches/schematic.sh be_detff_tg_1 build/cdl/be_detff_tg_1.cdl
+
+bench-detff-tg-constraints: draw
+	bash benches/detff_tg_constraints.sh build/cdl/be_detff_tg_1.cdl
+
+# be_detff_tg_1's constraints at the typical corner's first table point, by
+# a sweep against the Liberty's bisection: the runner's tests, then the sweep.
+.PHONY: test-constraints
+test-constraints: merge
+	bash tests/bench_detff_tg_sweep.sh
+	bash benches/detff_tg_sweep.sh build/extracted/be_detff_tg_1.spice build/views/bedge_$(TYPICAL).lib
 
 # be_fa_1 against the kit's composite full adder, from the merged typical Liberty.
 .PHONY: study-cells
@@ -120,6 +144,7 @@ check:
 	$(STAGE) views $(MAKE) --no-print-directory all
 	$(STAGE) bench $(MAKE) --no-print-directory test-bench
 	$(STAGE) signoff-central $(MAKE) --no-print-directory signoff-central
+	$(STAGE) test-constraints $(MAKE) --no-print-directory test-constraints
 	$(STAGE) study-cells $(MAKE) --no-print-directory study-cells
 	$(STAGE) test-plan $(MAKE) --no-print-directory test-plan
 	@$(MAKE) --no-print-directory pending

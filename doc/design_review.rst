@@ -42,7 +42,8 @@ the case that fails.
        the CI stage times. That measurement projects the nine cells past the
        budget at 7 x 7, so the grid is 5 x 5 (the specification, section 6).
        The projection still misses the budget at 5 x 5 and is listed. The
-       constraint tables stay open until be_detff_tg_1 is built.
+       constraint tables of be_detff_tg_1 are 3 x 3, each point a bisection
+       of 8 steps started from its neighbour's result.
    * - DR2
      - With Q pulled low only through the window's series devices, Q does not
        reach half swing on the larger loads of the CLK-to-Q tables within the
@@ -103,9 +104,9 @@ the case that fails.
        sections 2, 7.1 and 7.3).
      - The rebuilt entries of both configurations, and arcs catching both
        Liberty faults.
-     - Partly closed. Views are merged into build/views, and the rebuilt
-       entries of the central configuration hold views/ to them. The Liberty
-       faults stay open until be_detff_tg_1 is built.
+     - Closed. Views are merged into build/views, the rebuilt entries of the
+       central configuration hold views/ to them, and both Liberty faults
+       end their build with the merge and are caught by arcs.
    * - DR8
      - A fault build that characterises a broken flop runs for minutes and
        ends in a characteriser error, which the faults check counts as no
@@ -115,7 +116,10 @@ the case that fails.
        transistors against the clean Liberty (the plan, section 7.3).
      - The faults check's time in the recorded stage times, and each fault
        caught by its named check, none by a crash.
-     - Open until the faults are built.
+     - Partly closed. The two Liberty faults build with make relib, which
+       writes Liberty and the merge from the clean measurements and
+       characterises nothing, and both are caught by arcs. The layout
+       faults of be_detff_1 stay open until that cell is built.
    * - DR9
      - A mismatch row that reuses the constraint deck repeats the whole
        search for each of 30 samples.
@@ -181,8 +185,10 @@ row of the pending list holds the case open.
      - Both DET flops are marked dont_use in their Liberty, so that no mapper
        picks them and a netlist holds them only by explicit instantiation.
        Mapped netlists are proved against the double-edge Verilog models,
-       never against models read from Liberty.
-     - unbuilt:cell:be_detff_tg_1 and unbuilt:study:synthesis
+       never against models read from Liberty. be_detff_tg_1's Liberty is
+       dont_use and models its storage by a statetable of both edges, not
+       by the fallback ff group.
+     - unbuilt:study:synthesis and unbuilt:cell:be_detff_1
    * - SR4
      - Thirty passing mismatch samples bound the failure rate of one flop only
        loosely, and a block holds many flops, so the row detff_mismatch alone

@@ -10,9 +10,12 @@ runner="$repo_dir/benches/schematic.sh"
 cdl_dir=${1:-$repo_dir/build/cdl}
 xor3="$cdl_dir/be_xor3_1.cdl"
 fa="$cdl_dir/be_fa_1.cdl"
+detff="$cdl_dir/be_detff_tg_1.cdl"
 xor3_wrong="$repo_dir/tests/cases/be_xor3_1_wrong.cdl"
 fa_wrong="$repo_dir/tests/cases/be_fa_1_wrong.cdl"
+detff_wrong="$repo_dir/tests/cases/be_detff_tg_1_wrong.cdl"
 fa_deck="$repo_dir/benches/be_fa_1_schematic.sp"
+detff_deck="$repo_dir/benches/be_detff_tg_1_schematic.sp"
 outdir="$repo_dir/build/bench/bench_schematic"
 scratch=$(mktemp -d) || exit 2
 trap 'rm -rf "$scratch"' EXIT
@@ -60,6 +63,7 @@ variants() {
 }
 variants "$xor3" xor3 ".SUBCKT be_xor3_1 X A B C VDD VSS" ".SUBCKT be_xor3_1 A B C X VDD VSS"
 variants "$fa" fa ".SUBCKT be_fa_1 CO S A B CI VDD VSS" ".SUBCKT be_fa_1 S CO A B CI VDD VSS"
+variants "$detff" detff ".SUBCKT be_detff_tg_1 Q CLK D VDD VSS" ".SUBCKT be_detff_tg_1 CLK D Q VDD VSS"
 missing="$scratch/absent/be_xor3_1.cdl"
 empty="$scratch/empty.cdl"
 : > "$empty"
@@ -101,30 +105,82 @@ deck check_extra        's/^\* bench check .*/* bench check   CI rise 32n CO ris
 deck check_not_output   's/^\* bench check .*/* bench check   CI rise 32n A rise/'
 deck check_not_input    's/^\* bench check .*/* bench check   CO rise 32n S rise/'
 
+# flop deck variants
+# flop_deck NAME SED_SCRIPT: the be_detff_tg_1 deck edited by SED_SCRIPT.
+# Edges of 16 that rise, fall and hold both values at both clock edges; the
+# same less the last; and 20 in which Q never holds 1 at a CLK fall.
+edges_16="1 0 0 1 1 0 1 1 0 0 1 0 1 1 0 1"
+edges_15="1 0 0 1 1 0 1 1 0 0 1 0 1 1 0"
+edges_no_hold="1 0 0 1 1 0 1 0 0 0 1 0 1 0 0 1 0 1 1 0"
+flop_deck() {
+    mkdir -p "$scratch/decks/$1"
+    sed "$2" "$detff_deck" > "$scratch/decks/$1/be_detff_tg_1_schematic.sp"
+}
+flop_deck no_clock         '/^\* bench clock/d'
+flop_deck no_edges         '/^\* bench edges/d'
+flop_deck no_runs          '/^\* bench runs/d'
+flop_deck no_spacing       '/^\* bench spacing/d'
+flop_deck second_clock     '/^\* bench clock/p'
+flop_deck clock_two        's/^\* bench clock .*/* bench clock   CLK D/'
+flop_deck clock_not_port   's/^\* bench clock .*/* bench clock   CK/'
+flop_deck clock_is_input   's/^\* bench inputs .*/* bench inputs  D CLK/'
+flop_deck edges_16         "s/^\\* bench edges .*/* bench edges   $edges_16/"
+flop_deck edges_15         "s/^\\* bench edges .*/* bench edges   $edges_15/"
+flop_deck edges_no_hold    "s/^\\* bench edges .*/* bench edges   $edges_no_hold/"
+flop_deck edges_garbled    's/^\* bench edges   1 0 0/* bench edges   1 0 2/'
+flop_deck runs_twice       's/^\* bench runs .*/* bench runs    sharp sharp/'
+flop_deck run_unparsed     's/^\* bench runs .*/* bench runs    sharp 2slow/'
+flop_deck spacing_no_unit  's/^\* bench spacing .*/* bench spacing 16/'
+flop_deck spacing_zero     's/^\* bench spacing .*/* bench spacing 0.0n/'
+flop_deck check_not_clock  's/^\* bench check .*/* bench check   D rise 112n Q rise/'
+flop_deck check_between    's/^\* bench check .*/* bench check   CLK rise 120n Q rise/'
+flop_deck check_past       's/^\* bench check .*/* bench check   CLK rise 336n Q rise/'
+flop_deck check_kind       's/^\* bench check .*/* bench check   CLK fall 112n Q rise/'
+flop_deck check_holds      's/^\* bench check .*/* bench check   CLK rise 80n Q rise/'
+flop_deck check_q_edge     's/^\* bench check .*/* bench check   CLK rise 112n Q fall/'
+
 # stand-in simulator
 # Writes a log and a wave file like the deck's, from corner.inc and the
 # cell named by the deck: X = A ^ B ^ C for be_xor3_1, CO the majority and
-# S = A ^ B ^ CI for be_fa_1. FAKE_* variables move one figure past a limit
-# or break the log or the wave file. The wave file has the check input
-# rising from 32 to 32.16667 ns and the check output moving in 100 ps,
-# FAKE_WAVE_DELAY after it, sampled every 5 ps from 31.9 to 33.9 ns.
+# S = A ^ B ^ CI for be_fa_1, and for be_detff_tg_1 Q = D at each edge of
+# the deck's edges line in each of its runs. FAKE_* variables move one
+# figure past a limit or break the log (FAKE_LOG=empty: none at all) or
+# the wave file. The wave file has the check input rising from 32 ns over
+# 166.67 ps (be_detff_tg_1: CLK from 112 ns over 31 ps) and the check
+# output moving in 100 ps, FAKE_WAVE_DELAY after it, sampled every 5 ps
+# from 0.1 ns before the input edge for 2 ns.
 fake="$scratch/ngspice"
 cat > "$fake" << 'EOF'
 #!/usr/bin/env bash
+[[ ${FAKE_LOG:-} == empty ]] && exit 0
 cell=${2%_schematic.sp}
+edges=
+runs=
+check_index=0
+wave_begin=32e-9
+wave_ramp=0.16667e-9
+wave_name=32ns
 case $cell in
-    be_xor3_1) inputs="a b c";  outputs="x";    check_input=c;  check_output=x;  check_edge=fall ;;
-    be_fa_1)   inputs="a b ci"; outputs="co s"; check_input=ci; check_output=co; check_edge=rise ;;
-    *)         echo "stand-in: no figures for $cell"; exit 1 ;;
+    be_xor3_1)     inputs="a b c";  outputs="x";    check_input=c;   check_output=x;  check_edge=fall ;;
+    be_fa_1)       inputs="a b ci"; outputs="co s"; check_input=ci;  check_output=co; check_edge=rise ;;
+    be_detff_tg_1) inputs="d";      outputs="q";    check_input=clk; check_output=q;  check_edge=rise
+                   edges=$(sed -n 's/^\* bench edges *//p' "$2")
+                   runs=$(sed -n 's/^\* bench runs *//p' "$2")
+                   check_index=$(( $(sed -n 's/^\* bench check *CLK rise \([0-9]*\)n.*/\1/p' "$2") / 16 ))
+                   wave_begin=112e-9
+                   wave_ramp=31e-12
+                   wave_name=112ns ;;
+    *)             echo "stand-in: no figures for $cell"; exit 1 ;;
 esac
 vdd=$(sed -n 's/^\.param vdd=//p' corner.inc)
 temperature=$(sed -n 's/^\.temp //p' corner.inc)
 awk -v vdd="$vdd" -v temperature="$temperature" -v inputs="$inputs" -v outputs="$outputs" \
+    -v edges="$edges" -v runs="$runs" -v check_index="$check_index" \
     -v first_name="${check_input}_to_${check_output}_${check_edge}_first" \
     -v high="${FAKE_HIGH:-1}" -v low="${FAKE_LOW:-0}" -v delay="${FAKE_DELAY:-3e-10}" \
     -v supply_offset="${FAKE_SUPPLY_OFFSET:-0}" -v temperature_offset="${FAKE_TEMPERATURE_OFFSET:-0}" \
     -v drop="${FAKE_DROP:-}" -v garble="${FAKE_GARBLE:-}" -v repeat="${FAKE_REPEAT:-}" \
-    -v flip="${FAKE_FLIP:-}" -v extra="${FAKE_EXTRA:-}" -v first="${FAKE_FIRST:-3e-10}" '
+    -v flip="${FAKE_FLIP:-}" -v extra="${FAKE_EXTRA:-}" -v first="${FAKE_FIRST:-3e-10}" -v bump="${FAKE_BUMP:-}" '
     function emit(name, value) {
         if (name == drop) return
         if (name == garble) { printf "%s = %s\n", name, "1.2.3e-1"; return }
@@ -139,11 +195,34 @@ awk -v vdd="$vdd" -v temperature="$temperature" -v inputs="$inputs" -v outputs="
             return bit(vector, 1) + bit(vector, 2) + bit(vector, 3) >= 2
         return (bit(vector, 1) + bit(vector, 2) + bit(vector, 3)) % 2
     }
+    # levels and delays of each run of the flop, Q = D
+    function sequential(    run_count, edge_count, r, k, captured, value, name) {
+        run_count = split(runs, run, " ")
+        edge_count = split(edges, edge, " ")
+        for (r = 1; r <= run_count; r++)
+            for (k = 1; k <= edge_count; k++) {
+                captured = edge[k] + 0
+                value = captured
+                if (run[r] "_d_" k == flip) value = !value
+                emit(run[r] "_d_" k, value * vdd)
+                value = captured
+                if (run[r] "_q_" k == flip) value = !value
+                emit(run[r] "_q_" k "_min", value ? high * vdd : low * vdd)
+                emit(run[r] "_q_" k "_max", value ? high * vdd : low * vdd)
+                name = run[r] "_clk_to_q_" k
+                if (k > 1 && edge[k] != edge[k - 1])
+                    emit(name, name == bump ? 4.5e-10 : r == 1 && k == check_index ? first : delay)
+            }
+    }
     BEGIN {
         printf "Doing analysis at TEMP = %.6f and TNOM = 27.000000\n", temperature + temperature_offset
         if (extra != "") print extra
         print "figures"
         emit("supply", vdd + supply_offset)
+        if (edges != "") {
+            sequential()
+            exit
+        }
         split("000 100 010 110 001 101 011 111", vectors, " ")
         input_count = split(inputs, input, " ")
         output_count = split(outputs, output, " ")
@@ -164,7 +243,8 @@ awk -v vdd="$vdd" -v temperature="$temperature" -v inputs="$inputs" -v outputs="
     }'
 [[ ${FAKE_WAVE:-} == missing ]] && exit "${FAKE_STATUS:-0}"
 awk -v vdd="$vdd" -v delay="${FAKE_WAVE_DELAY:-3e-10}" -v shape="${FAKE_WAVE:-}" \
-    -v input="$check_input" -v output="$check_output" -v edge="$check_edge" '
+    -v input="$check_input" -v output="$check_output" -v edge="$check_edge" \
+    -v begin="$wave_begin" -v ramp_time="$wave_ramp" '
     function ramp(time, begin, end) {
         if (time <= begin) return 0
         if (time >= end) return 1
@@ -172,15 +252,15 @@ awk -v vdd="$vdd" -v delay="${FAKE_WAVE_DELAY:-3e-10}" -v shape="${FAKE_WAVE:-}"
     }
     BEGIN {
         if (shape == "empty") exit
-        input_begin  = 32e-9
-        input_end    = 32.16667e-9
+        input_begin  = begin
+        input_end    = begin + ramp_time
         output_begin = (input_begin + input_end) / 2 + delay - 50e-12
         output_end   = output_begin + 100e-12
         rises     = (edge == "rise")
         if (shape == "reversed") rises = !rises
         print " wave_time           wave_" input "              wave_" output
         for (i = 0; i <= 400; i++) {
-            time = 31.9e-9 + i * 5e-12
+            time = begin - 0.1e-9 + i * 5e-12
             if (shape == "late") time += 0.2e-9
             input_value  = (shape == "output_only") ? 0 : vdd * ramp(time, input_begin, input_end)
             output_value = vdd * ramp(time, output_begin, output_end)
@@ -189,7 +269,7 @@ awk -v vdd="$vdd" -v delay="${FAKE_WAVE_DELAY:-3e-10}" -v shape="${FAKE_WAVE:-}"
             if (shape == "garbled" && i == 200) { printf " %.12e  %.12e  1.2.3\n", time, input_value; continue }
             printf " %.12e  %.12e  %.12e\n", time, input_value, output_value
         }
-    }' > "wave_${check_input}_rise_32ns.txt"
+    }' > "wave_${check_input}_rise_${wave_name}.txt"
 exit "${FAKE_STATUS:-0}"
 EOF
 chmod +x "$fake"
@@ -297,6 +377,61 @@ check fa_wave_ci_only    fail "no CO rise through VDD/2 after the CI rise" "${st
 check fa_wave_co_falls   fail "CO falls through VDD/2 after the CI rise, no rise" "${stand_in[@]}" FAKE_WAVE=reversed "${run_fa[@]}" "$fa" "$outdir/fa_wave_co_falls"
 
 # ----------------------------------------------------------------------------
+# be_detff_tg_1
+# ----------------------------------------------------------------------------
+
+detff_pass="be_detff_tg_1 schematic: pass"
+run_detff=("$runner" be_detff_tg_1)
+
+# simulated netlists
+check detff_good            pass "$detff_pass"     "${run_detff[@]}" "$detff" "$outdir/detff_good"
+check detff_wrong           fail "sharp_q_2_min"   "${run_detff[@]}" "$detff_wrong" "$outdir/detff_wrong"
+
+# refused inputs
+check detff_missing_netlist fail "not found"       "${run_detff[@]}" "$scratch/absent/be_detff_tg_1.cdl" "$outdir/detff_missing_netlist"
+check detff_truncated       fail "refused"         "${run_detff[@]}" "$scratch/detff_truncated.cdl" "$outdir/detff_truncated"
+check detff_no_ends         fail "no complete .SUBCKT be_detff_tg_1" "${run_detff[@]}" "$scratch/detff_no_ends.cdl" "$outdir/detff_no_ends"
+check detff_reversed        fail "unparsed line"   "${run_detff[@]}" "$scratch/detff_reversed.cdl" "$outdir/detff_reversed"
+check detff_port_order      fail "expected .SUBCKT be_detff_tg_1 Q CLK D VDD VSS" "${run_detff[@]}" "$scratch/detff_ports.cdl" "$outdir/detff_port_order"
+
+# stand-in runs
+check detff_fake_nominal    pass "$detff_pass"     "${stand_in[@]}" "${run_detff[@]}" "$detff" "$outdir/detff_fake_nominal"
+check detff_high_below      fail "not above"       "${stand_in[@]}" FAKE_HIGH=0.8999991 "${run_detff[@]}" "$detff" "$outdir/detff_high_below"
+check detff_high_above      pass "$detff_pass"     "${stand_in[@]}" FAKE_HIGH=0.9000009 "${run_detff[@]}" "$detff" "$outdir/detff_high_above"
+check detff_low_above       fail "not below"       "${stand_in[@]}" FAKE_LOW=0.1000001 "${run_detff[@]}" "$detff" "$outdir/detff_low_above"
+check detff_low_below       pass "$detff_pass"     "${stand_in[@]}" FAKE_LOW=0.0999999 "${run_detff[@]}" "$detff" "$outdir/detff_low_below"
+check detff_d_flipped       fail "sharp_d_5 = 0 V, not above 1.08 V"        "${stand_in[@]}" FAKE_FLIP=sharp_d_5 "${run_detff[@]}" "$detff" "$outdir/detff_d_flipped"
+check detff_q_flipped       fail "slow_q_9_min = 1.2 V, not below 0.12 V"   "${stand_in[@]}" FAKE_FLIP=slow_q_9 "${run_detff[@]}" "$detff" "$outdir/detff_q_flipped"
+check detff_delay_zero      fail "sharp_clk_to_q_2 = 0 s, not positive"     "${stand_in[@]}" FAKE_DELAY=0 "${run_detff[@]}" "$detff" "$outdir/detff_delay_zero"
+check detff_delay_positive  pass "$detff_pass"     "${stand_in[@]}" FAKE_DELAY=1e-15 "${run_detff[@]}" "$detff" "$outdir/detff_delay_positive"
+check detff_delay_absent    fail "slow_clk_to_q_20 absent" "${stand_in[@]}" FAKE_DROP=slow_clk_to_q_20 "${run_detff[@]}" "$detff" "$outdir/detff_delay_absent"
+check detff_level_absent    fail "sharp_q_13_max absent"   "${stand_in[@]}" FAKE_DROP=sharp_q_13_max "${run_detff[@]}" "$detff" "$outdir/detff_level_absent"
+check detff_input_absent    fail "slow_d_1 absent"         "${stand_in[@]}" FAKE_DROP=slow_d_1 "${run_detff[@]}" "$detff" "$outdir/detff_input_absent"
+check detff_unparsed        fail "sharp_q_3_min unparsed"  "${stand_in[@]}" FAKE_GARBLE=sharp_q_3_min "${run_detff[@]}" "$detff" "$outdir/detff_unparsed"
+check detff_repeated        fail "slow_clk_to_q_4 repeated" "${stand_in[@]}" FAKE_REPEAT=slow_clk_to_q_4 "${run_detff[@]}" "$detff" "$outdir/detff_repeated"
+check detff_log_empty      fail "sharp_d_1 absent" "${stand_in[@]}" FAKE_LOG=empty "${run_detff[@]}" "$detff" "$outdir/detff_log_empty"
+check detff_vector_missing  fail "log has errors"  "${stand_in[@]}" "FAKE_EXTRA=Warning from checkvalid: vector sharp_d_at_2 is not available or has zero length." "${run_detff[@]}" "$detff" "$outdir/detff_vector_missing"
+
+# worst delay, CLK fall to Q fall at edges 2 6 8 14 20, the largest first or last
+check detff_worst_first     pass "CLK fall to Q     300.0       450.0" "${stand_in[@]}" FAKE_BUMP=sharp_clk_to_q_2 "${run_detff[@]}" "$detff" "$outdir/detff_worst_first"
+check detff_worst_last      pass "CLK fall to Q     300.0       450.0" "${stand_in[@]}" FAKE_BUMP=sharp_clk_to_q_20 "${run_detff[@]}" "$detff" "$outdir/detff_worst_last"
+
+# delay check, edge 7, CLK and Q rising
+check detff_check_inside    pass "$detff_pass"         "${stand_in[@]}" FAKE_FIRST=3.0612e-10 "${run_detff[@]}" "$detff" "$outdir/detff_check_inside"
+check detff_check_outside   fail "apart by more than"  "${stand_in[@]}" FAKE_FIRST=3.0613e-10 "${run_detff[@]}" "$detff" "$outdir/detff_check_outside"
+check detff_check_floor_in  pass "$detff_pass"         "${stand_in[@]}" FAKE_WAVE_DELAY=5e-11 FAKE_FIRST=4.801e-11 "${run_detff[@]}" "$detff" "$outdir/detff_check_floor_in"
+check detff_check_floor_out fail "apart by more than"  "${stand_in[@]}" FAKE_WAVE_DELAY=5e-11 FAKE_FIRST=4.799e-11 "${run_detff[@]}" "$detff" "$outdir/detff_check_floor_out"
+check detff_check_double    fail "apart by more than"  "${stand_in[@]}" FAKE_FIRST=6e-10 "${run_detff[@]}" "$detff" "$outdir/detff_check_double"
+check detff_first_absent    fail "sharp_clk_to_q_7 absent" "${stand_in[@]}" FAKE_DROP=sharp_clk_to_q_7 "${run_detff[@]}" "$detff" "$outdir/detff_first_absent"
+check detff_wave_missing    fail "wave file wave_clk_rise_112ns.txt not found" "${stand_in[@]}" FAKE_WAVE=missing "${run_detff[@]}" "$detff" "$outdir/detff_wave_missing"
+check detff_wave_empty      fail "wave file wave_clk_rise_112ns.txt is empty"  "${stand_in[@]}" FAKE_WAVE=empty "${run_detff[@]}" "$detff" "$outdir/detff_wave_empty"
+check detff_wave_garbled    fail "wave_clk_rise_112ns.txt:202: unparsed line"  "${stand_in[@]}" FAKE_WAVE=garbled "${run_detff[@]}" "$detff" "$outdir/detff_wave_garbled"
+check detff_wave_late       fail "after the edge at"                           "${stand_in[@]}" FAKE_WAVE=late "${run_detff[@]}" "$detff" "$outdir/detff_wave_late"
+check detff_wave_clk_only   fail "no Q rise through VDD/2 after the CLK rise"  "${stand_in[@]}" FAKE_WAVE=input_only "${run_detff[@]}" "$detff" "$outdir/detff_wave_clk_only"
+check detff_wave_q_only     fail "no CLK rise through VDD/2"                   "${stand_in[@]}" FAKE_WAVE=output_only "${run_detff[@]}" "$detff" "$outdir/detff_wave_q_only"
+check detff_wave_q_falls    fail "Q falls through VDD/2 after the CLK rise, no rise" "${stand_in[@]}" FAKE_WAVE=reversed "${run_detff[@]}" "$detff" "$outdir/detff_wave_q_falls"
+
+# ----------------------------------------------------------------------------
 # Cell description, on be_fa_1
 # ----------------------------------------------------------------------------
 
@@ -333,6 +468,37 @@ describe check_edge        fail "unparsed check 'CI up 32n CO rise'"
 describe check_extra       fail "unparsed check"
 describe check_not_output  fail "check output A is not an output"
 describe check_not_input   fail "check input CO is not an input"
+
+# ----------------------------------------------------------------------------
+# Flop description, on be_detff_tg_1
+# ----------------------------------------------------------------------------
+
+describe_flop() {
+    local name=$1 expected=$2 pattern=$3
+    check "flop_$name" "$expected" "$pattern" env SCHEMATIC_DECKS="$scratch/decks/$name" "${stand_in[@]}" "${run_detff[@]}" "$detff" "$outdir/flop_$name"
+}
+describe_flop no_clock         fail "edges, runs and spacing lines need a clock line"
+describe_flop no_edges         fail "no '* bench edges' line"
+describe_flop no_runs          fail "no '* bench runs' line"
+describe_flop no_spacing       fail "no '* bench spacing' line"
+describe_flop second_clock     fail "second clock line"
+describe_flop clock_two        fail "clock line names no clock or more than one"
+describe_flop clock_not_port   fail "clock CK is not a port"
+describe_flop clock_is_input   fail "input CLK is already a clock"
+describe_flop edges_16         pass "$detff_pass"
+describe_flop edges_15         fail "15 edges, fewer than 16"
+describe_flop edges_no_hold    fail "no CLK fall at which Q holds 1"
+describe_flop edges_garbled    fail "edge 3 vector '2' is not one digit 0 or 1 per input"
+describe_flop runs_twice       fail "a run is named twice"
+describe_flop run_unparsed     fail "unparsed run name '2slow'"
+describe_flop spacing_no_unit  fail "unparsed spacing '16'"
+describe_flop spacing_zero     fail "unparsed spacing '0.0n'"
+describe_flop check_not_clock  fail "check input D is not the clock CLK"
+describe_flop check_between    fail "check at 120n is not the start of one of the 20 edges, 16n apart"
+describe_flop check_past       fail "check at 336n is not the start of one of the 20 edges, 16n apart"
+describe_flop check_kind       fail "edge 7 at 112n is a CLK rise, not a fall"
+describe_flop check_holds      fail "Q does not rise at edge 5"
+describe_flop check_q_edge     fail "Q does not fall at edge 7"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

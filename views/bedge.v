@@ -3,6 +3,37 @@
 
 `celldefine
 
+module be_detff_tg_1 (Q, CLK, D);
+
+    output Q;
+    input CLK, D;
+
+    // Q takes D at both edges of CLK, and is x until the first
+    reg IQ;
+    always @(posedge CLK or negedge CLK)
+        IQ <= D;
+    assign Q = IQ;
+
+    // CLK to Q: cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF;
+    // setup and hold: the constraint tables at data and clock slew 0.0186 ns, as its Liberty carries them
+    specify
+        (posedge CLK => (Q +: D)) = (0.279807, 0.236682);
+        (negedge CLK => (Q +: D)) = (0.247044, 0.28716);
+        $setup(posedge D, posedge CLK, 0.0527813);
+        $setup(negedge D, posedge CLK, 0.0195781);
+        $hold(posedge CLK, posedge D, -0.0429219);
+        $hold(posedge CLK, negedge D, -0.00385937);
+        $setup(posedge D, negedge CLK, -0.00190625);
+        $setup(negedge D, negedge CLK, 0.0566875);
+        $hold(negedge CLK, posedge D, 0.0156719);
+        $hold(negedge CLK, negedge D, -0.044875);
+    endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
+
 module be_fa_1 (CO, S, A, B, CI);
 
     output CO;

@@ -4,10 +4,11 @@
 
 use layout::CellSource;
 
+pub mod be_detff_tg_1;
 pub mod be_fa_1;
 pub mod be_xor3_1;
 
 /// Every cell of the library, in the plan's order of work.
 pub fn all() -> Vec<CellSource> {
-    vec![be_fa_1::cell(), be_xor3_1::cell()]
+    vec![be_detff_tg_1::cell(), be_fa_1::cell(), be_xor3_1::cell()]
 }

@@ -23,6 +23,7 @@ repo_dir=$(cd "$flow_dir/../.." && pwd)
 yosys_command=${YOSYS:-yosys}
 sta_command=${STA:-sta}
 bedge_lib=${BEDGE_LIB:-$repo_dir/build/views/bedge_typ_1p20V_25C.lib}
+bedge_models=${BEDGE_MODELS:-$repo_dir/build/views/bedge.v}
 rtl=$repo_dir/tests/cases/fa1.v
 bedge_netlist=$repo_dir/tests/cases/fa1_bedge.v
 tool_timeout=600
@@ -51,6 +52,7 @@ outdir=$(cd "$outdir" && pwd)
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 [[ -f $kit_lib ]] || stop "kit Liberty $kit_lib not found (PDK_ROOT=$PDK_ROOT)"
 [[ -f $bedge_lib ]] || stop "bedge Liberty $bedge_lib not found (make merge writes it)"
+[[ -f $bedge_models ]] || stop "bedge Verilog models $bedge_models not found (make merge writes them)"
 grep -q '^ *cell *( *"\{0,1\}be_fa_1"\{0,1\} *)' "$bedge_lib" || stop "bedge Liberty $bedge_lib has no cell be_fa_1"
 for file in "$rtl" "$bedge_netlist" "$flow_dir/composite.tcl" "$flow_dir/stat.tcl" \
             "$flow_dir/equiv.tcl" "$flow_dir/timing.tcl" "$flow_dir/pathcheck.awk"; do
@@ -191,7 +193,7 @@ run_sta "$kit_dir" "$kit_lib" "$kit_dir/fa1_mapped.v"
 
 STUDY_LIB=$bedge_lib STUDY_NETLIST=$bedge_netlist STUDY_STAT=$fa_dir/stat.rpt \
     run_yosys "$fa_dir/stat.log" "$flow_dir/stat.tcl"
-prove "$fa_dir" "$bedge_lib" "$bedge_netlist"
+STUDY_MODELS=$bedge_models prove "$fa_dir" "$bedge_lib" "$bedge_netlist"
 run_sta "$fa_dir" "$bedge_lib" "$bedge_netlist"
 
 # ----------------------------------------------------------------------------

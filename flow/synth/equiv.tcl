@@ -22,7 +22,13 @@ yosys proc
 yosys rename fa1 gold
 
 # gate
-yosys read_liberty -ignore_miss_func $::env(STUDY_LIB)
+# bedge's cells are proved against their Verilog models, never against
+# functions read from Liberty, whose double-edge flops Yosys cannot model
+if {[info exists ::env(STUDY_MODELS)]} {
+    yosys read_verilog $::env(STUDY_MODELS)
+} else {
+    yosys read_liberty -ignore_miss_func $::env(STUDY_LIB)
+}
 yosys read_verilog $::env(STUDY_NETLIST)
 yosys rename fa1 gate
 

@@ -10,7 +10,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use layout::expr;
 use layout::{CellSource, Direction, Function};
 use tech::{Kit, Rules};
-use views::measurements::{Quantity, FIRST_LINE, HEADER, LOADS, SLEWS};
+use views::measurements::{Quantity, CONSTRAINT_SLEWS, FIRST_LINE, HEADER, LOADS, SLEWS};
 
 const TYPICAL: &str = "typ_1p20V_25C";
 const SLOW: &str = "slow_1p08V_125C";
@@ -108,31 +108,77 @@ fn measurements(source: &CellSource, corner: &str, vdd: f64, temp: f64) -> Strin
     }
 
     let mut arc = 0;
-    for Function::Comb { output, expr } in &source.functions {
-        let function = expr::parse(expr).unwrap();
-        for input in &inputs {
-            let Some(sense) = views::liberty::function_sense(&function, input, &inputs) else { continue };
-            for quantity in Quantity::ALL {
-                for slew in SLEWS {
-                    for load in LOADS {
-                        let value = value(quantity, arc, slew, load);
-                        lines.push(format!("{},{output},{input},,{},{slew},{load},{value}", quantity.name(), sense.name()));
+    let mut states = inputs.clone();
+    for function in &source.functions {
+        match function {
+            Function::Comb { output, expr } => {
+                let function = expr::parse(expr).unwrap();
+                for input in &inputs {
+                    let Some(sense) = views::liberty::function_sense(&function, input, &inputs) else { continue };
+                    for quantity in Quantity::ALL {
+                        for slew in SLEWS {
+                            for load in LOADS {
+                                let value = value(quantity, arc, slew, load);
+                                lines.push(format!("{},{output},{input},,{},{slew},{load},{value}", quantity.name(), sense.name()));
+                            }
+                        }
                     }
+                    arc += 1;
                 }
             }
-            arc += 1;
+            Function::DoubleEdge { output, clock, data } => {
+                flop_rows(&mut lines, output, clock, data);
+                states.push(output);
+            }
         }
     }
     for input in &inputs {
         lines.push(format!("capacitance_rise,{input},,,,,,0.0021"));
         lines.push(format!("capacitance_fall,{input},,,,,,0.0023"));
     }
-    for state in 0..1u32 << inputs.len() {
+    for state in 0..1u32 << states.len() {
         let when: Vec<String> =
-            inputs.iter().enumerate().map(|(k, name)| if state >> k & 1 == 1 { name.to_string() } else { format!("!{name}") }).collect();
+            states.iter().enumerate().map(|(k, name)| if state >> k & 1 == 1 { name.to_string() } else { format!("!{name}") }).collect();
         lines.push(format!("leakage,,,{},,,,{}", when.join("&"), 100 + state));
     }
     lines.join("\n") + "\n"
+}
+
+/// A double-edge flop's rows: both clock edges' tables, setup and hold of
+/// both data edges at both clock edges, pulse widths and clock energies.
+fn flop_rows(lines: &mut Vec<String>, output: &str, clock: &str, data: &str) {
+    for (k, sense) in ["rising_edge", "falling_edge"].into_iter().enumerate() {
+        for quantity in Quantity::ALL {
+            for slew in SLEWS {
+                for load in LOADS {
+                    let value = value(quantity, k, slew, load);
+                    lines.push(format!("{},{output},{clock},,{sense},{slew},{load},{value}", quantity.name()));
+                }
+            }
+        }
+        for (check, base) in [("setup", 0.047), ("hold", -0.038)] {
+            for edge in ["rise", "fall"] {
+                for data_slew in CONSTRAINT_SLEWS {
+                    for clock_slew in CONSTRAINT_SLEWS {
+                        let value = base + 0.1 * data_slew - 0.05 * clock_slew + 0.003 * k as f64;
+                        lines.push(format!("{check}_{edge},{data},{clock},,{sense},{data_slew},{clock_slew},{value}"));
+                    }
+                }
+            }
+        }
+    }
+    for phase in ["high", "low"] {
+        for slew in CONSTRAINT_SLEWS {
+            lines.push(format!("min_pulse_width_{phase},{clock},,,,{slew},,{}", 0.09 + slew));
+        }
+    }
+    for when in [format!("!{data}&!{output}"), format!("{data}&{output}")] {
+        for edge in ["rise", "fall"] {
+            for slew in SLEWS {
+                lines.push(format!("clock_energy_{edge},{clock},,{when},,{slew},,{}", 0.008 + 0.001 * slew));
+            }
+        }
+    }
 }
 
 fn liberty(build: &Build, corner: &str) -> Result<(), String> {

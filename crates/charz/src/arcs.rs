@@ -118,7 +118,7 @@ pub fn all_states(count: usize) -> Vec<Vec<bool>> {
 }
 
 /// Arcs of every output of every combinational function, in function order and
-/// then the cell's input order.
+/// then the cell's input order; none of a double-edge flop.
 pub fn arcs(source: &CellSource, inputs: &[String], outputs: &[String]) -> Result<Vec<Arc>, String> {
     let mut arcs = Vec::new();
     for function in &source.functions {
@@ -137,6 +137,8 @@ pub fn arcs(source: &CellSource, inputs: &[String], outputs: &[String]) -> Resul
                     arcs.push(arc(&parsed, output, inputs, &read, pin)?);
                 }
             }
+            // a flop's jobs are its own, in flop.rs
+            Function::DoubleEdge { .. } => {}
         }
     }
     Ok(arcs)

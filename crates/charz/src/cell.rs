@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use layout::{CellSource, Direction};
 
 use crate::arcs::{self, Arc};
+use crate::flop::Flop;
 
 /// Configuration whose extraction writes build/extracted/CELL.spice.
 pub const EXTRACT_CONFIGURATION: &str = "signoff/central.toml";
@@ -20,6 +21,8 @@ pub struct Cell {
     pub power: String,
     pub ground: String,
     pub arcs: Vec<Arc>,
+    /// a double-edge flop, whose cell has no combinational arc
+    pub flop: Option<Flop>,
     /// netlist as named for the record
     pub netlist: PathBuf,
     /// the same, absolute for ngspice
@@ -40,8 +43,12 @@ impl Cell {
             _ => return Err("needs exactly one power and one ground port".to_string()),
         };
         let arcs = arcs::arcs(source, &inputs, &outputs)?;
-        if arcs.is_empty() {
-            return Err("has no combinational function to characterise".to_string());
+        let flop = match views::verilog::double_edge(source)? {
+            Some(flop) => Some(Flop::plan(flop, &inputs)?),
+            None => None,
+        };
+        if arcs.is_empty() && flop.is_none() {
+            return Err("has no combinational function or flop to characterise".to_string());
         }
 
         let text = fs::read_to_string(netlist).map_err(|e| {
@@ -69,6 +76,7 @@ impl Cell {
             power,
             ground,
             arcs,
+            flop,
             netlist: netlist.to_path_buf(),
             include,
             ports,

@@ -81,17 +81,22 @@ fn exists(path: &Path) -> Result<(), String> {
 // Steps
 // ----------------------------------------------------------------------------
 
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq)]
 pub enum Drive {
     Level(bool),
     /// A straight ramp of the given 20% to 80% slew (ns), from RAMP_START.
     Ramp(Edge, f64),
+    /// Piecewise linear: times (ns), rising, and levels as shares of VDD.
+    Wave(Vec<(f64, f64)>),
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Analysis {
     /// transient to a stop time (ns)
     Tran(f64),
+    /// Transient to a stop time whose maximum step is a share of the
+    /// measured part alone, from a start to the stop (ns).
+    Window { from: f64, stop: f64 },
     Op,
 }
 
@@ -111,6 +116,14 @@ pub enum Measure {
     Last { node: String },
     /// operating point supply current (A)
     SupplyCurrent,
+    /// Charge through the power source between two times (ns), positive into the source.
+    SupplyChargeIn { from: f64, to: f64 },
+    /// Charge through an input's source between two times (ns), positive into the source.
+    InputChargeIn { input: String, from: f64, to: f64 },
+    /// Mean current through the power source between two times (ns) of a transient (A).
+    SupplyCurrentMean { from: f64, to: f64 },
+    /// Node voltage at a time (ns) of a transient (V).
+    At { node: String, time: f64 },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -131,6 +144,29 @@ pub struct Step {
 /// that runs the steps in order and appends one line per step to the
 /// measured file.
 pub fn write(title: &str, cell: &Cell, corner: &Corner, models: &Models, steps: &[Step]) -> String {
+    let piecewise = steps.iter().any(|step| step.drives.iter().any(|drive| matches!(drive, Drive::Wave(_))));
+    let mut deck = circuit(title, cell, corner, models, piecewise);
+    let mut line = |text: String| {
+        deck.push_str(&text);
+        deck.push('\n');
+    };
+
+    line(".control".to_string());
+    line("set num_threads=1".to_string());
+    for (index, step) in steps.iter().enumerate() {
+        for command in control(index, step, cell, corner.vdd, piecewise) {
+            line(command);
+        }
+    }
+    line("quit".to_string());
+    line(".endc".to_string());
+    line(".end".to_string());
+    deck
+}
+
+/// The deck's circuit without its control block: model setup, the cell,
+/// its supplies, input sources (piecewise linear or pulses) and loads.
+pub fn circuit(title: &str, cell: &Cell, corner: &Corner, models: &Models, piecewise: bool) -> String {
     let vdd = corner.vdd;
     let mut deck = String::new();
     let mut line = |text: String| {
@@ -150,7 +186,11 @@ pub fn write(title: &str, cell: &Cell, corner: &Corner, models: &Models, steps: 
     line(format!("vvdd {} 0 {vdd}", cell.power));
     line(format!("vvss {} 0 0", cell.ground));
     for input in &cell.inputs {
-        line(format!("vin_{input} {input} 0 pulse({})", pulse(Drive::Level(false), vdd).join(" ")));
+        if piecewise {
+            line(format!("vin_{input} {input} 0 pwl({})", pwl(&Drive::Level(false), vdd).join(" ")));
+        } else {
+            line(format!("vin_{input} {input} 0 pulse({})", pulse(&Drive::Level(false), vdd).join(" ")));
+        }
     }
     for output in &cell.outputs {
         line(format!("cload_{output} {output} 0 {}", number(grid::LOADS[0] * 1e-12)));
@@ -160,38 +200,11 @@ pub fn write(title: &str, cell: &Cell, corner: &Corner, models: &Models, steps: 
         ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol={}",
         significant(vdd / 3e9, 3)
     ));
-
-    line(".control".to_string());
-    line("set num_threads=1".to_string());
-    for (index, step) in steps.iter().enumerate() {
-        for command in control(index, step, cell, vdd) {
-            line(command);
-        }
-    }
-    line("quit".to_string());
-    line(".endc".to_string());
-    line(".end".to_string());
     deck
 }
 
-fn control(index: usize, step: &Step, cell: &Cell, vdd: f64) -> Vec<String> {
-    let mut commands = Vec::new();
-    for (input, drive) in cell.inputs.iter().zip(&step.drives) {
-        commands.push(format!("alter @vin_{input}[pulse] = [ {} ]", pulse(*drive, vdd).join(" ")));
-    }
-    for (output, load) in cell.outputs.iter().zip(&step.loads) {
-        commands.push(format!("alter cload_{output} c={}", number(load * 1e-12)));
-    }
-
-    match step.analysis {
-        Analysis::Tran(stop) => {
-            let stop = stop * 1e-9;
-            let most = stop * STEP_SHARE;
-            commands.push(format!("tran {} {} 0 {}", number(most / 10.0), number(stop), number(most)));
-        }
-        Analysis::Op => commands.push("op".to_string()),
-    }
-
+fn control(index: usize, step: &Step, cell: &Cell, vdd: f64, piecewise: bool) -> Vec<String> {
+    let mut commands = setup(step, cell, vdd, piecewise);
     let mut echo = format!("echo \"{index}");
     for (number, measure) in step.measures.iter().enumerate() {
         commands.push(measure_command(&format!("m{number}"), measure, vdd));
@@ -199,6 +212,29 @@ fn control(index: usize, step: &Step, cell: &Cell, vdd: f64) -> Vec<String> {
     }
     commands.push(format!("{echo}\" >> {MEASURED}"));
     commands.push("destroy all".to_string());
+    commands
+}
+
+/// The commands that set a step's sources and loads and run its analysis.
+pub fn setup(step: &Step, cell: &Cell, vdd: f64, piecewise: bool) -> Vec<String> {
+    let mut commands = Vec::new();
+    for (input, drive) in cell.inputs.iter().zip(&step.drives) {
+        if piecewise {
+            commands.push(format!("alter @vin_{input}[pwl] = [ {} ]", pwl(drive, vdd).join(" ")));
+        } else {
+            commands.push(format!("alter @vin_{input}[pulse] = [ {} ]", pulse(drive, vdd).join(" ")));
+        }
+    }
+    for (output, load) in cell.outputs.iter().zip(&step.loads) {
+        commands.push(format!("alter cload_{output} c={}", number(load * 1e-12)));
+    }
+
+    let transient = |stop: f64, most: f64| format!("tran {} {} 0 {}", number(most / 10.0), number(stop), number(most));
+    match step.analysis {
+        Analysis::Tran(stop) => commands.push(transient(stop * 1e-9, stop * 1e-9 * STEP_SHARE)),
+        Analysis::Window { from, stop } => commands.push(transient(stop * 1e-9, (stop - from) * 1e-9 * STEP_SHARE)),
+        Analysis::Op => commands.push("op".to_string()),
+    }
     commands
 }
 
@@ -229,21 +265,47 @@ fn measure_command(name: &str, measure: &Measure, vdd: f64) -> String {
         Measure::First { node } => format!("let {name} = v({node})[0]"),
         Measure::Last { node } => format!("let {name} = v({node})[length(time)-1]"),
         Measure::SupplyCurrent => format!("let {name} = i(vvdd)"),
+        Measure::SupplyChargeIn { from, to } => {
+            format!("meas tran {name} integ i(vvdd) from={} to={}", number(from * 1e-9), number(to * 1e-9))
+        }
+        Measure::InputChargeIn { input, from, to } => {
+            format!("meas tran {name} integ i(vin_{input}) from={} to={}", number(from * 1e-9), number(to * 1e-9))
+        }
+        Measure::SupplyCurrentMean { from, to } => {
+            format!("meas tran {name} avg i(vvdd) from={} to={}", number(from * 1e-9), number(to * 1e-9))
+        }
+        Measure::At { node, time } => format!("meas tran {name} find v({node}) at={}", number(time * 1e-9)),
     }
 }
 
 /// Pulse source values: low, high, delay, rise, fall, width, period. A level
 /// is a pulse between equal values; a ramp never reaches its falling edge.
-fn pulse(drive: Drive, vdd: f64) -> [String; 7] {
+fn pulse(drive: &Drive, vdd: f64) -> [String; 7] {
     let rail = |high: bool| if high { vdd } else { 0.0 };
-    let (from, to, duration) = match drive {
+    let (from, to, duration) = match *drive {
         Drive::Level(high) => (rail(high), rail(high), 1e-11),
         Drive::Ramp(edge, slew) => {
             let (from, to) = edge.levels();
             (rail(from), rail(to), grid::ramp(slew) * 1e-9)
         }
+        Drive::Wave(_) => unreachable!("a deck with a wave has piecewise linear sources"),
     };
     [from, to, grid::RAMP_START * 1e-9, duration, duration, 1.0, 2.0].map(number)
+}
+
+/// Piecewise linear source values: time (s) and level (V) in turn. A level
+/// is flat, a ramp starts at RAMP_START.
+fn pwl(drive: &Drive, vdd: f64) -> Vec<String> {
+    let rail = |high: bool| if high { 1.0 } else { 0.0 };
+    let points = match drive {
+        Drive::Level(high) => vec![(0.0, rail(*high)), (1.0, rail(*high))],
+        Drive::Ramp(edge, slew) => {
+            let (from, to) = edge.levels();
+            vec![(0.0, rail(from)), (grid::RAMP_START, rail(from)), (grid::RAMP_START + grid::ramp(*slew), rail(to))]
+        }
+        Drive::Wave(points) => points.clone(),
+    };
+    points.iter().flat_map(|&(time, share)| [number(time * 1e-9), number(share * vdd)]).collect()
 }
 
 /// Numbers in decks, to nine significant digits.
@@ -274,6 +336,7 @@ mod tests {
             power: "VDD".to_string(),
             ground: "VSS".to_string(),
             arcs: Vec::<Arc>::new(),
+            flop: None,
             netlist: PathBuf::from("build/extracted/be_test_1.spice"),
             include: PathBuf::from("/abs/be_test_1.spice"),
             ports: ["X", "A", "B", "VDD", "VSS"].map(String::from).to_vec(),
@@ -290,7 +353,7 @@ mod tests {
 
     #[test]
     fn ramp_pulse_lasts_slew_over_sixty_percent() {
-        let values = pulse(Drive::Ramp(Edge::Fall, 0.3), 1.2);
+        let values = pulse(&Drive::Ramp(Edge::Fall, 0.3), 1.2);
         assert_eq!(values[0], "1.2e0");
         assert_eq!(values[1], "0e0");
         assert_eq!(values[2], "2e-11");
@@ -350,4 +413,37 @@ mod tests {
         let error = Models::load(Path::new("nokit"), "tt").unwrap_err();
         assert!(error.contains("cornerMOSlv.lib"), "{error}");
     }
+
+    #[test]
+    fn windowed_measures_name_their_times_in_seconds() {
+        let command = |measure: Measure| measure_command("m2", &measure, 1.2);
+        assert_eq!(command(Measure::SupplyChargeIn { from: 1.5, to: 4.0 }), "meas tran m2 integ i(vvdd) from=1.5e-9 to=4e-9");
+        assert_eq!(
+            command(Measure::InputChargeIn { input: "CLK".to_string(), from: 0.631, to: 1.162 }),
+            "meas tran m2 integ i(vin_CLK) from=6.31e-10 to=1.162e-9"
+        );
+        assert_eq!(command(Measure::SupplyCurrentMean { from: 2.0, to: 3.0 }), "meas tran m2 avg i(vvdd) from=2e-9 to=3e-9");
+        assert_eq!(command(Measure::At { node: "Q".to_string(), time: 0.75 }), "meas tran m2 find v(Q) at=7.5e-10");
+    }
+
+    #[test]
+    fn piecewise_sources_take_every_drive() {
+        assert_eq!(pwl(&Drive::Level(true), 1.2), ["0e0", "1.2e0", "1e-9", "1.2e0"]);
+        assert_eq!(pwl(&Drive::Ramp(Edge::Rise, 0.6), 1.0), ["0e0", "0e0", "2e-11", "0e0", "1.02e-9", "1e0"]);
+        assert_eq!(pwl(&Drive::Wave(vec![(0.0, 1.0), (0.1, 1.0), (0.2, 0.5)]), 1.08), ["0e0", "1.08e0", "1e-10", "1.08e0", "2e-10", "5.4e-1"]);
+
+        // a deck with a wave gives every input a piecewise linear source, and a window step
+        let step = Step {
+            drives: vec![Drive::Wave(vec![(0.0, 0.0), (1.0, 1.0)]), Drive::Level(false)],
+            loads: vec![0.0234],
+            analysis: Analysis::Window { from: 3.0, stop: 5.0 },
+            measures: vec![Measure::Last { node: "X".to_string() }],
+        };
+        let deck = write("be_test_1 typ_1p20V_25C flop", &cell(), &corner(), &models(), &[step]);
+        assert!(deck.contains("vin_A A 0 pwl(0e0 0e0 1e-9 0e0)\n"), "{deck}");
+        assert!(deck.contains("alter @vin_A[pwl] = [ 0e0 0e0 1e-9 1.2e0 ]\n"), "{deck}");
+        assert!(deck.contains("alter @vin_B[pwl] = [ 0e0 0e0 1e-9 0e0 ]\n"), "{deck}");
+        assert!(deck.contains("tran 2e-12 5e-9 0 2e-11\n"), "{deck}");
+    }
 }
+

@@ -7,10 +7,13 @@ use std::io;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
+use views::measurements::{Check, ConstraintTable, CONSTRAINT_SLEWS};
+
 use crate::arcs::{all_states, Edge};
 use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::deck::{self, Analysis, Drive, Measure, Models, Step, DECK, LOG, MEASURED, SPICEINIT};
+use crate::flop::{self, Flop, Found, Search};
 use crate::grid::{self, LOADS, SCREEN, SLEWS};
 use crate::measure;
 
@@ -24,12 +27,37 @@ pub enum Task {
     Capacitance { input: usize },
     /// every full input state
     Leakage,
+
+    /// A flop's full table of one clock edge and output edge.
+    ClockToQ { clock: Edge, output: Edge },
+    /// A flop's setup or hold table of one clock edge and data edge, by bisection.
+    Constraint { check: Check, clock: Edge, data: Edge },
+    /// The shortest clock phase at each constraint slew, by bisection.
+    PulseWidth { high: bool },
+    /// one input's charge with the flop's output still
+    FlopCapacitance { input: usize },
+    /// every state of clock, data and stored output
+    FlopLeakage,
+    /// clock edges that leave the flop's output as it is
+    ClockEnergy,
 }
 
 impl Task {
     /// Name of the job and its folder, such as table_A_X_rise_B0C1.
     pub fn name(&self, cell: &Cell) -> String {
+        let flop = || cell.flop.as_ref().expect("flop tasks are of flops");
         match *self {
+            Task::ClockToQ { clock, output } => {
+                let flop = flop();
+                format!("table_{}_{}_{}_{}", flop.clock, edge_word(clock), flop.output, output.name())
+            }
+            Task::Constraint { check, clock, data } => {
+                format!("{}_{}_{}_{}", check.name(), edge_word(clock), flop().data, data.name())
+            }
+            Task::PulseWidth { high } => format!("pulse_{}_{}", flop().clock, if high { "high" } else { "low" }),
+            Task::FlopCapacitance { input } => format!("capacitance_{}", cell.inputs[input]),
+            Task::FlopLeakage => "leakage".to_string(),
+            Task::ClockEnergy => format!("energy_{}", flop().clock),
             Task::Screen { arc, edge } => {
                 let arc = &cell.arcs[arc];
                 format!("screen_{}_{}_{}", arc.input, arc.output, edge.name())
@@ -45,6 +73,14 @@ impl Task {
             Task::Capacitance { input } => format!("capacitance_{}", cell.inputs[input]),
             Task::Leakage => "leakage".to_string(),
         }
+    }
+}
+
+/// rising or falling, as Liberty's constraint types name a clock edge
+pub fn edge_word(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rising",
+        Edge::Fall => "falling",
     }
 }
 
@@ -72,6 +108,13 @@ pub enum Outcome {
     Capacitance { rise: f64, fall: f64 },
     /// W per full input state
     Leakage(Vec<f64>),
+    /// Liberty values of a flop's setup or hold table (ns)
+    Constraint(ConstraintTable),
+    /// Liberty values of a clock phase at each constraint slew (ns)
+    PulseWidth([f64; CONSTRAINT_SLEWS.len()]),
+    /// Supply charge of the rising and falling clock ramp (C), per run of
+    /// flop::clock_energy_steps
+    ClockCharges(Vec<[f64; 2]>),
 }
 
 // ----------------------------------------------------------------------------
@@ -79,7 +122,14 @@ pub enum Outcome {
 // ----------------------------------------------------------------------------
 
 pub fn steps(task: Task, cell: &Cell) -> Vec<Step> {
+    let flop = || cell.flop.as_ref().expect("flop tasks are of flops");
     match task {
+        Task::ClockToQ { clock, output } => flop::arc_steps(cell, flop(), clock, output),
+        Task::FlopCapacitance { input } => flop::capacitance_steps(cell, flop(), input),
+        Task::FlopLeakage => flop::leakage_steps(cell, flop()),
+        Task::ClockEnergy => flop::clock_energy_steps(cell, flop()),
+        // a search chooses its runs as it goes
+        Task::Constraint { .. } | Task::PulseWidth { .. } => Vec::new(),
         Task::Screen { arc, edge } => (0..cell.arcs[arc].states.len())
             .flat_map(|state| SCREEN.iter().map(move |&(slew, load)| point_step(cell, arc, state, edge, slew, load)))
             .collect(),
@@ -159,6 +209,44 @@ fn point_step(cell: &Cell, arc: usize, state: usize, edge: Edge, slew: usize, lo
 
 pub fn interpret(task: Task, cell: &Cell, vdd: f64, values: &[Vec<f64>]) -> Result<Outcome, String> {
     match task {
+        Task::ClockToQ { output, .. } => {
+            let grid: Vec<(usize, usize)> =
+                (0..SLEWS.len()).flat_map(|s| (0..LOADS.len()).map(move |l| (s, l))).collect();
+            Ok(Outcome::Table(points(output, vdd, values, &grid)?))
+        }
+        Task::FlopCapacitance { .. } => {
+            let [rise, fall, before, after] = values[0][..] else { unreachable!("parse counts the values") };
+            still(before, after, false, vdd)?;
+            // the source delivers charge on the input's rise and takes it back on its fall
+            let (rise, fall) = (-rise, fall);
+            if rise <= 0.0 || fall <= 0.0 {
+                return Err(format!("the input drew no charge ({rise:e} C rising, {fall:e} C falling)"));
+            }
+            Ok(Outcome::Capacitance { rise: rise / vdd * 1e12, fall: fall / vdd * 1e12 })
+        }
+        Task::FlopLeakage => {
+            let flop = cell.flop.as_ref().expect("flop tasks are of flops");
+            let mut watts = Vec::new();
+            for (step, ([_, _, stored], v)) in flop.states().into_iter().zip(values).enumerate() {
+                let [current, output] = v[..] else { unreachable!("parse counts the values") };
+                if !grid::settled(output, if stored { vdd } else { 0.0 }, vdd) {
+                    return Err(format!("step {step}: the output rests at {output:.4} V, not at the stored level"));
+                }
+                watts.push(-current * vdd);
+            }
+            Ok(Outcome::Leakage(watts))
+        }
+        Task::ClockEnergy => {
+            let mut charges = Vec::new();
+            for (step, v) in values.iter().enumerate() {
+                let [rise, fall, before, after] = v[..] else { unreachable!("parse counts the values") };
+                let level = flop::ENERGY_LEVELS[step / SLEWS.len()];
+                still(before, after, level, vdd).map_err(|e| format!("step {step}: {e}"))?;
+                charges.push([rise, fall]);
+            }
+            Ok(Outcome::ClockCharges(charges))
+        }
+        Task::Constraint { .. } | Task::PulseWidth { .. } => unreachable!("a search has no measured file"),
         Task::Screen { edge, .. } => {
             let points = points(edge, vdd, values, &SCREEN)?;
             Ok(Outcome::Screen(points.chunks(SCREEN.len()).map(<[Point]>::to_vec).collect()))
@@ -223,6 +311,17 @@ fn settle(step: usize, edge: Edge, first: f64, last: f64, vdd: f64, (slew, load)
     Ok(())
 }
 
+/// A flop's output at one level before and after toggling an input.
+fn still(before: f64, after: f64, level: bool, vdd: f64) -> Result<(), String> {
+    let rail = if level { vdd } else { 0.0 };
+    for (when, value) in [("before", before), ("after", after)] {
+        if !grid::settled(value, rail, vdd) {
+            return Err(format!("the output is {value:.4} V {when} the toggles, not at its {rail} V rail"));
+        }
+    }
+    Ok(())
+}
+
 fn counts(steps: &[Step]) -> Vec<usize> {
     steps.iter().map(|s| s.measures.len()).collect()
 }
@@ -252,9 +351,27 @@ pub fn execute(task: Task, cell: &Cell, folder: &Path, context: &Context) -> Res
     fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     fs::copy(&context.models.spiceinit, folder.join(SPICEINIT))
         .map_err(|e| format!("{}: {e}", context.models.spiceinit.display()))?;
+    let title = format!("bedge char: {} {} {}", cell.name, context.corner.name, task.name(cell));
+
+    // a search feeds one ngspice its runs one by one
+    let search = match task {
+        Task::Constraint { check, clock, data } => Some(Search::Constraint { check, clock, data }),
+        Task::PulseWidth { high } => Some(Search::PulseWidth { high }),
+        _ => None,
+    };
+    if let Some(search) = search {
+        let flop: &Flop = cell.flop.as_ref().expect("searches are of flops");
+        let text = deck::circuit(&title, cell, context.corner, context.models, true) + ".end\n";
+        fs::write(folder.join(DECK), text).map_err(|e| format!("{}: {e}", folder.join(DECK).display()))?;
+        let (found, cpu_seconds) = flop::search(search, cell, flop, folder, context)?;
+        let outcome = match found {
+            Found::Constraint(table) => Outcome::Constraint(table),
+            Found::PulseWidth(widths) => Outcome::PulseWidth(widths),
+        };
+        return Ok(Finished { outcome, cpu_seconds });
+    }
 
     let steps = steps(task, cell);
-    let title = format!("bedge char: {} {} {}", cell.name, context.corner.name, task.name(cell));
     let text = deck::write(&title, cell, context.corner, context.models, &steps);
     fs::write(folder.join(DECK), text).map_err(|e| format!("{}: {e}", folder.join(DECK).display()))?;
 
@@ -296,7 +413,7 @@ fn simulate(context: &Context, folder: &Path) -> Result<(Option<String>, f64), S
 }
 
 /// Waits for a child with wait4, which also gives its user and system time.
-fn wait(pid: u32) -> io::Result<(Option<String>, f64)> {
+pub(crate) fn wait(pid: u32) -> io::Result<(Option<String>, f64)> {
     let pid = pid as libc::pid_t;
     let mut status: libc::c_int = 0;
     // SAFETY: rusage is plain data, and wait4 writes only to the two locals.
@@ -355,6 +472,7 @@ mod tests {
         Cell {
             name: "be_x_1".to_string(),
             arcs: crate::arcs::arcs(&source, &inputs, &outputs).unwrap(),
+            flop: None,
             inputs,
             outputs,
             power: "VDD".to_string(),
@@ -442,4 +560,59 @@ mod tests {
         let error = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &backwards).unwrap_err();
         assert!(error.contains("drew no charge"), "{error}");
     }
+
+    // ---- double-edge flop
+
+    #[test]
+    fn flop_job_names() {
+        let cell = crate::flop::test_cell();
+        assert_eq!(Task::ClockToQ { clock: Edge::Fall, output: Edge::Rise }.name(&cell), "table_CLK_falling_Q_rise");
+        assert_eq!(Task::Constraint { check: Check::Hold, clock: Edge::Rise, data: Edge::Fall }.name(&cell), "hold_rising_D_fall");
+        assert_eq!(Task::PulseWidth { high: false }.name(&cell), "pulse_CLK_low");
+        assert_eq!(Task::FlopCapacitance { input: 1 }.name(&cell), "capacitance_D");
+        assert_eq!(Task::ClockEnergy.name(&cell), "energy_CLK");
+        assert!(steps(Task::Constraint { check: Check::Setup, clock: Edge::Rise, data: Edge::Rise }, &cell).is_empty());
+    }
+
+    #[test]
+    fn flop_capacitance_is_charge_over_swing_with_the_output_still() {
+        let cell = crate::flop::test_cell();
+        let task = Task::FlopCapacitance { input: 0 };
+        let outcome = interpret(task, &cell, 1.2, &[vec![-2.4e-15, 2.52e-15, 0.001, 0.002]]).unwrap();
+        let Outcome::Capacitance { rise, fall } = outcome else { panic!() };
+        assert!((rise - 0.002).abs() < 1e-12 && (fall - 0.0021).abs() < 1e-12, "{rise} {fall}");
+
+        let error = interpret(task, &cell, 1.2, &[vec![2.4e-15, 2.52e-15, 0.0, 0.0]]).unwrap_err();
+        assert!(error.contains("drew no charge"), "{error}");
+        // the output moved: 3% of VDD is off its rail
+        let error = interpret(task, &cell, 1.2, &[vec![-2.4e-15, 2.52e-15, 0.0, 0.036]]).unwrap_err();
+        assert!(error.contains("0.0360 V after the toggles"), "{error}");
+    }
+
+    #[test]
+    fn flop_leakage_needs_the_stored_level_in_each_state() {
+        let cell = crate::flop::test_cell();
+        // states in the order of Flop::states: Q low in even ones
+        let mut values: Vec<Vec<f64>> = (0..8).map(|k| vec![-3e-10 - 1e-11 * k as f64, if k % 2 == 1 { 1.19 } else { 0.01 }]).collect();
+        let Outcome::Leakage(watts) = interpret(Task::FlopLeakage, &cell, 1.2, &values).unwrap() else { panic!() };
+        assert!((watts[3] - 3.3e-10 * 1.2).abs() < 1e-22, "{watts:?}");
+
+        values[6][1] = 1.2;
+        let error = interpret(Task::FlopLeakage, &cell, 1.2, &values).unwrap_err();
+        assert!(error.starts_with("step 6: the output rests at 1.2000 V"), "{error}");
+    }
+
+    #[test]
+    fn clock_energy_runs_keep_their_level() {
+        let cell = crate::flop::test_cell();
+        let mut values: Vec<Vec<f64>> = (0..10).map(|k| vec![-1e-14, -1.2e-14, if k < 5 { 0.0 } else { 1.2 }, if k < 5 { 0.0 } else { 1.2 }]).collect();
+        let Outcome::ClockCharges(charges) = interpret(Task::ClockEnergy, &cell, 1.2, &values).unwrap() else { panic!() };
+        assert_eq!(charges.len(), 10);
+        assert_eq!(charges[9], [-1e-14, -1.2e-14]);
+
+        values[7][3] = 0.5;
+        let error = interpret(Task::ClockEnergy, &cell, 1.2, &values).unwrap_err();
+        assert!(error.starts_with("step 7: the output is 0.5000 V after"), "{error}");
+    }
 }
+

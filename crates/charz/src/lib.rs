@@ -6,12 +6,14 @@ pub mod arcs;
 pub mod cell;
 pub mod corner;
 pub mod deck;
+pub mod flop;
 pub mod grid;
 pub mod jobs;
 pub mod measure;
 pub mod pool;
 pub mod record;
 pub mod run;
+pub mod session;
 
 pub use arcs::{Arc, Edge, Sense};
 pub use cell::Cell;

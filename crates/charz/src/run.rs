@@ -7,6 +7,7 @@ use std::io::Write;
 use std::path::{Path, PathBuf};
 
 use layout::CellSource;
+use views::measurements::Check;
 
 use crate::arcs::{candidates, Edge};
 use crate::cell::Cell;
@@ -45,9 +46,33 @@ pub fn netlist_path(build: &Path, cell: &str) -> PathBuf {
 
 /// Jobs of a cell foreseen at the start: two per arc and output edge (a
 /// screen, then a table), one per input and one for leakage. A screen with
-/// more than one candidate state adds a table for each further one.
+/// more than one candidate state adds a table for each further one. A flop
+/// has all its jobs from the start.
 fn job_count(cell: &Cell) -> usize {
-    4 * cell.arcs.len() + cell.inputs.len() + 1
+    match cell.flop {
+        Some(_) => flop_jobs(cell).len(),
+        None => 4 * cell.arcs.len() + cell.inputs.len() + 1,
+    }
+}
+
+/// A flop's jobs, the long searches first: setup and hold of each clock
+/// edge and data edge, the pulse widths, each clock edge's tables, then
+/// capacitance, leakage and clock energy.
+fn flop_jobs(cell: &Cell) -> Vec<Task> {
+    let edges = [Edge::Rise, Edge::Fall];
+    let mut tasks = Vec::new();
+    for check in Check::ALL {
+        for clock in edges {
+            tasks.extend(edges.map(|data| Task::Constraint { check, clock, data }));
+        }
+    }
+    tasks.extend([true, false].map(|high| Task::PulseWidth { high }));
+    for clock in edges {
+        tasks.extend(edges.map(|output| Task::ClockToQ { clock, output }));
+    }
+    tasks.extend((0..cell.inputs.len()).map(|input| Task::FlopCapacitance { input }));
+    tasks.extend([Task::FlopLeakage, Task::ClockEnergy]);
+    tasks
 }
 
 struct Progress {
@@ -83,6 +108,11 @@ pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary
     let mut jobs = Vec::new();
     let mut progress = Vec::new();
     for (index, cell) in cells.iter().enumerate() {
+        if cell.flop.is_some() {
+            jobs.extend(flop_jobs(cell).into_iter().map(|task| (index, task)));
+            progress.push(Progress { remaining: job_count(cell), jobs: 0, cpu_seconds: 0.0, measured: Measured::default() });
+            continue;
+        }
         for arc in 0..cell.arcs.len() {
             for edge in [Edge::Rise, Edge::Fall] {
                 jobs.push((index, Task::Screen { arc, edge }));
@@ -160,8 +190,28 @@ fn collect(task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<
             measured.capacitances.insert(input, (rise, fall));
             Ok(vec![])
         }
-        (Task::Leakage, Outcome::Leakage(watts)) => {
+        (Task::Leakage | Task::FlopLeakage, Outcome::Leakage(watts)) => {
             measured.leakage = watts;
+            Ok(vec![])
+        }
+        (Task::ClockToQ { clock, output }, Outcome::Table(points)) => {
+            measured.edge_tables.insert((clock, output), points);
+            Ok(vec![])
+        }
+        (Task::Constraint { check, clock, data }, Outcome::Constraint(table)) => {
+            measured.constraints.insert((check, clock, data), table);
+            Ok(vec![])
+        }
+        (Task::PulseWidth { high }, Outcome::PulseWidth(widths)) => {
+            measured.pulse_widths.insert(high, widths);
+            Ok(vec![])
+        }
+        (Task::FlopCapacitance { input }, Outcome::Capacitance { rise, fall }) => {
+            measured.capacitances.insert(input, (rise, fall));
+            Ok(vec![])
+        }
+        (Task::ClockEnergy, Outcome::ClockCharges(charges)) => {
+            measured.clock_charges = charges;
             Ok(vec![])
         }
         (task, _) => Err(format!("job {task:?} gave an outcome of another kind")),

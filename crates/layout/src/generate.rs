@@ -10,7 +10,7 @@ use tech::{Kit, Rules};
 
 use crate::expr;
 use crate::model::{CellLayout, Layer, Pin, Shape};
-use crate::source::{At, CellSource, Direction, MosKind, Transistor, Wire};
+use crate::source::{At, CellSource, Direction, MosKind, Orient, Port, Transistor, Wire};
 
 /// Generator error naming the cell and the part that failed.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -182,7 +182,11 @@ fn place(cell: &CellSource, err: &dyn Fn(String) -> GenError) -> Result<Placemen
             let f = finger.entry(device).or_default();
             let adjacent = previous.as_ref().filter(|(c, _)| *c + 1 == column).map(|(_, net)| net.clone());
             let next = list.get(k + 1).filter(|(c, _)| *c == column + 1).map(|&(_, d)| &cell.transistors[d]);
-            let (left, right) = orient(t, adjacent.as_deref(), next, cell.columns[column].flip);
+            let (left, right) = match cell.columns[column].orient {
+                Orient::SourceLeft => (t.source.clone(), t.drain.clone()),
+                Orient::DrainLeft => (t.drain.clone(), t.source.clone()),
+                Orient::Auto => orient(t, adjacent.as_deref(), next),
+            };
             *f += 1;
             previous = Some((column, right.clone()));
             placed.push(Placed { device, row, column, left, right, width: t.w / t.fingers as i64 });
@@ -206,7 +210,7 @@ fn place(cell: &CellSource, err: &dyn Fn(String) -> GenError) -> Result<Placemen
     Ok(Placement { gates, placed })
 }
 
-fn orient(t: &Transistor, left: Option<&str>, next: Option<&Transistor>, flip: bool) -> (String, String) {
+fn orient(t: &Transistor, left: Option<&str>, next: Option<&Transistor>) -> (String, String) {
     let (s, d) = (t.source.clone(), t.drain.clone());
     if let Some(net) = left {
         if net == s {
@@ -221,15 +225,8 @@ fn orient(t: &Transistor, left: Option<&str>, next: Option<&Transistor>, flip: b
         if shared(&s) && !shared(&d) {
             return (d, s);
         }
-        if shared(&d) && !shared(&s) {
-            return (s, d);
-        }
     }
-    if flip {
-        (d, s)
-    } else {
-        (s, d)
-    }
+    (s, d)
 }
 
 // ----------------------------------------------------------------------------
@@ -550,20 +547,28 @@ fn check_source(cell: &CellSource, err: &dyn Fn(String) -> GenError) -> Result<(
 
     // functions name real ports
     let inputs: BTreeSet<&str> = cell.ports.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.as_str()).collect();
+    let outputs: Vec<&str> = cell.functions.iter().map(|f| match f {
+        crate::source::Function::Comb { output, .. } | crate::source::Function::DoubleEdge { output, .. } => output.as_str(),
+    }).collect();
     for f in &cell.functions {
-        let crate::source::Function::Comb { output, expr: text } = f;
+        let (output, reads) = match f {
+            crate::source::Function::Comb { output, expr: text } => {
+                let parsed = expr::parse(text).map_err(|e| err(format!("function of {output}: {e}")))?;
+                (output, parsed.inputs().into_iter().collect::<Vec<String>>())
+            }
+            crate::source::Function::DoubleEdge { output, clock, data } => (output, vec![clock.clone(), data.clone()]),
+        };
         if !cell.ports.iter().any(|p| &p.name == output && p.direction == Direction::Output) {
             return Err(err(format!("function of {output}, which is no output port")));
         }
-        let parsed = expr::parse(text).map_err(|e| err(format!("function of {output}: {e}")))?;
-        for name in parsed.inputs() {
+        for name in reads {
             if !inputs.contains(name.as_str()) {
                 return Err(err(format!("function of {output} reads {name}, which is no input port")));
             }
         }
     }
     for p in cell.ports.iter().filter(|p| p.direction == Direction::Output) {
-        if !cell.functions.iter().any(|f| matches!(f, crate::source::Function::Comb { output, .. } if output == &p.name)) {
+        if !outputs.contains(&p.name.as_str()) {
             return Err(err(format!("output {} has no function", p.name)));
         }
     }
@@ -615,7 +620,7 @@ pub fn generate(cell: &CellSource, kit: &Kit, rules: &Rules) -> Result<CellLayou
     // try each grid step of one site for the narrowest cell whose pins reach the track grid
     let base = drawing.shapes.clone();
     let mut best: Option<(i64, i64)> = None;
-    let mut failures = String::new();
+    let mut covered: BTreeMap<String, Vec<i64>> = BTreeMap::new();
     let mut extra = 0;
     while extra < site {
         drawing.shapes = base.clone();
@@ -627,18 +632,28 @@ pub fn generate(cell: &CellSource, kit: &Kit, rules: &Rules) -> Result<CellLayou
             }
         }
         let width = (right + site - 1) / site * site;
-        match pins(cell, &drawing.shapes, width, height, (m1_pitch, m1_offset), (m2_pitch, m2_offset)) {
-            Ok(_) => {
-                if best.map_or(true, |(w, _)| width < w) {
-                    best = Some((width, shift + extra));
-                }
+        let mut every = true;
+        for port in cell.ordered_ports() {
+            let found = pin(port, &drawing.shapes, width, height, (m1_pitch, m1_offset), (m2_pitch, m2_offset)).is_ok();
+            if found {
+                covered.entry(port.name.clone()).or_default().push(extra);
             }
-            Err(e) => failures = e,
+            every &= found;
+        }
+        if every && best.map_or(true, |(w, _)| width < w) {
+            best = Some((width, shift + extra));
         }
         extra += grid;
     }
     let Some((width, offset)) = best else {
-        return Err(err(format!("no placement puts every pin on an access point: {failures}")));
+        // name, for each pin, the shifts at which it would reach the grid
+        let mut report = Vec::new();
+        for port in cell.ordered_ports() {
+            let shifts = covered.get(&port.name).cloned().unwrap_or_default();
+            let spans = spans(&shifts, grid);
+            report.push(format!("{} at shifts {}", port.name, if spans.is_empty() { "none".to_string() } else { spans }));
+        }
+        return Err(err(format!("no shift puts every pin on an access point: {}", report.join("; "))));
     };
 
     drawing.shapes = base;
@@ -668,30 +683,41 @@ fn pins(
     metal1: (i64, i64),
     metal2: (i64, i64),
 ) -> Result<Vec<Pin>, String> {
-    let mut list = Vec::new();
-    for port in cell.ordered_ports() {
-        let rects: Vec<Rect> = shapes
-            .iter()
-            .filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(port.name.as_str()))
-            .map(|s| s.rect)
-            .collect();
-        let label = match port.direction {
-            Direction::Power | Direction::Ground => {
-                let y = if port.direction == Direction::Power { height } else { 0 };
-                Point { x: width / 2 / 5 * 5, y }
-            }
-            _ => {
-                let region = Region::from_rects(rects.iter().copied());
-                access_point(&region, width, height, metal1, metal2)
-                    .ok_or(format!("pin {} covers no access point", port.name))?
-            }
-        };
-        if rects.is_empty() && matches!(port.direction, Direction::Input | Direction::Output) {
-            return Err(format!("pin {} has no Metal1", port.name));
-        }
-        list.push(Pin { port: port.name.clone(), rects, label });
+    cell.ordered_ports().into_iter().map(|port| pin(port, shapes, width, height, metal1, metal2)).collect()
+}
+
+fn pin(port: &Port, shapes: &[Shape], width: i64, height: i64, metal1: (i64, i64), metal2: (i64, i64)) -> Result<Pin, String> {
+    let rects: Vec<Rect> = shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(port.name.as_str()))
+        .map(|s| s.rect)
+        .collect();
+    if rects.is_empty() && matches!(port.direction, Direction::Input | Direction::Output) {
+        return Err(format!("pin {} has no Metal1", port.name));
     }
-    Ok(list)
+    let label = match port.direction {
+        Direction::Power | Direction::Ground => {
+            let y = if port.direction == Direction::Power { height } else { 0 };
+            Point { x: width / 2 / 5 * 5, y }
+        }
+        _ => {
+            let region = Region::from_rects(rects.iter().copied());
+            access_point(&region, width, height, metal1, metal2).ok_or(format!("pin {} covers no access point", port.name))?
+        }
+    };
+    Ok(Pin { port: port.name.clone(), rects, label })
+}
+
+/// Runs of evenly spaced values, such as "0-75, 300-475".
+fn spans(values: &[i64], step: i64) -> String {
+    let mut runs: Vec<(i64, i64)> = Vec::new();
+    for &v in values {
+        match runs.last_mut() {
+            Some((_, end)) if v == *end + step => *end = v,
+            _ => runs.push((v, v)),
+        }
+    }
+    runs.iter().map(|(a, b)| format!("{a}-{b}")).collect::<Vec<_>>().join(", ")
 }
 
 /// The access point deepest inside the region, where a Metal1 track meets a Metal2 column.

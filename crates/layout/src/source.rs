@@ -59,8 +59,17 @@ impl Transistor {
 pub struct Column {
     pub p: Option<String>,
     pub n: Option<String>,
-    /// Where neither neighbour decides, put the drain on the left.
-    pub flip: bool,
+    pub orient: Orient,
+}
+
+/// Which terminal of a column's devices faces left.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Default)]
+pub enum Orient {
+    /// Shared diffusion with the neighbours decides.
+    #[default]
+    Auto,
+    SourceLeft,
+    DrainLeft,
 }
 
 /// Horizontal place on the symbolic grid.
@@ -108,6 +117,8 @@ impl Wire {
 pub enum Function {
     /// Output = Boolean expression over inputs (! & | ^ and parentheses).
     Comb { output: String, expr: String },
+    /// Output takes data at both edges of clock and holds it between them.
+    DoubleEdge { output: String, clock: String, data: String },
 }
 
 #[derive(Clone, Debug, PartialEq, Eq, Default)]
@@ -131,6 +142,11 @@ impl CellSource {
 
     pub fn port(&mut self, name: &str, direction: Direction) -> &mut Self {
         self.ports.push(Port { name: name.to_string(), direction });
+        self
+    }
+
+    pub fn double_edge(&mut self, output: &str, clock: &str, data: &str) -> &mut Self {
+        self.functions.push(Function::DoubleEdge { output: output.to_string(), clock: clock.to_string(), data: data.to_string() });
         self
     }
 
@@ -164,13 +180,16 @@ impl CellSource {
     }
 
     pub fn column(&mut self, p: Option<&str>, n: Option<&str>) -> &mut Self {
-        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string), flip: false });
-        self
+        self.column_oriented(p, n, Orient::Auto)
     }
 
-    /// A column whose devices keep their drains on the left where no neighbour shares.
+    /// A column whose devices keep their drains on the left.
     pub fn column_flipped(&mut self, p: Option<&str>, n: Option<&str>) -> &mut Self {
-        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string), flip: true });
+        self.column_oriented(p, n, Orient::DrainLeft)
+    }
+
+    pub fn column_oriented(&mut self, p: Option<&str>, n: Option<&str>, orient: Orient) -> &mut Self {
+        self.columns.push(Column { p: p.map(str::to_string), n: n.map(str::to_string), orient });
         self
     }
 

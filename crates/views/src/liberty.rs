@@ -8,12 +8,33 @@ use layout::expr::{self, Expr};
 use layout::{CellSource, Direction};
 
 use crate::generated;
-use crate::measurements::{Arc, Measurements, Quantity, Sense, Table, LOADS, SLEWS};
-use crate::verilog::{functions, port_names};
+use crate::measurements::{Arc, Check, ConstraintTable, Measurements, PinCapacitance, Quantity, Sense, Table, CONSTRAINT_SLEWS, LOADS, SLEWS};
+use crate::verilog::{double_edge, functions, port_names, DoubleEdge};
 
-/// bedge's own names, since the kit's stand for its 7 x 7 index
-pub const DELAY_TEMPLATE: &str = "TIMING_DELAY_5x5";
-pub const POWER_TEMPLATE: &str = "POWER_5x5";
+/// bedge's own names, since the kit's stand for its 7 x 7 and 4 x 4 indices
+pub const DELAY_TEMPLATE:       &str = "TIMING_DELAY_5x5";
+pub const POWER_TEMPLATE:       &str = "POWER_5x5";
+pub const CONSTRAINT_TEMPLATE:  &str = "CONSTRAINT_3x3";
+pub const PULSE_TEMPLATE:       &str = "MPW_CONSTRAINT_3";
+pub const CLOCK_POWER_TEMPLATE: &str = "PASSIVE_POWER_5";
+
+/// How a double-edge flop's storage is written.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Storage {
+    /// A statetable in which both clock edges load the data, which lets
+    /// signoff's arcs check simulate the constraints.
+    Statetable,
+    /// An ff group clocked on both levels' edges, whose constraints signoff
+    /// does not simulate.
+    ClockedOnAlso,
+}
+
+/// OpenSTA, Yosys (read_liberty -lib) and signoff's liberty check read the
+/// statetable without a warning.
+pub const STORAGE: Storage = Storage::Statetable;
+
+/// Name of the flop's stored value.
+pub const STATE_NODE: &str = "IQ";
 
 /// Pin limits as the kit's Liberty gives them for its _1 cells.
 const MIN_CAPACITANCE_PF: f64 = 0.001;
@@ -67,7 +88,11 @@ pub fn library_name(corner: &str) -> String {
 pub fn write(source: &CellSource, area_um2: f64, measurements: &Measurements) -> Result<String, String> {
     let meta = &measurements.meta;
     let cell = cell(source, area_um2, measurements)?;
-    Ok(format!("/* {} */\n{}{cell}}}\n", generated("liberty"), header(&meta.corner, meta.vdd, meta.temp)))
+    let mut header = header(&meta.corner, meta.vdd, meta.temp);
+    if double_edge(source)?.is_some() {
+        header += &flop_templates();
+    }
+    Ok(format!("/* {} */\n{header}{cell}}}\n", generated("liberty")))
 }
 
 /// The library group's opening line and everything before its first cell.
@@ -102,14 +127,32 @@ pub fn header(corner: &str, vdd: f64, temp: f64) -> String {
     text
 }
 
+/// The templates that only flops use, after the header's own; a library
+/// without flops leaves them out.
+pub fn flop_templates() -> String {
+    let constraint = row(&CONSTRAINT_SLEWS);
+    let mut text = format!("  lu_table_template ({CONSTRAINT_TEMPLATE}) {{\n");
+    text += "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n";
+    text += &format!("    index_1 (\"{constraint}\");\n    index_2 (\"{constraint}\");\n  }}\n");
+    text += &format!("  lu_table_template ({PULSE_TEMPLATE}) {{\n");
+    text += "    variable_1 : constrained_pin_transition;\n";
+    text += &format!("    index_1 (\"{constraint}\");\n  }}\n");
+    text += &format!("  power_lut_template ({CLOCK_POWER_TEMPLATE}) {{\n");
+    text += "    variable_1 : input_transition_time;\n";
+    text += &format!("    index_1 (\"{}\");\n  }}\n", row(&SLEWS));
+    text
+}
+
 /// One library of the corner holding every cell of the per-cell files,
-/// whose headers must agree.
+/// whose headers must agree but for the flop templates.
 pub fn merge(corner: &str, files: &[(String, String)]) -> Result<String, String> {
     let first_line = format!("/* {} */", generated("liberty"));
     let opening = format!("library ({}) {{", library_name(corner));
     let mut common: Option<(&str, &str)> = None;
     let mut names: BTreeMap<&str, &str> = BTreeMap::new();
     let mut cells = String::new();
+    let flop_templates = flop_templates();
+    let mut with_flops = false;
 
     for (origin, text) in files {
         let Some(body) = text.strip_prefix(&first_line).and_then(|rest| rest.strip_prefix('\n')) else {
@@ -122,6 +165,11 @@ pub fn merge(corner: &str, files: &[(String, String)]) -> Result<String, String>
         let end = body.strip_suffix("\n}\n").ok_or(format!("{origin}: the library group does not end the file"))?.len() + 1;
         let (header, group) = (&body[..start], &body[start..end]);
 
+        let (header, flops) = match header.strip_suffix(&flop_templates) {
+            Some(base) => (base, true),
+            None => (header, false),
+        };
+        with_flops |= flops;
         match common {
             None => common = Some((origin, header)),
             Some((first, expected)) if expected != header => {
@@ -140,7 +188,8 @@ pub fn merge(corner: &str, files: &[(String, String)]) -> Result<String, String>
     }
 
     let (_, header) = common.ok_or("no cell to merge")?;
-    Ok(format!("/* {} */\n{header}{cells}}}\n", generated("merge")))
+    let templates = if with_flops { flop_templates.as_str() } else { "" };
+    Ok(format!("/* {} */\n{header}{templates}{cells}}}\n", generated("merge")))
 }
 
 // ----------------------------------------------------------------------------
@@ -152,19 +201,9 @@ pub fn merge(corner: &str, files: &[(String, String)]) -> Result<String, String>
 pub fn cell(source: &CellSource, area_um2: f64, measurements: &Measurements) -> Result<String, String> {
     let name = &source.name;
     let origin = &measurements.origin;
-    let meta = &measurements.meta;
-    if meta.cell != *name {
-        return Err(format!("{origin}: measurements of cell {}, not {name}", meta.cell));
-    }
-    let (vdd, temp) = corner_conditions(&meta.corner).map_err(|e| format!("{origin}: {e}"))?;
-    if (meta.vdd - vdd).abs() > 1e-9 || meta.temp != temp {
-        return Err(format!(
-            "{origin}: vdd {} V and temp {} C are not those of corner {} ({vdd} V, {temp} C)",
-            meta.vdd, meta.temp, meta.corner
-        ));
-    }
-    if !(area_um2.is_finite() && area_um2 > 0.0) {
-        return Err(format!("{name}: area {area_um2} um^2"));
+    check_meta(source, area_um2, measurements)?;
+    if let Some(flop) = double_edge(source)? {
+        return flop_cell(source, &flop, area_um2, measurements);
     }
 
     let functions = functions(source)?;
@@ -224,6 +263,213 @@ pub fn cell(source: &CellSource, area_um2: f64, measurements: &Measurements) -> 
     }
     text += "  }\n";
     Ok(text)
+}
+
+/// Measurements of the cell, at its corner's conditions, and a drawn area.
+fn check_meta(source: &CellSource, area_um2: f64, measurements: &Measurements) -> Result<(), String> {
+    let name = &source.name;
+    let origin = &measurements.origin;
+    let meta = &measurements.meta;
+    if meta.cell != *name {
+        return Err(format!("{origin}: measurements of cell {}, not {name}", meta.cell));
+    }
+    let (vdd, temp) = corner_conditions(&meta.corner).map_err(|e| format!("{origin}: {e}"))?;
+    if (meta.vdd - vdd).abs() > 1e-9 || meta.temp != temp {
+        return Err(format!(
+            "{origin}: vdd {} V and temp {} C are not those of corner {} ({vdd} V, {temp} C)",
+            meta.vdd, meta.temp, meta.corner
+        ));
+    }
+    if !(area_um2.is_finite() && area_um2 > 0.0) {
+        return Err(format!("{name}: area {area_um2} um^2"));
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Double-edge flop
+// ----------------------------------------------------------------------------
+
+/// The cell group of a double-edge flop: both clock edges' arcs to the
+/// output, setup and hold at both edges, the clock's pulse widths and
+/// internal power, and leakage per state of clock, data and output.
+/// dont_use keeps every mapper from picking it.
+fn flop_cell(source: &CellSource, flop: &DoubleEdge, area_um2: f64, measurements: &Measurements) -> Result<String, String> {
+    let name = &source.name;
+    let origin = &measurements.origin;
+    let (output, clock, data) = (flop.output.as_str(), flop.clock.as_str(), flop.data.as_str());
+
+    // every figure present, and none of another pin
+    let arcs: Vec<&Arc> = Sense::EDGES
+        .into_iter()
+        .map(|edge| measurements.edge_arc(output, clock, edge).ok_or(format!("{origin}: no {} arc {clock} -> {output}", edge.name())))
+        .collect::<Result<_, _>>()?;
+    if let Some(arc) = measurements.arcs.iter().find(|arc| !arcs.iter().any(|a| std::ptr::eq(*a, *arc))) {
+        return Err(format!(
+            "{origin}:{}: arc {} -> {} ({}): {name} has only the arcs of {clock}'s edges to {output}",
+            arc.line,
+            arc.related,
+            arc.output,
+            arc.sense.name()
+        ));
+    }
+    let mut constraints = Vec::new();
+    for edge in Sense::EDGES {
+        for check in Check::ALL {
+            let constraint = measurements
+                .constraint(check, data, clock, edge)
+                .ok_or(format!("{origin}: no {}_{} of {data} to {clock}", check.name(), edge.edge_word().unwrap_or_default()))?;
+            constraints.push(constraint);
+        }
+    }
+    if let Some(c) = measurements.constraints.iter().find(|c| !constraints.iter().any(|own| std::ptr::eq(*own, *c))) {
+        return Err(format!("{origin}:{}: {} of {} to {}, which {name} does not have", c.line, c.timing_type(), c.pin, c.related));
+    }
+    let widths = measurements.pulse_width(clock).ok_or(format!("{origin}: no pulse width of {clock}"))?;
+    if let Some(other) = measurements.pulse_widths.iter().find(|p| p.pin != clock) {
+        return Err(format!("{origin}:{}: pulse width of {}, which is not the clock of {name}", other.line, other.pin));
+    }
+    let states = [clock, data, output];
+    let energies: Vec<_> = measurements.clock_energies.iter().collect();
+    if energies.is_empty() {
+        return Err(format!("{origin}: no clock energy of {clock}"));
+    }
+    for energy in &energies {
+        if energy.pin != clock {
+            return Err(format!("{origin}:{}: clock energy of {}, which is not the clock of {name}", energy.line, energy.pin));
+        }
+        let when = expr::parse(&energy.when).map_err(|e| format!("{origin}:{}: clock energy state '{}': {e}", energy.line, energy.when))?;
+        if let Some(other) = when.inputs().into_iter().find(|n| !states.contains(&n.as_str()) || n == clock) {
+            return Err(format!("{origin}:{}: clock energy state '{}' names {other}, which is not {data} or {output}", energy.line, energy.when));
+        }
+    }
+    let leakages = leakage_states(&states, measurements)?;
+    for pin in measurements.capacitances.keys() {
+        if pin != clock && pin != data {
+            return Err(format!("{origin}: capacitance of {pin}, which is not an input of {name}"));
+        }
+    }
+    let capacitance = |pin: &str| measurements.capacitances.get(pin).ok_or(format!("{origin}: no capacitance of input {pin}"));
+    let (clock_capacitance, data_capacitance) = (capacitance(clock)?, capacitance(data)?);
+
+    // area, dont_use, leakage and storage
+    let mut text = format!("  cell ({name}) {{\n    area : {};\n    dont_use : true;\n", number(area_um2));
+    let mean = leakages.iter().map(|(_, value)| value).sum::<f64>() / leakages.len() as f64;
+    text += &format!("    cell_leakage_power : {};\n", number(mean));
+    for (when, value) in &leakages {
+        text += &format!("    leakage_power () {{\n      value : {};\n      when : \"{when}\";\n    }}\n", number(*value));
+    }
+    text += &storage(flop, STORAGE);
+
+    for port in source.ordered_ports() {
+        let pin = port.name.as_str();
+        if pin == output {
+            text += &format!("    pin ({pin}) {{\n      direction : \"output\";\n      function : \"{STATE_NODE}\";\n");
+            if STORAGE == Storage::Statetable {
+                text += &format!("      internal_node : \"{STATE_NODE}\";\n");
+            }
+            text += &format!("      min_capacitance : {};\n", number(MIN_CAPACITANCE_PF));
+            text += &format!("      max_capacitance : {};\n", number(MAX_CAPACITANCE_PF));
+            for arc in &arcs {
+                text += &format!("      timing () {{\n        related_pin : \"{clock}\";\n");
+                text += &format!("        timing_sense : non_unate;\n        timing_type : {};\n", arc.sense.name());
+                for quantity in [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition] {
+                    text += &table(quantity.name(), DELAY_TEMPLATE, arc.table(quantity));
+                }
+                text += "      }\n";
+            }
+            // one group stands for both edges, which a double-edge clock uses alike
+            text += &format!("      internal_power () {{\n        related_pin : \"{clock}\";\n");
+            text += &table("rise_power", POWER_TEMPLATE, &edge_mean(arcs[0], arcs[1], Quantity::RiseEnergy));
+            text += &table("fall_power", POWER_TEMPLATE, &edge_mean(arcs[0], arcs[1], Quantity::FallEnergy));
+            text += "      }\n    }\n";
+        } else if pin == clock {
+            text += &format!("    pin ({pin}) {{\n      clock : true;\n      direction : \"input\";\n");
+            text += &input_capacitance(clock_capacitance);
+            text += &format!("      timing () {{\n        related_pin : \"{clock}\";\n        timing_type : min_pulse_width;\n");
+            text += &pulse_table("rise_constraint", &widths.high);
+            text += &pulse_table("fall_constraint", &widths.low);
+            text += "      }\n";
+            for energy in &energies {
+                text += &format!("      internal_power () {{\n        when : \"{}\";\n", energy.when);
+                text += &clock_power_table("rise_power", &energy.rise);
+                text += &clock_power_table("fall_power", &energy.fall);
+                text += "      }\n";
+            }
+            text += "    }\n";
+        } else if pin == data {
+            text += &format!("    pin ({pin}) {{\n      direction : \"input\";\n");
+            text += &input_capacitance(data_capacitance);
+            for constraint in &constraints {
+                text += &format!("      timing () {{\n        related_pin : \"{clock}\";\n        timing_type : {};\n", constraint.timing_type());
+                text += &constraint_table("rise_constraint", &constraint.rise);
+                text += &constraint_table("fall_constraint", &constraint.fall);
+                text += "      }\n";
+            }
+            text += "    }\n";
+        }
+    }
+    text += "  }\n";
+    Ok(text)
+}
+
+/// The group that stores the flop's state: both clock edges load the data,
+/// and a steady clock holds it.
+pub fn storage(flop: &DoubleEdge, storage: Storage) -> String {
+    let (clock, data) = (&flop.clock, &flop.data);
+    match storage {
+        Storage::Statetable => format!(
+            "    statetable (\"{clock} {data}\", \"{STATE_NODE}\") {{\n      table : \"R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N\";\n    }}\n"
+        ),
+        Storage::ClockedOnAlso => format!(
+            "    ff ({STATE_NODE}, {STATE_NODE}N) {{\n      clocked_on : \"{clock}\";\n      clocked_on_also : \"!{clock}\";\n      next_state : \"{data}\";\n    }}\n"
+        ),
+    }
+}
+
+/// Point by point mean of one quantity over the two clock edges' arcs.
+fn edge_mean(rising: &Arc, falling: &Arc, quantity: Quantity) -> Table {
+    let (a, b) = (rising.table(quantity), falling.table(quantity));
+    let mut mean = [[0.0; LOADS.len()]; SLEWS.len()];
+    for i in 0..SLEWS.len() {
+        for j in 0..LOADS.len() {
+            mean[i][j] = (a[i][j] + b[i][j]) / 2.0;
+        }
+    }
+    mean
+}
+
+fn input_capacitance(capacitance: &PinCapacitance) -> String {
+    let mut text = format!("      max_transition : {};\n", number(MAX_TRANSITION_NS));
+    text += &format!("      capacitance : {};\n", number((capacitance.rise + capacitance.fall) / 2.0));
+    text += &format!("      rise_capacitance : {};\n", number(capacitance.rise));
+    text += &format!("      fall_capacitance : {};\n", number(capacitance.fall));
+    text
+}
+
+fn constraint_table(group: &str, values: &ConstraintTable) -> String {
+    let index = row(&CONSTRAINT_SLEWS);
+    let mut text = format!("        {group} ({CONSTRAINT_TEMPLATE}) {{\n");
+    text += &format!("          index_1 (\"{index}\");\n          index_2 (\"{index}\");\n");
+    text += "          values ( \\\n";
+    let rows: Vec<String> = values.iter().map(|values| format!("            \"{}\"", row(values))).collect();
+    text += &rows.join(", \\\n");
+    text += " \\\n          );\n        }\n";
+    text
+}
+
+fn pulse_table(group: &str, values: &[f64]) -> String {
+    let mut text = format!("        {group} ({PULSE_TEMPLATE}) {{\n");
+    text += &format!("          index_1 (\"{}\");\n", row(&CONSTRAINT_SLEWS));
+    text += &format!("          values ( \\\n            \"{}\" \\\n          );\n        }}\n", row(values));
+    text
+}
+
+fn clock_power_table(group: &str, values: &[f64]) -> String {
+    let mut text = format!("        {group} ({CLOCK_POWER_TEMPLATE}) {{\n");
+    text += &format!("          index_1 (\"{}\");\n", row(&SLEWS));
+    text += &format!("          values ( \\\n            \"{}\" \\\n          );\n        }}\n", row(values));
+    text
 }
 
 /// The arc of every input that each output depends on, outputs and inputs
@@ -852,5 +1098,247 @@ mod tests {
         let at = two[0].1.len() - 2;
         two[0].1.insert_str(at, inverter_cell);
         assert!(merge(TYPICAL, &two).unwrap_err().contains("expected one cell group"));
+    }
+
+    // ---- double-edge flop
+
+    const FLOP_ORIGIN: &str = "build/char/typ_1p20V_25C/be_detff_test.csv";
+
+    fn flop_source() -> CellSource {
+        let mut source = CellSource::new("be_detff_test");
+        source
+            .port("Q", Direction::Output)
+            .port("CLK", Direction::Input)
+            .port("D", Direction::Input)
+            .port("VDD", Direction::Power)
+            .port("VSS", Direction::Ground)
+            .double_edge("Q", "CLK", "D");
+        source
+    }
+
+    fn flop_edited(edit: impl FnOnce(&mut Vec<String>)) -> Measurements {
+        let mut lines = synthetic::flop(TYPICAL, 1.2, 25.0);
+        edit(&mut lines);
+        measurements::parse(&text(&lines), FLOP_ORIGIN).unwrap()
+    }
+
+    fn flop_text() -> String {
+        write(&flop_source(), 50.8032, &flop_edited(|_| {})).unwrap()
+    }
+
+    fn timing_of<'a>(pin: &'a Group, timing_type: &str) -> &'a Group {
+        let found: Vec<&Group> = pin
+            .iter_subgroups_of_type("timing")
+            .filter(|t| t.simple_attribute("timing_type") == Some(&Value::Expression(timing_type.to_string())))
+            .collect();
+        assert_eq!(found.len(), 1, "{} {timing_type}", pin.name);
+        found[0]
+    }
+
+    /// Values of a table of one index, or of two as rows.
+    fn rows_of(group: &Group, name: &str, index: &[&[f64]]) -> Vec<Vec<f64>> {
+        let table = group.iter_subgroups_of_type(name).next().unwrap_or_else(|| panic!("no {name}"));
+        for (k, values) in index.iter().enumerate() {
+            assert_eq!(table.complex_attribute(&format!("index_{}", k + 1)).unwrap()[0].float_group(), *values, "{name}");
+        }
+        assert!(table.complex_attribute(&format!("index_{}", index.len() + 1)).is_none(), "{name}");
+        table.complex_attribute("values").unwrap().iter().map(Value::float_group).collect()
+    }
+
+    #[test]
+    fn flop_tables_read_back_as_measured() {
+        let library = read_back(&flop_text());
+        let cell = library.get_cell("be_detff_test").unwrap();
+        assert_eq!(cell.iter_pins().map(|p| p.name.as_str()).collect::<Vec<_>>(), ["Q", "CLK", "D"]);
+
+        // both clock edges' tables, and their mean energy
+        let q = cell.get_pin("Q").unwrap();
+        assert_eq!(string(q, "function"), "IQ");
+        assert_eq!(string(q, "internal_node"), "IQ");
+        for (k, edge) in ["rising_edge", "falling_edge"].into_iter().enumerate() {
+            let timing = timing_of(q, edge);
+            assert_eq!(string(timing, "related_pin"), "CLK");
+            assert_eq!(timing.simple_attribute("timing_sense"), Some(&Value::Expression("non_unate".to_string())));
+            for quantity in [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition] {
+                let values = rows_of(timing, quantity.name(), &[&SLEWS, &LOADS]);
+                for (i, row) in values.iter().enumerate() {
+                    for (j, value) in row.iter().enumerate() {
+                        assert!(close(*value, synthetic::value(quantity, k, i, j)), "{edge} {quantity:?} [{i}][{j}]");
+                    }
+                }
+            }
+        }
+        let powers: Vec<&Group> = q.iter_subgroups_of_type("internal_power").collect();
+        assert_eq!(powers.len(), 1);
+        assert_eq!(string(powers[0], "related_pin"), "CLK");
+        for (name, quantity) in [("rise_power", Quantity::RiseEnergy), ("fall_power", Quantity::FallEnergy)] {
+            let values = rows_of(powers[0], name, &[&SLEWS, &LOADS]);
+            for (i, row) in values.iter().enumerate() {
+                for (j, value) in row.iter().enumerate() {
+                    let mean = (synthetic::value(quantity, 0, i, j) + synthetic::value(quantity, 1, i, j)) / 2.0;
+                    assert!(close(*value, mean), "{name} [{i}][{j}]: {value} against {mean}");
+                }
+            }
+        }
+
+        // setup and hold of both data edges at both clock edges
+        let d = cell.get_pin("D").unwrap();
+        assert_eq!(d.iter_subgroups_of_type("timing").count(), 4);
+        for (clock, edge) in ["rising", "falling"].into_iter().enumerate() {
+            for check in Check::ALL {
+                let timing = timing_of(d, &format!("{}_{edge}", check.name()));
+                assert_eq!(string(timing, "related_pin"), "CLK");
+                for (data, name) in ["rise_constraint", "fall_constraint"].into_iter().enumerate() {
+                    let values = rows_of(timing, name, &[&CONSTRAINT_SLEWS, &CONSTRAINT_SLEWS]);
+                    for (i, row) in values.iter().enumerate() {
+                        for (j, value) in row.iter().enumerate() {
+                            let expected = synthetic::constraint(check, clock, data, i, j);
+                            assert!(close(*value, expected), "{check:?} {edge} {name} [{i}][{j}]: {value} against {expected}");
+                        }
+                    }
+                }
+            }
+        }
+
+        // the clock: pulse widths and the energy of edges that leave Q
+        let clk = cell.get_pin("CLK").unwrap();
+        assert_eq!(clk.simple_attribute("clock"), Some(&Value::Bool(true)));
+        let width = timing_of(clk, "min_pulse_width");
+        assert_eq!(string(width, "related_pin"), "CLK");
+        for (phase, name) in ["rise_constraint", "fall_constraint"].into_iter().enumerate() {
+            let values = rows_of(width, name, &[&CONSTRAINT_SLEWS]);
+            assert_eq!(values.len(), 1);
+            for (k, value) in values[0].iter().enumerate() {
+                assert!(close(*value, synthetic::pulse_width(phase, k)), "{name} [{k}]: {value}");
+            }
+        }
+        let energies: Vec<&Group> = clk.iter_subgroups_of_type("internal_power").collect();
+        assert_eq!(energies.len(), 2);
+        for (level, when) in ["!D&!Q", "D&Q"].into_iter().enumerate() {
+            assert_eq!(string(energies[level], "when"), when);
+            for (edge, name) in ["rise_power", "fall_power"].into_iter().enumerate() {
+                let values = rows_of(energies[level], name, &[&SLEWS]);
+                let expected: Vec<f64> = (0..5).map(|k| synthetic::clock_energy(edge, level, k)).collect();
+                assert_eq!(values.len(), 1);
+                assert!(values[0].iter().zip(&expected).all(|(v, e)| close(*v, *e)), "{when} {name}: {values:?}");
+            }
+        }
+
+        // capacitance and leakage of every state of CLK, D and Q
+        for (p, name) in ["CLK", "D"].into_iter().enumerate() {
+            let pin = cell.get_pin(name).unwrap();
+            assert!(close(float(pin, "rise_capacitance"), synthetic::capacitance(p, false)), "{name}");
+            assert!(close(float(pin, "fall_capacitance"), synthetic::capacitance(p, true)), "{name}");
+        }
+        let leakages: Vec<&Group> = cell.iter_subgroups_of_type("leakage_power").collect();
+        assert_eq!(leakages.len(), 8);
+        assert_eq!(string(leakages[6], "when"), "CLK&D&!Q");
+        assert_eq!(float(leakages[6], "value"), 360.0);
+        assert_eq!(float(cell, "cell_leakage_power"), 335.0);
+    }
+
+    #[test]
+    fn flop_is_dont_use_and_both_clock_edges_load_the_data() {
+        let text = flop_text();
+        let cell = read_back(&text).get_cell("be_detff_test").unwrap().clone();
+        assert_eq!(cell.simple_attribute("dont_use"), Some(&Value::Bool(true)));
+        assert_eq!(STORAGE, Storage::Statetable);
+        let table = "      table : \"R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N\";\n";
+        assert!(text.contains(&format!("    statetable (\"CLK D\", \"IQ\") {{\n{table}    }}\n")), "{text}");
+        assert!(!text.contains(" ff ("));
+    }
+
+    #[test]
+    fn the_other_storage_is_an_ff_clocked_on_both_edges() {
+        let flop = double_edge(&flop_source()).unwrap().unwrap();
+        assert_eq!(
+            storage(&flop, Storage::ClockedOnAlso),
+            "    ff (IQ, IQN) {\n      clocked_on : \"CLK\";\n      clocked_on_also : \"!CLK\";\n      next_state : \"D\";\n    }\n"
+        );
+    }
+
+    #[test]
+    fn flop_templates_follow_the_kit() {
+        let kit_path = std::path::Path::new(&std::env::var_os("PDK_ROOT").expect("PDK_ROOT"))
+            .join(tech::KIT_NAME)
+            .join(format!("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{TYPICAL}.lib"));
+        let kit_text = std::fs::read_to_string(&kit_path).unwrap();
+        let ours = read_back(&format!("library (x) {{\n{}}}\n", flop_templates()));
+        for (name, kit_name, index) in [
+            (CONSTRAINT_TEMPLATE,  "CONSTRAINT_4x4",       &CONSTRAINT_SLEWS[..]),
+            (PULSE_TEMPLATE,       "mpw_CONSTRAINT_4x4",   &CONSTRAINT_SLEWS[..]),
+            (CLOCK_POWER_TEMPLATE, "passive_POWER_7x1ds1", &SLEWS[..]),
+        ] {
+            assert!(!kit_text.contains(&format!("({name})")), "the kit has a {name}");
+            let start = kit_text.find(&format!("({kit_name}) {{")).unwrap();
+            let kit_group = read_back(&format!("library (k) {{\n  lu_table_template {}}}\n", &kit_text[start..start + kit_text[start..].find("  }").unwrap() + 4]));
+            let kit_group = kit_group.iter_subgroups().next().unwrap();
+            let group = ours.iter_subgroups().find(|g| g.name == name).unwrap();
+            for variable in ["variable_1", "variable_2"] {
+                assert_eq!(group.simple_attribute(variable), kit_group.simple_attribute(variable), "{name} {variable}");
+            }
+            let own = group.complex_attribute("index_1").unwrap()[0].float_group();
+            let kit_values = kit_group.complex_attribute("index_1").unwrap()[0].float_group();
+            assert_eq!(own, index);
+            assert!(own.iter().all(|v| kit_values.contains(v)), "{name}: {own:?} against {kit_values:?}");
+            assert_eq!((own.first(), own.last()), (kit_values.first(), kit_values.last()), "{name}");
+        }
+    }
+
+    #[test]
+    fn flop_without_each_figure_or_with_foreign_ones_fails() {
+        let refused_flop = |edit: &dyn Fn(&mut Vec<String>), words: &str| {
+            let error = write(&flop_source(), 50.8032, &flop_edited(edit)).unwrap_err();
+            assert!(error.contains(words), "{words}: {error}");
+        };
+        refused_flop(&|lines| lines.retain(|l| !l.contains(",Q,CLK,,falling_edge,")), "no falling_edge arc CLK -> Q");
+        refused_flop(&|lines| lines.retain(|l| !l.starts_with("hold_") || !l.contains(",rising_edge,")), "no hold_rising of D to CLK");
+        refused_flop(&|lines| lines.retain(|l| !l.starts_with("min_pulse_width_")), "no pulse width of CLK");
+        refused_flop(&|lines| lines.retain(|l| !l.starts_with("clock_energy_")), "no clock energy of CLK");
+        refused_flop(&|lines| lines.retain(|l| !l.starts_with("capacitance_") || !l.contains(",D,")), "no capacitance of input D");
+        refused_flop(&|lines| lines.retain(|l| !l.starts_with("leakage,,,CLK&D&Q,")), "no leakage of state CLK&D&Q");
+        // copies of whole tables under other pins
+        let copied = |lines: &mut Vec<String>, keep: &dyn Fn(&str) -> bool, from: &str, to: &str| {
+            let copies: Vec<String> = lines.iter().filter(|l| keep(l)).map(|l| l.replacen(from, to, 1)).collect();
+            assert!(!copies.is_empty());
+            lines.extend(copies);
+        };
+        refused_flop(
+            &|lines| copied(lines, &|l| l.contains(",Q,CLK,,rising_edge,"), ",Q,CLK,", ",Q,D,"),
+            "arc D -> Q (rising_edge): be_detff_test has only the arcs of CLK's edges to Q",
+        );
+        refused_flop(
+            &|lines| copied(lines, &|l| l.starts_with("setup_") && l.contains(",D,CLK,,rising_edge,"), ",D,CLK,", ",CLK,D,"),
+            "setup_rising of CLK to D, which be_detff_test does not have",
+        );
+        refused_flop(&|lines| copied(lines, &|l| l.starts_with("min_pulse_width_"), ",CLK,", ",D,"), "pulse width of D, which is not the clock");
+        refused_flop(&|lines| copied(lines, &|l| l.starts_with("capacitance_") && l.contains(",CLK,"), ",CLK,", ",Q,"), "capacitance of Q, which is not an input");
+        refused_flop(&|lines| {
+            for line in lines.iter_mut().filter(|l| l.starts_with("clock_energy_") && l.contains(",D&Q,")) {
+                *line = line.replace(",D&Q,", ",CLK&Q,");
+            }
+        }, "clock energy state 'CLK&Q' names CLK");
+    }
+
+    #[test]
+    fn merge_adds_the_flop_templates_once_after_the_header() {
+        let flop_file = ("be_detff_test.lib".to_string(), flop_text());
+        let mut files = files();
+        files.insert(1, flop_file.clone());
+        let merged = merge(TYPICAL, &files).unwrap();
+        assert_eq!(merged.matches(&format!("lu_table_template ({CONSTRAINT_TEMPLATE})")).count(), 1);
+        let library = read_back(&merged);
+        assert_eq!(library.iter_cells().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["be_xor3_test", "be_detff_test", "be_inv_test"]);
+        assert_eq!(library.get_cell("be_detff_test"), read_back(&flop_file.1).get_cell("be_detff_test"));
+        assert!(merged.find(&flop_templates()).unwrap() < merged.find("  cell (").unwrap());
+
+        // a library without a flop leaves them out
+        let plain = merge(TYPICAL, &self::files()).unwrap();
+        assert!(!plain.contains(CONSTRAINT_TEMPLATE));
+
+        // a flop's file whose header differs otherwise is still refused
+        let mut other = vec![files[0].clone(), flop_file];
+        other[1].1 = other[1].1.replace("nom_voltage : 1.2;", "nom_voltage : 1.3;");
+        assert_eq!(merge(TYPICAL, &other).unwrap_err(), "be_detff_test.lib: the library header differs from that of be_xor3_test.lib");
     }
 }

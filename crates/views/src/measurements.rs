@@ -17,6 +17,11 @@ pub const HEADER: &str = "quantity,pin,related,when,sense,slew,load,value";
 pub const SLEWS: [f64; 5] = [0.0186, 0.0966, 0.3294, 1.263, 2.5074];
 pub const LOADS: [f64; 5] = [0.001,  0.0234, 0.0648, 0.18,  0.3];
 
+/// Constraint index of a flop, for the data slew, the clock slew and the
+/// pulse widths (ns): the kit's CONSTRAINT_4x4 index without 1.263, which
+/// keeps both ends and the point nearest the slews of a clock tree.
+pub const CONSTRAINT_SLEWS: [f64; 3] = [0.0186, 0.51636, 2.5074];
+
 pub const META_KEYS: [&str; 8] = ["cell", "corner", "process", "vdd", "temp", "netlist", "jobs", "cpu_seconds"];
 
 // ----------------------------------------------------------------------------
@@ -38,22 +43,42 @@ const INDEX_TOLERANCE: f64 = 1e-6;
 // Contents
 // ----------------------------------------------------------------------------
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+/// How an arc's output follows its input: a combinational sense, or the
+/// clock edge that launches a flop's output.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Sense {
     PositiveUnate,
     NegativeUnate,
     NonUnate,
+    RisingEdge,
+    FallingEdge,
 }
 
 impl Sense {
-    pub const ALL: [Sense; 3] = [Sense::PositiveUnate, Sense::NegativeUnate, Sense::NonUnate];
+    pub const ALL: [Sense; 5] = [Sense::PositiveUnate, Sense::NegativeUnate, Sense::NonUnate, Sense::RisingEdge, Sense::FallingEdge];
+    pub const EDGES: [Sense; 2] = [Sense::RisingEdge, Sense::FallingEdge];
 
-    /// Liberty's timing_sense.
+    /// Liberty's timing_sense, or its timing_type for a clock edge.
     pub fn name(self) -> &'static str {
         match self {
             Sense::PositiveUnate => "positive_unate",
             Sense::NegativeUnate => "negative_unate",
             Sense::NonUnate      => "non_unate",
+            Sense::RisingEdge    => "rising_edge",
+            Sense::FallingEdge   => "falling_edge",
+        }
+    }
+
+    pub fn is_edge(self) -> bool {
+        matches!(self, Sense::RisingEdge | Sense::FallingEdge)
+    }
+
+    /// The clock edge's word in Liberty's constraint types: rising or falling.
+    pub fn edge_word(self) -> Option<&'static str> {
+        match self {
+            Sense::RisingEdge  => Some("rising"),
+            Sense::FallingEdge => Some("falling"),
+            _ => None,
         }
     }
 }
@@ -165,6 +190,74 @@ pub struct Leakage {
     pub value: f64,
 }
 
+// ----------------------------------------------------------------------------
+// Flop contents
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Check {
+    Setup,
+    Hold,
+}
+
+impl Check {
+    pub const ALL: [Check; 2] = [Check::Setup, Check::Hold];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Check::Setup => "setup",
+            Check::Hold  => "hold",
+        }
+    }
+}
+
+/// Rows by data slew, columns by clock slew, both on the constraint index.
+pub type ConstraintTable = [[f64; CONSTRAINT_SLEWS.len()]; CONSTRAINT_SLEWS.len()];
+
+/// Setup or hold of a data pin at one edge of its clock, for the data's
+/// rising and falling edge, in ns; negative where the data may change on
+/// the far side of the clock edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Constraint {
+    pub check: Check,
+    pub pin: String,
+    pub related: String,
+    /// RisingEdge or FallingEdge
+    pub clock: Sense,
+    pub rise: ConstraintTable,
+    pub fall: ConstraintTable,
+    /// Line of the first row.
+    pub line: usize,
+}
+
+impl Constraint {
+    /// Liberty's timing_type, such as setup_rising.
+    pub fn timing_type(&self) -> String {
+        format!("{}_{}", self.check.name(), self.clock.edge_word().expect("constraints are read at clock edges"))
+    }
+}
+
+/// Shortest high and low phase of a clock pin at each slew of the
+/// constraint index, in ns.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PulseWidth {
+    pub pin: String,
+    pub high: [f64; CONSTRAINT_SLEWS.len()],
+    pub low: [f64; CONSTRAINT_SLEWS.len()],
+    pub line: usize,
+}
+
+/// Internal energy of a clock pin's rising and falling edge at each input
+/// slew, in a state whose output does not change, in pJ.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ClockEnergy {
+    pub pin: String,
+    pub when: String,
+    pub rise: [f64; SLEWS.len()],
+    pub fall: [f64; SLEWS.len()],
+    pub line: usize,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Measurements {
     pub origin: String,
@@ -173,11 +266,29 @@ pub struct Measurements {
     pub arcs: Vec<Arc>,
     pub capacitances: BTreeMap<String, PinCapacitance>,
     pub leakages: Vec<Leakage>,
+    /// flops only, each in the order of its first rows
+    pub constraints: Vec<Constraint>,
+    pub pulse_widths: Vec<PulseWidth>,
+    pub clock_energies: Vec<ClockEnergy>,
 }
 
 impl Measurements {
+    /// The arc of a combinational function.
     pub fn arc(&self, output: &str, related: &str) -> Option<&Arc> {
-        self.arcs.iter().find(|arc| arc.output == output && arc.related == related)
+        self.arcs.iter().find(|arc| arc.output == output && arc.related == related && !arc.sense.is_edge())
+    }
+
+    /// The arc that a clock edge launches.
+    pub fn edge_arc(&self, output: &str, related: &str, edge: Sense) -> Option<&Arc> {
+        self.arcs.iter().find(|arc| arc.output == output && arc.related == related && arc.sense == edge)
+    }
+
+    pub fn constraint(&self, check: Check, pin: &str, related: &str, edge: Sense) -> Option<&Constraint> {
+        self.constraints.iter().find(|c| c.check == check && c.pin == pin && c.related == related && c.clock == edge)
+    }
+
+    pub fn pulse_width(&self, pin: &str) -> Option<&PulseWidth> {
+        self.pulse_widths.iter().find(|p| p.pin == pin)
     }
 }
 
@@ -245,6 +356,27 @@ struct PartialArc {
     tables: BTreeMap<Quantity, Points>,
 }
 
+/// A value with the line that gave it.
+type Slot = Option<(f64, usize)>;
+
+/// Rise and fall tables of one constraint.
+struct PartialConstraint {
+    line: usize,
+    tables: [[[Slot; CONSTRAINT_SLEWS.len()]; CONSTRAINT_SLEWS.len()]; 2],
+}
+
+/// High and low phases of one clock pin.
+struct PartialPulse {
+    line: usize,
+    phases: [[Slot; CONSTRAINT_SLEWS.len()]; 2],
+}
+
+/// Rise and fall of one clock pin in one state.
+struct PartialEnergy {
+    line: usize,
+    edges: [[Slot; SLEWS.len()]; 2],
+}
+
 #[derive(Default)]
 struct Reader {
     meta: BTreeMap<String, (String, usize)>,
@@ -252,6 +384,27 @@ struct Reader {
     capacitances: BTreeMap<String, [Option<(f64, usize)>; 2]>,
     leakages: Vec<(Leakage, usize)>,
     screens: BTreeMap<[String; 7], usize>,
+    constraints: Vec<((Check, String, String, Sense), PartialConstraint)>,
+    pulses: Vec<(String, PartialPulse)>,
+    energies: Vec<((String, String), PartialEnergy)>,
+}
+
+/// Files a value in its slot; a filled slot names the line that filled it.
+fn fill(slot: &mut Slot, value: f64, number: usize, what: impl FnOnce() -> String) -> Result<(), String> {
+    if let Some((_, first)) = slot {
+        return Err(format!("second {} (the first is on line {first})", what()));
+    }
+    *slot = Some((value, number));
+    Ok(())
+}
+
+/// Every slot's value, or the first empty one's description.
+fn complete<const N: usize>(slots: &[Slot; N], missing: impl Fn(usize) -> String) -> Result<[f64; N], String> {
+    let mut values = [0.0; N];
+    for (k, slot) in slots.iter().enumerate() {
+        values[k] = slot.ok_or_else(|| missing(k))?.0;
+    }
+    Ok(values)
 }
 
 impl Reader {
@@ -315,6 +468,46 @@ impl Reader {
                 }
             }
 
+            "setup_rise" | "setup_fall" | "hold_rise" | "hold_fall" => {
+                self.constraint_row(quantity, [pin, related, when, sense, slew, load, value], number)?;
+            }
+
+            "min_pulse_width_high" | "min_pulse_width_low" => {
+                blank(&[("related", related), ("when", when), ("sense", sense), ("load", load)])?;
+                name("pin", pin)?;
+                let i = index("slew", number_of("slew", slew)?, &CONSTRAINT_SLEWS, "ns")?;
+                let value = Range::Positive(MAX_TIME_NS, "ns").check(quantity, number_of("value", value)?)?;
+                let position = match self.pulses.iter().position(|(p, _)| p == pin) {
+                    Some(position) => position,
+                    None => {
+                        self.pulses.push((pin.to_string(), PartialPulse { line: number, phases: Default::default() }));
+                        self.pulses.len() - 1
+                    }
+                };
+                let phase = usize::from(quantity == "min_pulse_width_low");
+                let slot = &mut self.pulses[position].1.phases[phase][i];
+                fill(slot, value, number, || format!("{quantity} of pin {pin} at slew {} ns", CONSTRAINT_SLEWS[i]))?;
+            }
+
+            "clock_energy_rise" | "clock_energy_fall" => {
+                blank(&[("related", related), ("sense", sense), ("load", load)])?;
+                name("pin", pin)?;
+                condition(when)?;
+                let i = index("slew", number_of("slew", slew)?, &SLEWS, "ns")?;
+                let value = Range::Symmetric(MAX_ENERGY_PJ, "pJ").check(quantity, number_of("value", value)?)?;
+                let key = (pin.to_string(), when.to_string());
+                let position = match self.energies.iter().position(|(k, _)| *k == key) {
+                    Some(position) => position,
+                    None => {
+                        self.energies.push((key, PartialEnergy { line: number, edges: Default::default() }));
+                        self.energies.len() - 1
+                    }
+                };
+                let edge = usize::from(quantity == "clock_energy_fall");
+                let slot = &mut self.energies[position].1.edges[edge][i];
+                fill(slot, value, number, || format!("{quantity} of pin {pin} in state '{when}' at slew {} ns", SLEWS[i]))?;
+            }
+
             other => {
                 let Some(quantity) = Quantity::ALL.into_iter().find(|q| q.name() == other) else {
                     return Err(format!("unknown quantity '{other}'"));
@@ -323,6 +516,46 @@ impl Reader {
             }
         }
         Ok(())
+    }
+
+    /// A setup or hold row: data pin, clock pin, clock edge in the sense
+    /// field, data slew in the slew field and clock slew in the load field.
+    fn constraint_row(&mut self, quantity: &str, fields: [&str; 7], number: usize) -> Result<(), String> {
+        let [pin, related, when, sense_text, slew, load, value] = fields;
+        let (check, data_edge) = match quantity {
+            "setup_rise" => (Check::Setup, 0),
+            "setup_fall" => (Check::Setup, 1),
+            "hold_rise"  => (Check::Hold,  0),
+            _            => (Check::Hold,  1),
+        };
+        name("pin", pin)?;
+        name("related", related)?;
+        blank(&[("when", when)])?;
+        let clock = Sense::EDGES
+            .into_iter()
+            .find(|s| s.name() == sense_text)
+            .ok_or_else(|| format!("{quantity} needs a clock edge in its sense field, found '{sense_text}'"))?;
+        let i = index("data slew", number_of("slew", slew)?, &CONSTRAINT_SLEWS, "ns")?;
+        let j = index("clock slew", number_of("load", load)?, &CONSTRAINT_SLEWS, "ns")?;
+        let value = Range::Symmetric(MAX_TIME_NS, "ns").check(quantity, number_of("value", value)?)?;
+
+        let key = (check, pin.to_string(), related.to_string(), clock);
+        let position = match self.constraints.iter().position(|(k, _)| *k == key) {
+            Some(position) => position,
+            None => {
+                self.constraints.push((key, PartialConstraint { line: number, tables: Default::default() }));
+                self.constraints.len() - 1
+            }
+        };
+        let slot = &mut self.constraints[position].1.tables[data_edge][i][j];
+        fill(slot, value, number, || {
+            format!(
+                "{quantity} of {pin} at the {} of {related}, data slew {} ns, clock slew {} ns",
+                sense_text,
+                CONSTRAINT_SLEWS[i],
+                CONSTRAINT_SLEWS[j]
+            )
+        })
     }
 
     fn table_row(&mut self, quantity: Quantity, fields: [&str; 7], number: usize) -> Result<(), String> {
@@ -338,11 +571,15 @@ impl Reader {
         let j = index("load", number_of("load", load)?, &LOADS, "pF")?;
         let value = quantity.range().check(quantity.name(), number_of("value", value)?)?;
 
-        // the arc, its sense and the edge's side state
+        // the arc and its sense; each clock edge of a flop is an arc of its own
         let key = (output.to_string(), related.to_string());
-        let position = match self.arcs.iter().position(|(k, _)| *k == key) {
+        let same = |arc: &PartialArc| arc.sense == sense || !(arc.sense.is_edge() || sense.is_edge());
+        let position = match self.arcs.iter().position(|(k, arc)| *k == key && same(arc)) {
             Some(position) => position,
             None => {
+                if let Some((_, other)) = self.arcs.iter().find(|(k, other)| *k == key && !(other.sense.is_edge() && sense.is_edge())) {
+                    return Err(format!("arc {related} -> {output} is {sense_text} here but {} on line {}", other.sense.name(), other.line));
+                }
                 let arc = PartialArc { states: Default::default(), sense, line: number, tables: BTreeMap::new() };
                 self.arcs.push((key, arc));
                 self.arcs.len() - 1
@@ -357,7 +594,8 @@ impl Reader {
         match &mut arc.states[usize::from(!quantity.rises())][i][j] {
             Some((first, line)) if first != when => {
                 return Err(format!(
-                    "{edge} tables of arc {related} -> {output} at slew {} ns, load {} pF are in state '{when}' here but '{first}' on line {line}",
+                    "{edge} tables of {} at slew {} ns, load {} pF are in state '{when}' here but '{first}' on line {line}",
+                    arc_name(related, output, sense),
                     SLEWS[i],
                     LOADS[j]
                 ));
@@ -370,8 +608,9 @@ impl Reader {
         let point = &mut arc.tables.entry(quantity).or_insert([[None; LOADS.len()]; SLEWS.len()])[i][j];
         if let Some((_, first)) = point {
             return Err(format!(
-                "second {} of arc {related} -> {output} at slew {} ns, load {} pF (the first is on line {first})",
+                "second {} of {} at slew {} ns, load {} pF (the first is on line {first})",
                 quantity.name(),
+                arc_name(related, output, sense),
                 SLEWS[i],
                 LOADS[j]
             ));
@@ -421,7 +660,7 @@ impl Reader {
         for ((output, related), partial) in self.arcs {
             let mut tables = BTreeMap::new();
             for quantity in Quantity::ALL {
-                let missing = |what: String| format!("{origin}:{}: arc {related} -> {output}: {what}", partial.line);
+                let missing = |what: String| format!("{origin}:{}: {}: {what}", partial.line, arc_name(&related, &output, partial.sense));
                 let points = partial.tables.get(&quantity).ok_or_else(|| missing(format!("no {} table", quantity.name())))?;
                 let mut table = [[0.0; LOADS.len()]; SLEWS.len()];
                 for (i, row) in points.iter().enumerate() {
@@ -438,6 +677,45 @@ impl Reader {
             let [rise_states, fall_states] =
                 partial.states.map(|edge| edge.map(|row| row.map(|state| state.map(|(when, _)| when).unwrap_or_default())));
             arcs.push(Arc { output, related, rise_states, fall_states, sense: partial.sense, line: partial.line, tables });
+        }
+
+        // flop constraints, pulse widths and clock energies, each complete
+        let mut constraints = Vec::new();
+        for ((check, pin, related, clock), partial) in self.constraints {
+            let at = |what: String| format!("{origin}:{}: {} of {pin} at the {} of {related}: {what}", partial.line, check.name(), clock.name());
+            let mut tables = [[[0.0; CONSTRAINT_SLEWS.len()]; CONSTRAINT_SLEWS.len()]; 2];
+            for (edge, table) in tables.iter_mut().enumerate() {
+                let quantity = format!("{}_{}", check.name(), ["rise", "fall"][edge]);
+                for (i, row) in table.iter_mut().enumerate() {
+                    *row = complete(&partial.tables[edge][i], |j| {
+                        at(format!("{quantity} has no value at data slew {} ns, clock slew {} ns", CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]))
+                    })?;
+                }
+            }
+            let [rise, fall] = tables;
+            constraints.push(Constraint { check, pin, related, clock, rise, fall, line: partial.line });
+        }
+
+        let mut pulse_widths = Vec::new();
+        for (pin, partial) in self.pulses {
+            let phase = |k: usize, word: &str| {
+                complete(&partial.phases[k], |i| {
+                    format!("{origin}:{}: pin {pin}: min_pulse_width_{word} has no value at slew {} ns", partial.line, CONSTRAINT_SLEWS[i])
+                })
+            };
+            let (high, low) = (phase(0, "high")?, phase(1, "low")?);
+            pulse_widths.push(PulseWidth { pin, high, low, line: partial.line });
+        }
+
+        let mut clock_energies = Vec::new();
+        for ((pin, when), partial) in self.energies {
+            let edge = |k: usize, word: &str| {
+                complete(&partial.edges[k], |i| {
+                    format!("{origin}:{}: pin {pin} in state '{when}': clock_energy_{word} has no value at slew {} ns", partial.line, SLEWS[i])
+                })
+            };
+            let (rise, fall) = (edge(0, "rise")?, edge(1, "fall")?);
+            clock_energies.push(ClockEnergy { pin, when, rise, fall, line: partial.line });
         }
 
         // capacitances and leakage
@@ -459,13 +737,22 @@ impl Reader {
         }
         let leakages = self.leakages.into_iter().map(|(leakage, _)| leakage).collect();
 
-        Ok(Measurements { origin: origin.to_string(), meta, arcs, capacitances, leakages })
+        Ok(Measurements { origin: origin.to_string(), meta, arcs, capacitances, leakages, constraints, pulse_widths, clock_energies })
     }
 }
 
 // ----------------------------------------------------------------------------
 // Fields
 // ----------------------------------------------------------------------------
+
+/// `arc A -> X`, with the clock edge of a flop's arc.
+fn arc_name(related: &str, output: &str, sense: Sense) -> String {
+    if sense.is_edge() {
+        format!("arc {related} -> {output} ({})", sense.name())
+    } else {
+        format!("arc {related} -> {output}")
+    }
+}
 
 fn blank(fields: &[(&str, &str)]) -> Result<(), String> {
     match fields.iter().find(|(_, value)| !value.is_empty()) {
@@ -582,6 +869,68 @@ pub(crate) mod synthetic {
     /// An inverter, X = !A.
     pub fn inverter() -> Vec<String> {
         lines("be_inv_test", "typ_1p20V_25C", 1.2, 25.0, &[("X", "A", "", "", "negative_unate")], &["A"], &["!A", "A"])
+    }
+
+    /// A setup or hold value, negative at some points; every one differs
+    /// by check, clock edge (0 rising), data edge (0 rise) and point.
+    pub fn constraint(check: Check, clock: usize, data: usize, i: usize, j: usize) -> f64 {
+        let (base, per_data, per_clock) = match check {
+            Check::Setup => (0.047, 0.13, -0.071),
+            Check::Hold  => (-0.038, -0.112, 0.093),
+        };
+        base + per_data * i as f64 + per_clock * j as f64 + 0.0031 * clock as f64 + 0.0017 * data as f64
+    }
+
+    /// Shortest high (phase 0) and low (phase 1) clock phase.
+    pub fn pulse_width(phase: usize, k: usize) -> f64 {
+        [0.0931, 0.1007][phase] + [0.23, 0.21][phase] * k as f64
+    }
+
+    /// Clock energy of a rise (edge 0) or fall in state level (0: !D&!Q).
+    pub fn clock_energy(edge: usize, level: usize, k: usize) -> f64 {
+        [0.0077, 0.0106][edge] + 0.0009 * k as f64 - 0.0004 * level as f64
+    }
+
+    /// A double-edge flop Q of CLK and D: both clock edges' tables, the
+    /// constraints, pulse widths and clock energies above, leakage of state
+    /// k of CLK, D and Q 300 + 10 k pW.
+    pub fn flop(corner: &str, vdd: f64, temp: f64) -> Vec<String> {
+        let states = ["!CLK&!D&!Q", "!CLK&!D&Q", "!CLK&D&!Q", "!CLK&D&Q", "CLK&!D&!Q", "CLK&!D&Q", "CLK&D&!Q", "CLK&D&Q"];
+        let arcs = [("Q", "CLK", "", "", "rising_edge"), ("Q", "CLK", "", "", "falling_edge")];
+        let mut lines = lines("be_detff_test", corner, vdd, temp, &arcs, &[], &[]);
+        lines.retain(|line| !line.starts_with("screen_"));
+        for (clock, sense) in ["rising_edge", "falling_edge"].into_iter().enumerate() {
+            for check in Check::ALL {
+                for (data, edge) in ["rise", "fall"].into_iter().enumerate() {
+                    for (i, data_slew) in CONSTRAINT_SLEWS.iter().enumerate() {
+                        for (j, clock_slew) in CONSTRAINT_SLEWS.iter().enumerate() {
+                            let value = constraint(check, clock, data, i, j);
+                            lines.push(format!("{}_{edge},D,CLK,,{sense},{data_slew},{clock_slew},{value}", check.name()));
+                        }
+                    }
+                }
+            }
+        }
+        for (phase, word) in ["high", "low"].into_iter().enumerate() {
+            for (k, slew) in CONSTRAINT_SLEWS.iter().enumerate() {
+                lines.push(format!("min_pulse_width_{word},CLK,,,,{slew},,{}", pulse_width(phase, k)));
+            }
+        }
+        for (p, (pin, when)) in [("CLK", "!D&!Q"), ("D", "!CLK&!Q")].into_iter().enumerate() {
+            lines.push(format!("capacitance_rise,{pin},,{when},,,,{}", capacitance(p, false)));
+            lines.push(format!("capacitance_fall,{pin},,{when},,,,{}", capacitance(p, true)));
+        }
+        for (level, when) in ["!D&!Q", "D&Q"].into_iter().enumerate() {
+            for (edge, word) in ["rise", "fall"].into_iter().enumerate() {
+                for (k, slew) in SLEWS.iter().enumerate() {
+                    lines.push(format!("clock_energy_{word},CLK,,{when},,{slew},,{}", clock_energy(edge, level, k)));
+                }
+            }
+        }
+        for (k, state) in states.iter().enumerate() {
+            lines.push(format!("leakage,,,{state},,,,{}", 300.0 + 10.0 * k as f64));
+        }
+        lines
     }
 
     /// A three-input XOR with its arcs in their slowest states.
@@ -949,5 +1298,174 @@ mod tests {
         let m = read(&path).unwrap();
         assert_eq!(m.origin, path.display().to_string());
         assert_eq!(m.arcs[0].sense, Sense::NegativeUnate);
+    }
+
+    // ---- double-edge flop
+
+    const FLOP: &str = "build/char/typ_1p20V_25C/be_detff_test.csv";
+
+    fn flop_lines() -> Vec<String> {
+        synthetic::flop("typ_1p20V_25C", 1.2, 25.0)
+    }
+
+    fn parse_flop(lines: &[String]) -> Result<Measurements, String> {
+        parse(&text(lines), FLOP)
+    }
+
+    fn flop_fails_at(lines: &[String], line: usize, words: &str) {
+        let error = parse_flop(lines).unwrap_err();
+        assert!(error.starts_with(&format!("{FLOP}:{line}: ")), "{error}");
+        assert!(error.contains(words), "{error}");
+    }
+
+    #[test]
+    fn constraint_index_keeps_the_kits_ends() {
+        assert_eq!(CONSTRAINT_SLEWS, [0.0186, 0.51636, 2.5074]);
+        assert!(CONSTRAINT_SLEWS.windows(2).all(|pair| pair[0] < pair[1]));
+    }
+
+    #[test]
+    fn reads_every_part_of_a_flop_file() {
+        let m = parse_flop(&flop_lines()).unwrap();
+        assert_eq!(m.arcs.len(), 2);
+        assert!(m.arc("Q", "CLK").is_none());
+        for (k, edge) in Sense::EDGES.into_iter().enumerate() {
+            let arc = m.edge_arc("Q", "CLK", edge).unwrap();
+            assert_eq!(arc.sense, edge);
+            for quantity in Quantity::ALL {
+                assert_eq!(arc.table(quantity)[3][1], synthetic::value(quantity, k, 3, 1), "{edge:?} {quantity:?}");
+            }
+        }
+
+        assert_eq!(m.constraints.len(), 4);
+        for (clock, edge) in Sense::EDGES.into_iter().enumerate() {
+            for check in Check::ALL {
+                let c = m.constraint(check, "D", "CLK", edge).unwrap();
+                assert_eq!(c.timing_type(), format!("{}_{}", check.name(), edge.edge_word().unwrap()));
+                for i in 0..3 {
+                    for j in 0..3 {
+                        assert_eq!(c.rise[i][j], synthetic::constraint(check, clock, 0, i, j));
+                        assert_eq!(c.fall[i][j], synthetic::constraint(check, clock, 1, i, j));
+                    }
+                }
+            }
+        }
+        assert!(m.constraints.iter().any(|c| c.rise.iter().flatten().any(|v| *v < 0.0)));
+
+        let widths = m.pulse_width("CLK").unwrap();
+        assert_eq!(widths.high, [0.0931, 0.3231, 0.5531]);
+        assert_eq!(widths.low[2], synthetic::pulse_width(1, 2));
+        assert_eq!(m.clock_energies.len(), 2);
+        assert_eq!(m.clock_energies[1].when, "D&Q");
+        assert_eq!(m.clock_energies[1].fall[4], synthetic::clock_energy(1, 1, 4));
+        assert_eq!(m.capacitances["D"].fall, synthetic::capacitance(1, true));
+        assert_eq!(m.leakages[5], Leakage { when: "CLK&!D&Q".to_string(), value: 350.0 });
+    }
+
+    #[test]
+    fn every_flop_row_is_read_strictly() {
+        for garbled in [
+            // setup and hold: a clock edge, no when, both slews on the constraint index, a time
+            "setup_rise,D,CLK,,non_unate,0.0186,0.0186,0.05",
+            "setup_rise,D,CLK,,,0.0186,0.0186,0.05",
+            "hold_fall,D,CLK,CLK,rising_edge,0.0186,0.0186,0.05",
+            "hold_fall,D,CLK,,rising_edge,0.0966,0.0186,0.05",
+            "hold_fall,D,CLK,,rising_edge,0.0186,1.263,0.05",
+            "setup_fall,D,CLK,,falling_edge,0.0186,0.0186,50.0001",
+            "setup_fall,D,CLK,,falling_edge,0.0186,0.0186,-50.0001",
+            "setup_fall,D,,,falling_edge,0.0186,0.0186,0.05",
+            "setup_fall,D,CLK,,falling_edge,0.0186,0.0186,soon",
+            // pulse widths: a slew on the constraint index, nothing else, a positive time
+            "min_pulse_width_high,CLK,,,,0.0966,,0.1",
+            "min_pulse_width_high,CLK,,,,0.0186,0.001,0.1",
+            "min_pulse_width_low,CLK,D,,,0.0186,,0.1",
+            "min_pulse_width_low,CLK,,,,0.0186,,0",
+            "min_pulse_width_low,CLK,,,,0.0186,,50.0001",
+            "min_pulse_width_low,,,,,0.0186,,0.1",
+            // clock energy: a state, a slew on the delay index, at most 10 pJ either way
+            "clock_energy_rise,CLK,,D&,,0.0186,,0.01",
+            "clock_energy_rise,CLK,,D&Q,,0.51636,,0.01",
+            "clock_energy_rise,CLK,,D&Q,rising_edge,0.0186,,0.01",
+            "clock_energy_fall,CLK,,D&Q,,0.0186,,-10.0001",
+            "clock_energy_fall,CLK,,D&Q,,0.0186,0.3,0.01",
+            // a flop's arc with an unknown edge
+            "cell_rise,Q,CLK,,both_edges,0.0186,0.001,0.1",
+        ] {
+            let mut lines = flop_lines();
+            let at = line_of(&lines, "capacitance_rise");
+            lines.insert(at - 1, garbled.to_string());
+            let error = parse_flop(&lines).unwrap_err();
+            assert!(error.starts_with(&format!("{FLOP}:{at}: ")), "{garbled}: {error}");
+        }
+    }
+
+    #[test]
+    fn flop_values_at_their_bounds_read() {
+        for (prefix, value) in [
+            ("setup_rise,D,CLK,,rising_edge,0.0186,0.0186,", "-50"),
+            ("hold_fall,D,CLK,,falling_edge,2.5074,2.5074,", "50"),
+            ("min_pulse_width_low,CLK,,,,0.51636,,", "50"),
+            ("min_pulse_width_high,CLK,,,,2.5074,,", "1e-9"),
+            ("clock_energy_fall,CLK,,!D&!Q,,1.263,,", "-10"),
+        ] {
+            let mut lines = flop_lines();
+            let at = line_of(&lines, prefix);
+            lines[at - 1] = format!("{prefix}{value}");
+            assert!(parse_flop(&lines).is_ok(), "{prefix}{value}");
+        }
+    }
+
+    #[test]
+    fn a_second_flop_value_fails_naming_the_first() {
+        for prefix in [
+            "cell_fall,Q,CLK,,falling_edge,0.3294,0.18,",
+            "setup_fall,D,CLK,,falling_edge,0.51636,2.5074,",
+            "hold_rise,D,CLK,,rising_edge,0.0186,0.0186,",
+            "min_pulse_width_low,CLK,,,,2.5074,,",
+            "clock_energy_rise,CLK,,D&Q,,0.3294,,",
+        ] {
+            let mut lines = flop_lines();
+            let first = line_of(&lines, prefix);
+            lines.push(lines[first - 1].clone());
+            flop_fails_at(&lines, lines.len(), &format!("(the first is on line {first})"));
+        }
+    }
+
+    #[test]
+    fn a_missing_flop_value_fails_naming_what_and_where() {
+        for (prefix, first, words) in [
+            ("cell_fall,Q,CLK,,falling_edge,0.3294,0.18,", "cell_rise,Q,CLK,,falling_edge,", "arc CLK -> Q (falling_edge): cell_fall has no value at slew 0.3294 ns, load 0.18 pF"),
+            ("hold_fall,D,CLK,,rising_edge,0.51636,2.5074,", "hold_rise,D,CLK,,rising_edge,", "hold of D at the rising_edge of CLK: hold_fall has no value at data slew 0.51636 ns, clock slew 2.5074 ns"),
+            ("setup_rise,D,CLK,,falling_edge,0.0186,0.0186,", "setup_rise,D,CLK,,falling_edge,", "setup_rise has no value at data slew 0.0186 ns, clock slew 0.0186 ns"),
+            ("min_pulse_width_low,CLK,,,,0.51636,,", "min_pulse_width_high,", "pin CLK: min_pulse_width_low has no value at slew 0.51636 ns"),
+            ("clock_energy_fall,CLK,,D&Q,,2.5074,,", "clock_energy_rise,CLK,,D&Q,", "pin CLK in state 'D&Q': clock_energy_fall has no value at slew 2.5074 ns"),
+        ] {
+            let mut lines = flop_lines();
+            let gone = line_of(&lines, prefix);
+            lines.remove(gone - 1);
+            let at = line_of(&lines, first);
+            flop_fails_at(&lines, at, words);
+        }
+
+        // a whole phase, edge or table
+        let mut lines = flop_lines();
+        lines.retain(|l| !l.starts_with("min_pulse_width_low,"));
+        assert!(parse_flop(&lines).unwrap_err().contains("min_pulse_width_low has no value at slew 0.0186 ns"));
+        let mut lines = flop_lines();
+        lines.retain(|l| !l.starts_with("setup_fall,D,CLK,,rising_edge,"));
+        assert!(parse_flop(&lines).unwrap_err().contains("setup_fall has no value at data slew 0.0186 ns, clock slew 0.0186 ns"));
+    }
+
+    #[test]
+    fn a_clock_edge_and_a_sense_on_one_pin_pair_fail_in_either_order() {
+        let mut lines = flop_lines();
+        let first = line_of(&lines, "cell_rise,Q,CLK,,rising_edge,");
+        lines.push("cell_rise,Q,CLK,,positive_unate,0.0186,0.001,0.1".to_string());
+        flop_fails_at(&lines, lines.len(), &format!("arc CLK -> Q is positive_unate here but rising_edge on line {first}"));
+
+        let mut lines = synthetic::inverter();
+        let first = line_of(&lines, "cell_rise,X,A,");
+        lines.push("cell_rise,X,A,,falling_edge,0.0186,0.001,0.1".to_string());
+        fails_at(&lines, lines.len(), &format!("arc A -> X is falling_edge here but negative_unate on line {first}"));
     }
 }

@@ -1,0 +1,456 @@
+#!/usr/bin/env bash
+# ============================================================================
+# detff_tg_constraints.sh : be_detff_tg_1 hold and pulse, checked twice
+# ============================================================================
+
+set -u -o pipefail
+
+usage="usage: benches/detff_tg_constraints.sh NETLIST [OUTDIR]"
+bench_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+repo_dir=$(dirname "$bench_dir")
+deck="$bench_dir/detff_tg_constraints.sp"
+ngspice_command="${NGSPICE:-ngspice}"
+cell=be_detff_tg_1
+ports="Q CLK D VDD VSS"
+
+# corner  model section  VDD (V)  temperature (C)
+corners=(
+    "typ_1p20V_25C    mos_tt  1.20  25"
+    "slow_1p08V_125C  mos_ss  1.08  125"
+)
+check_corner=typ_1p20V_25C
+
+# cases
+# name  figure  test edge rises  value captured; the deck's search ends
+cases=(
+    "hold_rise_d_rise   hold   1  0"
+    "hold_rise_d_fall   hold   1  1"
+    "hold_fall_d_rise   hold   0  0"
+    "hold_fall_d_fall   hold   0  1"
+    "pulse_high_d1      pulse  1  1"
+    "pulse_high_d0      pulse  1  0"
+    "pulse_low_d1       pulse  0  1"
+    "pulse_low_d0       pulse  0  0"
+)
+declare -A search_low=([hold]=-400 [pulse]=40)
+declare -A search_high=([hold]=400 [pulse]=1000)
+
+# second method
+# At the check corner one transient holds two instances per case, with
+# the case's time taken margin ps earlier and later: the earlier must not
+# capture, the later must.
+margin=2
+ramp=31e-12
+
+# log lines that void a run
+log_errors='error|warning from checkvalid'
+
+stop() {
+    echo "constraints: $*" >&2
+    exit 2
+}
+
+# arguments
+if [[ $# -lt 1 || $# -gt 2 ]]; then
+    stop "$usage"
+fi
+netlist=$1
+outdir=${2:-$repo_dir/build/bench/constraints/$cell}
+[[ -f $netlist ]] || stop "netlist $netlist not found"
+[[ -r $netlist ]] || stop "netlist $netlist not readable"
+netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
+[[ -f $deck ]] || stop "deck $deck not found"
+
+# ----------------------------------------------------------------------------
+# Kit and simulator
+# ----------------------------------------------------------------------------
+
+[[ -n ${PDK_ROOT:-} ]] || stop "PDK_ROOT is not set"
+kit="$PDK_ROOT/ihp-sg13g2"
+spiceinit="$kit/libs.tech/ngspice/.spiceinit"
+models="$kit/libs.tech/ngspice/models"
+for file in "$spiceinit" "$models/cornerMOSlv.lib" "$models/sg13g2_moslv_mod.lib" \
+            "$models/sg13g2_moslv_parm.lib" "$kit/libs.tech/ngspice/osdi/psp103.osdi"; do
+    [[ -f $file ]] || stop "kit file $file not found (PDK_ROOT=$PDK_ROOT)"
+done
+command -v "$ngspice_command" > /dev/null || stop "ngspice command '$ngspice_command' not found"
+
+# CDL to ngspice
+# Each M device becomes an X instance of the kit's sg13_lv subcircuits.
+# Only comments, the cell's .SUBCKT with its ports in order, .ENDS and
+# device lines of four nodes, a model and parameters pass.
+convert_netlist() {
+    awk -v cell="$cell" -v ports="$ports" '
+        function refuse(message) {
+            printf "%s:%d: %s\n", FILENAME, FNR, message > "/dev/stderr"
+            refused = 1
+            exit 1
+        }
+        /^[ \t]*$/ || /^\*/ { print; next }
+        toupper($1) == ".SUBCKT" {
+            if (state != 0) refuse("second .SUBCKT")
+            if ($0 !~ "^\\.(SUBCKT|subckt) " cell " " ports "[ \t]*$") refuse("expected .SUBCKT " cell " " ports)
+            state = 1
+            print
+            next
+        }
+        toupper($1) == ".ENDS" {
+            if (state != 1 || devices == 0) refuse(".ENDS without .SUBCKT or devices")
+            state = 2
+            print
+            next
+        }
+        $1 ~ /^[Mm][A-Za-z0-9_]*$/ && NF >= 8 && ($6 == "sg13_lv_nmos" || $6 == "sg13_lv_pmos") {
+            if (state != 1) refuse("device outside .SUBCKT")
+            devices++
+            print "X" $0
+            next
+        }
+        { refuse("unparsed line") }
+        END {
+            if (refused) exit 1
+            if (state != 2) {
+                printf "%s: no complete .SUBCKT %s ... .ENDS\n", FILENAME, cell > "/dev/stderr"
+                exit 1
+            }
+        }
+    ' "$1"
+}
+
+# run deck
+# As signoff builds it: the deck's title, the corner, the cell, the deck's
+# body and the corner's vdd again.
+compose() {
+    local section=$1 vdd=$2 temperature=$3
+    head -n 1 "$deck"
+    echo ".lib $models/cornerMOSlv.lib $section"
+    echo ".temp $temperature"
+    echo ".param vdd=$vdd"
+    echo ".include $cell.spice"
+    tail -n +2 "$deck" | grep -v -i '^\.end[[:space:]]*$'
+    echo ".param vdd=$vdd"
+    echo ".end"
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# figure from the log
+# Prints the value of one `name = number` line; fails when the line is
+# absent, repeated or not a number.
+figure() {
+    local log=$1 name=$2 lines
+    lines=$(grep -E "^$name[[:space:]]*=" "$log")
+    if [[ -z $lines ]]; then
+        echo absent
+        return 1
+    fi
+    if [[ $(printf '%s\n' "$lines" | wc -l) -ne 1 ]]; then
+        echo repeated
+        return 1
+    fi
+    awk -v line="$lines" 'BEGIN {
+        sub(/^[^=]*=[ \t]*/, "", line)
+        sub(/[ \t]*$/, "", line)
+        if (line !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { print "unparsed"; exit 1 }
+        printf "%.9g\n", line
+    }'
+}
+
+near() {
+    awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
+        difference = a - b
+        exit !(difference <= tolerance && -difference <= tolerance)
+    }'
+}
+
+# 0 when A > B
+above() {
+    awk -v a="$1" -v b="$2" 'BEGIN { exit !(a + 0 > b + 0) }'
+}
+
+# ----------------------------------------------------------------------------
+# Second method
+# ----------------------------------------------------------------------------
+
+# check deck
+# Reads "name figure rising captured time_ps side" lines and writes a deck
+# with one instance per line, its CLK and D built here from the stimulus
+# that detff_tg_constraints.sp states: CLK edges at 1, 2 and 4 ns (and at
+# 4 ns + the pulse width), D at the old value, the captured one from 3 ns,
+# and the old again from 4 ns + the hold time.
+check_deck() {
+    local section=$1 vdd=$2 temperature=$3
+    awk -v vdd="$vdd" -v ramp="$ramp" -v section="$section" -v temperature="$temperature" \
+        -v models="$models" -v cell="$cell" '
+        function point(time, level) {
+            return sprintf(" %.6e %.6g", time, level)
+        }
+        function edge(time, from, to) {
+            return point(time - ramp / 2, from) point(time + ramp / 2, to)
+        }
+        BEGIN {
+            print "be_detff_tg_1 constraint check, one instance per case and side"
+            print ".lib " models "/cornerMOSlv.lib " section
+            print ".temp " temperature
+            print ".include " cell ".spice"
+            print "VDD vdd 0 " vdd
+            print "VSS vss 0 0"
+        }
+        {
+            instance++
+            name = $1; kind = $2; rising = $3; captured = $4; time = $5 * 1e-12; side = $6
+            before = rising ? 0 : vdd
+            after = vdd - before
+            old = captured ? 0 : vdd
+            new = vdd - old
+            clock = point(0, before) edge(1e-9, before, after) edge(2e-9, after, before) edge(4e-9, before, after)
+            if (kind == "pulse") clock = clock edge(4e-9 + time, after, before)
+            data = point(0, old) edge(3e-9, old, new)
+            if (kind == "hold") data = data edge(4e-9 + time, new, old)
+            printf "* instance %d %s %s %s %s %s %.4f %s\n", instance, name, kind, rising, captured, side, $5, "ps"
+            printf "VCLK%d clk%d 0 PWL(%s)\n", instance, instance, clock
+            printf "VD%d d%d 0 PWL(%s)\n", instance, instance, data
+            printf "X%d q%d clk%d d%d vdd vss %s\n", instance, instance, instance, instance, cell
+            printf "CQ%d q%d 0 10f\n", instance, instance
+            saved = saved " v(q" instance ")"
+        }
+        END {
+            print ".control"
+            print "set num_threads=1"
+            print "set rndseed=1"
+            print "tran 1p 7n 0 10p"
+            print "set wr_singlescale"
+            print "set wr_vecnames"
+            print "set numdgt=7"
+            print "wrdata check_q.txt" saved
+            print ".endc"
+            print ".end"
+        }'
+}
+
+# captures in the check wave
+# Prints one 0 or 1 a column of check_q.txt: 1 when from 3.5 ns on Q
+# crosses VDD/2 once and from 6 to 7 ns stays above 0.9 VDD (captured 1)
+# or below 0.1 VDD (captured 0). Fails with the reason when the file is
+# empty, garbled or short of the run.
+captures() {
+    local file=$1 vdd=$2 captured_list=$3
+    awk -v vdd="$vdd" -v captured_list="$captured_list" -v name="$(basename "$file")" '
+        function refuse(message) {
+            print message
+            refused = 1
+            exit 1
+        }
+        BEGIN {
+            count = split(captured_list, captured, " ")
+            half = 0.5 * vdd
+        }
+        FNR == 1 {
+            if (NF != count + 1 || $1 != "time") refuse(name ":1: expected time and " count " columns")
+            next
+        }
+        {
+            if (NF != count + 1) refuse(name ":" FNR ": unparsed line")
+            for (i = 1; i <= NF; i++)
+                if ($i !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) refuse(name ":" FNR ": unparsed line")
+            time = $1 + 0
+            if (samples > 0 && time <= last_time) refuse(name ":" FNR ": time not increasing")
+            for (i = 1; i <= count; i++) {
+                value = $(i + 1)
+                side = value > half
+                if (samples > 0 && time >= 3.5e-9 && side != last_side[i]) crossings[i]++
+                last_side[i] = side
+                if (time >= 6e-9) {
+                    if (!(i in lowest) || value < lowest[i]) lowest[i] = value
+                    if (!(i in highest) || value > highest[i]) highest[i] = value
+                }
+            }
+            samples++
+            last_time = time
+        }
+        END {
+            if (refused) exit 1
+            if (samples == 0) refuse(name " has no samples")
+            if (last_time < 7e-9 * (1 - 1e-6)) refuse(name " ends at " last_time " s, before 7 ns")
+            for (i = 1; i <= count; i++) {
+                settled = captured[i] ? lowest[i] > 0.9 * vdd : highest[i] < 0.1 * vdd
+                print (crossings[i] == 1 && settled) ? 1 : 0
+            }
+        }
+    ' "$file"
+}
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+failures=()
+fail() {
+    failures+=("$*")
+}
+
+# runs, both corners at once, one thread each
+declare -A status_of=()
+declare -A elapsed_of=()
+pids=()
+for row in "${corners[@]}"; do
+    read -r corner section vdd temperature <<< "$row"
+    run="$outdir/$corner"
+    rm -rf "$run"
+    mkdir -p "$run" || stop "cannot create $run"
+    cp "$spiceinit" "$run/.spiceinit"
+    convert_netlist "$netlist" > "$run/$cell.spice" || stop "netlist $netlist refused"
+    compose "$section" "$vdd" "$temperature" > "$run/detff_tg_constraints.sp"
+    (
+        start=$(date +%s.%N)
+        cd "$run" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 "$ngspice_command" -b detff_tg_constraints.sp > ngspice.log 2>&1
+        status=$?
+        awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f\n", b - a }' > elapsed.txt
+        echo "$status" > status.txt
+    ) &
+    pids+=($!)
+done
+for pid in "${pids[@]}"; do
+    wait "$pid"
+done
+
+declare -A figure_at=()
+for row in "${corners[@]}"; do
+    read -r corner section vdd temperature <<< "$row"
+    run="$outdir/$corner"
+    log="$run/ngspice.log"
+    status=$(cat "$run/status.txt" 2> /dev/null || echo unknown)
+    elapsed=$(cat "$run/elapsed.txt" 2> /dev/null || echo unknown)
+
+    # run health
+    [[ $status == 0 ]] || fail "$corner: ngspice exited with status $status"
+    grep -qiE "$log_errors" "$log" && fail "$corner: ngspice log has errors: $(grep -iE -m 1 "$log_errors" "$log")"
+    analysis_temperature=$(sed -n 's/^Doing analysis at TEMP = \([-+0-9.eE]*\).*/\1/p' "$log" | head -n 1)
+    if [[ -z $analysis_temperature ]]; then
+        fail "$corner: no analysis temperature in the log"
+    elif ! near "$analysis_temperature" "$temperature" 0.001; then
+        fail "$corner: analysis ran at $analysis_temperature C, not $temperature C"
+    fi
+
+    # cases
+    echo
+    echo "$corner ($section, $vdd V, $temperature C), run folder $run"
+    echo
+    printf '  %-18s  %-10s  %s\n' case "time (ps)" search
+    declare -A worst=()
+    for entry in "${cases[@]}"; do
+        read -r name kind rising captured <<< "$entry"
+        shown=-
+        verdict=found
+        if value=$(figure "$log" "$name"); then
+            shown=$(awk -v v="$value" 'BEGIN { printf "%.1f", v }')
+            figure_at[$corner,$name]=$value
+            if ! above "$value" "${search_low[$kind]}" || ! above "${search_high[$kind]}" "$value"; then
+                fail "$corner: $name = $value ps, an end of the search from ${search_low[$kind]} to ${search_high[$kind]} ps: no boundary inside"
+                verdict="no boundary"
+            fi
+            if [[ -z ${worst[$kind]+set} ]] || above "$value" "${worst[$kind]}"; then
+                worst[$kind]=$value
+            fi
+        else
+            shown=$value
+            verdict=$value
+            fail "$corner: $name $value"
+        fi
+        printf '  %-18s  %-10s  %s\n' "$name" "$shown" "$verdict"
+    done
+
+    # worst cases
+    echo
+    printf '  %-18s  %-10s  %s\n' figure "time (ps)" "worst case (ps)"
+    for kind in hold pulse; do
+        worst_shown=-
+        [[ -z ${worst[$kind]+set} ]] || worst_shown=$(awk -v v="${worst[$kind]}" 'BEGIN { printf "%.1f", v }')
+        if value=$(figure "$log" "$kind"); then
+            printf '  %-18s  %-10s  %s\n' "$kind" "$(awk -v v="$value" 'BEGIN { printf "%.1f", v }')" "$worst_shown"
+            if [[ -n ${worst[$kind]+set} ]] && ! near "$value" "${worst[$kind]}" 0.001; then
+                fail "$corner: $kind = $value ps, not the worst case, ${worst[$kind]} ps"
+            fi
+        else
+            printf '  %-18s  %-10s  %s\n' "$kind" "$value" "$worst_shown"
+            fail "$corner: $kind $value"
+        fi
+    done
+    unset worst
+    echo
+    echo "  ngspice $elapsed s, status $status"
+done
+
+# ----------------------------------------------------------------------------
+# Second method at the check corner
+# ----------------------------------------------------------------------------
+
+for row in "${corners[@]}"; do
+    read -r corner section vdd temperature <<< "$row"
+    [[ $corner == "$check_corner" ]] && break
+done
+run="$outdir/check"
+rm -rf "$run"
+mkdir -p "$run" || stop "cannot create $run"
+cp "$spiceinit" "$run/.spiceinit"
+convert_netlist "$netlist" > "$run/$cell.spice" || stop "netlist $netlist refused"
+
+# one earlier and one later instance per case with a figure
+instances=()
+for entry in "${cases[@]}"; do
+    read -r name kind rising captured <<< "$entry"
+    [[ -n ${figure_at[$corner,$name]+set} ]] || continue
+    for side in earlier later; do
+        time=$(awk -v v="${figure_at[$corner,$name]}" -v m="$margin" -v side="$side" \
+            'BEGIN { printf "%.4f", side == "earlier" ? v - m : v + m }')
+        instances+=("$name $kind $rising $captured $time $side")
+    done
+done
+
+echo
+echo "second method at $corner: each case's time $margin ps earlier must not capture, $margin ps later must"
+echo "(one transient, two instances per case, stimulus and judgement built here), run folder $run"
+echo
+if [[ ${#instances[@]} -eq 0 ]]; then
+    fail "check: no case figure at $corner to check"
+else
+    printf '%s\n' "${instances[@]}" | check_deck "$section" "$vdd" "$temperature" > "$run/constraint_check.sp"
+    (cd "$run" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 "$ngspice_command" -b constraint_check.sp) > "$run/ngspice.log" 2>&1
+    status=$?
+    [[ $status -eq 0 ]] || fail "check: ngspice exited with status $status"
+    grep -qiE "$log_errors" "$run/ngspice.log" && fail "check: ngspice log has errors: $(grep -iE -m 1 "$log_errors" "$run/ngspice.log")"
+    captured_list=$(printf '%s\n' "${instances[@]}" | awk '{ printf "%s ", $4 }')
+    if [[ ! -f $run/check_q.txt ]]; then
+        fail "check: wave file check_q.txt not found"
+    elif [[ ! -s $run/check_q.txt ]]; then
+        fail "check: wave file check_q.txt is empty"
+    elif ! verdicts=$(captures "$run/check_q.txt" "$vdd" "$captured_list"); then
+        fail "check: $verdicts"
+    else
+        mapfile -t verdict_of < <(printf '%s\n' "$verdicts")
+        printf '  %-18s  %-10s  %-8s  %-10s  %s\n' case "time (ps)" side "at (ps)" captures
+        for index in "${!instances[@]}"; do
+            read -r name kind rising captured time side <<< "${instances[index]}"
+            got=${verdict_of[index]:-}
+            shown=$([[ $got == 1 ]] && echo yes || echo no)
+            printf '  %-18s  %-10s  %-8s  %-10s  %s\n' "$name" \
+                "$(awk -v v="${figure_at[$corner,$name]}" 'BEGIN { printf "%.1f", v }')" "$side" "$time" "$shown"
+            if [[ $side == earlier && $got != 0 ]]; then
+                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q captures at $time ps, $margin ps earlier"
+            elif [[ $side == later && $got != 1 ]]; then
+                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q does not capture at $time ps, $margin ps later"
+            fi
+        done
+    fi
+fi
+
+# verdict
+echo
+if [[ ${#failures[@]} -gt 0 ]]; then
+    printf 'FAIL %s\n' "${failures[@]}"
+    echo "$cell constraints: ${#failures[@]} failures"
+    exit 1
+fi
+echo "$cell constraints: pass"

@@ -1,0 +1,208 @@
+be_detff_tg_1 hold and pulse width constraints
+* ============================================================================
+* detff_tg_constraints.sp : be_detff_tg_1 hold and shortest CLK phase
+* ============================================================================
+
+* signoff bench: the run supplies the models, .temp, vdd and the cell.
+* Figures, in ps:
+*   hold   the least time from a CLK edge to a D change back to the old
+*          value that leaves the capture undisturbed, worst of the four
+*          cases hold_rise_d_rise ... hold_fall_d_fall
+*   pulse  the shortest CLK high or low phase after which Q still holds
+*          the value captured, worst of pulse_high_d1 ... pulse_low_d0
+* CLK and D ramps are 31 ps, 18.6 ps from 20 % to 80 %. Times are taken
+* between 50 % crossings.
+
+* stimulus
+* CLK edges at 1, 2 and 4 ns, and a fourth at 4 ns + pulse_width; the
+* edge at 4 ns is the test edge, a rise when test_rise = 1. D holds the
+* old value until 3 ns, the captured value from 3 ns, and the old value
+* again from 4 ns + hold_offset. The edges at 1 and 2 ns load the old
+* value into both latches, so Q starts from it.
+.param test_rise    = 1
+.param captured     = 1
+.param hold_offset  = 10n
+.param pulse_width  = 10n
+.param ramp         = 31p
+.param clk_before   = {vdd*(1 - test_rise)}
+.param clk_after    = {vdd*test_rise}
+.param d_old        = {vdd*(1 - captured)}
+.param d_new        = {vdd*captured}
+
+* supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* clock and data
+VCLK clk 0 PWL(0 {clk_before}
++               {1n - ramp/2} {clk_before} {1n + ramp/2} {clk_after}
++               {2n - ramp/2} {clk_after} {2n + ramp/2} {clk_before}
++               {4n - ramp/2} {clk_before} {4n + ramp/2} {clk_after}
++               {4n + pulse_width - ramp/2} {clk_after} {4n + pulse_width + ramp/2} {clk_before})
+VD d 0 PWL(0 {d_old}
++          {3n - ramp/2} {d_old} {3n + ramp/2} {d_new}
++          {4n + hold_offset - ramp/2} {d_new} {4n + hold_offset + ramp/2} {d_old})
+
+* cell and load
+xdut q clk d vdd vss be_detff_tg_1
+CQ q 0 10f
+
+.control
+set num_threads=1
+set rndseed=1
+
+* Pass: from 3.5 ns on, Q crosses VDD/2 once, to the captured value, and
+* from 6 to 7 ns it stays above 0.9 VDD (captured 1) or below 0.1 VDD
+* (captured 0). A bisection of 12 steps between a failing and a passing
+* time follows two trials at those two ends; it prints the least passing
+* time, or the end that fails to bracket the boundary:
+*   hold   -400 ps (fails) to 400 ps (passes), 0.2 ps apart at the end
+*   pulse  40 ps (fails) to 1000 ps (passes), 0.23 ps apart at the end
+
+* search state, in the constant plot so that every run sees it
+let trial = 0
+let lowest = 0
+let highest = 0
+let passed = 0
+let step = 0
+let half = 0
+let level = 0
+let crossings = 0
+let hold_worst = -1e6
+let pulse_worst = -1e6
+
+foreach figure_kind 1 2
+    foreach rising 1 0
+        foreach value 1 0
+            * case
+            alterparam test_rise = $rising
+            alterparam captured = $value
+            if $figure_kind eq 1
+                alterparam pulse_width = 10n
+                let lowest = -400p
+                let highest = 400p
+            else
+                alterparam hold_offset = 10n
+                let lowest = 40p
+                let highest = 1000p
+            end
+
+            * trials: the passing end, the failing end, then 12 halvings
+            let step = 0
+            while step lt 14
+                if step eq 0
+                    let trial = highest
+                else
+                    if step eq 1
+                        let trial = lowest
+                    else
+                        let trial = 0.5*(lowest + highest)
+                    end
+                end
+                if $figure_kind eq 1
+                    alterparam hold_offset = $&trial
+                else
+                    alterparam pulse_width = $&trial
+                end
+                reset
+                tran 1p 7n 0 10p
+
+                * judge
+                let half = 0.5*v(vdd)[0]
+                let last = length(time) - 1
+                let before_last = last - 1
+                let above = v(q) gt half
+                let change = above[1,$&last] - above[0,$&before_last]
+                let watched = time[1,$&last] ge 3.5n
+                let crossings = floor(mean(abs(change)*watched)*length(change) + 0.5)
+                if $value eq 1
+                    meas tran settled min v(q) from=6n to=7n
+                    let level = settled/v(vdd)[0]
+                    let passed = (crossings eq 1) and (level gt 0.9)
+                else
+                    meas tran settled max v(q) from=6n to=7n
+                    let level = settled/v(vdd)[0]
+                    let passed = (crossings eq 1) and (level lt 0.1)
+                end
+
+                * next bound
+                if step eq 0
+                    if passed eq 0
+                        let lowest = highest
+                        let step = 14
+                    end
+                else
+                    if step eq 1
+                        if passed eq 1
+                            let highest = lowest
+                            let step = 14
+                        end
+                    else
+                        if passed eq 1
+                            let highest = trial
+                        else
+                            let lowest = trial
+                        end
+                    end
+                end
+                let step = step + 1
+                destroy
+            end
+
+            * case figure, ps
+            let found = highest*1e12
+            if $figure_kind eq 1
+                if $rising eq 1
+                    if $value eq 1
+                        let hold_rise_d_fall = found
+                        print hold_rise_d_fall
+                    else
+                        let hold_rise_d_rise = found
+                        print hold_rise_d_rise
+                    end
+                else
+                    if $value eq 1
+                        let hold_fall_d_fall = found
+                        print hold_fall_d_fall
+                    else
+                        let hold_fall_d_rise = found
+                        print hold_fall_d_rise
+                    end
+                end
+                if found gt hold_worst
+                    let hold_worst = found
+                end
+            else
+                if $rising eq 1
+                    if $value eq 1
+                        let pulse_high_d1 = found
+                        print pulse_high_d1
+                    else
+                        let pulse_high_d0 = found
+                        print pulse_high_d0
+                    end
+                else
+                    if $value eq 1
+                        let pulse_low_d1 = found
+                        print pulse_low_d1
+                    else
+                        let pulse_low_d0 = found
+                        print pulse_low_d0
+                    end
+                end
+                if found gt pulse_worst
+                    let pulse_worst = found
+                end
+            end
+        end
+    end
+end
+
+* figures
+let hold = hold_worst
+let pulse = pulse_worst
+print hold
+print pulse
+.endc
+
+.end

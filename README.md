@@ -13,7 +13,9 @@ Two commands serve on a fresh machine, from the repository's root:
 | `make` | builds every view of every cell that exists into build/, and the datasheets into doc/datasheets/ |
 | `make check` | runs every test and sign-off, prints the pending list and the stage times |
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. The library files in views/ are committed. `make views` copies build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. Its stages run the Rust tests, build the views, run the schematic benches (`make test-bench`), sign off, compare the full adder with the kit's composite (`make study-cells`), check the flop's constraints by a second method (`make test-constraints`) and check the pending list against the plan (`make test-plan`). The library files in views/ are committed. `make views` copies build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
+
+The double-edge flip-flops are marked dont_use in bedge's Liberty, so that no synthesis tool maps a single-edge register onto them. A design instantiates them by name.
 
 ## 2 Tools
 

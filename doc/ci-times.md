@@ -40,6 +40,13 @@ The last two rows are the characteriser as it now stands for be_xor3_1. be_fa_1 
 
 The two central combinational cells together took 345.7 s of CPU and 176.7 s of wall time at both corners on 2 cores.
 
+be_detff_tg_1 was timed the same way on the extracted netlist of its first landing, with the results of the following table. Its constraint searches, 4 tables of 9 points for each edge of D and 8 pulse-width searches, each a bisection of 8 runs, take most of the time.
+
+| Corner | Cell | Jobs | CPU (s) | Wall (s) |
+|---|---|---|---|---|
+| typ_1p20V_25C | be_detff_tg_1 | 18 | 452.2 | 229.4 |
+| slow_1p08V_125C | be_detff_tg_1 | 18 | 405.4 | 203.9 |
+
 In the last two be_xor3_1 rows, where two side states are each the slowest at some screening point, their delays cross inside the table, so every such state gets a full table and each point takes the slowest of them (the specification, section 6). Five of the six arcs and edges of be_xor3_1 had more than one such state at each corner.
 
 The projection to the nine planned cells counts, for each cell, its jobs and its transients (screening, tables and pin capacitance, and for the DET flops 4 CLK-to-Q tables, 4 constraint tables of 9 points with 8 bisection steps each at twice a table transient's length, and 16 pulse-width steps). Each job costs 0.55 s of CPU to load the models, and each transient 0.125 s for a cell of 22 devices, scaled by the device count. Both figures come from single jobs of be_xor3_1 at the typical corner (a pin-capacitance job of two transients took 0.69 s, a table job of 49 transients 6.7 s). The model is scaled to the measured CPU time of be_xor3_1 at each grid. The device counts of the cells not yet built are estimates.
@@ -60,4 +67,4 @@ The projection is given in the following table, in CPU seconds per corner.
 | all, one corner | | | 2064 | 1220 |
 | both corners on 2 cores (min) | | | 34.4 | 20.3 |
 
-At 7 x 7 the library would take 34 minutes against the budget of 20, so the grid became 5 x 5 on a subset of the kit's index values, as the plan's section 4.5 requires (the specification, section 6). At 5 x 5 the projection is 20.3 minutes, still just over the budget. The tables of every crossing state then raised the CPU time of be_xor3_1 by a factor of 1.52 over both corners. Scaled by that factor for the seven combinational cells, the projection becomes 28.9 minutes. be_fa_1 then measured 109 s a corner against the 137 s so projected, so the other full adder is scaled by the same ratio of 0.80. With the two measured cells in place of their projections, the nine cells come to 1676 s a corner, or 27.9 minutes at both corners on 2 cores, and the pending list holds the miss. The compressor is more than half of it, because each of its five inputs reaches S in 16 side states, and every state is screened.
+At 7 x 7 the library would take 34 minutes against the budget of 20, so the grid became 5 x 5 on a subset of the kit's index values, as the plan's section 4.5 requires (the specification, section 6). At 5 x 5 the projection is 20.3 minutes, still just over the budget. The tables of every crossing state then raised the CPU time of be_xor3_1 by a factor of 1.52 over both corners. Scaled by that factor for the seven combinational cells, the projection becomes 28.9 minutes. be_fa_1 then measured 109 s a corner against the 137 s so projected, so the other full adder is scaled by the same ratio of 0.80. With the two measured cells in place of their projections, the nine cells come to 1676 s a corner, or 27.9 minutes at both corners on 2 cores. be_detff_tg_1 then measured 429 s a corner against the 106 s projected, and be_detff_1 is now projected at the same 429 s. With the three measured cells, the nine cells come to 2306 s a corner, or 38.4 minutes at both corners on 2 cores, nearly twice the budget, and the pending list holds the miss. The constraint searches of the two flops and the screening of the compressor are two thirds of it. The compressor is more than half of it, because each of its five inputs reaches S in 16 side states, and every state is screened.

@@ -13,7 +13,7 @@ The cells and their functions are given in the following table, in the order in 
 | Cell | Function | Group | Width goal (sites) | Status |
 |---|---|---|---|---|
 | be_detff_1 | Q takes D at both CLK edges, pulsed feedback flop | central | 22 | not built |
-| be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | not built |
+| be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | built, 30 sites |
 | be_fa_1 | S = A^B^CI, CO = maj(A,B,CI) | central | 16 | built, 18 sites |
 | be_xor3_1 | X = A^B^C | central | 14 | built, 19 sites |
 | be_xnor3_1 | Y = !(A^B^C) | second | 14 | not built |
@@ -39,7 +39,7 @@ The library is characterised at the corners of the following table. Their names 
 
 ## 4 Specification rows
 
-Each row of the following table is judged by signoff on the extracted netlists at every corner of its configuration, unless its figure names other conditions. None of the rows is built yet.
+Each row of the following table is judged by signoff on the extracted netlists at every corner of its configuration, unless its figure names other conditions. The rows of be_detff_tg_1 are built, with CLK and D slews of 18.6 ps, and the others are listed in the pending list.
 
 | Row | Cell | Figure | Limit |
 |---|---|---|---|
@@ -59,7 +59,23 @@ Each row of the following table is judged by signoff on the extracted netlists a
 
 Both DET flops, be_detff_1 and be_detff_tg_1, are marked dont_use in their Liberty. A synthesis mapper therefore never picks them, and a netlist holds them only by explicit instantiation. A mapped netlist is proved against the double-edge Verilog models of the flops, never against models read from Liberty, because an ff group read from Liberty describes a flop of one edge.
 
-The storage of each DET flop is modelled either by a statetable in which both edges load D or by an ff group with clocked_on_also. The choice is made with the sequential characteriser (the plan, section 12, step 3) and is given here with its reason. No DET flop is built yet.
+The storage of each DET flop is modelled by a statetable in which both edges load D, with Q's function the internal node IQ:
+
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
+    }
+
+The tools that read bedge's Liberty accept it, as the following table records for the typical file that `make` writes. Because signoff's liberty check accepts the statetable, its arcs check simulates setup, hold and pulse width again, so no ff group with clocked_on_also is needed.
+
+| Tool | Command | Result |
+|---|---|---|
+| OpenSTA | `read_liberty`, then `report_lib_cell bedge_typ_1p20V_25C/be_detff_tg_1` | no warning; CLK-to-Q arcs of both edges, setup and hold at both edges, and the pulse width are listed |
+| Yosys | `read_liberty -lib` | "Imported 3 cell types from liberty file." with no warning |
+| signoff | `signoff run signoff/central.toml --only liberty` | liberty passes |
+
+A first draft of the table with N in the clock column was refused by OpenSTA ("table input value 'N' not recognized"), so the steady clock levels are written as L and H. Yosys reads the file only as a library of cells (read_liberty -lib), which is the mode that synthesis uses.
+
+Setup, hold and pulse width are searched by a bisection of 8 steps at each point, starting from the neighbouring point's result. A trial passes when Q lies within 10% of the supply of the expected rail from 0.8 ns after the deciding clock ramp ends until 0.5 ns later. The Liberty value is the passing end of the last interval plus 2 ps. The constraint tables are 3 x 3 on D slew and CLK slew, with the kit's constraint index values 0.0186, 0.51636 and 2.5074 ns.
 
 ## 6 Characterisation
 
