@@ -8,6 +8,8 @@ set -u -o pipefail
 usage="usage: benches/detff_tg_constraints.sh NETLIST [OUTDIR]"
 bench_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 repo_dir=$(dirname "$bench_dir")
+# shellcheck source=benches/netlist.sh
+source "$bench_dir/netlist.sh"
 deck="$bench_dir/detff_tg_constraints.sp"
 ngspice_command="${NGSPICE:-ngspice}"
 cell=be_detff_tg_1
@@ -75,48 +77,6 @@ for file in "$spiceinit" "$models/cornerMOSlv.lib" "$models/sg13g2_moslv_mod.lib
 done
 command -v "$ngspice_command" > /dev/null || stop "ngspice command '$ngspice_command' not found"
 
-# CDL to ngspice
-# Each M device becomes an X instance of the kit's sg13_lv subcircuits.
-# Only comments, the cell's .SUBCKT with its ports in order, .ENDS and
-# device lines of four nodes, a model and parameters pass.
-convert_netlist() {
-    awk -v cell="$cell" -v ports="$ports" '
-        function refuse(message) {
-            printf "%s:%d: %s\n", FILENAME, FNR, message > "/dev/stderr"
-            refused = 1
-            exit 1
-        }
-        /^[ \t]*$/ || /^\*/ { print; next }
-        toupper($1) == ".SUBCKT" {
-            if (state != 0) refuse("second .SUBCKT")
-            if ($0 !~ "^\\.(SUBCKT|subckt) " cell " " ports "[ \t]*$") refuse("expected .SUBCKT " cell " " ports)
-            state = 1
-            print
-            next
-        }
-        toupper($1) == ".ENDS" {
-            if (state != 1 || devices == 0) refuse(".ENDS without .SUBCKT or devices")
-            state = 2
-            print
-            next
-        }
-        $1 ~ /^[Mm][A-Za-z0-9_]*$/ && NF >= 8 && ($6 == "sg13_lv_nmos" || $6 == "sg13_lv_pmos") {
-            if (state != 1) refuse("device outside .SUBCKT")
-            devices++
-            print "X" $0
-            next
-        }
-        { refuse("unparsed line") }
-        END {
-            if (refused) exit 1
-            if (state != 2) {
-                printf "%s: no complete .SUBCKT %s ... .ENDS\n", FILENAME, cell > "/dev/stderr"
-                exit 1
-            }
-        }
-    ' "$1"
-}
-
 # run deck
 # As signoff builds it: the deck's title, the corner, the cell, the deck's
 # body and the corner's vdd again.
@@ -136,27 +96,6 @@ compose() {
 # Figures
 # ----------------------------------------------------------------------------
 
-# figure from the log
-# Prints the value of one `name = number` line; fails when the line is
-# absent, repeated or not a number.
-figure() {
-    local log=$1 name=$2 lines
-    lines=$(grep -E "^$name[[:space:]]*=" "$log")
-    if [[ -z $lines ]]; then
-        echo absent
-        return 1
-    fi
-    if [[ $(printf '%s\n' "$lines" | wc -l) -ne 1 ]]; then
-        echo repeated
-        return 1
-    fi
-    awk -v line="$lines" 'BEGIN {
-        sub(/^[^=]*=[ \t]*/, "", line)
-        sub(/[ \t]*$/, "", line)
-        if (line !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { print "unparsed"; exit 1 }
-        printf "%.9g\n", line
-    }'
-}
 
 near() {
     awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
@@ -301,7 +240,7 @@ for row in "${corners[@]}"; do
     rm -rf "$run"
     mkdir -p "$run" || stop "cannot create $run"
     cp "$spiceinit" "$run/.spiceinit"
-    convert_netlist "$netlist" > "$run/$cell.spice" || stop "netlist $netlist refused"
+    convert_netlist "$netlist" "$run/$cell.spice" "$cell" "$ports" || stop "netlist $netlist refused"
     compose "$section" "$vdd" "$temperature" > "$run/detff_tg_constraints.sp"
     (
         start=$(date +%s.%N)
@@ -395,7 +334,7 @@ run="$outdir/check"
 rm -rf "$run"
 mkdir -p "$run" || stop "cannot create $run"
 cp "$spiceinit" "$run/.spiceinit"
-convert_netlist "$netlist" > "$run/$cell.spice" || stop "netlist $netlist refused"
+convert_netlist "$netlist" "$run/$cell.spice" "$cell" "$ports" || stop "netlist $netlist refused"
 
 # one earlier and one later instance per case with a figure
 instances=()
