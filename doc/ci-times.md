@@ -2,21 +2,22 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit 7762e33, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other simulations were running on the same two cores during this run, so the times are an upper bound.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit 18def04, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run.
 
 The stages and their times are given in the following table, as `make check` printed them.
 
 | Stage | Seconds | Budget (min) | Contents |
 |---|---|---|---|
-| cargo-test | 192.1 | 6 | fetch and compile the workspace in release, run every Rust test |
-| views | 167.2 | 1 and 20 | draw, extract and characterise be_xor3_1 and be_fa_1 at both CI corners, Liberty, Verilog, datasheets and merge |
-| bench | 115.8 | 6 | the schematic benches of both cells at both CI corners and their 100 cases |
-| signoff-central | 99.6 | 4 | `signoff run signoff/central.toml` |
-| study-cells | 10.5 | 6 | the comparison of be_fa_1 with the kit's composite and its 14 cases |
+| cargo-test | 288.7 | 6 | fetch and compile the workspace in release, run every Rust test, one of which characterises parts of be_detff_tg_1 |
+| views | 564.5 | 1 and 20 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
+| bench | 331.1 | 6 | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their 210 cases |
+| signoff-central | 381.1 | 4 and 6 | `signoff run signoff/central.toml`, with its specification rows and both Liberty faults |
+| test-constraints | 414.3 | 6 | the flop's setup, hold and pulse widths swept against its Liberty, and the 45 cases of that check |
+| study-cells | 9.7 | 6 | the comparison of be_fa_1 with the kit's composite and its 14 cases |
 | test-plan | 0.4 | 6 | every planned item built or listed |
-| total | 585.6 | 56 | |
+| total | 1989.8 | 56 | |
 
-The budget column is that of the plan, section 10. Stages that do not exist yet (the blocks, the abutment test against every kit cell and the other studies) take no time.
+The budget column is that of the plan, section 10; the signoff stage has 4 minutes and its faults share the 6 of the full library's stage. The constraint sweep steps 1 ps across 240 ps for each of six values and takes most of its stage. Stages that do not exist yet (the blocks, the abutment test against every kit cell and the other studies) take no time.
 
 ## 2 Characterisation
 
