@@ -20,29 +20,8 @@ outdir="$repo_dir/build/bench/bench_schematic"
 scratch=$(mktemp -d) || exit 2
 trap 'rm -rf "$scratch"' EXIT
 
-passed=0
-failed=0
-
-# one case
-# check NAME STATUS PATTERN COMMAND...: STATUS is pass (exit 0) or fail
-# (non-zero); PATTERN must appear in the runner's output either way.
-check() {
-    local name=$1 expected=$2 pattern=$3 status
-    shift 3
-    rm -rf "${outdir:?}/$name"
-    mkdir -p "$outdir/$name"
-    "$@" > "$outdir/$name/runner.out" 2>&1
-    status=$?
-    if { [[ $expected == pass && $status -eq 0 ]] || [[ $expected == fail && $status -ne 0 ]]; } &&
-       grep -qF -- "$pattern" "$outdir/$name/runner.out"; then
-        passed=$((passed + 1))
-        printf 'ok      %s\n' "$name"
-    else
-        failed=$((failed + 1))
-        printf 'WRONG   %s (status %d, expected %s with "%s", output in %s)\n' \
-            "$name" "$status" "$expected" "$pattern" "$outdir/$name/runner.out"
-    fi
-}
+# shellcheck source=tests/check.sh
+source "$repo_dir/tests/check.sh"
 
 # netlist variants
 # variants GOOD PREFIX SUBCKT SWAPPED: truncated, .ENDS dropped, each line
