@@ -31,7 +31,7 @@ The device sizes are given in the following table. Widths are in um, and every l
 | MNM1, MPM1, MNM2, MPM2 | output selection, Y | 0.40 | 0.64 |
 | MNO, MPO | output inverter | 0.74 | 1.12 |
 
-The clock buffer has two fingers a stage because the first layout, with single 0.40 um and 0.64 um devices, held D for 125 ps after a falling CLK edge at the slow corner, against the specification's 100 ps. Latch 2 closes only when CKP has fallen through both buffer stages, while D reaches it through one inverter. With the buffer doubled, `bedge char` measured a hold of 20 ps for that case at the slow corner, at 18.6 ps slews.
+The clock buffer has two fingers a stage because the first layout, with single 0.40 um and 0.64 um devices, held D for 125 ps after a falling CLK edge at the slow corner, against the specification's 100 ps. Latch 2 closes only when CKP has fallen through both buffer stages, while D reaches it through one inverter. With the buffer doubled, `bedge char` (run by `make` at commit 18def04) measured a hold of 20 ps for that case at the slow corner, at 18.6 ps slews. The 125 ps came from `bedge char` on the first layout, which was never committed.
 
 ## 3 Schematic bench
 
@@ -39,13 +39,13 @@ The CDL schematic is simulated by `benches/schematic.sh be_detff_tg_1` at both C
 
 ## 4 Layout
 
-The cell is 30 sites wide (14.40 um), against the plan's goal of 26 sites. The width was given by `bedge draw` at the commit that adds this cell.
+The cell is 30 sites wide (14.40 um), against the plan's goal of 26 sites. The width was given by `bedge draw` at commit 18def04.
 
 The 17 gate columns sit on the contacted pitch of 0.51 um with ten diffusion breaks, and the two fingers of each clock stage share their supply contact. Each pair of transmission gates passes its two data nets on opposite sides in the PMOS and NMOS rows, so no pair shares diffusion with its neighbours, and every inverter keeps its supply contact on the side from which its input arrives, so that the input crosses the break on Metal1 without meeting the inverter's own output. The feedback and data nets run between the rows on two Metal2 tracks over each row. The channel holds four lanes: D and CLK, the latches' own connections in Metal1, CKP and CKN. The second data inverter costs 3 sites, and it removes a third Metal2 track over the PMOS row that the single data net would need across the output selection.
 
 ## 5 Timing beside the kit's flop
 
-The following table sets the cell's timing beside sg13g2_dfrbp_1, the kit's rising-edge flop with reset, at both CI corners. CLK-to-Q is read at a CLK slew of 96.6 ps and a load of 23.4 fF, and setup, hold and pulse width at the smallest slews, 18.6 ps, all in ps. bedge's figures come from its Liberty as `make` writes it at the landing that adds this cell, and the kit's from its own Liberty files. Setup and hold are the worst of D rising and falling, and for be_detff_tg_1 the worst of both edges.
+The following table sets the cell's timing beside sg13g2_dfrbp_1, the kit's rising-edge flop with reset, at both CI corners. CLK-to-Q is read at a CLK slew of 96.6 ps and a load of 23.4 fF, and setup, hold and pulse width at the smallest slews, 18.6 ps, all in ps. bedge's figures come from its Liberty as `make` writes it at commit 18def04, and the kit's from its own Liberty files. Setup and hold are the worst of D rising and falling, and for be_detff_tg_1 the worst of both edges.
 
 | Figure | be_detff_tg_1 typ | sg13g2_dfrbp_1 typ | be_detff_tg_1 slow | sg13g2_dfrbp_1 slow |
 |---|---:|---:|---:|---:|
