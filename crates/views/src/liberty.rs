@@ -364,9 +364,14 @@ fn flop_cell(source: &CellSource, flop: &DoubleEdge, area_um2: f64, measurements
     for port in source.ordered_ports() {
         let pin = port.name.as_str();
         if pin == output {
-            text += &format!("    pin ({pin}) {{\n      direction : \"output\";\n      function : \"{STATE_NODE}\";\n");
-            if STORAGE == Storage::Statetable {
-                text += &format!("      internal_node : \"{STATE_NODE}\";\n");
+            // The flow's second Yosys read (-unit_delay -wb -ignore_miss_func) cannot
+            // resolve a function that names a statetable node, so Q takes state_function.
+            text += &format!("    pin ({pin}) {{\n      direction : \"output\";\n");
+            match STORAGE {
+                Storage::Statetable => {
+                    text += &format!("      state_function : \"{STATE_NODE}\";\n      internal_node : \"{STATE_NODE}\";\n");
+                }
+                Storage::ClockedOnAlso => text += &format!("      function : \"{STATE_NODE}\";\n"),
             }
             text += &format!("      min_capacitance : {};\n", number(MIN_CAPACITANCE_PF));
             text += &format!("      max_capacitance : {};\n", number(MAX_CAPACITANCE_PF));
@@ -1153,7 +1158,8 @@ mod tests {
 
         // both clock edges' tables, and their mean energy
         let q = cell.get_pin("Q").unwrap();
-        assert_eq!(string(q, "function"), "IQ");
+        assert_eq!(string(q, "state_function"), "IQ");
+        assert!(q.simple_attribute("function").is_none());
         assert_eq!(string(q, "internal_node"), "IQ");
         for (k, edge) in ["rising_edge", "falling_edge"].into_iter().enumerate() {
             let timing = timing_of(q, edge);
