@@ -2,7 +2,7 @@
 // be_xor3_1.rs : three-input XOR, transmission-gate stages
 // ============================================================================
 
-use layout::{At, CellSource, Direction};
+use layout::{At, CellSource, Direction, Orient};
 
 // ----------------------------------------------------------------------------
 // Heights (nm from the cell's bottom)
@@ -26,6 +26,8 @@ const CROSS_HIGH: i64 = 2900;
 const DATA_HIGH: i64 = 1000;
 /// Sideways push of a gate pad away from a neighbouring crossing strip.
 const PUSH: i64 = 110;
+/// B's pad on the strap between its gates, kept Gat.b from column 3's poly and M1.b from P.
+const B_PUSH: i64 = 140;
 
 const N_INNER: i64 = 420;
 const P_INNER: i64 = 640;
@@ -67,9 +69,9 @@ pub fn cell() -> CellSource {
     c.column(Some("MPA"), Some("MNA")); //  0  A
     c.column(Some("MPA2"), Some("MNA2")); //  1  AN
     c.column(Some("MP2"), Some("MN1")); //  2  B
-    c.column(Some("MP1"), Some("MN2")); //  3  BN
-    c.column(Some("MPB"), Some("MNB")); //  4  B
-    c.column(Some("MPP"), Some("MNP")); //  5  P
+    c.column(Some("MPB"), Some("MNB")); //  3  B
+    c.column(Some("MP1"), Some("MN2")); //  4  BN
+    c.column_oriented(Some("MPP"), Some("MNP"), Orient::SourceLeft); //  5  P
     c.column(Some("MPP2"), Some("MNP2")); //  6  PN
     c.column(Some("MPC"), Some("MNC")); //  7  C
     c.column(Some("MP4"), Some("MN3")); //  8  C
@@ -81,7 +83,8 @@ pub fn cell() -> CellSource {
         ("AN", At::Left(0)),
         ("AP", At::Right(1)),
         ("P", At::Right(2)),
-        ("BN", At::Left(4)),
+        ("BN", At::Right(3)),
+        ("P", At::Right(4)),
         ("PN", At::Right(5)),
         ("PP", At::Left(6)),
         ("CN", At::Right(7)),
@@ -94,9 +97,8 @@ pub fn cell() -> CellSource {
     // ---- gate pads
     c.tall_pad("A", At::Gate(0), L3, PUSH);
     c.pad("AN", At::Gate(1), L1, -PUSH);
-    c.tall_pad("B", At::Gate(2), L3, -PUSH);
-    c.pad("BN", At::Gate(3), L3, PUSH);
-    c.tall_pad("B", At::Gate(4), L3, PUSH);
+    c.tall_pad("B", At::Left(3), L3, -B_PUSH);
+    c.pad("BN", At::Gate(4), L3, -PUSH);
     c.tall_pad("P", At::Gate(5), L1, -PUSH);
     c.tall_pad("PN", At::Gate(6), L3, PUSH);
     c.tall_pad("C", At::Gate(7), L1, -PUSH);
@@ -107,15 +109,15 @@ pub fn cell() -> CellSource {
     c.m1h("AN", L1, At::Left(0), At::Gate(1));
     c.m1("AN", At::Left(2), CROSS_LOW, L1);
     c.m2("AN", L1, &[At::Gate(1), At::Left(2)]);
-    c.m2("AN", P1, &[At::Left(0), At::Right(3)]);
+    c.m2("AN", P1, &[At::Left(0), At::Left(4)]);
     c.m1h("AP", PJ, At::Right(1), At::Left(2));
-    c.m2("AP", N1, &[At::Right(1), At::Right(3)]);
-    c.m1("AP", At::Right(3), CROSS_LOW, DATA_HIGH);
-    c.m2("B", L3, &[At::Gate(2), At::Gate(4)]);
-    c.m1h("BN", L3, At::Left(4), At::Gate(3));
+    c.m2("AP", N1, &[At::Right(1), At::Left(4)]);
+    c.m1("AP", At::Left(4), CROSS_LOW, DATA_HIGH);
+    c.poly("B", L3, At::Gate(2), At::Gate(3));
+    c.m1h("BN", L3, At::Right(3), At::Gate(4));
 
     // ---- restoring inverters
-    c.m2("P", L1, &[At::Right(2), At::Gate(5)]);
+    c.m2("P", L1, &[At::Right(2), At::Right(4), At::Gate(5)]);
     c.m2("PN", L3, &[At::Right(5), At::Gate(6)]);
 
     // ---- second stage data
