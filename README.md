@@ -35,3 +35,17 @@ The Rust crates gds21 and lef21 (3.0.0-pre.2) serialise GDS and LEF. The geometr
 ## 3 Sign-off
 
 The library is signed off by the machine's `signoff` command, from signoff/central.toml for the central cells. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which also holds every planned cell, corner, view, study and fault that is not built yet. `make check` fails when signoff says FAIL or ERROR, or ends without a verdict.
+
+## 4 Use in ORFS
+
+The library is used beside sg13g2_stdcell in the ihp-sg13g2 platform of OpenROAD-flow-scripts, whose rows it shares. A design's config.mk names bedge's merged views, which `make` writes into build/views/ (views/ holds the same LEF, Liberty, Verilog and CDL, committed). The variables that flow/block_central/config.mk sets are listed in the following table. The platform reads neither ADDITIONAL_LIBS nor a Liberty file that its corner variables do not name.
+
+| Variable | Value |
+|---|---|
+| ADDITIONAL_LEFS | build/views/bedge.lef, which defines the cells on the kit's CoreSite and needs the platform's technology LEF (the kit's sg13g2_tech.lef) and sg13g2_stdcell.lef read before it |
+| ADDITIONAL_GDS | build/views/bedge.gds, every cell's layout |
+| ADDITIONAL_TYP_LIBS | build/views/bedge_typ_1p20V_25C.lib |
+| ADDITIONAL_SLOW_LIBS | build/views/bedge_slow_1p08V_125C.lib |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2, without the decap cells |
+
+The fast corner's Liberty is not built yet, so a flow that sets ADDITIONAL_FAST_LIBS or CORNERS with a fast corner cannot use bedge. The DET flops are dont_use, so they enter a design only by instantiation in its Verilog, for example `be_detff_tg_1 r0 (.CLK(clk), .D(d), .Q(q));`, and an SDC that times them clocks both edges. bedge.v holds the cells' functional models with their timing, for simulating a netlist that contains them. LVS of a routed block reads views/bedge.cdl beside the kit's CDL.

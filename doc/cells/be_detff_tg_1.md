@@ -16,7 +16,7 @@ The pins are listed in the following table, in the CDL's order.
 
 ## 2 Circuit
 
-Two inverters buffer the clock into CKN and CKP, so the CLK pin sees one inverter. Latch 1 is transparent while CLK is low and latch 2 while CLK is high. Each latch is a pair of transmission gates on its storage node M1 or M2, one passing the inverted data and the other the latch's own feedback, followed by two inverters that produce the feedback F1 or F2. A pair of transmission gates selects F1 while CLK is high and F2 while CLK is low, which is always the latch that is holding, and an inverter drives Q from the selected node Y. The data is inverted twice, once beside each latch (DN1 and DN2), which keeps each latch's data wiring local.
+Two inverters buffer the clock into CKN and CKP, so the CLK pin sees one inverter. Latch 1 is transparent while CLK is low and latch 2 while CLK is high. Each latch is a pair of transmission gates on its storage node M1 or M2, one passing the inverted data and the other the latch's own feedback, followed by two inverters that produce the feedback F1 or F2. A pair of transmission gates selects F1 while CLK is high and F2 while CLK is low, which is always the latch that is holding, and an inverter drives Q from the selected node Y. The data is inverted twice, by two inverters that share their gates (DN1 for latch 1 and DN2 for latch 2), so that D is one pin pad and each latch's data net ends in its own strip between the rows.
 
 The device sizes are given in the following table. Widths are in um, and every length is 0.13 um.
 
@@ -39,9 +39,11 @@ The CDL schematic is simulated by `benches/schematic.sh be_detff_tg_1` at both C
 
 ## 4 Layout
 
-The cell is 30 sites wide (14.40 um), against the plan's goal of 26 sites. The width was given by `bedge draw` at commit 18def04.
+The cell is 32 sites wide (15.36 um), against the plan's goal of 26 sites. The width was given by `bedge draw` at commit 62e6f16. It was 30 sites before the pins were redrawn for the routed block.
 
-The 17 gate columns sit on the contacted pitch of 0.51 um with ten diffusion breaks, and the two fingers of each clock stage share their supply contact. Each pair of transmission gates passes its two data nets on opposite sides in the PMOS and NMOS rows, so no pair shares diffusion with its neighbours, and every inverter keeps its supply contact on the side from which its input arrives, so that the input crosses the break on Metal1 without meeting the inverter's own output. The feedback and data nets run between the rows on two Metal2 tracks over each row. The channel holds four lanes: D and CLK, the latches' own connections in Metal1, CKP and CKN. The second data inverter costs 3 sites, and it removes a third Metal2 track over the PMOS row that the single data net would need across the output selection.
+The columns run, from left to right, the two data inverters, the two clock stages, latch 1, the output selection, latch 2, two empty columns and the output inverter. The 17 gate columns sit on the contacted pitch of 0.51 um, and the two fingers of each clock stage share their supply contact. Each pair of transmission gates passes its two data nets on opposite sides in the PMOS and NMOS rows, so no pair shares diffusion with its neighbours. The feedback and data nets run on Metal2 tracks over the rows, and the clocks on two lanes of the channel.
+
+The pins are drawn for the router, which reaches a pin from a Metal2 track. D and CLK are each one tall pad on the poly that joins the gates of their two devices, and the Metal2 tracks that pass over each pad leave a free span of at least 1.2 um around it. DN2 crosses the cell on a Metal2 track over the NMOS row and rises to the PMOS row in the first empty column, so that no Metal2 crosses Q's inverter, which stands alone beyond it with Y arriving on its own Metal2 lane. Every pin has an access point at each of the seven offsets of the Metal2 tracks in both row orientations (make test-pins).
 
 ## 5 Timing beside the kit's flop
 

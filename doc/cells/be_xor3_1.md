@@ -39,6 +39,6 @@ The CDL schematic that `bedge draw` writes was simulated by `benches/schematic.s
 
 ## 4 Layout
 
-The cell is 19 sites wide (9.12 um), against the plan's goal of 14 sites. The width was given by `bedge draw be_xor3_1` at commit 51f3e75.
+The cell is 21 sites wide (10.08 um), against the plan's goal of 14 sites. The width was given by `bedge draw be_xor3_1` at commit 62e6f16. It was 19 sites before B was redrawn as one pin pad for the routed block.
 
-The 11 gate columns sit on a contacted pitch of 0.51 um. Five diffusion breaks, each the width of one contact place, separate the two inverters on A, the first stage, the inverters on B and P, the inverters on PN and C, the second stage and the output inverter. A transmission-gate pair passes its two data nets on opposite sides in the PMOS and NMOS rows, so neither side of a stage can share diffusion with an inverter whose output crosses the cell. Gate pads are pushed 110 nm away from any neighbouring strip that joins an output's NMOS and PMOS contacts, and pads of adjacent columns alternate between two lanes of the channel. The data nets of both stages cross between the rows on Metal2, which the LEF covers with OBS. A denser placement needs gate columns with separate PMOS and NMOS gates, which the generator does not draw yet.
+The 11 gate columns sit on a contacted pitch of 0.51 um. Six diffusion breaks, each the width of one contact place, separate the two inverters on A, the first stage's B half, the inverter on B, the first stage's BN half, the inverters on P and PN, the inverter on C, the second stage and the output inverter. The inverter on B stands beside the first stage's B gate, so that the two gates of B are joined on poly and B is one pad between them, which the router reaches from a Metal2 track at every offset. A transmission-gate pair passes its two data nets on opposite sides in the PMOS and NMOS rows, so neither side of a stage can share diffusion with an inverter whose output crosses the cell. Gate pads are pushed 110 nm away from any neighbouring strip that joins an output's NMOS and PMOS contacts, and pads of adjacent columns alternate between two lanes of the channel. The data nets of both stages cross between the rows on Metal2, which the LEF covers with OBS. A denser placement needs gate columns with separate PMOS and NMOS gates, which the generator does not draw yet.
