@@ -12,6 +12,7 @@ use views::measurements;
 use crate::options::Options;
 
 pub const USAGE: &str = "usage: bedge liberty (CELL... | --all) --corner NAME [--build DIR] [--rules FILE] [--kit NAME]";
+pub const OPTIONS: &[&str] = &["--all", "--corner", "--build", "--rules", "--kit"];
 
 /// Where the characteriser leaves a cell's measurements at a corner.
 pub fn measurements_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
@@ -23,7 +24,7 @@ pub fn path(build: &Path, corner: &str, cell: &str) -> PathBuf {
 }
 
 pub fn run(args: &[String]) -> Result<(), String> {
-    let options = Options::parse(args, &["--all", "--build", "--corner", "--rules", "--kit"], USAGE)?;
+    let options = Options::parse(args, OPTIONS, USAGE)?;
     let corner = options.corner.clone().ok_or(format!("liberty needs --corner NAME\n{USAGE}"))?;
     let sources = options.select(USAGE)?;
 

@@ -3,13 +3,18 @@
 // ============================================================================
 
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
+use views::gds::CellGds;
 use views::{generated, GENERATED};
 
 use crate::options::Options;
 
 pub const USAGE: &str = "usage: bedge merge [--build DIR]";
+pub const OPTIONS: &[&str] = &["--build"];
+
+/// The merged GDS, under BUILD/views.
+pub const GDS: &str = "bedge.gds";
 
 /// The corners that every build makes.
 pub const CORNERS: [&str; 2] = ["typ_1p20V_25C", "slow_1p08V_125C"];
@@ -22,7 +27,7 @@ pub struct Part {
 }
 
 pub fn run(args: &[String]) -> Result<(), String> {
-    let options = Options::parse(args, &["--build"], USAGE)?;
+    let options = Options::parse(args, OPTIONS, USAGE)?;
     if !options.cells.is_empty() {
         return Err(format!("merge takes every cell of the library and no names\n{USAGE}"));
     }
@@ -30,26 +35,39 @@ pub fn run(args: &[String]) -> Result<(), String> {
     let names: Vec<String> = cells::all().into_iter().map(|c| c.name).collect();
 
     // every view in memory before anything is written
-    let mut outputs: Vec<(PathBuf, String)> = Vec::new();
+    let mut outputs: Vec<(PathBuf, Vec<u8>)> = Vec::new();
     let folder = build.join("views");
-    outputs.push((folder.join("bedge.lef"), lef(&parts(&names, |cell| build.join("lef").join(format!("{cell}.lef")))?)?));
+    outputs.push((folder.join("bedge.lef"), lef(&parts(&names, |cell| build.join("lef").join(format!("{cell}.lef")))?)?.into()));
     for corner in CORNERS {
         let files: Vec<(String, String)> = parts(&names, |cell| crate::liberty::path(build, corner, cell))?
             .into_iter()
             .map(|part| (part.origin, part.text))
             .collect();
-        outputs.push((folder.join(format!("bedge_{corner}.lib")), views::liberty::merge(corner, &files)?));
+        outputs.push((folder.join(format!("bedge_{corner}.lib")), views::liberty::merge(corner, &files)?.into()));
     }
-    outputs.push((folder.join("bedge.v"), verilog(&parts(&names, |cell| crate::verilog::path(build, cell))?)?));
-    outputs.push((folder.join("bedge.cdl"), cdl(&parts(&names, |cell| build.join("cdl").join(format!("{cell}.cdl")))?)?));
+    outputs.push((folder.join("bedge.v"), verilog(&parts(&names, |cell| crate::verilog::path(build, cell))?)?.into()));
+    outputs.push((folder.join("bedge.cdl"), cdl(&parts(&names, |cell| build.join("cdl").join(format!("{cell}.cdl")))?)?.into()));
+    outputs.push((folder.join(GDS), gds(build, &names)?));
 
     fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
-    for (path, text) in &outputs {
-        views::write_atomic(path, text.as_bytes()).map_err(|e| format!("{}: {e}", path.display()))?;
+    for (path, bytes) in &outputs {
+        views::write_atomic(path, bytes).map_err(|e| format!("{}: {e}", path.display()))?;
         println!("{}", path.display());
     }
     println!("merged {} cells", names.len());
     Ok(())
+}
+
+/// Every cell's structure as bedge draw wrote it, in one library.
+pub fn gds(build: &Path, cells: &[String]) -> Result<Vec<u8>, String> {
+    let mut files = Vec::new();
+    for cell in cells {
+        let [path, _, _] = crate::draw::paths(build, cell);
+        let bytes = fs::read(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        files.push((cell.as_str(), path.display().to_string(), bytes));
+    }
+    let parts: Vec<CellGds> = files.iter().map(|(cell, origin, bytes)| CellGds { cell, origin, bytes }).collect();
+    views::gds::merge(&parts)
 }
 
 fn parts(cells: &[String], path: impl Fn(&str) -> PathBuf) -> Result<Vec<Part>, String> {

@@ -17,11 +17,12 @@ pub struct Options {
     pub jobs: Option<usize>,
 }
 
+/// Either of these anywhere after the command asks for its help.
+pub const HELP_FLAGS: [&str; 2] = ["-h", "--help"];
+
 impl Options {
-    /// Reads the arguments after the command's name; a command takes only
-    /// the options it lists.
-    pub fn parse(args: &[String], allowed: &[&str], usage: &str) -> Result<Options, String> {
-        let mut options = Options {
+    pub fn defaults() -> Options {
+        Options {
             cells: Vec::new(),
             all: false,
             build: PathBuf::from("build"),
@@ -29,7 +30,13 @@ impl Options {
             rules: PathBuf::from("tech/sg13g2_rules.toml"),
             kit: tech::KIT_NAME.to_string(),
             jobs: None,
-        };
+        }
+    }
+
+    /// Reads the arguments after the command's name; a command takes only
+    /// the options it lists.
+    pub fn parse(args: &[String], allowed: &[&str], usage: &str) -> Result<Options, String> {
+        let mut options = Options::defaults();
 
         let mut rest = args.iter();
         while let Some(arg) = rest.next() {
@@ -74,6 +81,45 @@ impl Options {
 }
 
 // ----------------------------------------------------------------------------
+// Help
+// ----------------------------------------------------------------------------
+
+/// True when the arguments ask for help.
+pub fn wants_help(args: &[String]) -> bool {
+    args.iter().any(|arg| HELP_FLAGS.contains(&arg.as_str()))
+}
+
+/// A command's help page: its usage, what it does, and a line for each
+/// option it takes. Cell names go with --all.
+pub fn help(usage: &str, summary: &str, allowed: &[&str]) -> Result<String, String> {
+    let defaults = Options::defaults();
+    let mut lines: Vec<(String, String)> = Vec::new();
+    if allowed.contains(&"--all") {
+        lines.push(("CELL...".to_string(), "a cell of the library, by name".to_string()));
+    }
+    for option in allowed {
+        let (form, text) = match *option {
+            "--all"    => ("--all", "every cell of the library".to_string()),
+            "--corner" => ("--corner NAME", "corner of the [[corner]] tables in signoff/central.limits.toml".to_string()),
+            "--jobs"   => ("--jobs N", "ngspice runs at once (default: one per core)".to_string()),
+            "--build"  => ("--build DIR", format!("build folder (default {})", defaults.build.display())),
+            "--rules"  => ("--rules FILE", format!("rule table (default {})", defaults.rules.display())),
+            "--kit"    => ("--kit NAME", format!("kit folder under PDK_ROOT (default {})", defaults.kit)),
+            other      => return Err(format!("no help for option {other}")),
+        };
+        lines.push((form.to_string(), text));
+    }
+    lines.push((HELP_FLAGS.join(", "), "print this help and exit".to_string()));
+
+    let width = lines.iter().map(|(form, _)| form.len()).max().unwrap_or(0);
+    let mut page = format!("{usage}\n\n{summary}\n\noptions:\n");
+    for (form, text) in lines {
+        page += &format!("  {form:<width$}  {text}\n");
+    }
+    Ok(page)
+}
+
+// ----------------------------------------------------------------------------
 // Tests
 // ----------------------------------------------------------------------------
 
@@ -111,6 +157,32 @@ mod tests {
         assert!(error.starts_with("unknown option --corner"), "{error}");
         let error = Options::parse(&strings(&["--build"]), &["--build"], USAGE).unwrap_err();
         assert!(error.starts_with("--build needs a value"), "{error}");
+    }
+
+    #[test]
+    fn help_is_asked_by_either_flag_anywhere() {
+        assert!(wants_help(&strings(&["--help"])));
+        assert!(wants_help(&strings(&["be_xor3_1", "-h"])));
+        assert!(!wants_help(&strings(&["be_xor3_1", "--all", "-help", "help"])));
+        assert!(!wants_help(&[]));
+    }
+
+    #[test]
+    fn help_has_a_line_for_each_allowed_option() {
+        let page = help("usage: bedge test [--build DIR] [--kit NAME]", "Tests.", &["--build", "--kit"]).unwrap();
+        assert!(page.starts_with("usage: bedge test [--build DIR] [--kit NAME]\n\nTests.\n\noptions:\n"), "{page}");
+        assert!(page.contains("\n  --build DIR  build folder (default build)\n"), "{page}");
+        assert!(page.contains("\n  --kit NAME   kit folder under PDK_ROOT (default ihp-sg13g2)\n"), "{page}");
+        assert!(page.ends_with("\n  -h, --help   print this help and exit\n"), "{page}");
+        assert!(!page.contains("CELL...") && !page.contains("--rules"), "{page}");
+
+        let page = help("usage: bedge test (CELL... | --all)", "Tests.", &["--all"]).unwrap();
+        assert!(page.contains("\n  CELL...     a cell of the library, by name\n  --all       every cell"), "{page}");
+    }
+
+    #[test]
+    fn help_of_an_unknown_option_fails() {
+        assert_eq!(help("usage: test", "Tests.", &["--build", "--colour"]).unwrap_err(), "no help for option --colour");
     }
 
     #[test]

@@ -13,6 +13,7 @@ use crate::liberty::measurements_path;
 use crate::options::Options;
 
 pub const USAGE: &str = "usage: bedge sheet (CELL... | --all) [--build DIR]";
+pub const OPTIONS: &[&str] = &["--all", "--build"];
 
 /// The two corners of every datasheet.
 pub const TYPICAL: &str = "typ_1p20V_25C";
@@ -25,7 +26,7 @@ pub fn paths(build: &Path, cell: &str) -> [PathBuf; 2] {
 }
 
 pub fn run(args: &[String]) -> Result<(), String> {
-    let options = Options::parse(args, &["--all", "--build"], USAGE)?;
+    let options = Options::parse(args, OPTIONS, USAGE)?;
     let sources = options.select(USAGE)?;
 
     // the real kit and rule table, as bedge draw uses them

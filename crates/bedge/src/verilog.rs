@@ -12,6 +12,7 @@ use crate::liberty::measurements_path;
 use crate::options::Options;
 
 pub const USAGE: &str = "usage: bedge verilog (CELL... | --all) [--build DIR]";
+pub const OPTIONS: &[&str] = &["--all", "--build"];
 
 /// The corner whose tables give the path delays.
 pub const TYPICAL: &str = "typ_1p20V_25C";
@@ -21,7 +22,7 @@ pub fn path(build: &Path, cell: &str) -> PathBuf {
 }
 
 pub fn run(args: &[String]) -> Result<(), String> {
-    let options = Options::parse(args, &["--all", "--build"], USAGE)?;
+    let options = Options::parse(args, OPTIONS, USAGE)?;
     let sources = options.select(USAGE)?;
 
     let mut failed = Vec::new();

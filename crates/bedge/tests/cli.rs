@@ -92,6 +92,19 @@ fn stderr(output: &Output) -> String {
     String::from_utf8_lossy(&output.stderr).into_owned()
 }
 
+fn stdout(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+/// A run that must fail with a message that starts as given.
+fn fails(args: &[&str], start: &str) {
+    let output = bedge(args, Some(&pdk_root()));
+    let message = stderr(&output);
+    assert!(!output.status.success(), "bedge {args:?} succeeded");
+    assert!(message.starts_with(start), "bedge {args:?}: {message}");
+    assert!(stdout(&output).is_empty(), "bedge {args:?} printed {}", stdout(&output));
+}
+
 /// A draw that must fail with a message holding each word and write nothing.
 fn draw_fails(args: &[&str], pdk_root: Option<&Path>, words: &[&str]) {
     let build = Temp::new("build");
@@ -148,6 +161,91 @@ fn garbled_rules_fail_naming_them() {
     let rules = folder.path.join("broken_rules.toml");
     fs::write(&rules, "[M1_b\nvalue = 0.18\n").unwrap();
     draw_fails(&["--rules", rules.to_str().unwrap()], Some(&pdk_root()), &["broken_rules.toml"]);
+}
+
+#[test]
+fn unknown_command_fails() {
+    fails(&["frobnicate"], "bedge: unknown command frobnicate\nusage: bedge COMMAND");
+    fails(&["--helps"], "bedge: unknown command --helps\n");
+    fails(&["help"], "bedge: unknown command help\n");
+    fails(&[], "bedge: usage: bedge COMMAND");
+}
+
+#[test]
+fn unknown_option_fails() {
+    fails(&["draw", "--all", "--frob"], "bedge: unknown option --frob\nusage: bedge draw ");
+    fails(&["draw", "-help"], "bedge: unknown option -help\n");
+    fails(&["merge", "--corner", "typ_1p20V_25C"], "bedge: unknown option --corner\nusage: bedge merge ");
+    fails(&["kit", "--all"], "bedge: unknown option --all\nusage: bedge kit ");
+}
+
+// ----------------------------------------------------------------------------
+// Help
+// ----------------------------------------------------------------------------
+
+/// Each command and the option forms that its help must list, in order.
+const HELP: [(&str, &[&str]); 7] = [
+    ("draw",    &["CELL...", "--all", "--build DIR", "--rules FILE", "--kit NAME"]),
+    ("char",    &["CELL...", "--all", "--corner NAME", "--jobs N", "--build DIR", "--rules FILE", "--kit NAME"]),
+    ("liberty", &["CELL...", "--all", "--corner NAME", "--build DIR", "--rules FILE", "--kit NAME"]),
+    ("verilog", &["CELL...", "--all", "--build DIR"]),
+    ("sheet",   &["CELL...", "--all", "--build DIR"]),
+    ("merge",   &["--build DIR"]),
+    ("kit",     &["--rules FILE", "--kit NAME"]),
+];
+
+/// The option forms of a help page, from the lines below "options:".
+fn option_forms(page: &str) -> Vec<String> {
+    page.lines()
+        .skip_while(|line| *line != "options:")
+        .skip(1)
+        .map(|line| line.trim().split("  ").next().unwrap_or("").to_string())
+        .collect()
+}
+
+#[test]
+fn help_of_every_command_exits_0_and_lists_its_options() {
+    for (command, forms) in HELP {
+        for flag in ["--help", "-h"] {
+            let output = bedge(&[command, flag], None);
+            let page = stdout(&output);
+            assert!(output.status.success(), "bedge {command} {flag} failed: {}", stderr(&output));
+            assert!(stderr(&output).is_empty(), "bedge {command} {flag}: {}", stderr(&output));
+            assert!(page.starts_with(&format!("usage: bedge {command} ")), "{page}");
+
+            let mut expected: Vec<String> = forms.iter().map(|form| form.to_string()).collect();
+            expected.push("-h, --help".to_string());
+            assert_eq!(option_forms(&page), expected, "bedge {command} {flag}:\n{page}");
+        }
+    }
+}
+
+#[test]
+fn help_wins_over_a_run_and_writes_nothing() {
+    let build = Temp::new("help");
+    let output = bedge(&["draw", "--all", "--build", build.path.to_str().unwrap(), "-h"], Some(&pdk_root()));
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(stdout(&output).starts_with("usage: bedge draw "), "{}", stdout(&output));
+    assert!(build.files().is_empty(), "{:?}", build.files());
+}
+
+#[test]
+fn help_of_the_tool_names_every_command() {
+    for flag in ["--help", "-h"] {
+        let output = bedge(&[flag], None);
+        let page = stdout(&output);
+        assert!(output.status.success(), "bedge {flag} failed: {}", stderr(&output));
+        assert!(page.starts_with("usage: bedge COMMAND"), "{page}");
+        let listed: Vec<&str> = page
+            .lines()
+            .skip_while(|line| *line != "commands:")
+            .skip(1)
+            .take_while(|line| !line.is_empty())
+            .filter_map(|line| line.split_whitespace().next())
+            .collect();
+        let commands: Vec<&str> = HELP.iter().map(|(command, _)| *command).collect();
+        assert_eq!(listed, commands, "{page}");
+    }
 }
 
 // ----------------------------------------------------------------------------

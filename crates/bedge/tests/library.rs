@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use std::process;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
+use gds21::GdsLibrary;
 use layout::expr;
 use layout::{CellSource, Direction, Function};
 use tech::{Kit, Rules};
@@ -214,7 +215,27 @@ fn every_view_from_drawn_cells_and_measurements() {
             assert!(text.contains(&source.name), "{file} lacks {}", source.name);
         }
     }
-    assert_eq!(fs::read_dir(build.path.join("views")).unwrap().count(), 5);
+    assert!(build.path.join("views/bedge.gds").is_file());
+    assert_eq!(fs::read_dir(build.path.join("views")).unwrap().count(), 6);
+}
+
+#[test]
+fn merged_gds_holds_each_drawn_cell_once_with_its_shapes() {
+    let build = Build::new("gds");
+    build.draw();
+    let names: Vec<String> = cells::all().into_iter().map(|c| c.name).collect();
+    let merged = GdsLibrary::from_bytes(&bedge::merge::gds(&build.path, &names).unwrap()).unwrap();
+    assert_eq!(merged.name, "bedge");
+
+    let merged_names: Vec<&str> = merged.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(merged_names, names);
+    for (structure, cell) in merged.structs.iter().zip(&names) {
+        let own = GdsLibrary::open(build.path.join(format!("gds/{cell}.gds"))).unwrap();
+        assert_eq!(own.structs.len(), 1);
+        assert!(!structure.elems.is_empty(), "{cell} has no shapes");
+        assert_eq!(structure.elems.len(), own.structs[0].elems.len(), "{cell}");
+        assert_eq!(structure.elems, own.structs[0].elems, "{cell}");
+    }
 }
 
 #[test]
@@ -327,6 +348,49 @@ fn merge_with_a_view_missing_writes_nothing() {
 
     let error = bedge::merge::run(&strings(&["be_xor3_1", "--build", &build.arg()])).unwrap_err();
     assert!(error.starts_with("merge takes every cell"), "{error}");
+}
+
+/// A build with every view that the merge reads.
+fn complete(name: &str) -> Build {
+    let build = Build::new(name);
+    build.draw();
+    build.measure(TYPICAL, 1.2, 25.0);
+    build.measure(SLOW, 1.08, 125.0);
+    liberty(&build, TYPICAL).unwrap();
+    liberty(&build, SLOW).unwrap();
+    bedge::verilog::run(&strings(&["--all", "--build", &build.arg()])).unwrap();
+    build
+}
+
+#[test]
+fn merge_without_a_cell_gds_fails_naming_it_and_writes_nothing() {
+    let build = complete("no_gds");
+    let last = cells::all().last().unwrap().name.clone();
+    fs::remove_file(build.path.join(format!("gds/{last}.gds"))).unwrap();
+
+    let error = bedge::merge::run(&strings(&["--build", &build.arg()])).unwrap_err();
+    assert!(error.contains(&format!("gds/{last}.gds")), "{error}");
+    assert!(!build.path.join("views").exists());
+}
+
+#[test]
+fn merge_of_a_garbled_or_foreign_cell_gds_fails_naming_it() {
+    let build = complete("bad_gds");
+    let cells = cells::all();
+    let first = &cells[0].name;
+    let path = build.path.join(format!("gds/{first}.gds"));
+    let bytes = fs::read(&path).unwrap();
+
+    fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
+    let error = bedge::merge::run(&strings(&["--build", &build.arg()])).unwrap_err();
+    assert!(error.contains(&format!("gds/{first}.gds: not a readable GDS")), "{error}");
+    assert!(!build.path.join("views").exists());
+
+    let other = &cells[1].name;
+    fs::copy(build.path.join(format!("gds/{other}.gds")), &path).unwrap();
+    let error = bedge::merge::run(&strings(&["--build", &build.arg()])).unwrap_err();
+    assert!(error.ends_with(&format!("gds/{first}.gds: holds cell {other}, not {first}")), "{error}");
+    assert!(!build.path.join("views").exists());
 }
 
 #[test]

@@ -1,5 +1,5 @@
 // ============================================================================
-// gds.rs : GDS writer for generated cells
+// gds.rs : GDS of each generated cell and of the library
 // ============================================================================
 
 use std::path::Path;
@@ -103,6 +103,57 @@ fn point(cell: &str, p: Point) -> Result<GdsPoint, String> {
         (Ok(x), Ok(y)) => Ok(GdsPoint::new(x, y)),
         _ => Err(format!("{cell}: point ({}, {}) is beyond the range of GDS coordinates", p.x, p.y)),
     }
+}
+
+// ----------------------------------------------------------------------------
+// Merged library
+// ----------------------------------------------------------------------------
+
+/// Library name of the merged GDS.
+pub const LIBRARY: &str = "bedge";
+
+/// One cell's GDS as bedge draw wrote it, with the file it came from.
+pub struct CellGds<'a> {
+    pub cell:   &'a str,
+    pub origin: &'a str,
+    pub bytes:  &'a [u8],
+}
+
+/// One library with each cell's top structure copied as drawn.
+pub fn merge(parts: &[CellGds]) -> Result<Vec<u8>, String> {
+    if parts.is_empty() {
+        return Err("no cell to merge".to_string());
+    }
+    let mut library = GdsLibrary::new(LIBRARY);
+    library.units = GdsUnits::new(USER_UNIT, DB_UNIT);
+
+    for part in parts {
+        let (cell, origin) = (part.cell, part.origin);
+        let read = GdsLibrary::from_bytes(part.bytes).map_err(|e| format!("{origin}: not a readable GDS: {e}"))?;
+        let units = &read.units;
+        if !close(units.0, USER_UNIT) || !close(units.1, DB_UNIT) {
+            return Err(format!("{origin}: units {:e} and {:e}, not {USER_UNIT:e} and {DB_UNIT:e}", units.0, units.1));
+        }
+        let [structure] = read.structs.as_slice() else {
+            return Err(format!("{origin}: {} structures, not the one cell {cell}", read.structs.len()));
+        };
+        if structure.name != cell {
+            return Err(format!("{origin}: holds cell {}, not {cell}", structure.name));
+        }
+        if library.structs.iter().any(|s| s.name == cell) {
+            return Err(format!("{origin}: cell {cell} is merged twice"));
+        }
+        library.structs.push(structure.clone());
+    }
+
+    library.set_all_dates(&DATE);
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|e| format!("merged GDS: {e}"))?;
+    Ok(bytes)
+}
+
+fn close(value: f64, expected: f64) -> bool {
+    (value - expected).abs() <= expected * 1e-9
 }
 
 // ----------------------------------------------------------------------------
@@ -250,6 +301,90 @@ mod tests {
         let mut layout = buffer_layout();
         layout.shapes.push(Shape { layer: Layer::Metal2, rect: rect(0, 0, far, 10), net: None, origin: "far".into() });
         assert!(write(&layout, &kit()).is_ok());
+    }
+
+    fn drawn(cell: &str) -> Vec<u8> {
+        let mut layout = buffer_layout();
+        layout.name = cell.to_string();
+        write(&layout, &kit()).unwrap()
+    }
+
+    fn merged(cells: &[(&str, &[u8])]) -> Result<Vec<u8>, String> {
+        let origins: Vec<String> = cells.iter().map(|(cell, _)| format!("gds/{cell}.gds")).collect();
+        let parts: Vec<CellGds> =
+            cells.iter().zip(&origins).map(|((cell, bytes), origin)| CellGds { cell, origin, bytes }).collect();
+        merge(&parts)
+    }
+
+    #[test]
+    fn merge_holds_each_cell_once_as_drawn() {
+        let (first, second) = (drawn("be_a_1"), drawn("be_b_1"));
+        let library = GdsLibrary::from_bytes(&merged(&[("be_a_1", &first), ("be_b_1", &second)]).unwrap()).unwrap();
+        assert_eq!(library.name, "bedge");
+        assert!((library.units.0 - 1e-3).abs() < 1e-12 && (library.units.1 - 1e-9).abs() < 1e-18, "{:?}", library.units);
+
+        let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(names, ["be_a_1", "be_b_1"]);
+        for (structure, bytes) in library.structs.iter().zip([&first, &second]) {
+            let own = read(bytes);
+            assert_eq!(structure.elems.len(), own.elems.len());
+            assert_eq!(structure, &own);
+        }
+    }
+
+    #[test]
+    fn merge_gives_the_same_bytes_every_run() {
+        let (first, second) = (drawn("be_a_1"), drawn("be_b_1"));
+        let cells: [(&str, &[u8]); 2] = [("be_a_1", &first), ("be_b_1", &second)];
+        assert_eq!(merged(&cells).unwrap(), merged(&cells).unwrap());
+    }
+
+    #[test]
+    fn merge_refuses_a_garbled_or_cut_file_naming_it() {
+        let good = drawn("be_a_1");
+        let error = merged(&[("be_a_1", &good), ("be_b_1", b"not a GDS file")]).unwrap_err();
+        assert!(error.starts_with("gds/be_b_1.gds: not a readable GDS"), "{error}");
+
+        let cut = drawn("be_b_1");
+        let error = merged(&[("be_a_1", &good), ("be_b_1", &cut[..cut.len() / 2])]).unwrap_err();
+        assert!(error.starts_with("gds/be_b_1.gds: not a readable GDS"), "{error}");
+
+        let error = merged(&[("be_a_1", &good), ("be_b_1", &[])]).unwrap_err();
+        assert!(error.starts_with("gds/be_b_1.gds: "), "{error}");
+    }
+
+    #[test]
+    fn merge_refuses_another_cell_a_second_copy_and_nothing() {
+        let first = drawn("be_a_1");
+        let error = merged(&[("be_b_1", &first)]).unwrap_err();
+        assert_eq!(error, "gds/be_b_1.gds: holds cell be_a_1, not be_b_1");
+
+        let error = merged(&[("be_a_1", &first), ("be_a_1", &first)]).unwrap_err();
+        assert_eq!(error, "gds/be_a_1.gds: cell be_a_1 is merged twice");
+
+        assert_eq!(merged(&[]).unwrap_err(), "no cell to merge");
+    }
+
+    #[test]
+    fn merge_refuses_two_structures_and_other_units() {
+        let mut library = GdsLibrary::from_bytes(&drawn("be_a_1")).unwrap();
+        library.structs.push(GdsStruct::new("be_extra"));
+        let mut two = Vec::new();
+        library.write(&mut two).unwrap();
+        let error = merged(&[("be_a_1", &two)]).unwrap_err();
+        assert_eq!(error, "gds/be_a_1.gds: 2 structures, not the one cell be_a_1");
+
+        let mut library = GdsLibrary::from_bytes(&drawn("be_a_1")).unwrap();
+        library.units = GdsUnits::new(1e-3, 1e-8);
+        let mut coarse = Vec::new();
+        library.write(&mut coarse).unwrap();
+        let error = merged(&[("be_a_1", &coarse)]).unwrap_err();
+        assert!(error.starts_with("gds/be_a_1.gds: units"), "{error}");
+
+        library.units = GdsUnits::new(1e-3, 1.00000001e-9);
+        let mut near = Vec::new();
+        library.write(&mut near).unwrap();
+        assert!(merged(&[("be_a_1", &near)]).unwrap_err().starts_with("gds/be_a_1.gds: units"));
     }
 
     #[test]

@@ -66,13 +66,17 @@ pub fn write(layout: &CellLayout, source: &CellSource, kit: &Kit) -> Result<Stri
         .filter(|s| s.layer == Layer::Metal1 && !s.net.as_deref().is_some_and(|net| ports.contains(net)))
         .map(|s| s.rect)
         .collect();
+    let via1: Vec<Rect> = layout.rects(Layer::Via1).copied().collect();
     let metal2: Vec<Rect> = layout.rects(Layer::Metal2).copied().collect();
+
+    // The cell's own Via1 cuts are listed because the router otherwise lands
+    // its vias too close to them (V1.a, V1.b and M2.c1 in the kit's DRC).
+    // Cont lies under Metal1, which the flow does not route, so it is left out.
     let mut obs = Vec::new();
-    if !metal1.is_empty() {
-        obs.push(geometries("Metal1", &metal1));
-    }
-    if !metal2.is_empty() {
-        obs.push(geometries("Metal2", &metal2));
+    for (layer, rects) in [("Metal1", &metal1), ("Via1", &via1), ("Metal2", &metal2)] {
+        if !rects.is_empty() {
+            obs.push(geometries(layer, rects));
+        }
     }
 
     // macro
@@ -311,29 +315,65 @@ mod tests {
         }
     }
 
+    fn lef_rect(x0: i64, y0: i64, x1: i64, y1: i64) -> LefGeometry {
+        LefGeometry::Shape(LefShape::Rect(LefPoint::new(microns(x0), microns(y0)), LefPoint::new(microns(x1), microns(y1))))
+    }
+
+    fn obstruction_layers(library: &LefLibrary) -> Vec<String> {
+        library.macros[0].obs.iter().map(|g| g.layer_name.clone()).collect()
+    }
+
     #[test]
-    fn obstructions_hold_internal_metal1_and_all_metal2() {
+    fn obstructions_hold_internal_metal1_via1_and_all_metal2() {
         let library = read_back(&text());
         let obs = &library.macros[0].obs;
-        let layers: Vec<&str> = obs.iter().map(|g| g.layer_name.as_str()).collect();
-        assert_eq!(layers, ["Metal1", "Metal2"]);
+        assert_eq!(obstruction_layers(&library), ["Metal1", "Via1", "Metal2"]);
+        assert_eq!(obs[0].geometries, [lef_rect(855, 610, 1085, 3175)]);
+        assert_eq!(obs[1].geometries, [lef_rect(880, 2410, 1070, 2590)]);
+        assert_eq!(obs[2].geometries, [lef_rect(700, 2400, 1700, 2600), lef_rect(1300, 1000, 1700, 1200)]);
+    }
 
-        let rect = |x0: i64, y0: i64, x1: i64, y1: i64| {
-            LefGeometry::Shape(LefShape::Rect(
-                LefPoint::new(microns(x0), microns(y0)),
-                LefPoint::new(microns(x1), microns(y1)),
-            ))
-        };
-        assert_eq!(obs[0].geometries, [rect(855, 610, 1085, 3175)]);
-        assert_eq!(obs[1].geometries, [rect(700, 2400, 1700, 2600), rect(1300, 1000, 1700, 1200)]);
+    #[test]
+    fn every_via1_cut_is_listed_at_its_own_size() {
+        let mut layout = buffer_layout();
+        layout.shapes.push(Shape { layer: Layer::Via1, rect: rect(1410, 1005, 1600, 1195), net: Some("X".into()), origin: "x".into() });
+        let library = read_back(&write(&layout, &buffer_source(), &kit()).unwrap());
+        let via1 = &library.macros[0].obs[1];
+        assert_eq!(via1.layer_name, "Via1");
+        assert_eq!(via1.geometries, [lef_rect(880, 2410, 1070, 2590), lef_rect(1410, 1005, 1600, 1195)]);
+    }
+
+    #[test]
+    fn no_via1_obstruction_without_a_cut() {
+        let mut layout = buffer_layout();
+        layout.shapes.retain(|s| s.layer != Layer::Via1);
+        let text = write(&layout, &buffer_source(), &kit()).unwrap();
+        assert_eq!(obstruction_layers(&read_back(&text)), ["Metal1", "Metal2"]);
+        assert!(!text.contains("Via1"), "{text}");
+    }
+
+    #[test]
+    fn contacts_are_never_obstructions() {
+        let text = text();
+        assert!(buffer_layout().rects(Layer::Cont).count() > 0);
+        assert!(!text.contains("LAYER Cont"), "{text}");
     }
 
     #[test]
     fn no_obstruction_block_without_internal_metal() {
         let mut layout = buffer_layout();
-        layout.shapes.retain(|s| s.net.as_deref() != Some("net1") && s.layer != Layer::Metal2);
+        layout.shapes.retain(|s| s.net.as_deref() != Some("net1") && s.layer != Layer::Metal2 && s.layer != Layer::Via1);
         let text = write(&layout, &buffer_source(), &kit()).unwrap();
         assert!(!text.lines().any(|l| l.trim() == "OBS"), "{text}");
+    }
+
+    #[test]
+    fn via1_alone_makes_an_obstruction_block() {
+        let mut layout = buffer_layout();
+        layout.shapes.retain(|s| s.net.as_deref() != Some("net1") && s.layer != Layer::Metal2);
+        layout.shapes.push(Shape { layer: Layer::Via1, rect: rect(1410, 1005, 1600, 1195), net: Some("X".into()), origin: "x".into() });
+        let library = read_back(&write(&layout, &buffer_source(), &kit()).unwrap());
+        assert_eq!(obstruction_layers(&library), ["Via1"]);
     }
 
     #[test]
