@@ -3,6 +3,7 @@
 # ============================================================================
 
 CARGO    ?= cargo
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 BEDGE    := target/release/bedge
 STAGE    := scripts/stage.sh
 CELLS    := $(patsubst cells/src/%.rs,%,$(filter cells/src/be_%.rs,$(wildcard cells/src/*.rs)))
@@ -136,6 +137,14 @@ study-cells:
 	bash flow/synth/composite_test.sh
 	bash flow/synth/composite.sh build/study/cells/run
 	bash flow/synth/cells_doc.sh build/study/cells/run doc/study/cells.md
+
+# Kit cells nearest each side: the script's tests, then the cover, which must
+# equal the committed choice and the central configuration's library.abuts.
+.PHONY: abut-cover
+abut-cover:
+	bash tests/abut_cover.sh
+	$(PYTHON) flow/abut/cover.py --report build/abut/abuts.md --minima build/abut/minima.tsv --config signoff/central.toml
+	diff -u signoff/abuts.md build/abut/abuts.md
 
 # Stages stop at the first failure; the pending list and the times close every run.
 check:

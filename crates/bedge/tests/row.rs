@@ -4,13 +4,18 @@
 
 use std::path::Path;
 
-use tech::{Kit, Rules};
+use tech::{Kit, KitSides, Rules};
 
-#[test]
-fn every_cell_keeps_the_row() {
+fn kit_and_rules() -> (Kit, Rules) {
     let kit = Kit::from_env(tech::KIT_NAME).unwrap_or_else(|e| panic!("{e}"));
     let rules_path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2_rules.toml");
     let rules = Rules::load(&rules_path).unwrap_or_else(|e| panic!("{e}"));
+    (kit, rules)
+}
+
+#[test]
+fn every_cell_keeps_the_row() {
+    let (kit, rules) = kit_and_rules();
 
     let library = cells::all();
     assert!(!library.is_empty(), "the library holds no cells");
@@ -27,4 +32,26 @@ fn every_cell_keeps_the_row() {
         }
     }
     assert!(faults.is_empty(), "row invariants broken:\n{}", faults.join("\n"));
+}
+
+#[test]
+fn every_cell_keeps_off_the_sides() {
+    let (kit, rules) = kit_and_rules();
+    let sides = KitSides::read(&kit).unwrap_or_else(|e| panic!("{e}"));
+
+    let library = cells::all();
+    assert!(!library.is_empty(), "the library holds no cells");
+
+    let mut faults = Vec::new();
+    for source in &library {
+        match layout::generate(source, &kit, &rules) {
+            Ok(drawn) => {
+                if let Err(found) = layout::invariants::edge_keep_out(&drawn, &kit, &rules, &sides) {
+                    faults.extend(found);
+                }
+            }
+            Err(e) => faults.push(format!("{e}")),
+        }
+    }
+    assert!(faults.is_empty(), "edge keep-out broken:\n{}", faults.join("\n"));
 }

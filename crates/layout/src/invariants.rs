@@ -5,7 +5,7 @@
 use std::collections::BTreeSet;
 
 use geom::{Rect, Region};
-use tech::{Band, Kit, RoutingLayer, TieContacts};
+use tech::{outside, rail_spans, Band, Kit, KitSides, RoutingLayer, Rules, TieContacts};
 
 use crate::model::{CellLayout, Layer};
 
@@ -257,6 +257,69 @@ fn pins(layout: &CellLayout, kit: &Kit, faults: &mut Vec<String>) {
 }
 
 // ----------------------------------------------------------------------------
+// Edge keep-out
+// ----------------------------------------------------------------------------
+
+/// Layers kept off the sides, each with its kit layer name and the rule key
+/// of its spacing.
+const KEEP_OUT: [(Layer, &str, &str); 4] = [
+    (Layer::Activ,   "Activ",   "Act_b"),
+    (Layer::GatPoly, "GatPoly", "Gat_b"),
+    (Layer::Cont,    "Cont",    "Cnt_b"),
+    (Layer::Metal1,  "Metal1",  "M1_b"),
+];
+
+/// Every shape of the keep-out layers but the rails and their taps stands at
+/// least the layer's spacing less the kit's nearest approach from each side.
+/// The approach is the least over every kit cell and both of its sides, over
+/// the y span of the shape widened by the spacing, because a kit cell may
+/// stand on either side in either flip.
+pub fn edge_keep_out(layout: &CellLayout, kit: &Kit, rules: &Rules, sides: &KitSides) -> Result<(), Vec<String>> {
+    let mut faults = Vec::new();
+
+    for (layer, name, key) in KEEP_OUT {
+        let space = match rules.nm(key) {
+            Ok(space) => space,
+            Err(e) => {
+                faults.push(format!("edge keep-out on {name} cannot be checked: {e}"));
+                continue;
+            }
+        };
+        let spans = rail_spans(&kit.row, name);
+
+        for shape in layout.shapes.iter().filter(|s| s.layer == layer) {
+            let rect = shape.rect;
+            for (y0, y1) in outside(rect.y0, rect.y1, &spans) {
+                let Some(edge) = sides.nearest(name, y0 - space, y1 + space) else { continue };
+                let need = space - edge.distance;
+                for (side, distance) in [("left", rect.x0), ("right", layout.width - rect.x1)] {
+                    if distance < need {
+                        faults.push(format!(
+                            "edge keep-out: {} on {name} at {} is {distance} nm from the {side} side, \
+                             {} nm short of {need} nm ({key} {space} nm less the {} nm of {}'s {} side at y {}..{} nm)",
+                            shape.origin,
+                            show(&rect),
+                            need - distance,
+                            edge.distance,
+                            edge.cell,
+                            edge.side,
+                            edge.y0,
+                            edge.y1
+                        ));
+                    }
+                }
+            }
+        }
+    }
+
+    if faults.is_empty() {
+        Ok(())
+    } else {
+        Err(faults.into_iter().map(|fault| format!("{}: {fault}", layout.name)).collect())
+    }
+}
+
+// ----------------------------------------------------------------------------
 // Tests
 // ----------------------------------------------------------------------------
 
@@ -504,5 +567,153 @@ mod tests {
         kit.routing.retain(|layer| layer.name != "Metal2");
         let faults = check(&good(), &kit).unwrap_err();
         assert!(faults.iter().any(|f| f.contains("pins cannot be checked") && f.contains("Metal2")), "{faults:#?}");
+    }
+    // ------------------------------------------------------------------------
+    // Edge keep-out
+    // ------------------------------------------------------------------------
+
+    fn rules() -> &'static Rules {
+        static RULES: OnceLock<Rules> = OnceLock::new();
+        RULES.get_or_init(|| {
+            let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2_rules.toml");
+            Rules::load(&path).unwrap_or_else(|e| panic!("{e}"))
+        })
+    }
+
+    fn kit_sides() -> &'static KitSides {
+        static SIDES: OnceLock<KitSides> = OnceLock::new();
+        SIDES.get_or_init(|| KitSides::read(kit()).unwrap_or_else(|e| panic!("{e}")))
+    }
+
+    /// Rails and ties only, four sites wide.
+    fn bare() -> CellLayout {
+        let mut layout = cell_of_width(4 * kit().site.width);
+        layout.shapes.retain(|s| s.net.as_deref() != Some("A"));
+        layout.pins.retain(|p| p.port != "A");
+        layout
+    }
+
+    fn with(layer: Layer, rect: Rect) -> CellLayout {
+        let mut layout = bare();
+        layout.shapes.push(shape(layer, rect, Some("X"), "probe"));
+        layout
+    }
+
+    /// Kit sides with one edge on Metal1 at the given distances from the
+    /// kit cell's left and right sides, over y 1000..2000.
+    fn one_kit_cell(left: i64, right: i64) -> KitSides {
+        let edge = |side, distance| tech::SideEdge { distance, cell: "nokit_cell".to_string(), side, y0: 1000, y1: 2000 };
+        let edges = [("Metal1".to_string(), vec![edge(tech::Side::Left, left), edge(tech::Side::Right, right)])];
+        KitSides::from_edges(vec!["nokit_cell".to_string()], edges.into_iter().collect())
+    }
+
+    fn keep_out_fails(layout: &CellLayout, sides: &KitSides, words: &[&str]) {
+        let faults = edge_keep_out(layout, kit(), rules(), sides).expect_err("a shape too near the side passed");
+        assert!(faults.iter().any(|f| words.iter().all(|w| f.contains(w))), "no fault names {words:?}: {faults:#?}");
+    }
+
+    fn keep_out_passes(layout: &CellLayout, sides: &KitSides) {
+        assert_eq!(edge_keep_out(layout, kit(), rules(), sides), Ok(()));
+    }
+
+    #[test]
+    fn bare_row_keeps_out() {
+        keep_out_passes(&bare(), kit_sides());
+    }
+
+    #[test]
+    fn keep_out_limit_from_the_kit() {
+        let sides = kit_sides();
+        let width = bare().width;
+        for (layer, name, key) in KEEP_OUT {
+            let space = rules().nm(key).unwrap();
+
+            // the y window where the kit asks most of this layer
+            let (need, y0) = (300..3300)
+                .step_by(100)
+                .filter_map(|y0| sides.nearest(name, y0 - space, y0 + 200 + space).map(|e| (space - e.distance, y0)))
+                .max()
+                .unwrap_or_else(|| panic!("the kit has no {name} away from the rails"));
+            let y1 = y0 + 200;
+
+            keep_out_fails(&with(layer, Rect::new(need - grid(), y0, need + 200, y1)), sides, &[name, "left side"]);
+            keep_out_passes(&with(layer, Rect::new(need, y0, need + 200, y1)), sides);
+
+            let right = width - need;
+            keep_out_fails(&with(layer, Rect::new(right - 200, y0, right + grid(), y1)), sides, &[name, "right side"]);
+            keep_out_passes(&with(layer, Rect::new(right - 200, y0, right, y1)), sides);
+        }
+    }
+
+    #[test]
+    fn kit_nearer_on_either_side() {
+        let space = rules().nm("M1_b").unwrap();
+        let width = bare().width;
+        let (near, far) = (40, 160);
+        for sides in [one_kit_cell(near, far), one_kit_cell(far, near)] {
+            let need = space - near;
+            keep_out_fails(&with(Layer::Metal1, Rect::new(need - grid(), 1200, 600, 1800)), &sides, &["left side", "nokit_cell"]);
+            keep_out_passes(&with(Layer::Metal1, Rect::new(need, 1200, 600, 1800)), &sides);
+            keep_out_fails(&with(Layer::Metal1, Rect::new(600, 1200, width - need + grid(), 1800)), &sides, &["right side"]);
+            keep_out_passes(&with(Layer::Metal1, Rect::new(600, 1200, width - need, 1800)), &sides);
+        }
+    }
+
+    #[test]
+    fn kit_within_the_spacing_in_y() {
+        let space = rules().nm("M1_b").unwrap();
+        let sides = one_kit_cell(0, 0);
+
+        // the kit's edge ends at y 2000
+        keep_out_passes(&with(Layer::Metal1, Rect::new(0, 2000 + space, 600, 2800)), &sides);
+        keep_out_fails(&with(Layer::Metal1, Rect::new(0, 2000 + space - grid(), 600, 2800)), &sides, &["left side"]);
+        keep_out_passes(&with(Layer::Metal1, Rect::new(0, 200, 600, 1000 - space)), &sides);
+        keep_out_fails(&with(Layer::Metal1, Rect::new(0, 200, 600, 1000 - space + grid())), &sides, &["left side"]);
+    }
+
+    #[test]
+    fn rail_stub_is_held_outside_the_rail() {
+        let sides = KitSides::from_edges(
+            vec!["nokit_cell".to_string()],
+            [(
+                "Metal1".to_string(),
+                vec![tech::SideEdge { distance: 0, cell: "nokit_cell".to_string(), side: tech::Side::Left, y0: -5000, y1: 9000 }],
+            )]
+            .into_iter()
+            .collect(),
+        );
+        keep_out_passes(&bare(), &sides);
+
+        let rail = kit().row.vss_rail;
+        keep_out_fails(&with(Layer::Metal1, Rect::new(0, rail.y0, 300, rail.y1 + 100)), &sides, &["probe", "left side"]);
+    }
+
+    #[test]
+    fn keep_out_without_rules_fails() {
+        let faults = edge_keep_out(&bare(), kit(), &Rules::default(), kit_sides()).unwrap_err();
+        for key in ["Act_b", "Gat_b", "Cnt_b", "M1_b"] {
+            assert!(faults.iter().any(|f| f.contains("cannot be checked") && f.contains(key)), "{faults:#?}");
+        }
+    }
+
+    #[test]
+    fn kit_gds_missing_or_garbled_fails() {
+        let missing = std::path::Path::new("nokit/sg13g2_stdcell.gds");
+        let error = KitSides::read_gds(missing, kit()).unwrap_err();
+        assert!(error.to_string().contains("nokit/sg13g2_stdcell.gds"), "{error}");
+
+        let garbled = std::env::temp_dir().join(format!("keep_out_garbled_{}.gds", std::process::id()));
+        std::fs::write(&garbled, b"\x00\x06\x00\x02\x02\x58 not a library").unwrap();
+        let error = KitSides::read_gds(&garbled, kit());
+        std::fs::remove_file(&garbled).unwrap();
+        assert!(error.unwrap_err().to_string().contains("cannot read GDS"));
+    }
+
+    #[test]
+    fn kit_without_a_keep_out_layer_fails() {
+        let mut kit = kit().clone();
+        kit.layers.remove("GatPoly.drawing");
+        let error = KitSides::read(&kit).unwrap_err();
+        assert!(error.to_string().contains("GatPoly.drawing"), "{error}");
     }
 }

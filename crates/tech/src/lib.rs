@@ -12,11 +12,13 @@ mod layers;
 mod lef;
 mod row;
 mod rules;
+mod sides;
 
 pub use kit::{
     MetalLayers, CELL_GDS, CELL_LEF, KIT_NAME, LAYER_MAP, LAYER_PROPERTIES, METALS, PITCH_CELL,
     ROW_CELL, RULE_DECK, RULE_VALUES, TECH_LEF,
 };
+pub use sides::{outside, rail_spans, KitSides, Side, SideEdge, KEEP_OUT_LAYERS};
 
 /// Error naming the file it concerns.
 #[derive(Debug, Clone, PartialEq, Eq)]

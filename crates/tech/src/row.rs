@@ -22,11 +22,11 @@ pub(crate) struct RowLayers {
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-struct Rect {
-    x0: i64,
-    y0: i64,
-    x1: i64,
-    y1: i64,
+pub(crate) struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
 }
 
 /// Rectangles of one cell by layer, moved so that the cell's boundary
@@ -57,6 +57,18 @@ pub(crate) fn read_row_facts(
     pitch_cell: &str,
 ) -> Result<RowFacts, TechError> {
     let error = |message: String| TechError::new(path, message);
+    let library = open_gds(path)?;
+
+    let one =
+        read_cell(&library, row_cell, layers).map_err(|m| error(format!("{row_cell}: {m}")))?;
+    let two =
+        read_cell(&library, pitch_cell, layers).map_err(|m| error(format!("{pitch_cell}: {m}")))?;
+    row_facts(&one, &two, layers, row_cell, pitch_cell).map_err(error)
+}
+
+/// Reads a GDS file of 1 nm database units.
+pub(crate) fn open_gds(path: &Path) -> Result<GdsLibrary, TechError> {
+    let error = |message: String| TechError::new(path, message);
 
     // A panic inside the reader still ends as an error naming the file
     let opened = panic::catch_unwind(AssertUnwindSafe(|| GdsLibrary::open(path)));
@@ -75,12 +87,7 @@ pub(crate) fn read_row_facts(
             library.units.db_unit()
         )));
     }
-
-    let one =
-        read_cell(&library, row_cell, layers).map_err(|m| error(format!("{row_cell}: {m}")))?;
-    let two =
-        read_cell(&library, pitch_cell, layers).map_err(|m| error(format!("{pitch_cell}: {m}")))?;
-    row_facts(&one, &two, layers, row_cell, pitch_cell).map_err(error)
+    Ok(library)
 }
 
 fn short(text: &str) -> String {
@@ -151,7 +158,7 @@ fn read_cell(library: &GdsLibrary, name: &str, layers: &RowLayers) -> Result<Cel
 }
 
 /// The rectangle a closed four-corner outline describes.
-fn rectangle(points: &[GdsPoint]) -> Option<Rect> {
+pub(crate) fn rectangle(points: &[GdsPoint]) -> Option<Rect> {
     let corners = match points {
         [first @ .., last] if points.len() == 5 && first[0] == *last => first,
         _ if points.len() == 4 => points,
