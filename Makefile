@@ -89,7 +89,7 @@ relib: $(BEDGE)
 # The committed views, which the rebuilt check holds to build/views; CI never runs this.
 views: build/views.stamp
 	mkdir -p views
-	cp build/views/* views/
+	cp build/views/bedge.lef build/views/bedge_*.lib build/views/bedge.v build/views/bedge.cdl views/
 
 # ----------------------------------------------------------------------------
 # Checks

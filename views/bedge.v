@@ -17,16 +17,16 @@ module be_detff_tg_1 (Q, CLK, D);
     // CLK to Q: cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF;
     // setup and hold: the constraint tables at data and clock slew 0.0186 ns, as its Liberty carries them
     specify
-        (posedge CLK => (Q +: D)) = (0.279807, 0.236682);
-        (negedge CLK => (Q +: D)) = (0.247044, 0.28716);
-        $setup(posedge D, posedge CLK, 0.0527813);
-        $setup(negedge D, posedge CLK, 0.0195781);
-        $hold(posedge CLK, posedge D, -0.0429219);
-        $hold(posedge CLK, negedge D, -0.00385937);
-        $setup(posedge D, negedge CLK, -0.00190625);
-        $setup(negedge D, negedge CLK, 0.0566875);
-        $hold(negedge CLK, posedge D, 0.0156719);
-        $hold(negedge CLK, negedge D, -0.044875);
+        (posedge CLK => (Q +: D)) = (0.297991, 0.244131);
+        (negedge CLK => (Q +: D)) = (0.253469, 0.310887);
+        $setup(posedge D, posedge CLK, 0.0605938);
+        $setup(negedge D, posedge CLK, 0.0293438);
+        $hold(posedge CLK, posedge D, -0.0507344);
+        $hold(posedge CLK, negedge D, -0.0116719);
+        $setup(posedge D, negedge CLK, 0.0156719);
+        $setup(negedge D, negedge CLK, 0.0781719);
+        $hold(negedge CLK, posedge D, 4.6875e-05);
+        $hold(negedge CLK, negedge D, -0.0663594);
     endspecify
 
 endmodule
@@ -67,9 +67,9 @@ module be_xor3_1 (X, A, B, C);
 
     // cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF, as its Liberty carries them
     specify
-        (A => X) = (0.397046, 0.40239);
-        (B => X) = (0.346591, 0.356772);
-        (C => X) = (0.198206, 0.199775);
+        (A => X) = (0.406307, 0.413036);
+        (B => X) = (0.353276, 0.366386);
+        (C => X) = (0.198183, 0.199785);
     endspecify
 
 endmodule
