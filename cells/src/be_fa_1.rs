@@ -19,6 +19,8 @@ const LC: i64 = 2355;
 /// Span of the strips that join an output's NMOS and PMOS contacts.
 const CROSS_LOW: i64 = 700;
 const CROSS_HIGH: i64 = 2900;
+/// Via from the PMOS contact of COn and Sn to the Metal2 that crosses the input lanes.
+const P_VIA: i64 = 2775;
 /// Reach of the pin tabs that stand in the uncontacted series nodes.
 const TAB_LOW: i64 = 700;
 const TAB_HIGH: i64 = 2940;
@@ -84,9 +86,19 @@ pub fn cell() -> CellSource {
     c.column(Some("MPO2"), Some("MNO2")); // 13  Sn
 
     // ---- outputs that join NMOS and PMOS contacts
-    for (net, at) in [("CO", At::Left(0)), ("COn", At::Right(1)), ("Sn", At::Right(9)), ("S", At::Right(13))] {
+    for (net, at) in [("CO", At::Left(0)), ("S", At::Right(13))] {
         c.m1(net, at, CROSS_LOW, CROSS_HIGH);
     }
+
+    // ---- COn and Sn cross the input lanes on Metal2, so that each input is one piece of Metal1;
+    // Sn meets its lane beyond the pads of COn and A that flank its strip
+    c.m1("COn", At::Right(1), CROSS_LOW, LD);
+    c.m2v("COn", At::Right(1), 0, &[LD, P_VIA]);
+    c.m1("COn", At::Right(1), P_VIA, CROSS_HIGH);
+    c.m1("Sn", At::Right(9), CROSS_LOW, N_STRIP_HIGH);
+    c.m2v("Sn", At::Right(9), 0, &[N1, P_VIA]);
+    c.m2_to("Sn", LD, &[At::Gate(11)], &[At::Right(9)]);
+    c.m1("Sn", At::Right(9), P_VIA, CROSS_HIGH);
 
     // ---- gate pads
     c.pad("COn", At::Gate(0), LD, PUSH);
@@ -108,17 +120,17 @@ pub fn cell() -> CellSource {
     c.m1h("COn", LD, At::Gate(0), At::Gate(9));
     c.m1h("Sn", LD, At::Right(9), At::Gate(13));
 
-    // ---- inputs, with pin tabs in the uncontacted series nodes
+    // ---- inputs on Metal1 along their lanes, with pin tabs in the uncontacted series nodes
     c.m1h("A", LA, At::Right(2), At::Gate(7));
     c.m1("A", At::Right(2), TAB_LOW, LA);
-    c.m2("A", LA, &[At::Gate(7), At::Gate(10)]);
+    c.m1h("A", LA, At::Gate(7), At::Gate(10));
     c.m1h("A", LA, At::Gate(10), At::Gate(11));
     c.m1("A", At::Right(10), TAB_LOW, LA);
     c.m1h("B", LB, At::Gate(2), At::Gate(5));
-    c.m2("B", LB, &[At::Gate(5), At::Gate(12)]);
+    c.m1h("B", LB, At::Gate(5), At::Gate(12));
     c.m1h("B", LB, At::Left(12), At::Gate(12));
     c.m1("B", At::Left(12), LB, TAB_HIGH);
-    c.m2("CI", LC, &[At::Gate(1), At::Gate(8), At::Gate(11)]);
+    c.m1h("CI", LC, At::Gate(1), At::Gate(11));
     c.m1_beside("CI", At::Gate(1), -PUSH, LD_CLEAR, LC);
     c.m1h("CI", LC, At::Left(8), At::Right(8));
     c.m1h("CI", LC, At::Right(10), At::Gate(11));

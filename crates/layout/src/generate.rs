@@ -441,20 +441,41 @@ impl<'a> Drawing<'a> {
                     let half = t.m1_width / 2;
                     self.add(Layer::Metal1, Rect::new(a.min(b) - half, y - half, a.max(b) + half, y + half), Some(&net), &origin);
                 }
-                Wire::M2 { y, vias, .. } => {
-                    if vias.len() < 2 {
-                        return Err(format!("{origin}: a Metal2 wire needs at least two vias"));
+                Wire::M2 { y, vias, ends, .. } => {
+                    if vias.is_empty() || vias.len() + ends.len() < 2 {
+                        return Err(format!("{origin}: a Metal2 wire needs a via and at least two places"));
                     }
                     let mut xs = Vec::new();
                     for at in vias {
                         xs.push(self.end(*at, *y).map_err(|e| format!("{origin}: {e}"))?);
                     }
+                    let mut reached = xs.clone();
+                    for at in ends {
+                        reached.push(self.end(*at, *y).map_err(|e| format!("{origin}: {e}"))?);
+                    }
                     let v = t.via / 2;
                     let reach = v + t.via_m2_endcap;
-                    let lo = *xs.iter().min().unwrap_or(&0);
-                    let hi = *xs.iter().max().unwrap_or(&0);
+                    let lo = *reached.iter().min().unwrap_or(&0);
+                    let hi = *reached.iter().max().unwrap_or(&0);
                     self.add(Layer::Metal2, Rect::new(lo - reach, y - t.m2_width / 2, hi + reach, y + t.m2_width / 2), Some(&net), &origin);
                     for x in xs {
+                        self.add(Layer::Via1, Rect::new(x - v, y - v, x + v, y + v), Some(&net), &origin);
+                        let side = v + t.via_m1_side;
+                        let cap = v + t.via_m1_endcap;
+                        self.add(Layer::Metal1, Rect::new(x - side, y - cap, x + side, y + cap), Some(&net), &origin);
+                    }
+                }
+                Wire::M2v { at, dx, vias, .. } => {
+                    if vias.len() < 2 {
+                        return Err(format!("{origin}: a Metal2 wire needs at least two vias"));
+                    }
+                    let x = self.at(*at).map_err(|e| format!("{origin}: {e}"))? + dx;
+                    let v = t.via / 2;
+                    let reach = v + t.via_m2_endcap;
+                    let lo = *vias.iter().min().unwrap_or(&0);
+                    let hi = *vias.iter().max().unwrap_or(&0);
+                    self.add(Layer::Metal2, Rect::new(x - t.m2_width / 2, lo - reach, x + t.m2_width / 2, hi + reach), Some(&net), &origin);
+                    for &y in vias {
                         self.add(Layer::Via1, Rect::new(x - v, y - v, x + v, y + v), Some(&net), &origin);
                         let side = v + t.via_m1_side;
                         let cap = v + t.via_m1_endcap;

@@ -228,6 +228,10 @@ fn pins(layout: &CellLayout, kit: &Kit, faults: &mut Vec<String>) {
         } else if !pin.rects.iter().any(|r| r.contains(label)) {
             faults.push(format!("pin {port}: label at ({}, {}) lies outside its Metal1", label.x, label.y));
         }
+        let pieces = Region::from_rects(pin.rects.iter().copied()).components().len();
+        if pieces > 1 {
+            faults.push(format!("pin {port}: its Metal1 lies in {pieces} pieces, which must be joined on Metal1"));
+        }
         for rect in &pin.rects {
             let drawn = layout
                 .shapes
@@ -559,6 +563,23 @@ mod tests {
         let mut layout = good();
         layout.shapes.retain(|s| s.net.as_deref() != Some("A"));
         fails_naming(&layout, &["pin A", "no Metal1 shape"]);
+    }
+
+    #[test]
+    fn pin_in_two_pieces_fails() {
+        let mut layout = good();
+        let apart = layout.pins[0].rects[0];
+        let gap = kit().routing_layer("Metal2").unwrap().pitch;
+        let second = Rect::new(apart.x0 + gap, apart.y0, apart.x1 + gap, apart.y1);
+        layout.shapes.push(shape(Layer::Metal1, second, Some("A"), "wire 1 (A)"));
+        layout.pins[0].rects.push(second);
+        fails_naming(&layout, &["pin A", "2 pieces"]);
+
+        // the same two rectangles joined by a bar of Metal1 are one pin
+        let bar = Rect::new(apart.x0, apart.y0, second.x1, apart.y0 + apart.width());
+        layout.shapes.push(shape(Layer::Metal1, bar, Some("A"), "wire 2 (A)"));
+        layout.pins[0].rects.push(bar);
+        assert_eq!(check(&layout, kit()), Ok(()));
     }
 
     #[test]

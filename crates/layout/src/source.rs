@@ -92,8 +92,11 @@ pub enum Wire {
     M1 { net: String, at: At, dx: i64, from: i64, to: i64 },
     /// Horizontal Metal1 at a height, between two places.
     M1h { net: String, y: i64, from: At, to: At },
-    /// Horizontal Metal2 at a height, with a Via1 at each place.
-    M2 { net: String, y: i64, vias: Vec<At> },
+    /// Horizontal Metal2 at a height, with a Via1 at each place of vias and
+    /// reaching, without one, each place of ends.
+    M2 { net: String, y: i64, vias: Vec<At>, ends: Vec<At> },
+    /// Vertical Metal2 at a place pushed sideways by dx nm, with a Via1 at each height.
+    M2v { net: String, at: At, dx: i64, vias: Vec<i64> },
     /// Horizontal GatPoly strap at a height, joining two places on the poly.
     Poly { net: String, y: i64, from: At, to: At },
     /// Gate contact at a height on the poly of a place, its pad pushed sideways by dx nm.
@@ -107,6 +110,7 @@ impl Wire {
             Wire::M1 { net, .. }
             | Wire::M1h { net, .. }
             | Wire::M2 { net, .. }
+            | Wire::M2v { net, .. }
             | Wire::Poly { net, .. }
             | Wire::Pad { net, .. } => net,
         }
@@ -212,7 +216,17 @@ impl CellSource {
     }
 
     pub fn m2(&mut self, net: &str, y: i64, vias: &[At]) -> &mut Self {
-        self.wire(Wire::M2 { net: net.to_string(), y, vias: vias.to_vec() })
+        self.wire(Wire::M2 { net: net.to_string(), y, vias: vias.to_vec(), ends: Vec::new() })
+    }
+
+    /// Metal2 from its vias on to places where it meets other Metal2 of the net.
+    pub fn m2_to(&mut self, net: &str, y: i64, vias: &[At], ends: &[At]) -> &mut Self {
+        self.wire(Wire::M2 { net: net.to_string(), y, vias: vias.to_vec(), ends: ends.to_vec() })
+    }
+
+    /// Metal2 that crosses the Metal1 lanes at a place, pushed sideways by dx nm.
+    pub fn m2v(&mut self, net: &str, at: At, dx: i64, vias: &[i64]) -> &mut Self {
+        self.wire(Wire::M2v { net: net.to_string(), at, dx, vias: vias.to_vec() })
     }
 
     pub fn poly(&mut self, net: &str, y: i64, from: At, to: At) -> &mut Self {
