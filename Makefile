@@ -138,6 +138,13 @@ study-cells:
 	bash flow/synth/composite.sh build/study/cells/run
 	bash flow/synth/cells_doc.sh build/study/cells/run doc/study/cells.md
 
+# Pin access of every drawn cell at the 7 x offsets of the Metal2 tracks, in
+# N and FS: the check's tests, then the check.
+.PHONY: test-pins
+test-pins: draw
+	bash flow/pins/pin_access_test.sh
+	bash flow/pins/pin_access.sh build/pins build/lef/*.lef
+
 # Kit cells nearest each side: the script's tests, then the cover, which must
 # equal the committed choice and the central configuration's library.abuts.
 .PHONY: abut-cover
