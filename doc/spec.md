@@ -59,21 +59,23 @@ Each row of the following table is judged by signoff on the extracted netlists a
 
 Both DET flops, be_detff_1 and be_detff_tg_1, are marked dont_use in their Liberty. A synthesis mapper therefore never picks them, and a netlist holds them only by explicit instantiation. A mapped netlist is proved against the double-edge Verilog models of the flops, never against models read from Liberty, because an ff group read from Liberty describes a flop of one edge.
 
-The storage of each DET flop is modelled by a statetable in which both edges load D, with Q's function the internal node IQ:
+The storage of each DET flop is modelled by a statetable in which both edges load D, and Q carries the internal node IQ as its state_function, with internal_node IQ:
 
     statetable ("CLK D", "IQ") {
       table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
     }
+    pin (Q) { direction : "output"; state_function : "IQ"; internal_node : "IQ"; ... }
 
-The tools that read bedge's Liberty accept it, as the following table records for the typical file that `make` writes. Because signoff's liberty check accepts the statetable, its arcs check simulates setup, hold and pulse width again, so no ff group with clocked_on_also is needed.
+A first draft of the table with N in the clock column was refused by OpenSTA ("table input value 'N' not recognized"), so the steady clock levels are written as L and H. Q first carried function "IQ", which OpenSTA and Yosys's library read accept, but the flow's second Yosys read stops on it with "Can't resolve wire name IQ in be_detff_tg_1", as the first routed probe found. Because signoff's liberty check accepts the statetable, its arcs check simulates setup, hold and pulse width again, so no ff group with clocked_on_also is needed.
 
-| Tool | Command | Result |
+The tools of the flow read the typical file that `make` writes as the following table records. The Yosys lines are those of the flow's synthesis script, scripts/synth_stdcells.tcl in FLOW_HOME, run on build/views/bedge_typ_1p20V_25C.lib at commit 62e6f16, and the OpenSTA line was run on the same file.
+
+| Tool | Read as the flow runs it | Result |
 |---|---|---|
+| Yosys | `read_liberty -overwrite -setattr liberty_cell -lib` | "Imported 3 cell types from liberty file." with no warning |
+| Yosys | `read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses` | "Ignoring cell be_detff_tg_1 with missing function on output Q." and "Imported 2 cell types from liberty file.", so the flop stays the black box of the first read, as a dont_use cell that a design instantiates |
 | OpenSTA | `read_liberty`, then `report_lib_cell bedge_typ_1p20V_25C/be_detff_tg_1` | no warning; CLK-to-Q arcs of both edges, setup and hold at both edges, and the pulse width are listed |
-| Yosys | `read_liberty -lib` | "Imported 3 cell types from liberty file." with no warning |
 | signoff | `signoff run signoff/central.toml --only liberty` | liberty passes |
-
-A first draft of the table with N in the clock column was refused by OpenSTA ("table input value 'N' not recognized"), so the steady clock levels are written as L and H. Yosys reads the file only as a library of cells (read_liberty -lib), which is the mode that synthesis uses.
 
 Setup, hold and pulse width are searched by a bisection of 8 steps at each point, starting from the neighbouring point's result. A trial passes when Q lies within 10% of the supply of the expected rail from 0.8 ns after the deciding clock ramp ends until 0.5 ns later. The Liberty value is the passing end of the last interval plus 2 ps. The constraint tables are 3 x 3 on D slew and CLK slew, with the kit's constraint index values 0.0186, 0.51636 and 2.5074 ns.
 

@@ -37,6 +37,6 @@ The CDL schematic that `bedge draw` writes is simulated by `benches/schematic.sh
 
 ## 4 Layout
 
-The cell is 18 sites wide (8.64 um), against the plan's goal of 16 sites. The width was given by `bedge draw be_fa_1` at commit 6cb8f2a.
+The cell is 18 sites wide (8.64 um), against the plan's goal of 16 sites. The width was given by `bedge draw be_fa_1` at commit 6cb8f2a, and is unchanged by the redrawn pins.
 
-The 14 gate columns follow one Euler path through each stage, so the carry and sum stages share diffusion with each other and with the S inverter, and the CO inverter stands apart behind one diffusion break. The series nodes of the two stages carry no contact, which frees their places for the pin tabs of A, B and CI. The channel holds four lanes: A, B and CI each run on a lane of their own in Metal1 and cross the output strips of COn and Sn on Metal2, and COn and Sn reach the gates they drive on the fourth lane in Metal1. The width is set by the 14 columns at the contacted pitch of 0.51 um, the one break and the margins at both sides.
+The 14 gate columns follow one Euler path through each stage, so the carry and sum stages share diffusion with each other and with the S inverter, and the CO inverter stands apart behind one diffusion break. The series nodes of the two stages carry no contact, which frees their places for the pin tabs of A, B and CI. The channel holds four lanes: A, B and CI each run on a lane of their own in Metal1, so that each pin is one piece of Metal1 that the router reaches at every Metal2 track offset, and COn and Sn reach the gates they drive on the fourth lane in Metal1. COn and Sn join their NMOS and PMOS contacts on Metal2 where they cross the input lanes, and Sn meets its lane beyond the pads of COn and A that flank its strip. Before the routed block the inputs crossed the output strips on Metal2 instead, so each input pin was two or three pieces of Metal1. The width is set by the 14 columns at the contacted pitch of 0.51 um, the one break and the margins at both sides.

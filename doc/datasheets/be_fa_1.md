@@ -31,9 +31,9 @@ The pins are listed in the following table in the CDL's order. The capacitance o
 | --- | --- | ---: | ---: |
 | CO | output | - | - |
 | S | output | - | - |
-| A | input | 6.95 | 6.74 |
-| B | input | 8.21 | 7.95 |
-| CI | input | 6.42 | 6.27 |
+| A | input | 7.06 | 6.86 |
+| B | input | 8.40 | 8.14 |
+| CI | input | 6.07 | 5.92 |
 | VDD | power | - | - |
 | VSS | ground | - | - |
 
@@ -49,30 +49,30 @@ Delays run from 50% of the input edge to 50% of the output edge, and transitions
 
 | Arc | Corner | Output edge | State, 23.4 fF | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | State, 300.0 fF | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |
 | --- | --- | --- | --- | ---: | ---: | --- | ---: | ---: |
-| A to CO | typical | rise | `B&!CI` | 240.4 | 114.9 | `B&!CI` | 1010.1 | 1217.3 |
-| A to CO | typical | fall | `B&!CI` | 259.8 | 101.0 | `B&!CI` | 880.6 | 911.3 |
-| A to CO | slow | rise | `B&!CI` | 375.7 | 180.0 | `B&!CI` | 1580.8 | 1878.1 |
-| A to CO | slow | fall | `!B&CI` | 398.5 | 164.2 | `!B&CI` | 1432.7 | 1504.7 |
-| B to CO | typical | rise | `A&!CI` | 239.9 | 114.9 | `A&!CI` | 1009.4 | 1215.0 |
-| B to CO | typical | fall | `!A&CI` | 257.5 | 101.5 | `!A&CI` | 879.2 | 910.5 |
-| B to CO | slow | rise | `A&!CI` | 372.3 | 180.0 | `A&!CI` | 1577.9 | 1877.4 |
-| B to CO | slow | fall | `!A&CI` | 392.5 | 164.3 | `!A&CI` | 1427.0 | 1504.2 |
-| CI to CO | typical | rise | `A&!B` | 227.8 | 114.2 | `A&!B` | 996.3 | 1214.1 |
-| CI to CO | typical | fall | `A&!B` | 246.9 | 103.9 | `A&!B` | 869.0 | 910.2 |
-| CI to CO | slow | rise | `A&!B` | 351.4 | 178.8 | `A&!B` | 1555.2 | 1876.6 |
-| CI to CO | slow | fall | `A&!B` | 376.1 | 168.0 | `A&!B` | 1410.5 | 1502.1 |
-| A to S | typical | rise | `B&!CI` | 360.6 | 110.2 | `B&!CI` | 1126.3 | 1217.1 |
-| A to S | typical | fall | `!B&CI` | 334.0 | 92.0 | `!B&CI` | 946.6 | 912.2 |
-| A to S | slow | rise | `B&!CI` | 560.7 | 172.1 | `B&!CI` | 1759.7 | 1875.8 |
-| A to S | slow | fall | `!B&CI` | 526.1 | 149.6 | `!B&CI` | 1548.4 | 1503.2 |
-| B to S | typical | rise | `!A&CI` | 351.4 | 109.9 | `!A&CI` | 1116.0 | 1214.0 |
-| B to S | typical | fall | `A&!CI` | 326.7 | 91.1 | `A&!CI` | 938.9 | 909.8 |
-| B to S | slow | rise | `!A&CI` | 543.6 | 171.0 | `!A&CI` | 1741.1 | 1875.0 |
-| B to S | slow | fall | `A&!CI` | 513.0 | 148.5 | `A&!CI` | 1533.9 | 1502.3 |
-| CI to S | typical | rise | `!A&B` | 344.6 | 110.6 | `!A&B` | 1110.3 | 1217.1 |
-| CI to S | typical | fall | `A&!B` | 321.4 | 92.0 | `A&!B` | 934.2 | 912.0 |
-| CI to S | slow | rise | `!A&B` | 533.2 | 172.2 | `!A&B` | 1732.0 | 1876.8 |
-| CI to S | slow | fall | `A&!B` | 502.9 | 149.6 | `A&!B` | 1525.3 | 1504.1 |
+| A to CO | typical | rise | `!B&CI` | 244.2 | 114.4 | `B&!CI` | 1013.6 | 1217.2 |
+| A to CO | typical | fall | `!B&CI` | 264.2 | 101.9 | `B&!CI` | 885.6 | 909.0 |
+| A to CO | slow | rise | `B&!CI` | 381.9 | 180.0 | `B&!CI` | 1587.2 | 1877.9 |
+| A to CO | slow | fall | `!B&CI` | 407.1 | 164.7 | `!B&CI` | 1442.5 | 1504.1 |
+| B to CO | typical | rise | `A&!CI` | 244.2 | 115.0 | `A&!CI` | 1013.7 | 1216.8 |
+| B to CO | typical | fall | `!A&CI` | 263.9 | 101.9 | `!A&CI` | 885.4 | 912.6 |
+| B to CO | slow | rise | `A&!CI` | 379.9 | 180.0 | `A&!CI` | 1585.6 | 1877.4 |
+| B to CO | slow | fall | `!A&CI` | 403.2 | 164.9 | `!A&CI` | 1438.2 | 1504.8 |
+| CI to CO | typical | rise | `A&!B` | 229.1 | 114.4 | `A&!B` | 997.9 | 1216.2 |
+| CI to CO | typical | fall | `A&!B` | 248.2 | 104.3 | `A&!B` | 871.0 | 908.3 |
+| CI to CO | slow | rise | `A&!B` | 353.6 | 179.2 | `A&!B` | 1557.5 | 1877.0 |
+| CI to CO | slow | fall | `A&!B` | 377.9 | 168.6 | `A&!B` | 1413.2 | 1503.4 |
+| A to S | typical | rise | `B&!CI` | 370.0 | 111.0 | `B&!CI` | 1135.7 | 1217.0 |
+| A to S | typical | fall | `!B&CI` | 344.5 | 92.8 | `!B&CI` | 957.8 | 911.7 |
+| A to S | slow | rise | `B&!CI` | 576.6 | 173.0 | `B&!CI` | 1775.3 | 1877.4 |
+| A to S | slow | fall | `!B&CI` | 543.6 | 151.1 | `!B&CI` | 1566.4 | 1503.9 |
+| B to S | typical | rise | `!A&CI` | 362.9 | 110.4 | `!A&CI` | 1127.8 | 1215.1 |
+| B to S | typical | fall | `A&!CI` | 337.2 | 92.2 | `A&!CI` | 949.9 | 910.1 |
+| B to S | slow | rise | `!A&CI` | 563.0 | 171.5 | `!A&CI` | 1760.3 | 1876.5 |
+| B to S | slow | fall | `A&!CI` | 530.8 | 149.9 | `A&!CI` | 1552.6 | 1503.3 |
+| CI to S | typical | rise | `!A&B` | 351.0 | 111.1 | `!A&B` | 1116.8 | 1217.1 |
+| CI to S | typical | fall | `A&!B` | 328.9 | 92.9 | `A&!B` | 941.9 | 912.3 |
+| CI to S | slow | rise | `!A&B` | 543.7 | 172.8 | `!A&B` | 1742.6 | 1876.4 |
+| CI to S | slow | fall | `A&!B` | 515.0 | 151.1 | `A&!B` | 1538.1 | 1504.1 |
 
 ## 5 Energy
 
@@ -80,30 +80,30 @@ The following table gives the internal energy of each output edge in fJ at an in
 
 | Arc | Corner | Output edge | State | Energy (fJ) |
 | --- | --- | --- | --- | ---: |
-| A to CO | typical | rise | `B&!CI` | 10.39 |
-| A to CO | typical | fall | `B&!CI` | 23.08 |
-| A to CO | slow | rise | `B&!CI` | 8.56 |
-| A to CO | slow | fall | `!B&CI` | 18.49 |
-| B to CO | typical | rise | `A&!CI` | 10.03 |
-| B to CO | typical | fall | `!A&CI` | 22.42 |
-| B to CO | slow | rise | `A&!CI` | 8.28 |
-| B to CO | slow | fall | `!A&CI` | 18.00 |
-| CI to CO | typical | rise | `A&!B` | 10.26 |
-| CI to CO | typical | fall | `A&!B` | 20.48 |
-| CI to CO | slow | rise | `A&!B` | 8.40 |
-| CI to CO | slow | fall | `A&!B` | 16.40 |
-| A to S | typical | rise | `B&!CI` | 21.56 |
-| A to S | typical | fall | `!B&CI` | 12.02 |
-| A to S | slow | rise | `B&!CI` | 17.24 |
-| A to S | slow | fall | `!B&CI` | 9.82 |
-| B to S | typical | rise | `!A&CI` | 20.95 |
-| B to S | typical | fall | `A&!CI` | 11.62 |
-| B to S | slow | rise | `!A&CI` | 16.78 |
-| B to S | slow | fall | `A&!CI` | 9.54 |
-| CI to S | typical | rise | `!A&B` | 19.39 |
-| CI to S | typical | fall | `A&!B` | 11.79 |
-| CI to S | slow | rise | `!A&B` | 15.59 |
-| CI to S | slow | fall | `A&!B` | 9.61 |
+| A to CO | typical | rise | `!B&CI` | 11.03 |
+| A to CO | typical | fall | `!B&CI` | 23.50 |
+| A to CO | slow | rise | `B&!CI` | 8.92 |
+| A to CO | slow | fall | `!B&CI` | 18.86 |
+| B to CO | typical | rise | `A&!CI` | 10.49 |
+| B to CO | typical | fall | `!A&CI` | 23.07 |
+| B to CO | slow | rise | `A&!CI` | 8.67 |
+| B to CO | slow | fall | `!A&CI` | 18.54 |
+| CI to CO | typical | rise | `A&!B` | 10.86 |
+| CI to CO | typical | fall | `A&!B` | 20.63 |
+| CI to CO | slow | rise | `A&!B` | 8.87 |
+| CI to CO | slow | fall | `A&!B` | 16.51 |
+| A to S | typical | rise | `B&!CI` | 21.99 |
+| A to S | typical | fall | `!B&CI` | 12.54 |
+| A to S | slow | rise | `B&!CI` | 17.60 |
+| A to S | slow | fall | `!B&CI` | 10.25 |
+| B to S | typical | rise | `!A&CI` | 21.59 |
+| B to S | typical | fall | `A&!CI` | 12.05 |
+| B to S | slow | rise | `!A&CI` | 17.32 |
+| B to S | slow | fall | `A&!CI` | 9.90 |
+| CI to S | typical | rise | `!A&B` | 19.53 |
+| CI to S | typical | fall | `A&!B` | 12.38 |
+| CI to S | slow | rise | `!A&B` | 15.69 |
+| CI to S | slow | fall | `A&!B` | 10.07 |
 
 ## 6 Leakage
 
