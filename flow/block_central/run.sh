@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh : central block through the ORFS ihp-sg13g2 flow
+# ============================================================================
+# usage: flow/block_central/run.sh [ORFS target ...]   (default: the whole flow)
+
+set -u -o pipefail
+
+block_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+repo_dir=$(cd "$block_dir/../.." && pwd)
+work_dir=$repo_dir/build/block_central
+threads=2
+
+stop() {
+    echo "block_central: $*" >&2
+    exit 1
+}
+
+# inputs
+[[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || stop "FLOW_HOME does not hold the ORFS flow"
+[[ -n ${PDK_ROOT:-} && -d $PDK_ROOT/ihp-sg13g2 ]] || stop "PDK_ROOT does not hold ihp-sg13g2"
+for view in bedge.lef bedge_typ_1p20V_25C.lib bedge_slow_1p08V_125C.lib; do
+    [[ -s $repo_dir/build/views/$view ]] || stop "build/views/$view is missing; run make merge"
+done
+for cell in be_xor3_1 be_fa_1 be_detff_tg_1; do
+    [[ -s $repo_dir/build/gds/$cell.gds ]] || stop "build/gds/$cell.gds is missing; run make draw"
+done
+
+# flow
+mkdir -p "$work_dir"
+make -C "$FLOW_HOME" \
+    DESIGN_CONFIG="$block_dir/config.mk" \
+    WORK_HOME="$work_dir" \
+    NUM_CORES="$threads" \
+    "$@"
