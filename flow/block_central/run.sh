@@ -2,7 +2,7 @@
 # ============================================================================
 # run.sh : central block through the ORFS ihp-sg13g2 flow
 # ============================================================================
-# usage: flow/block_central/run.sh [ORFS target ...]   (default: the whole flow)
+# usage: flow/block_central/run.sh [ORFS target ...]
 
 set -u -o pipefail
 
@@ -18,13 +18,18 @@ stop() {
 
 # inputs
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || stop "FLOW_HOME does not hold the ORFS flow"
-[[ -n ${PDK_ROOT:-} && -d $PDK_ROOT/ihp-sg13g2 ]] || stop "PDK_ROOT does not hold ihp-sg13g2"
 for view in bedge.lef bedge_typ_1p20V_25C.lib bedge_slow_1p08V_125C.lib; do
     [[ -s $repo_dir/build/views/$view ]] || stop "build/views/$view is missing; run make merge"
 done
 for cell in be_xor3_1 be_fa_1 be_detff_tg_1; do
     [[ -s $repo_dir/build/gds/$cell.gds ]] || stop "build/gds/$cell.gds is missing; run make draw"
 done
+
+# The whole flow starts from an empty folder, because the stock flow does
+# not run again when only the LEF or GDS of a cell has changed.
+if [[ $# -eq 0 ]]; then
+    rm -rf "$work_dir"
+fi
 
 # flow
 mkdir -p "$work_dir"
