@@ -22,14 +22,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 
 BEDGE_VIEWS ?= $(BEDGE_DIR)/build/views
 
-BEDGE_CELLS = be_xor3_1 be_fa_1 be_detff_tg_1
-
-# The cells' own GDS until the merged one in the views is built; set
-# BEDGE_GDS to $(BEDGE_VIEWS)/bedge.gds to use that instead.
-BEDGE_GDS ?= $(BEDGE_CELLS:%=$(BEDGE_DIR)/build/gds/%.gds)
-
 export ADDITIONAL_LEFS      = $(BEDGE_VIEWS)/bedge.lef
-export ADDITIONAL_GDS       = $(BEDGE_GDS)
+export ADDITIONAL_GDS       = $(BEDGE_VIEWS)/bedge.gds
 export ADDITIONAL_TYP_LIBS  = $(BEDGE_VIEWS)/bedge_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(BEDGE_VIEWS)/bedge_slow_1p08V_125C.lib
 

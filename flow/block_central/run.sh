@@ -18,11 +18,8 @@ stop() {
 
 # inputs
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || stop "FLOW_HOME does not hold the ORFS flow"
-for view in bedge.lef bedge_typ_1p20V_25C.lib bedge_slow_1p08V_125C.lib; do
+for view in bedge.lef bedge.gds bedge_typ_1p20V_25C.lib bedge_slow_1p08V_125C.lib; do
     [[ -s $repo_dir/build/views/$view ]] || stop "build/views/$view is missing; run make merge"
-done
-for cell in be_xor3_1 be_fa_1 be_detff_tg_1; do
-    [[ -s $repo_dir/build/gds/$cell.gds ]] || stop "build/gds/$cell.gds is missing; run make draw"
 done
 
 # The whole flow starts from an empty folder, because the stock flow does
