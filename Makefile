@@ -105,7 +105,7 @@ test-bench: draw
 	bash tests/bench_schematic.sh build/cdl
 	bash tests/bench_detff_tg_constraints.sh build/cdl
 
-signoff-central: merge
+signoff-central: merge block-central
 	bash scripts/signoff.sh signoff/central.toml
 
 pending:
@@ -138,6 +138,20 @@ study-cells:
 	bash flow/synth/composite.sh build/study/cells/run
 	bash flow/synth/cells_doc.sh build/study/cells/run doc/study/cells.md
 
+# The central block through the ORFS ihp-sg13g2 flow, from the merged views.
+.PHONY: block-central test-blocks
+block-central: build/block_central.stamp
+
+build/block_central.stamp: build/views.stamp $(wildcard flow/block_central/*)
+	bash flow/block_central/run.sh
+	touch $@
+
+# Each step of the central block's flow read bedge's Liberty at its corners:
+# the check's tests, then the check.
+test-blocks: block-central
+	bash tests/test_blocks.sh
+	bash flow/liberty_reads.sh build/block_central/logs/ihp-sg13g2/block_central/base
+
 # Pin access of every drawn cell at the 7 x offsets of the Metal2 tracks, in
 # N and FS: the check's tests, then the check.
 .PHONY: test-pins
@@ -158,8 +172,12 @@ check:
 	rm -f build/stage-times.tsv
 	$(STAGE) cargo-test $(MAKE) --no-print-directory test
 	$(STAGE) views $(MAKE) --no-print-directory all
+	$(STAGE) block-central $(MAKE) --no-print-directory block-central
 	$(STAGE) bench $(MAKE) --no-print-directory test-bench
 	$(STAGE) signoff-central $(MAKE) --no-print-directory signoff-central
+	$(STAGE) test-pins $(MAKE) --no-print-directory test-pins
+	$(STAGE) test-blocks $(MAKE) --no-print-directory test-blocks
+	$(STAGE) abut-cover $(MAKE) --no-print-directory abut-cover
 	$(STAGE) test-constraints $(MAKE) --no-print-directory test-constraints
 	$(STAGE) study-cells $(MAKE) --no-print-directory study-cells
 	$(STAGE) test-plan $(MAKE) --no-print-directory test-plan
