@@ -84,7 +84,11 @@ the case that fails.
        CI runs the slow and typical corners, and a test reads the flow's logs
        (the plan, section 8).
      - make test-blocks.
-     - Open until the central block and test-blocks are built.
+     - Closed for the central block. flow/block_central gives bedge's
+       Liberty through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with
+       CORNERS slow and typ, and make test-blocks finds that synthesis read
+       the typical file and each of the 16 OpenROAD steps read both files
+       at their corners, at commit 545fbd6. The full block is not built.
    * - DR6
      - A block of all nine cells cannot be built while only the central cells
        exist, and the central configuration's routed LVS lacks the other
@@ -93,7 +97,10 @@ the case that fails.
      - A central block for the central configuration and a full block for the
        library's (the plan, sections 7.1 and 8).
      - The routed check in both signoff runs.
-     - Open until block_central and block are built.
+     - Partly closed. The central configuration's routed check passes on
+       flow/block_central at commit 545fbd6 (1,766 devices matched by LVS, no
+       DRC violation). The full block of flow/block and the library's
+       configuration are not built.
    * - DR7
      - Building into the committed views makes the rebuilt check compare a
        file with itself, and a Liberty fault that rebuilds only the cell's
@@ -197,3 +204,66 @@ row of the pending list holds the case open.
      - The row detff_write_margin, judged as the mean less five standard
        deviations, beside detff_mismatch.
      - unbuilt:spec:detff_write_margin
+
+3 Findings of the review of the plan's changes
+==============================================
+
+The review of the plan's changes after the first landing, the design review,
+section 4, found the five cases RV1 to RV5. The three below concern the
+routed block and its cells. RV1 and RV3 concern the characteriser's tables
+and are entered when those tables change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 18 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - RV2
+     - An abutment run allows 500 junctions, so signoff's abutment check
+       cannot place every kit cell beside every bedge cell in CI, and
+       classes of exact side geometry do not reduce the kit's 168 sides.
+     - high
+     - make abut-cover picks a small set of kit cells that come nearest
+       each side on each layer in each 0.1 um band of y, CI names the first
+       nine in library.abuts, the release run names every kit cell, and the
+       generator keeps an edge keep-out from the sides (the plan, section 6).
+     - make abut-cover; signoff's abutment with the nine kit cells; the row
+       invariant every_cell_keeps_off_the_sides in cargo test; the release
+       run.
+     - Partly closed. The cover of all 84 kit row cells takes 29 cells, and
+       its first nine attain 229 of the 272 side minima (signoff/abuts.md).
+       signoff's abutment with those nine passed on 129 junctions in 44.8 s
+       on two cores. The three cells keep the edge keep-out, with 10 nm to
+       spare at the least. The release run is not built and is listed, with
+       the 43 minima that CI does not reach.
+   * - RV4
+     - Putting a pin's Metal2 join into its PIN makes a Metal2 pin, which
+       breaks the rule that pins are Metal1 on the 0.42 um grid.
+     - medium
+     - A pin whose parts lie apart is joined on Metal1, and the nets that
+       cross it move to Metal2 (the plan, sections 4.3 and 6).
+     - The row invariants in cargo test: pins on Metal1, labels on the track
+       grid, and each pin one piece of Metal1 (pin_in_two_pieces_fails).
+     - Closed. be_xor3_1's B is one pad on its two gates joined by poly,
+       be_detff_tg_1's D is one pad on its two data inverters' joined gates,
+       and be_fa_1's A, B and CI each run on one Metal1 lane that COn and Sn
+       cross on Metal2. The invariant holds on all three cells.
+   * - RV5
+     - A landing count at every Metal2 track offset fails the kit's own
+       narrow pins, which OpenROAD reaches off track with a Metal1 patch.
+     - medium
+     - The rule is what OpenROAD's pin_access measures at the 7 x offsets of
+       the platform's Metal2 tracks in N and FS (the plan, sections 4.3 and
+       6).
+     - make test-pins.
+     - Closed for the three cells. Every pin has an access point at the 7
+       offsets in N and FS. The fix's statement that row offsets do not
+       matter did not hold: a draft of be_detff_tg_1's Q was reached in some
+       rows and not in others, because the row's y position against the
+       platform's Metal1 tracks decides where a via may land.
+

@@ -68,12 +68,13 @@ The storage of each DET flop is modelled by a statetable in which both edges loa
 
 A first draft of the table with N in the clock column was refused by OpenSTA ("table input value 'N' not recognized"), so the steady clock levels are written as L and H. Q first carried function "IQ", which OpenSTA and Yosys's library read accept, but the flow's second Yosys read stops on it with "Can't resolve wire name IQ in be_detff_tg_1", as the first routed probe found. Because signoff's liberty check accepts the statetable, its arcs check simulates setup, hold and pulse width again, so no ff group with clocked_on_also is needed.
 
-The tools of the flow read the typical file that `make` writes as the following table records. The Yosys lines are those of the flow's synthesis script, scripts/synth_stdcells.tcl in FLOW_HOME, run on build/views/bedge_typ_1p20V_25C.lib at commit 62e6f16, and the OpenSTA line was run on the same file.
+The tools of the flow read the files that `make` writes as the following table records. The Yosys lines are those of the flow's synthesis script, scripts/synth_stdcells.tcl in FLOW_HOME, run at normal verbosity on build/views/bedge_typ_1p20V_25C.lib at commit 62e6f16, because the flow's own log at -v 3 names only the files. The OpenROAD line is from the logs of the central block's run at commit 545fbd6, and the OpenSTA line was run on the typical file of commit 62e6f16.
 
 | Tool | Read as the flow runs it | Result |
 |---|---|---|
 | Yosys | `read_liberty -overwrite -setattr liberty_cell -lib` | "Imported 3 cell types from liberty file." with no warning |
 | Yosys | `read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses` | "Ignoring cell be_detff_tg_1 with missing function on output Q." and "Imported 2 cell types from liberty file.", so the flop stays the black box of the first read, as a dont_use cell that a design instantiates |
+| OpenROAD | every step of flow/block_central from 1_synth to 6_report: `define_corners slow typ`, then `read_liberty -corner slow` and `read_liberty -corner typ` on the kit's and bedge's files of each corner | no warning in any step's log; make test-blocks finds both reads in each of the 16 step logs |
 | OpenSTA | `read_liberty`, then `report_lib_cell bedge_typ_1p20V_25C/be_detff_tg_1` | no warning; CLK-to-Q arcs of both edges, setup and hold at both edges, and the pulse width are listed |
 | signoff | `signoff run signoff/central.toml --only liberty` | liberty passes |
 
