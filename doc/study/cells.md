@@ -16,18 +16,18 @@ The area, cell count and worst delay of each design are given in the following t
 | Design | Cells | Area | Worst delay | Worst path |
 |---|---:|---:|---:|---|
 | Kit composite | 4 | 50.803 | 396.1 | a rise > xor2_1 A-X > xor2_1 B-X > s rise |
-| be_fa_1 | 1 | 32.659 | 360.6 | a rise > be_fa_1 A-S > s rise |
+| be_fa_1 | 1 | 32.659 | 370.0 | a rise > be_fa_1 A-S > s rise |
 
-The composite's cells are 1 sg13g2_a21o_1, 1 sg13g2_and2_1, 2 sg13g2_xor2_1. be_fa_1 takes 64 % of the composite's area, and its worst delay is 91 % of the composite's.
+The composite's cells are 1 sg13g2_a21o_1, 1 sg13g2_and2_1, 2 sg13g2_xor2_1. be_fa_1 takes 64 % of the composite's area, and its worst delay is 93 % of the composite's.
 
 The worst delay to each output is given in the following table, in ps.
 
 | Design | To S | Path to S | To CO | Path to CO |
 |---|---:|---|---:|---|
 | Kit composite | 396.1 | a rise > xor2_1 A-X > xor2_1 B-X > s rise | 348.6 | a rise > xor2_1 A-X > a21o_1 A2-X > co rise |
-| be_fa_1 | 360.6 | a rise > be_fa_1 A-S > s rise | 259.8 | a fall > be_fa_1 A-CO > co fall |
+| be_fa_1 | 370.0 | a rise > be_fa_1 A-S > s rise | 264.2 | a fall > be_fa_1 A-CO > co fall |
 
-The carry delay of be_fa_1 is 75 % of the composite's.
+The carry delay of be_fa_1 is 76 % of the composite's.
 
 ## 3 Equivalence
 
@@ -43,7 +43,7 @@ The stages of both worst paths are given in the following table. Slews and delay
 |---|---|---|---|---:|---:|---:|---:|
 | Kit composite | sg13g2_xor2_1 | A to X | rise to rise | 96.6 | 9.10 | 156.6 | 156.6 |
 | Kit composite | sg13g2_xor2_1 | B to X | rise to rise | 106.2 | 23.40 | 239.5 | 239.5 |
-| be_fa_1 | be_fa_1 | A to S | rise to rise | 96.6 | 23.40 | 360.6 | 360.6 |
+| be_fa_1 | be_fa_1 | A to S | rise to rise | 96.6 | 23.40 | 370.0 | 370.0 |
 
 The sums of all six paths are given in the following table, in ps.
 
@@ -52,13 +52,13 @@ The sums of all six paths are given in the following table, in ps.
 | Kit composite | worst | 396.1 | 396.1 | 0.0 |
 | Kit composite | to S | 396.1 | 396.1 | 0.0 |
 | Kit composite | to CO | 348.6 | 348.6 | 0.0 |
-| be_fa_1 | worst | 360.6 | 360.6 | 0.0 |
-| be_fa_1 | to S | 360.6 | 360.6 | 0.0 |
-| be_fa_1 | to CO | 259.8 | 259.8 | 0.0 |
+| be_fa_1 | worst | 370.0 | 370.0 | 0.0 |
+| be_fa_1 | to S | 370.0 | 370.0 | 0.0 |
+| be_fa_1 | to CO | 264.2 | 264.2 | 0.0 |
 
 ## 5 Commands
 
-Every figure above was made by `make study-cells` at commit 96fc79f, working tree clean, with Yosys 0.69+post and OpenSTA 3.1.0. The run reads the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/views/bedge_typ_1p20V_25C.lib, whose SHA-256 begins 6f8e9a4e4eef. The target runs flow/synth/composite.sh build/study/cells/run, whose commands are listed in the following table.
+Every figure above was made by `make study-cells` at commit 0bcb6fc, working tree clean, with Yosys 0.69+post and OpenSTA 3.1.0. The run reads the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/views/bedge_typ_1p20V_25C.lib, whose SHA-256 begins 373923675e8e. The target runs flow/synth/composite.sh build/study/cells/run, whose commands are listed in the following table.
 
 | Figure | Command |
 |---|---|
