@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# pin_access.sh : pin access of cells at every Metal2 offset
+# pin_access.sh : pin access of cells at every track offset
 # ============================================================================
 # usage: flow/pins/pin_access.sh [-c CELL]... OUTDIR LEF...
 #
@@ -131,8 +131,9 @@ for cell in "${order[@]}"; do
         continue
     fi
 
-    # Judge the table: every signal pin of the LEF at 7 distinct offsets in
-    # N and in FS, each row whole, and at least one access point in each.
+    # Judge the table: every signal pin of the LEF at 7 x offsets and 8 y
+    # offsets in N and in FS, each row whole, and at least one access point
+    # in each.
     awk -v cell="$cell" -v pins="$pins" -v seconds="$seconds" -v table="$table" '
         function garbled(why) {
             printf "%s: %s line %d unparsed (%s): %s\n", cell, table, FNR, why, $0
@@ -143,25 +144,42 @@ for cell in "${order[@]}"; do
             pin_count = split(pins, pin_list, "\n")
             for (i = 1; i <= pin_count; i++) wanted[pin_list[i]] = 1
             number = "^-?[0-9]+[.][0-9]+$"
+            offset = "^0[.][0-9][0-9]$"
+            x_offsets = 7
+            y_offsets = 8
+            placed = 2 * x_offsets * y_offsets
         }
         FNR == 1 { if ($0 !~ ("^# pin_access of " cell " from ")) garbled("title"); next }
-        FNR == 2 { if ($0 !~ /^pin +orient +offset_um +access_points +x_um +y_um *$/) garbled("header"); next }
+        FNR == 2 { if ($0 !~ /^pin +orient +x_offset_um +y_offset_um +access_points +x_um +y_um *$/) garbled("header"); next }
         $0 == "# end" { ended = 1; next }
         {
             if (ended) garbled("after the end line")
-            if (NF != 6) garbled("not six fields")
+            if (NF != 7) garbled("not seven fields")
             if (!($1 in wanted)) garbled("pin " $1 " is not a signal pin of the LEF")
             if ($2 != "N" && $2 != "FS") garbled("orientation " $2)
-            if ($3 !~ /^0[.][0-9][0-9]$/) garbled("offset " $3)
-            if ($4 !~ /^[0-9]+$/) garbled("access points " $4)
-            if ($4 > 0 && ($5 !~ number || $6 !~ number)) garbled("point " $5 " " $6)
-            if ($4 == 0 && ($5 != "-" || $6 != "-")) garbled("point without access")
-            key = $1 SUBSEP $2 SUBSEP $3
+            if ($3 !~ offset) garbled("x offset " $3)
+            if ($4 !~ offset) garbled("y offset " $4)
+            if ($5 !~ /^[0-9]+$/) garbled("access points " $5)
+            if ($5 > 0 && ($6 !~ number || $7 !~ number)) garbled("point " $6 " " $7)
+            if ($5 == 0 && ($6 != "-" || $7 != "-")) garbled("point without access")
+            key = $1 SUBSEP $2 SUBSEP $3 SUBSEP $4
             if (key in seen) garbled("repeated row")
             seen[key] = 1
-            placements[$1 SUBSEP $2]++
-            if ($4 == 0) {
-                printf "%s %s %s %s um: no access point\n", cell, $1, $2, $3
+
+            group = $1 SUBSEP $2
+            rows[group]++
+            if (!((group, "x", $3) in seen_offset)) { seen_offset[group, "x", $3] = 1; x_count[group]++ }
+            if (!((group, "y", $4) in seen_offset)) { seen_offset[group, "y", $4] = 1; y_count[group]++ }
+
+            # misses gathered by row, in the order of the table
+            if ($5 == 0) {
+                row = $1 SUBSEP $2 SUBSEP $4
+                if (row in missed_x)
+                    missed_x[row] = missed_x[row] ", " $3
+                else {
+                    miss_order[++miss_rows] = row
+                    missed_x[row] = $3
+                }
                 misses[$1]++
             }
         }
@@ -171,20 +189,30 @@ for cell in "${order[@]}"; do
             for (i = 1; i <= pin_count; i++)
                 for (o = 1; o <= 2; o++) {
                     orient = o == 1 ? "N" : "FS"
-                    if (placements[pin_list[i] SUBSEP orient] != 7) {
-                        printf "%s: %s has %d rows of pin %s in %s, not 7\n", cell, table, placements[pin_list[i] SUBSEP orient], pin_list[i], orient
+                    group = pin_list[i] SUBSEP orient
+                    if (rows[group] != x_offsets * y_offsets) {
+                        printf "%s: %s has %d rows of pin %s in %s, not %d\n", cell, table, rows[group], pin_list[i], orient, x_offsets * y_offsets
+                        exit 1
+                    }
+                    if (x_count[group] != x_offsets || y_count[group] != y_offsets) {
+                        printf "%s: %s has pin %s in %s at %d x and %d y offsets, not %d and %d\n", cell, table, pin_list[i], orient, x_count[group], y_count[group], x_offsets, y_offsets
                         exit 1
                     }
                 }
+
+            for (i = 1; i <= miss_rows; i++) {
+                split(miss_order[i], part, SUBSEP)
+                printf "%s %s %s y %s um: no access point at x %s um\n", cell, part[1], part[2], part[3], missed_x[miss_order[i]]
+            }
             missed = 0
             for (i = 1; i <= pin_count; i++)
                 if (misses[pin_list[i]] > 0)
-                    listed = listed sprintf("%s%s at %d of 14", missed++ ? ", " : "", pin_list[i], misses[pin_list[i]])
+                    listed = listed sprintf("%s%s at %d of %d", missed++ ? ", " : "", pin_list[i], misses[pin_list[i]], placed)
             noun = pin_count == 1 ? "pin" : "pins"
             if (missed)
                 printf "%s: %d %s, %d without an access point (%s), %d s\n", cell, pin_count, noun, missed, listed, seconds
             else
-                printf "%s: %d %s, each reached at 7 offsets in N and FS, %d s\n", cell, pin_count, noun, seconds
+                printf "%s: %d %s, each reached at %d x and %d y offsets in N and FS (%d placements), %d s\n", cell, pin_count, noun, x_offsets, y_offsets, placed, seconds
             exit missed > 0
         }' "$table" || failed_cells=$((failed_cells + 1))
     checked_pins=$((checked_pins + $(wc -l <<< "$pins")))
@@ -195,5 +223,5 @@ if [[ $failed_cells -gt 0 ]]; then
     echo "pin_access: FAIL"
     exit 1
 fi
-echo "pin_access: $checked_pins pins of ${#order[@]} cells, every pin reached at 7 offsets in N and FS"
+echo "pin_access: $checked_pins pins of ${#order[@]} cells, every pin reached at 7 x and 8 y offsets in N and FS (112 placements)"
 echo "pin_access: pass"

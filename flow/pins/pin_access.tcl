@@ -1,5 +1,5 @@
 # ============================================================================
-# pin_access.tcl : one cell's pin access at every Metal2 offset
+# pin_access.tcl : one cell's pin access at every track offset
 # ============================================================================
 # Run by pin_access.sh, which sets PINS_LEF, PINS_CELL and PINS_TABLE and
 # judges the table.
@@ -7,6 +7,13 @@
 proc fail {message} {
     puts stderr "pin_access.tcl: $message"
     exit 2
+}
+
+proc gcd {a b} {
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
 }
 
 foreach name {FLOW_HOME PINS_LEF PINS_CELL PINS_TABLE} {
@@ -20,12 +27,16 @@ set cell_name  $::env(PINS_CELL)
 set table_path $::env(PINS_TABLE)
 
 # The platform's routing layers, and its Metal2 track pitch of 0.42 um
-# against 0.48 um sites, which gives 7 offsets.
+# against 0.48 um sites, which gives 7 x offsets. Its Metal1 tracks are
+# 0.48 um apart in y against 3.78 um rows, which gives 8 y offsets.
 set routing_layers Metal2-Metal5
 set access_layer   Metal2
+set pin_layer      Metal1
 set track_pitch_um 0.42
-set offsets        7
-set orients        {R0 N MX FS}
+set x_offsets      7
+set y_offsets      8
+set orients        {0 {R0 N} 1 {MX FS}}
+set placed_count   [expr {2 * $x_offsets * $y_offsets}]
 
 # ----------------------------------------------------------------------------
 # Libraries
@@ -90,38 +101,41 @@ if {[llength $signal_pins] == 0} {
 # pitch of 1 mod 7 that leaves at least 8 free sites between neighbours.
 set cell_sites  [expr {[$master getWidth] / $site_width}]
 set pitch       [expr {7 * (($cell_sites + 8 + 6) / 7) + 1}]
-set row_sites   [expr {$offsets * $pitch}]
+set row_sites   [expr {$x_offsets * $pitch}]
 
+# Rows 0 to 7 are N and rows 8 to 15 FS. Row r lies at y = r x 3.78 um and
+# meets the Metal1 tracks at (r x 3.78) mod 0.48 um, so each orientation
+# takes every y offset once.
+set row_count [expr {2 * $y_offsets}]
 set chip  [odb::dbChip_create $db [$db getTech]]
 set block [odb::dbBlock_create $chip pins]
-$block setDieArea [odb::new_Rect 0 0 [expr {$row_sites * $site_width}] [expr {2 * $site_height}]]
-odb::dbRow_create $block row_n  $site 0 0            R0 HORIZONTAL $row_sites $site_width
-odb::dbRow_create $block row_fs $site 0 $site_height MX HORIZONTAL $row_sites $site_width
+$block setDieArea [odb::new_Rect 0 0 [expr {$row_sites * $site_width}] [expr {$row_count * $site_height}]]
 
 # Pin access skips a pin on no net, so each signal pin gets its own.
 set placements {}
-set row 0
-foreach {orient def_orient} $orients {
-    for {set k 0} {$k < $offsets} {incr k} {
+for {set row 0} {$row < $row_count} {incr row} {
+    lassign [dict get $orients [expr {$row / $y_offsets}]] orient def_orient
+    set y [expr {$row * $site_height}]
+    odb::dbRow_create $block row_$row $site 0 $y $orient HORIZONTAL $row_sites $site_width
+    for {set k 0} {$k < $x_offsets} {incr k} {
         set x [expr {$k * $pitch * $site_width}]
-        set inst [odb::dbInst_create $block $master "p_${def_orient}_$k"]
+        set name "p_${def_orient}_${row}_$k"
+        set inst [odb::dbInst_create $block $master $name]
         $inst setOrient $orient
-        $inst setLocation $x [expr {$row * $site_height}]
+        $inst setLocation $x $y
         $inst setPlacementStatus PLACED
         foreach pin $signal_pins {
-            set net [odb::dbNet_create $block "n_${def_orient}_${k}_$pin"]
+            set net [odb::dbNet_create $block "n_${row}_${k}_$pin"]
             [$inst findITerm $pin] connect $net
         }
-        lappend placements $inst $def_orient $x
+        lappend placements $inst $def_orient $x $y
     }
-    incr row
 }
 
 source $platform/make_tracks.tcl
-set_routing_layers -signal $routing_layers
 
-# Offsets from the tracks that make_tracks laid, which must be evenly spaced
-# at the pitch assumed above and give 7 distinct offsets.
+# x offsets from the Metal2 tracks that make_tracks laid, which must be
+# evenly spaced at the pitch assumed above and give 7 distinct offsets.
 set grid [$block findTrackGrid [[$db getTech] findLayer $access_layer]]
 if {$grid eq "NULL" || $grid eq ""} {
     fail "make_tracks laid no $access_layer tracks"
@@ -136,17 +150,60 @@ for {set i 1} {$i < [llength $track_x]} {incr i} {
 if {[lindex $track_x end] + $track_pitch < $row_sites * $site_width} {
     fail "$access_layer tracks end before the die"
 }
+
+# y offsets from the Metal1 tracks. The pitch is measured rather than
+# assumed, so a change of pitch shows up as too few distinct offsets or as
+# offsets that the rows leave out.
+set grid [$block findTrackGrid [[$db getTech] findLayer $pin_layer]]
+if {$grid eq "NULL" || $grid eq ""} {
+    fail "make_tracks laid no $pin_layer tracks"
+}
+set track_y [$grid getGridY]
+if {[llength $track_y] < 2} {
+    fail "make_tracks laid fewer than two $pin_layer tracks in y"
+}
+set row_pitch [expr {[lindex $track_y 1] - [lindex $track_y 0]}]
+for {set i 1} {$i < [llength $track_y]} {incr i} {
+    if {[lindex $track_y $i] - [lindex $track_y [expr {$i - 1}]] != $row_pitch} {
+        fail "$pin_layer tracks are not evenly spaced in y"
+    }
+}
+if {[lindex $track_y end] + $row_pitch < $row_count * $site_height} {
+    fail "$pin_layer tracks end before the die"
+}
+
 set placed {}
-set seen {}
-foreach {inst def_orient x} $placements {
-    set offset [expr {($x - [lindex $track_x 0]) % $track_pitch}]
-    lappend placed $inst $def_orient $offset
-    lappend seen $def_orient/$offset
+set seen_x {}
+set seen_y [dict create N {} FS {}]
+foreach {inst def_orient x y} $placements {
+    set x_offset [expr {($x - [lindex $track_x 0]) % $track_pitch}]
+    set y_offset [expr {($y - [lindex $track_y 0]) % $row_pitch}]
+    lappend placed [list $inst $def_orient $x_offset $y_offset]
+    lappend seen_x $def_orient/$x_offset
+    dict lappend seen_y $def_orient $y_offset
 }
-if {[llength [lsort -unique $seen]] != 2 * $offsets} {
-    fail "the placements do not meet the tracks at $offsets distinct offsets"
+if {[llength [lsort -unique $seen_x]] != 2 * $x_offsets} {
+    fail "the placements do not meet the $access_layer tracks at $x_offsets distinct offsets"
 }
-set placements $placed
+foreach def_orient {N FS} {
+    set distinct [llength [lsort -unique [dict get $seen_y $def_orient]]]
+    if {$distinct != $y_offsets} {
+        fail "the $def_orient rows meet the $pin_layer tracks at $distinct distinct y offsets, not $y_offsets"
+    }
+}
+
+# Against tracks a pitch p apart, rows of height h take p / gcd(p, h)
+# y offsets in all.
+set row_positions [expr {$row_pitch / [gcd $row_pitch $site_height]}]
+if {$row_positions != $y_offsets} {
+    fail [format "%s tracks %.3f um apart give rows %d y offsets, not %d" \
+        $pin_layer [expr {double($row_pitch) / $dbu}] $row_positions $y_offsets]
+}
+
+# table order: N before FS, then by y and x offset
+set placements [lsort -index 1 -decreasing [lsort -integer -index 3 [lsort -integer -index 2 $placed]]]
+
+set_routing_layers -signal $routing_layers
 
 # ----------------------------------------------------------------------------
 # Pin access
@@ -156,7 +213,7 @@ set placements $placed
 # (DRT-0073) and keeps none of the points it found. Each such pin is taken
 # off its net and the run repeated, until a run completes.
 set failed [dict create]
-set connected [expr {[llength $signal_pins] * 2 * $offsets}]
+set connected [expr {[llength $signal_pins] * $placed_count}]
 set rounds_allowed [expr {[llength $signal_pins] + 1}]
 set complete 0
 
@@ -166,8 +223,8 @@ for {set round 1} {$round <= $rounds_allowed && !$complete} {incr round} {
     set output [utl::teeStringEnd]
 
     if {![regexp {Number of unique instances = (\d+)\.} $output -> unique] ||
-        $unique != 2 * $offsets} {
-        fail "pin_access run $round did not analyse [expr {2 * $offsets}] distinct placements"
+        $unique != $placed_count} {
+        fail "pin_access run $round did not analyse $placed_count distinct placements"
     }
 
     if {$status == 0} {
@@ -216,9 +273,11 @@ if {!$complete} {
 # The preferred point is given from the placed cell's lower left corner, so an
 # FS point is flipped back into the cell's own frame.
 set table [open $table_path w]
+set columns "%-8s %-6s %-11s %-11s %-13s %-7s %-7s"
 puts $table "# pin_access of $cell_name from $cell_lef"
-puts $table [format "%-8s %-6s %-9s %-13s %-7s %-7s" pin orient offset_um access_points x_um y_um]
-foreach {inst def_orient offset} $placements {
+puts $table [format $columns pin orient x_offset_um y_offset_um access_points x_um y_um]
+foreach placement $placements {
+    lassign $placement inst def_orient x_offset y_offset
     foreach pin $signal_pins {
         set iterm [$inst findITerm $pin]
         set points 0
@@ -236,8 +295,9 @@ foreach {inst def_orient offset} $placements {
                 set y [format %.3f [expr {double($point_y) / $dbu}]]
             }
         }
-        puts $table [format "%-8s %-6s %-9s %-13s %-7s %-7s" \
-            $pin $def_orient [format %.2f [expr {double($offset) / $dbu}]] $points $x $y]
+        puts $table [format $columns $pin $def_orient \
+            [format %.2f [expr {double($x_offset) / $dbu}]] \
+            [format %.2f [expr {double($y_offset) / $dbu}]] $points $x $y]
     }
 }
 puts $table "# end"

@@ -160,7 +160,7 @@ MACRO pins_blocked_first
 END pins_blocked_first
 
 # As pins_channel_wide in pins_good.lef with its left wall 5 nm further in,
-# which leaves A without an access point at the offset 0.18 um.
+# which leaves A without an access point at the x offset 0.18 um in every row.
 MACRO pins_channel_narrow
     CLASS CORE ;
     FOREIGN pins_channel_narrow 0 0 ;
@@ -200,6 +200,50 @@ MACRO pins_channel_narrow
             RECT 1.36 0.60 1.92 3.10 ;
     END
 END pins_channel_narrow
+
+# As pins_window_wide in pins_good.lef with its lower bar 5 nm higher, which
+# leaves the Via1 span without the track phase of y = 1.50 um. A then has no
+# access point in N rows at y offsets 0.18 and 0.42 um and in FS rows at
+# 0.12 and 0.36 um, though an N row at 0 and an FS row at 3.78 um reach it.
+MACRO pins_window_narrow
+    CLASS CORE ;
+    FOREIGN pins_window_narrow 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.92 BY 3.78 ;
+    SYMMETRY X Y ;
+    SITE CoreSite ;
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.72 1.10 1.20 1.90 ;
+        END
+    END A
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 3.56 1.92 4 ;
+        END
+    END VDD
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.22 1.92 0.22 ;
+        END
+    END VSS
+    OBS
+        LAYER Metal2 ;
+            RECT 0.00 0.60 1.92 1.195 ;
+            RECT 0.00 2.01 1.92 3.10 ;
+    END
+END pins_window_narrow
 
 # Only the rails, so there is nothing for pin access to judge.
 MACRO pins_rails_only
