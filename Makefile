@@ -152,8 +152,9 @@ test-blocks: block-central
 	bash tests/test_blocks.sh
 	bash flow/liberty_reads.sh build/block_central/logs/ihp-sg13g2/block_central/base
 
-# Pin access of every drawn cell at the 7 x offsets of the Metal2 tracks, in
-# N and FS: the check's tests, then the check.
+# Pin access of every drawn cell at the 7 x offsets of the Metal2 tracks and
+# the 8 y offsets of the Metal1 tracks, in N and FS: the check's tests, then
+# the check.
 .PHONY: test-pins
 test-pins: draw
 	bash flow/pins/pin_access_test.sh

@@ -260,10 +260,14 @@ and are entered when those tables change.
      - The rule is what OpenROAD's pin_access measures at the 7 x offsets of
        the platform's Metal2 tracks in N and FS (the plan, sections 4.3 and
        6).
-     - make test-pins.
-     - Closed for the three cells. Every pin has an access point at the 7
-       offsets in N and FS. The fix's statement that row offsets do not
-       matter did not hold: a draft of be_detff_tg_1's Q was reached in some
-       rows and not in others, because the row's y position against the
-       platform's Metal1 tracks decides where a via may land.
+     - make test-pins, at the 7 x offsets and at the 8 y offsets that a row
+       of 3.78 um meets on the platform's Metal1 tracks of 0.48 um, in N and
+       FS (112 placements a cell).
+     - Closed for the three cells, which reach every pin at all 112
+       placements. The fix's statement that row offsets do not matter did
+       not hold: a draft of be_detff_tg_1's Q was reached in rows 0, 3, 4
+       and 7 and not in rows 1, 2, 5 and 6, because the row's y position
+       against the Metal1 tracks decides where a via may land, so the check
+       places every cell at each y offset too. The fixture pins_window_narrow
+       passes in the two rows of the first check and fails in four others.
 

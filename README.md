@@ -53,4 +53,4 @@ The library is used beside sg13g2_stdcell in the ihp-sg13g2 platform of OpenROAD
 
 The fast corner's Liberty is not built yet, so a flow that sets ADDITIONAL_FAST_LIBS or CORNERS with a fast corner cannot use bedge. The DET flops are dont_use, so they enter a design only by instantiation in its Verilog, for example `be_detff_tg_1 r0 (.CLK(clk), .D(d), .Q(q));`, and an SDC that times them clocks both edges. bedge.v holds the cells' functional models with their timing, for simulating a netlist that contains them, and the LVS of a routed block needs views/bedge.cdl beside the kit's CDL, which holds only the kit's cells.
 
-Every bedge pin is Metal1 and is reached from the stock platform's Metal2 tracks, which lie every 0.42 um against sites of 0.48 um, at each of the seven offsets in both row orientations (`make test-pins`). The central block lays its own tracks, at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/block_central/make_tracks.tcl), as the kit's notes of `signoff help closing` advise.
+Every bedge pin is Metal1 and is reached from the stock platform's tracks at every position a row can give it: the Metal2 tracks lie every 0.42 um against sites of 0.48 um and the Metal1 tracks every 0.48 um against rows of 3.78 um, so a cell meets them at 7 x and 8 y offsets, in both row orientations (`make test-pins`). The central block lays its own tracks, at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/block_central/make_tracks.tcl), as the kit's notes of `signoff help closing` advise.
