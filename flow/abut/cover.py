@@ -90,15 +90,19 @@ def read_site_height(path):
     raise CoverError(f"{path}: no SIZE of SITE {SITE}")
 
 
-def read_spacings(path):
-    """Each layer's spacing in um, from the project's rule table."""
+def read_toml(path, what):
     if not os.path.isfile(path):
-        raise CoverError(f"{path}: rule table not found")
+        raise CoverError(f"{path}: {what} not found")
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise CoverError(f"{path}: not readable TOML: {error}")
+
+
+def read_spacings(path):
+    """Each layer's spacing in um, from the project's rule table."""
+    table = read_toml(path, "rule table")
     spacings = {}
     for layer, key in SPACING.items():
         value = table.get(key, {}).get("value")
@@ -359,13 +363,7 @@ def minima_table(least, dbu, band):
 # ----------------------------------------------------------------------------
 
 def check_config(path, first):
-    if not os.path.isfile(path):
-        raise CoverError(f"{path}: configuration not found")
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise CoverError(f"{path}: not readable TOML: {error}")
+    config = read_toml(path, "configuration")
     named = config.get("library", {}).get("abuts")
     if named is None:
         raise CoverError(f"{path}: names no library.abuts; the cover's first cells are {first}")
