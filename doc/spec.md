@@ -13,9 +13,9 @@ The cells and their functions are given in the following table, in the order in 
 | Cell | Function | Group | Width goal (sites) | Status |
 |---|---|---|---|---|
 | be_detff_1 | Q takes D at both CLK edges, pulsed feedback flop | central | 22 | not built |
-| be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | built, 30 sites |
+| be_detff_tg_1 | Q takes D at both CLK edges, static latch-mux | central | 26 | built, 32 sites |
 | be_fa_1 | S = A^B^CI, CO = maj(A,B,CI) | central | 16 | built, 18 sites |
-| be_xor3_1 | X = A^B^C | central | 14 | built, 19 sites |
+| be_xor3_1 | X = A^B^C | central | 14 | built, 21 sites |
 | be_xnor3_1 | Y = !(A^B^C) | second | 14 | not built |
 | be_fa_2 | as be_fa_1, twice the output drive | second | 18 | not built |
 | be_ha_1 | S = A^B, CO = A&B | second | 10 | not built |
