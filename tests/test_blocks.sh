@@ -7,10 +7,18 @@ set -u -o pipefail
 
 repo_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 runner="$repo_dir/flow/liberty_reads.sh"
-good="$repo_dir/tests/cases/blocks/good"
+cases="$repo_dir/tests/cases/blocks/good"
 outdir="$repo_dir/build/test/test_blocks"
 scratch=$(mktemp -d) || exit 2
 trap 'rm -rf "$scratch"' EXIT
+
+# The cases are kept as text files, since logs are never committed; each
+# becomes the step log of its name in a scratch log folder.
+good="$scratch/good"
+mkdir -p "$good"
+for case in "$cases"/*.txt; do
+    cp "$case" "$good/$(basename "$case" .txt).log"
+done
 
 # shellcheck source=tests/check.sh
 source "$repo_dir/tests/check.sh"
@@ -99,5 +107,5 @@ check sta_warning      fail "[WARNING STA-1140] build/views/bedge_typ_1p20V_25C.
 check garbled          fail "5_2_route.log: 0 reads of bedge_slow_1p08V_125C.lib"         bash "$runner" "$garbled"
 check empty_log        fail "6_report.log: 0 reads"                                       bash "$runner" "$empty_log"
 
-printf '%d passed, %d wrong\n' "$passed" "$failed"
+printf '%d passed, %d failed\n' "$passed" "$failed"
 [[ $failed -eq 0 ]]
