@@ -2,22 +2,28 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit 18def04, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit d9d3662, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run. The run ended with exit 0, and signoff central ended in SIGNOFF PASS.
 
-The stages and their times are given in the following table, as `make check` printed them.
+The stages and their times are given in the following table, as `make check` printed them. The budget column is that of the plan, section 10, whose budgets are set for nine cells and two blocks.
 
 | Stage | Seconds | Budget (min) | Contents |
 |---|---|---|---|
-| cargo-test | 288.7 | 6 | fetch and compile the workspace in release, run every Rust test, one of which characterises parts of be_detff_tg_1 |
-| views | 564.5 | 1 and 20 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
-| bench | 331.1 | 6 | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their 210 cases |
-| signoff-central | 381.1 | 4 and 6 | `signoff run signoff/central.toml`, with its specification rows and both Liberty faults |
-| test-constraints | 414.3 | 6 | the flop's setup, hold and pulse widths swept against its Liberty, and the 45 cases of that check |
-| study-cells | 9.7 | 6 | the comparison of be_fa_1 with the kit's composite and its 14 cases |
-| test-plan | 0.4 | 6 | every planned item built or listed |
-| total | 1989.8 | 56 | |
+| cargo-test | 189.8 | 5 | fetch and compile the workspace in release, run every Rust test, one of which characterises parts of be_detff_tg_1 |
+| views | 409.9 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
+| block-central | 77.3 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
+| bench | 291.4 | 5 | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
+| signoff-central | 337.4 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
+| test-pins | 343.0 | 5, with the next four | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
+| test-blocks | 4.1 | | the Liberty read check's 16 cases, then the block's 17 logs |
+| abut-cover | 8.2 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
+| test-constraints | 314.1 | 1 | the flop's setup, hold and pulse widths swept against its Liberty, and the cases of that check |
+| study-cells | 8.0 | 5, with the three above | the comparison of be_fa_1 with the kit's composite and its 14 cases |
+| test-plan | 0.3 | | every planned item built or listed |
+| total | 1983.5 | 58 | |
 
-The budget column is that of the plan, section 10; the signoff stage has 4 minutes and its faults share the 6 of the full library's stage. The constraint sweep steps 1 ps across 240 ps for each of six values and takes most of its stage. Stages that do not exist yet (the blocks, the abutment test against every kit cell and the other studies) take no time.
+The characterisation inside the views stage printed 72 jobs and 434.8 s of CPU at the typical corner and 71 jobs and 368.8 s at the slow corner, of which be_detff_tg_1 took 301.9 s and 228.9 s. Pin access takes most of the own checks, because each cell is placed 112 times. The constraint sweep steps 1 ps across 240 ps for each of six values and takes most of its stage. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
+
+The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
 
 ## 2 Characterisation
 
@@ -69,3 +75,5 @@ The projection is given in the following table, in CPU seconds per corner.
 | both corners on 2 cores (min) | | | 34.4 | 20.3 |
 
 At 7 x 7 the library would take 34 minutes against the budget of 20, so the grid became 5 x 5 on a subset of the kit's index values, as the plan's section 4.5 requires (the specification, section 6). At 5 x 5 the projection is 20.3 minutes, still just over the budget. The tables of every crossing state then raised the CPU time of be_xor3_1 by a factor of 1.52 over both corners. Scaled by that factor for the seven combinational cells, the projection becomes 28.9 minutes. be_fa_1 then measured 109 s a corner against the 137 s so projected, so the other full adder is scaled by the same ratio of 0.80. With the two measured cells in place of their projections, the nine cells come to 1676 s a corner, or 27.9 minutes at both corners on 2 cores. be_detff_tg_1 then measured 429 s a corner against the 106 s projected, and be_detff_1 is now projected at the same 429 s. With the three measured cells, the nine cells come to 2306 s a corner, or 38.4 minutes at both corners on 2 cores, nearly twice the budget, and the pending list holds the miss. The constraint searches of the two flops and the screening of the compressor are two thirds of it. The compressor is more than half of it, because each of its five inputs reaches S in 16 side states, and every state is screened.
+
+The CI run of commit d9d3662 (section 1) characterised the redrawn cells inside its views stage on 2 workers, and `bedge char` printed, as the mean of the two corners, 46.8 s for be_xor3_1, 89.6 s for be_fa_1 and 265.4 s for be_detff_tg_1. With these in place of the three earlier measurements, and be_detff_1 projected at be_detff_tg_1's new figure, the nine cells come to 1942 s a corner, or 32.4 minutes at both corners on 2 cores, against the 18 minutes that the plan's section 10 now gives the views stage, and the pending list holds the miss. The three cells were timed here within a whole CI run and not alone, so part of the drop from the earlier figures may come from a different load on the machine.
