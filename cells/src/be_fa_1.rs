@@ -93,10 +93,10 @@ pub fn cell() -> CellSource {
     // ---- COn and Sn cross the input lanes on Metal2, so that each input is one piece of Metal1;
     // Sn meets its lane beyond the pads of COn and A that flank its strip
     c.m1("COn", At::Right(1), CROSS_LOW, LD);
-    c.m2v("COn", At::Right(1), 0, &[LD, P_VIA]);
+    c.m2v("COn", At::Right(1), &[LD, P_VIA]);
     c.m1("COn", At::Right(1), P_VIA, CROSS_HIGH);
     c.m1("Sn", At::Right(9), CROSS_LOW, N_STRIP_HIGH);
-    c.m2v("Sn", At::Right(9), 0, &[N1, P_VIA]);
+    c.m2v("Sn", At::Right(9), &[N1, P_VIA]);
     c.m2_to("Sn", LD, &[At::Gate(11)], &[At::Right(9)]);
     c.m1("Sn", At::Right(9), P_VIA, CROSS_HIGH);
 

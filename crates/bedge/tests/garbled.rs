@@ -10,6 +10,8 @@ mod garbled_net;
 mod garbled_wire;
 #[path = "../../../tests/cases/good_inverter.rs"]
 mod good_inverter;
+#[path = "../../../tests/cases/metal2_buffer.rs"]
+mod metal2_buffer;
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -119,3 +121,19 @@ fn duplicate_device_is_refused() {
     let message = refused(&garbled_device::cell());
     assert!(message.contains("MN") && message.contains("twice"), "{message}");
 }
+
+#[test]
+fn net_joined_on_metal2_alone_draws() {
+    let source = metal2_buffer::cell();
+    let build = Build::new(&source.name);
+    bedge::draw::draw(&source, kit(), &rules(), &build.path).unwrap_or_else(|e| panic!("{e}"));
+}
+
+#[test]
+fn metal2_short_of_a_via_is_refused() {
+    let message = refused(&metal2_buffer::without_vias(true));
+    assert!(message.contains("at least two vias"), "{message}");
+    let message = refused(&metal2_buffer::without_vias(false));
+    assert!(message.contains("needs a via"), "{message}");
+}
+

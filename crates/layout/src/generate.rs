@@ -459,27 +459,20 @@ impl<'a> Drawing<'a> {
                     let hi = *reached.iter().max().unwrap_or(&0);
                     self.add(Layer::Metal2, Rect::new(lo - reach, y - t.m2_width / 2, hi + reach, y + t.m2_width / 2), Some(&net), &origin);
                     for x in xs {
-                        self.add(Layer::Via1, Rect::new(x - v, y - v, x + v, y + v), Some(&net), &origin);
-                        let side = v + t.via_m1_side;
-                        let cap = v + t.via_m1_endcap;
-                        self.add(Layer::Metal1, Rect::new(x - side, y - cap, x + side, y + cap), Some(&net), &origin);
+                        self.via(x, *y, &net, &origin);
                     }
                 }
-                Wire::M2v { at, dx, vias, .. } => {
+                Wire::M2v { at, vias, .. } => {
                     if vias.len() < 2 {
                         return Err(format!("{origin}: a Metal2 wire needs at least two vias"));
                     }
-                    let x = self.at(*at).map_err(|e| format!("{origin}: {e}"))? + dx;
-                    let v = t.via / 2;
-                    let reach = v + t.via_m2_endcap;
+                    let x = self.at(*at).map_err(|e| format!("{origin}: {e}"))?;
+                    let reach = t.via / 2 + t.via_m2_endcap;
                     let lo = *vias.iter().min().unwrap_or(&0);
                     let hi = *vias.iter().max().unwrap_or(&0);
                     self.add(Layer::Metal2, Rect::new(x - t.m2_width / 2, lo - reach, x + t.m2_width / 2, hi + reach), Some(&net), &origin);
                     for &y in vias {
-                        self.add(Layer::Via1, Rect::new(x - v, y - v, x + v, y + v), Some(&net), &origin);
-                        let side = v + t.via_m1_side;
-                        let cap = v + t.via_m1_endcap;
-                        self.add(Layer::Metal1, Rect::new(x - side, y - cap, x + side, y + cap), Some(&net), &origin);
+                        self.via(x, y, &net, &origin);
                     }
                 }
                 Wire::Poly { y, from, to, .. } => {
@@ -506,6 +499,16 @@ impl<'a> Drawing<'a> {
             }
         }
         Ok(())
+    }
+
+    /// A Via1 cut with its Metal1 landing.
+    fn via(&mut self, x: i64, y: i64, net: &str, origin: &str) {
+        let t = self.template.clone();
+        let v = t.via / 2;
+        let side = v + t.via_m1_side;
+        let cap = v + t.via_m1_endcap;
+        self.add(Layer::Via1, Rect::new(x - v, y - v, x + v, y + v), Some(net), origin);
+        self.add(Layer::Metal1, Rect::new(x - side, y - cap, x + side, y + cap), Some(net), origin);
     }
 
     fn shift(&mut self, dx: i64) {

@@ -95,8 +95,8 @@ pub enum Wire {
     /// Horizontal Metal2 at a height, with a Via1 at each place of vias and
     /// reaching, without one, each place of ends.
     M2 { net: String, y: i64, vias: Vec<At>, ends: Vec<At> },
-    /// Vertical Metal2 at a place pushed sideways by dx nm, with a Via1 at each height.
-    M2v { net: String, at: At, dx: i64, vias: Vec<i64> },
+    /// Vertical Metal2 at a place, with a Via1 at each height.
+    M2v { net: String, at: At, vias: Vec<i64> },
     /// Horizontal GatPoly strap at a height, joining two places on the poly.
     Poly { net: String, y: i64, from: At, to: At },
     /// Gate contact at a height on the poly of a place, its pad pushed sideways by dx nm.
@@ -224,9 +224,9 @@ impl CellSource {
         self.wire(Wire::M2 { net: net.to_string(), y, vias: vias.to_vec(), ends: ends.to_vec() })
     }
 
-    /// Metal2 that crosses the Metal1 lanes at a place, pushed sideways by dx nm.
-    pub fn m2v(&mut self, net: &str, at: At, dx: i64, vias: &[i64]) -> &mut Self {
-        self.wire(Wire::M2v { net: net.to_string(), at, dx, vias: vias.to_vec() })
+    /// Metal2 that crosses the Metal1 lanes at a place.
+    pub fn m2v(&mut self, net: &str, at: At, vias: &[i64]) -> &mut Self {
+        self.wire(Wire::M2v { net: net.to_string(), at, vias: vias.to_vec() })
     }
 
     pub fn poly(&mut self, net: &str, y: i64, from: At, to: At) -> &mut Self {
