@@ -193,13 +193,7 @@ fn liberty(build: &Build, corner: &str) -> Result<(), String> {
 
 #[test]
 fn every_view_from_drawn_cells_and_measurements() {
-    let build = Build::new("all");
-    build.draw();
-    build.measure(TYPICAL, 1.2, 25.0);
-    build.measure(SLOW, 1.08, 125.0);
-    liberty(&build, TYPICAL).unwrap();
-    liberty(&build, SLOW).unwrap();
-    bedge::verilog::run(&strings(&["--all", "--build", &build.arg()])).unwrap();
+    let build = complete("all");
     bedge::merge::run(&strings(&["--build", &build.arg()])).unwrap();
 
     for (file, first_line) in [

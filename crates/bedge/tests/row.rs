@@ -13,22 +13,28 @@ fn kit_and_rules() -> (Kit, Rules) {
     (kit, rules)
 }
 
+/// Every library cell as the generator draws it; a cell that does not draw
+/// is a fault of its own.
+fn drawn_cells(kit: &Kit, rules: &Rules, faults: &mut Vec<String>) -> Vec<layout::CellLayout> {
+    let library = cells::all();
+    assert!(!library.is_empty(), "the library holds no cells");
+    let mut drawn = Vec::new();
+    for source in &library {
+        match layout::generate(source, kit, rules) {
+            Ok(layout) => drawn.push(layout),
+            Err(e) => faults.push(format!("{e}")),
+        }
+    }
+    drawn
+}
+
 #[test]
 fn every_cell_keeps_the_row() {
     let (kit, rules) = kit_and_rules();
-
-    let library = cells::all();
-    assert!(!library.is_empty(), "the library holds no cells");
-
     let mut faults = Vec::new();
-    for source in &library {
-        match layout::generate(source, &kit, &rules) {
-            Ok(drawn) => {
-                if let Err(found) = layout::invariants::check(&drawn, &kit) {
-                    faults.extend(found);
-                }
-            }
-            Err(e) => faults.push(format!("{e}")),
+    for drawn in drawn_cells(&kit, &rules, &mut faults) {
+        if let Err(found) = layout::invariants::check(&drawn, &kit) {
+            faults.extend(found);
         }
     }
     assert!(faults.is_empty(), "row invariants broken:\n{}", faults.join("\n"));
@@ -38,19 +44,10 @@ fn every_cell_keeps_the_row() {
 fn every_cell_keeps_off_the_sides() {
     let (kit, rules) = kit_and_rules();
     let sides = KitSides::read(&kit).unwrap_or_else(|e| panic!("{e}"));
-
-    let library = cells::all();
-    assert!(!library.is_empty(), "the library holds no cells");
-
     let mut faults = Vec::new();
-    for source in &library {
-        match layout::generate(source, &kit, &rules) {
-            Ok(drawn) => {
-                if let Err(found) = layout::invariants::edge_keep_out(&drawn, &kit, &rules, &sides) {
-                    faults.extend(found);
-                }
-            }
-            Err(e) => faults.push(format!("{e}")),
+    for drawn in drawn_cells(&kit, &rules, &mut faults) {
+        if let Err(found) = layout::invariants::edge_keep_out(&drawn, &kit, &rules, &sides) {
+            faults.extend(found);
         }
     }
     assert!(faults.is_empty(), "edge keep-out broken:\n{}", faults.join("\n"));
