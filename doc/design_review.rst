@@ -238,8 +238,12 @@ and are entered when those tables change.
      - Partly closed. The cover of all 84 kit row cells takes 29 cells, and
        its first nine attain 229 of the 272 side minima (signoff/abuts.md).
        signoff's abutment with those nine passed on 129 junctions in 44.8 s
-       on two cores. The three cells keep the edge keep-out, with 10 nm to
-       spare at the least. The release run is not built and is listed, with
+       on two cores, in a run of `signoff run --only abutment` on the cells
+       of commit 9a66f1c, and passes in every central sign-off since. The
+       three cells keep the edge keep-out in cargo test. On the drawing of
+       commit 9a66f1c, before the pins were redrawn, the least margin to
+       spare was 10 nm (be_detff_tg_1's Activ); it was not measured again on
+       the redrawn cells. The release run is not built and is listed, with
        the 43 minima that CI does not reach.
    * - RV4
      - Putting a pin's Metal2 join into its PIN makes a Metal2 pin, which

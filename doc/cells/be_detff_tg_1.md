@@ -43,7 +43,7 @@ The cell is 32 sites wide (15.36 um), against the plan's goal of 26 sites. The w
 
 The columns run, from left to right, the two data inverters, the two clock stages, latch 1, the output selection, latch 2, two empty columns and the output inverter. The 17 gate columns sit on the contacted pitch of 0.51 um, and the two fingers of each clock stage share their supply contact. Each pair of transmission gates passes its two data nets on opposite sides in the PMOS and NMOS rows, so no pair shares diffusion with its neighbours. The feedback and data nets run on Metal2 tracks over the rows, and the clocks on two lanes of the channel.
 
-The pins are drawn for the router, which reaches a pin from a Metal2 track. D and CLK are each one tall pad on the poly that joins the gates of their two devices, and the Metal2 tracks that pass over each pad leave a free span of at least 1.2 um around it. DN2 crosses the cell on a Metal2 track over the NMOS row and rises to the PMOS row in the first empty column, so that no Metal2 crosses Q's inverter, which stands alone beyond it with Y arriving on its own Metal2 lane. Every pin has an access point at each of the seven x offsets of the Metal2 tracks and the eight y offsets of the Metal1 tracks, in both row orientations (make test-pins).
+The pins are drawn for the router, which reaches a pin from a Metal2 track. D and CLK are each one tall pad on the poly that joins the gates of their two devices, and the Metal2 tracks that pass over each pad leave a free span of at least 1.2 um around it. DN2 crosses the cell on a Metal2 track over the NMOS row and rises to the PMOS row in the first empty column, so that no Metal2 crosses Q's inverter, which stands alone beyond it with Y arriving on its own Metal2 lane. Every pin has an access point at each of the seven x offsets of the Metal2 tracks and the eight y offsets of the Metal1 tracks, in both row orientations (make test-pins in the CI run of commit d9d3662, CI stage times, section 1).
 
 ## 5 Timing beside the kit's flop
 
