@@ -12,6 +12,11 @@ use layout::CellSource;
 pub const LIMITS: &str = "signoff/central.limits.toml";
 
 pub fn run(sources: &[CellSource], corner: &str, jobs: Option<usize>, build: &Path) -> Result<(), String> {
+    // a Liberty from older measurements must not outlive a failed run, where merge would take it
+    for source in sources {
+        crate::liberty::remove(build, corner, &source.name)?;
+    }
+
     let corner = Corner::load(Path::new(LIMITS), corner)?;
     let pdk_root = std::env::var_os("PDK_ROOT").ok_or("PDK_ROOT is not set; it names the folder that holds the kit")?;
     let workers = match jobs {

@@ -23,6 +23,15 @@ pub fn path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join("lib").join(corner).join(format!("{cell}.lib"))
 }
 
+/// Removes a cell's Liberty at a corner; one that is not there is no error.
+pub fn remove(build: &Path, corner: &str, cell: &str) -> Result<(), String> {
+    let path = path(build, corner, cell);
+    match fs::remove_file(&path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(format!("{}: {error}", path.display())),
+        _ => Ok(()),
+    }
+}
+
 pub fn run(args: &[String]) -> Result<(), String> {
     let options = Options::parse(args, OPTIONS, USAGE)?;
     let corner = options.corner.clone().ok_or(format!("liberty needs --corner NAME\n{USAGE}"))?;
@@ -51,9 +60,11 @@ pub fn run(args: &[String]) -> Result<(), String> {
     }
 }
 
-/// Writes one cell's Liberty at the corner; a cell that fails writes nothing.
+/// Writes one cell's Liberty at the corner; a cell that fails writes
+/// nothing and loses the file of an earlier run.
 pub fn save(source: &CellSource, corner: &str, kit: &Kit, rules: &Rules, build: &Path) -> Result<PathBuf, String> {
     let cell = &source.name;
+    remove(build, corner, cell)?;
     let measured = measurements::read(&measurements_path(build, corner, cell))?;
     if measured.meta.corner != corner {
         return Err(format!("{}: measurements of corner {}, not {corner}", measured.origin, measured.meta.corner));

@@ -320,6 +320,33 @@ fn liberty_of_garbled_or_foreign_measurements_writes_nothing() {
 }
 
 #[test]
+fn failed_liberty_or_char_leaves_no_earlier_liberty() {
+    let kit = Kit::from_env(tech::KIT_NAME).unwrap();
+    let rules = Rules::load(&rules_path()).unwrap();
+    let source = cells::all().into_iter().find(|c| c.name == "be_xor3_1").unwrap();
+    let build = Build::new("stale");
+    build.measure(TYPICAL, 1.2, 25.0);
+    let lib = bedge::liberty::path(&build.path, TYPICAL, "be_xor3_1");
+
+    // liberty on garbled measurements
+    bedge::liberty::save(&source, TYPICAL, &kit, &rules, &build.path).unwrap();
+    assert!(lib.exists());
+    let csv = bedge::liberty::measurements_path(&build.path, TYPICAL, "be_xor3_1");
+    fs::write(&csv, "garbled\n").unwrap();
+    assert!(bedge::liberty::save(&source, TYPICAL, &kit, &rules, &build.path).is_err());
+    assert!(!lib.exists(), "{} outlived a failed liberty run", lib.display());
+
+    // char without extracted netlists, which fails before any job
+    fs::write(&lib, "library (stale) { }\n").unwrap();
+    let other = bedge::liberty::path(&build.path, SLOW, "be_xor3_1");
+    fs::create_dir_all(other.parent().unwrap()).unwrap();
+    fs::write(&other, "library (other corner) { }\n").unwrap();
+    assert!(bedge::char::run(&[source], TYPICAL, Some(1), &build.path).is_err());
+    assert!(!lib.exists(), "{} outlived a failed char run", lib.display());
+    assert!(other.exists(), "char at one corner removed the other corner's Liberty");
+}
+
+#[test]
 fn verilog_without_typical_measurements_writes_nothing() {
     let build = Build::new("untimed");
     build.measure(SLOW, 1.08, 125.0);
