@@ -124,12 +124,17 @@ bench-detff-tg: draw
 bench-detff-tg-constraints: draw
 	bash benches/detff_tg_constraints.sh build/cdl/be_detff_tg_1.cdl
 
-# be_detff_tg_1's constraints at the typical corner's first table point, by
-# a sweep against the Liberty's bisection: the runner's tests, then the sweep.
-.PHONY: test-constraints
+# be_detff_tg_1's constraints at the typical corner's first table point
+# against a bisection of their own: the second method's tests, then the check.
+.PHONY: test-constraints test-figures
 test-constraints: merge
-	bash tests/bench_detff_tg_sweep.sh
-	bash benches/detff_tg_sweep.sh build/extracted/be_detff_tg_1.spice build/views/bedge_$(TYPICAL).lib
+	$(CARGO) test --release --locked -p second
+	$(CARGO) run --release --locked -p second -- constraints --liberty build/views/bedge_$(TYPICAL).lib
+
+# Energy, leakage and pin capacitance at one point against a second simulation.
+test-figures: merge
+	$(CARGO) test --release --locked -p second
+	$(CARGO) run --release --locked -p second -- figures --liberty build/views/bedge_$(TYPICAL).lib
 
 # be_fa_1 against the kit's composite full adder, from the merged typical Liberty.
 .PHONY: study-cells

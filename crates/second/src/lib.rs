@@ -1,0 +1,13 @@
+// ============================================================================
+// lib.rs : second simulation of the Liberty figures
+// ============================================================================
+
+pub mod bisect;
+pub mod circuit;
+pub mod constraints;
+pub mod figures;
+pub mod liberty;
+pub mod report;
+pub mod session;
+pub mod wave;
+pub mod when;
