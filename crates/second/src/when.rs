@@ -149,7 +149,6 @@ mod tests {
 
     #[test]
     fn and_binds_tighter_than_or() {
-        // B | (CI & B) is false; (B | CI) & B would also be false, so use !B
         let levels = state(&[("X", true), ("Y", false), ("Z", false)]);
         assert_eq!(holds("X|Y&Z", &levels), Ok(true));
         assert_eq!(holds("(X|Y)&Z", &levels), Ok(false));
