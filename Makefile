@@ -185,6 +185,7 @@ check:
 	$(STAGE) test-blocks $(MAKE) --no-print-directory test-blocks
 	$(STAGE) abut-cover $(MAKE) --no-print-directory abut-cover
 	$(STAGE) test-constraints $(MAKE) --no-print-directory test-constraints
+	$(STAGE) test-figures $(MAKE) --no-print-directory test-figures
 	$(STAGE) study-cells $(MAKE) --no-print-directory study-cells
 	$(STAGE) test-plan $(MAKE) --no-print-directory test-plan
 	@$(MAKE) --no-print-directory pending

@@ -13,7 +13,7 @@ Two commands serve on a fresh machine, from the repository's root:
 | `make` | builds every view of every cell that exists into build/, and the datasheets into doc/datasheets/ |
 | `make check` | runs every test and sign-off, prints the pending list and the stage times |
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. Its stages run the Rust tests, build the views, place and route the central block (`make block-central`), run the schematic benches (`make test-bench`), sign off, check every pin's access from the router's tracks (`make test-pins`), check that the block's flow read bedge's Liberty at each corner (`make test-blocks`), choose the kit cells for the abutment check (`make abut-cover`), check the flop's constraints by a second method (`make test-constraints`), compare the full adder with the kit's composite (`make study-cells`) and check the pending list against the plan (`make test-plan`). The library files in views/ are committed, except the GDS, which stays under build/. `make views` copies the text views of build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. Its stages run the Rust tests, build the views, place and route the central block (`make block-central`), run the schematic benches (`make test-bench`), sign off, check every pin's access from the router's tracks (`make test-pins`), check that the block's flow read bedge's Liberty at each corner (`make test-blocks`), choose the kit cells for the abutment check (`make abut-cover`), check the flop's constraints by a second method (`make test-constraints`) and the energy, leakage and pin capacitance figures by a second simulation (`make test-figures`), compare the full adder with the kit's composite (`make study-cells`) and check the pending list against the plan (`make test-plan`). The library files in views/ are committed, except the GDS, which stays under build/. `make views` copies the text views of build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
 
 The double-edge flip-flops are marked dont_use in bedge's Liberty, so that no synthesis tool maps a single-edge register onto them. A design instantiates them by name.
 
