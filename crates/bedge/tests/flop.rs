@@ -115,9 +115,20 @@ fn leakage_capacitance_and_clock_energy_finish() {
     assert!(clock > 0.0005 && clock < 0.01, "{clock} pF");
     assert!(data > 0.8 * clock && data < 1.25 * clock, "{data} pF against {clock} pF");
 
+    // supplies deliver on both edges; an input's source delivers on its rise and takes back on its fall
     let Outcome::ClockCharges(charges) = run("energy", Task::ClockEnergy) else { panic!() };
     assert_eq!(charges.len(), 10);
-    assert!(charges.iter().flatten().all(|c| *c < 0.0), "{charges:?}");
+    assert!(charges.iter().all(|[rise, fall, input_rise, input_fall]| *rise < 0.0 && *fall < 0.0 && *input_rise < 0.0 && *input_fall > 0.0), "{charges:?}");
+
+    // the first ramp of D leaves the stored value: a rise where Q is low
+    let Outcome::DataCharges(charges) = run("data_energy", Task::DataEnergy) else { panic!() };
+    assert_eq!(charges.len(), 20);
+    for (run, [first, second, input_first, input_second]) in charges.iter().enumerate() {
+        let rises_first = run / SLEWS.len() % 2 == 0;
+        assert!(*first < 0.0 && *second < 0.0, "run {run}: {charges:?}");
+        let (input_rise, input_fall) = if rises_first { (input_first, input_second) } else { (input_second, input_first) };
+        assert!(*input_rise < 0.0 && *input_fall > 0.0, "run {run}: {charges:?}");
+    }
 }
 
 #[test]

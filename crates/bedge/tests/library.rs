@@ -146,7 +146,8 @@ fn measurements(source: &CellSource, corner: &str, vdd: f64, temp: f64) -> Strin
 }
 
 /// A double-edge flop's rows: both clock edges' tables, setup and hold of
-/// both data edges at both clock edges, pulse widths and clock energies.
+/// both data edges at both clock edges, pulse widths, clock energies and
+/// data energies.
 fn flop_rows(lines: &mut Vec<String>, output: &str, clock: &str, data: &str) {
     for (k, sense) in ["rising_edge", "falling_edge"].into_iter().enumerate() {
         for quantity in Quantity::ALL {
@@ -176,7 +177,14 @@ fn flop_rows(lines: &mut Vec<String>, output: &str, clock: &str, data: &str) {
     for when in [format!("!{data}&!{output}"), format!("{data}&{output}")] {
         for edge in ["rise", "fall"] {
             for slew in SLEWS {
-                lines.push(format!("clock_energy_{edge},{clock},,{when},,{slew},,{}", 0.008 + 0.001 * slew));
+                lines.push(format!("input_energy_{edge},{clock},,{when},,{slew},,{}", 0.008 + 0.001 * slew));
+            }
+        }
+    }
+    for when in [format!("!{clock}&!{output}"), format!("!{clock}&{output}"), format!("{clock}&!{output}"), format!("{clock}&{output}")] {
+        for edge in ["rise", "fall"] {
+            for slew in SLEWS {
+                lines.push(format!("input_energy_{edge},{data},,{when},,{slew},,{}", 0.012 + 0.001 * slew));
             }
         }
     }

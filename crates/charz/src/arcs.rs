@@ -99,11 +99,170 @@ impl Arc {
         self.side.iter().map(|&i| format!("{}{}", inputs[i], u8::from(self.states[state].levels[i]))).collect()
     }
 
+    /// The state that matches full levels on every input the function reads
+    /// besides the arc's own.
+    pub fn state_of(&self, levels: &[bool]) -> Option<usize> {
+        self.states.iter().position(|state| self.side.iter().all(|&i| state.levels[i] == levels[i]))
+    }
+
+    /// other inputs read, port order
+    pub fn side(&self) -> &[usize] {
+        &self.side
+    }
+
     /// full levels with the input set
     pub fn levels(&self, state: usize, input: bool) -> Vec<bool> {
         let mut levels = self.states[state].levels.clone();
         levels[self.pin] = input;
         levels
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Classes of side states for energy
+// ----------------------------------------------------------------------------
+
+/// Side states of an arc's output edge in which the input makes the same
+/// edge and every other output moves the same way.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Class {
+    pub input_edge: Edge,
+    /// per output of the cell in port order, None for the arc's own output
+    /// and for an output that stays
+    pub others: Vec<Option<Edge>>,
+    /// in state order
+    pub states: Vec<usize>,
+}
+
+impl Class {
+    /// outputs that switch, the arc's own included
+    pub fn switched(&self) -> usize {
+        1 + self.others.iter().flatten().count()
+    }
+}
+
+/// How an output moves when an input makes an edge from full levels: None
+/// when no arc of the input reaches the output or its state does not
+/// sensitise it.
+pub fn moves(arcs: &[Arc], pin: usize, output: &str, levels: &[bool], input_edge: Edge) -> Option<Edge> {
+    let arc = arcs.iter().find(|a| a.pin == pin && a.output == output)?;
+    let state = arc.state_of(levels)?;
+    Some(if arc.states[state].follows { input_edge } else { input_edge.opposite() })
+}
+
+/// The classes of an arc's output edge, in the order of their first states.
+/// Fails where another output reads an input that the arc's function does
+/// not, which the arc's states would not tell apart.
+pub fn classes(arcs: &[Arc], arc: usize, edge: Edge, outputs: &[String], inputs: &[String]) -> Result<Vec<Class>, String> {
+    let this = &arcs[arc];
+    for other in arcs.iter().filter(|a| a.pin == this.pin && a.output != this.output) {
+        if let Some(&unread) = other.side.iter().find(|i| !this.side.contains(i)) {
+            return Err(format!(
+                "{} reads {}, which {} does not, so the classes of {} to {} need states of their own",
+                other.output, inputs[unread], this.output, this.input, this.output
+            ));
+        }
+    }
+
+    let mut classes: Vec<Class> = Vec::new();
+    for state in 0..this.states.len() {
+        let input_edge = this.input_edge(state, edge);
+        let levels = this.levels(state, input_edge.levels().0);
+        let others: Vec<Option<Edge>> = outputs
+            .iter()
+            .map(|output| if *output == this.output { None } else { moves(arcs, this.pin, output, &levels, input_edge) })
+            .collect();
+        match classes.iter_mut().find(|c| c.input_edge == input_edge && c.others == others) {
+            Some(class) => class.states.push(state),
+            None => classes.push(Class { input_edge, others, states: vec![state] }),
+        }
+    }
+    Ok(classes)
+}
+
+/// Liberty when of a set of an arc's states over the inputs its function
+/// reads besides its own, as a sum of the fewest merged terms the greedy
+/// cover finds; empty when the set holds every assignment of them.
+pub fn class_when(arc: &Arc, states: &[usize], inputs: &[String]) -> String {
+    let side = &arc.side;
+    let width = side.len();
+    // a term: per side input Some(level), or None where it does not matter
+    let minterm = |state: usize| -> Vec<Option<bool>> { side.iter().map(|&i| Some(arc.states[state].levels[i])).collect() };
+    let mut terms: Vec<Vec<Option<bool>>> = states.iter().map(|&s| minterm(s)).collect();
+    if terms.len() == 1 << width {
+        return String::new();
+    }
+
+    // prime terms by merging pairs that differ in one input
+    let mut primes: Vec<Vec<Option<bool>>> = Vec::new();
+    while !terms.is_empty() {
+        let mut merged: Vec<Vec<Option<bool>>> = Vec::new();
+        let mut used = vec![false; terms.len()];
+        for a in 0..terms.len() {
+            for b in a + 1..terms.len() {
+                let differ: Vec<usize> = (0..width).filter(|&k| terms[a][k] != terms[b][k]).collect();
+                if let [k] = differ[..] {
+                    if terms[a][k].is_some() && terms[b][k].is_some() {
+                        let mut term = terms[a].clone();
+                        term[k] = None;
+                        used[a] = true;
+                        used[b] = true;
+                        if !merged.contains(&term) {
+                            merged.push(term);
+                        }
+                    }
+                }
+            }
+        }
+        for (term, used) in terms.iter().zip(&used) {
+            if !used && !primes.contains(term) {
+                primes.push(term.clone());
+            }
+        }
+        terms = merged;
+    }
+
+    // greedy cover, the widest term first
+    let covers = |term: &[Option<bool>], state: usize| term.iter().zip(minterm(state)).all(|(t, m)| t.is_none() || *t == m);
+    let mut left: Vec<usize> = states.to_vec();
+    let mut chosen: Vec<Vec<Option<bool>>> = Vec::new();
+    while !left.is_empty() {
+        let best = primes
+            .iter()
+            .max_by_key(|term| (left.iter().filter(|&&s| covers(term, s)).count(), term.iter().filter(|t| t.is_none()).count()))
+            .expect("every state lies in a prime term")
+            .clone();
+        left.retain(|&s| !covers(&best, s));
+        chosen.push(best);
+    }
+    chosen.sort();
+    chosen.reverse();
+
+    let text = |term: &Vec<Option<bool>>| {
+        when(side.iter().zip(term).filter_map(|(&i, level)| level.map(|level| (inputs[i].as_str(), level))))
+    };
+    match chosen.as_slice() {
+        [only] => text(only),
+        many => many.iter().map(|term| format!("({})", text(term))).collect::<Vec<_>>().join("|"),
+    }
+}
+
+/// The table of each class: among the states whose timing table is
+/// measured (delays per point), the slowest over the whole table, the first
+/// of equal sums; else the class's first state, which needs a table job.
+pub fn class_state(class: &Class, measured: &[(usize, &[f64])]) -> (usize, bool) {
+    let mut best: Option<(usize, f64)> = None;
+    for &state in &class.states {
+        if let Some((_, delays)) = measured.iter().find(|(s, _)| *s == state) {
+            let sum: f64 = delays.iter().sum();
+            if best.is_none_or(|(_, slowest)| sum > slowest) {
+                best = Some((state, sum));
+            }
+        }
+    }
+    match best {
+        Some((state, _)) => (state, true),
+        None => (class.states[0], false),
     }
 }
 
@@ -297,6 +456,77 @@ mod tests {
         source.function("Y", "A");
         assert!(arcs(&source, &inputs, &outputs).unwrap_err().contains("Y is not an output port"));
         assert!(arcs_of("A &", &["A"]).unwrap_err().contains("function of X: column"));
+    }
+
+    fn full_adder() -> (Vec<Arc>, Vec<String>, Vec<String>) {
+        let mut source = CellSource::new("test_fa");
+        source.port("S", Direction::Output).port("CO", Direction::Output);
+        for name in ["A", "B", "CI"] {
+            source.port(name, Direction::Input);
+        }
+        source.port("VDD", Direction::Power).port("VSS", Direction::Ground);
+        source.function("S", "A ^ B ^ CI").function("CO", "A & B | A & CI | B & CI");
+        let inputs: Vec<String> = ["A", "B", "CI"].map(String::from).to_vec();
+        let outputs: Vec<String> = ["S", "CO"].map(String::from).to_vec();
+        (arcs(&source, &inputs, &outputs).unwrap(), inputs, outputs)
+    }
+
+    #[test]
+    fn full_adder_sum_edge_has_a_class_with_the_carry_and_one_without() {
+        let (arcs, inputs, outputs) = full_adder();
+        let found = classes(&arcs, 0, Edge::Rise, &outputs, &inputs).unwrap();
+        assert_eq!(found.len(), 2);
+        // A rising with B = CI leaves CO; A falling with B != CI takes CO down
+        assert_eq!((found[0].input_edge, found[0].others.clone(), found[0].states.clone()), (Edge::Rise, vec![None, None], vec![0, 3]));
+        assert_eq!((found[1].input_edge, found[1].others.clone(), found[1].states.clone()), (Edge::Fall, vec![None, Some(Edge::Fall)], vec![1, 2]));
+        assert_eq!((found[0].switched(), found[1].switched()), (1, 2));
+        assert_eq!(class_when(&arcs[0], &found[0].states, &inputs), "(B&CI)|(!B&!CI)");
+        assert_eq!(class_when(&arcs[0], &found[1].states, &inputs), "(B&!CI)|(!B&CI)");
+
+        // A to CO rising: only A rising, and S falls with it
+        let carry = arcs.iter().position(|a| a.output == "CO" && a.input == "A").unwrap();
+        let found = classes(&arcs, carry, Edge::Rise, &outputs, &inputs).unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].others, [Some(Edge::Fall), None]);
+        assert_eq!(class_when(&arcs[carry], &found[0].states, &inputs), "(B&!CI)|(!B&CI)");
+    }
+
+    #[test]
+    fn class_when_merges_terms_and_is_empty_for_every_state() {
+        let (arcs, inputs) = arcs_of("A & B | A & C | !A & !B & !C", &["A", "B", "C"]).unwrap();
+        let a = &arcs[0];
+        let every: Vec<usize> = (0..a.states.len()).collect();
+        assert_eq!(class_when(a, &every, &inputs), "");
+        let (xor, inputs) = arcs_of("A ^ B ^ C", &["A", "B", "C"]).unwrap();
+        assert_eq!(class_when(&xor[0], &[0, 1], &inputs), "!B");
+        assert_eq!(class_when(&xor[0], &[3], &inputs), "B&C");
+    }
+
+    #[test]
+    fn an_output_that_reads_an_input_the_arc_does_not_fails() {
+        let mut source = CellSource::new("test_cell");
+        source.port("X", Direction::Output).port("Y", Direction::Output);
+        for name in ["A", "B", "C"] {
+            source.port(name, Direction::Input);
+        }
+        source.port("VDD", Direction::Power).port("VSS", Direction::Ground);
+        source.function("X", "A & B").function("Y", "A & C");
+        let inputs: Vec<String> = ["A", "B", "C"].map(String::from).to_vec();
+        let outputs: Vec<String> = ["X", "Y"].map(String::from).to_vec();
+        let arcs = arcs(&source, &inputs, &outputs).unwrap();
+        let error = classes(&arcs, 0, Edge::Rise, &outputs, &inputs).unwrap_err();
+        assert!(error.contains("Y reads C, which X does not"), "{error}");
+    }
+
+    #[test]
+    fn a_class_takes_its_slowest_timed_state_in_either_order_else_its_first() {
+        let class = Class { input_edge: Edge::Rise, others: vec![None], states: vec![1, 2] };
+        let (slow, fast) = (vec![0.3, 0.4], vec![0.3, 0.39]);
+        assert_eq!(class_state(&class, &[(1, &slow), (2, &fast)]), (1, true));
+        assert_eq!(class_state(&class, &[(1, &fast), (2, &slow)]), (2, true));
+        assert_eq!(class_state(&class, &[(1, &slow), (2, &slow)]), (1, true));
+        assert_eq!(class_state(&class, &[(0, &slow), (3, &slow)]), (1, false));
+        assert_eq!(class_state(&class, &[]), (1, false));
     }
 
     #[test]

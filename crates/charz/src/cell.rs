@@ -84,6 +84,39 @@ impl Cell {
     }
 }
 
+/// A combinational cell for the tests, outputs first in port order.
+#[cfg(test)]
+pub(crate) fn test_cell(name: &str, functions: &[(&str, &str)], inputs: &[&str]) -> Cell {
+    let mut source = CellSource::new(name);
+    for (output, _) in functions {
+        source.port(output, Direction::Output);
+    }
+    for input in inputs {
+        source.port(input, Direction::Input);
+    }
+    source.port("VDD", Direction::Power).port("VSS", Direction::Ground);
+    for (output, function) in functions {
+        source.function(output, function);
+    }
+    let inputs: Vec<String> = inputs.iter().map(|s| s.to_string()).collect();
+    let outputs: Vec<String> = functions.iter().map(|(o, _)| o.to_string()).collect();
+    let mut ports = outputs.clone();
+    ports.extend(inputs.iter().cloned());
+    ports.extend(["VDD".to_string(), "VSS".to_string()]);
+    Cell {
+        name: name.to_string(),
+        arcs: arcs::arcs(&source, &inputs, &outputs).unwrap(),
+        flop: None,
+        inputs,
+        outputs,
+        power: "VDD".to_string(),
+        ground: "VSS".to_string(),
+        netlist: PathBuf::from(format!("build/extracted/{name}.spice")),
+        include: PathBuf::from(format!("{name}.spice")),
+        ports,
+    }
+}
+
 /// Ports of `.subckt NAME ...`, continuation lines included.
 pub fn subckt_ports(text: &str, name: &str) -> Result<Vec<String>, String> {
     let mut lines = text.lines().map(str::trim);

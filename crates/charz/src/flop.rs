@@ -327,6 +327,25 @@ pub fn toggle_run(toggled: Toggled, level: bool, slew: f64) -> (Run, f64, f64) {
     (Run { clock: clk, data, edge: rise, deadline: stop, stop, expected: level }, rise, fall)
 }
 
+/// A data toggle with the clock held at a level: the clock edge into the
+/// level stores `stored`, then the data leaves the stored value and comes
+/// back. Gives the run and the starts of the data's first and second ramp;
+/// each ramp's window lasts to the next start, or to the stop.
+pub fn data_run(clock: bool, stored: bool, slew: f64) -> (Run, f64, f64) {
+    let r0 = ramp(DATA_SLEW);
+    let mut clk = Signal::new(!clock);
+    clk.ramp(START, r0, clock);
+    let mut data = Signal::new(stored);
+    let first = START + r0 + GAP;
+    let r = ramp(slew);
+    let second = first + r + GAP;
+    data.ramp(first, r, !stored);
+    data.ramp(second, r, stored);
+
+    let stop = second + r + GAP;
+    (Run { clock: clk, data, edge: first, deadline: stop, stop, expected: stored }, first, second)
+}
+
 /// A leakage state: the clock edge into the state stores the output's
 /// level, then the data moves to its own level and all rests.
 pub fn leakage_run(clock: bool, data_level: bool, stored: bool) -> Run {
@@ -434,7 +453,8 @@ pub fn leakage_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
 pub const ENERGY_LEVELS: [bool; 2] = [false, true];
 
 /// Clock toggles with the data at the stored level at every slew, each
-/// level's runs together: the supply charge of each ramp, and the output.
+/// level's runs together: the supply charge and the clock input's charge of
+/// each ramp, and the output.
 pub fn clock_energy_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
     let mut steps = Vec::new();
     for level in ENERGY_LEVELS {
@@ -447,6 +467,8 @@ pub fn clock_energy_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
                 measures: vec![
                     Measure::SupplyChargeIn { from: rise, to: fall },
                     Measure::SupplyChargeIn { from: fall, to: run.stop },
+                    Measure::InputChargeIn { input: flop.clock.clone(), from: rise, to: fall },
+                    Measure::InputChargeIn { input: flop.clock.clone(), from: fall, to: run.stop },
                     Measure::At { node: flop.output.clone(), time: rise },
                     Measure::Last { node: flop.output.clone() },
                 ],
@@ -454,6 +476,42 @@ pub fn clock_energy_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
         }
     }
     steps
+}
+
+/// The states of the data energy runs, clock and stored output, in
+/// truth-table order.
+pub const DATA_STATES: [(bool, bool); 4] = [(false, false), (false, true), (true, false), (true, true)];
+
+/// Data toggles with the clock steady in every state of clock and output at
+/// every slew, each state's runs together: the supply charge and the data
+/// input's charge of the first and second ramp, and the output.
+pub fn data_energy_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
+    let mut steps = Vec::new();
+    for (clock, stored) in DATA_STATES {
+        for &slew in &SLEWS {
+            let (run, first, second) = data_run(clock, stored, slew);
+            let data = cell.inputs[flop.data_pin].clone();
+            steps.push(Step {
+                drives: drives(cell, flop, &run),
+                loads: loads(cell, flop, LOADS[0]),
+                analysis: Analysis::Window { from: first, stop: run.stop },
+                measures: vec![
+                    Measure::SupplyChargeIn { from: first, to: second },
+                    Measure::SupplyChargeIn { from: second, to: run.stop },
+                    Measure::InputChargeIn { input: data.clone(), from: first, to: second },
+                    Measure::InputChargeIn { input: data, from: second, to: run.stop },
+                    Measure::At { node: flop.output.clone(), time: first },
+                    Measure::Last { node: flop.output.clone() },
+                ],
+            });
+        }
+    }
+    steps
+}
+
+/// Liberty when of a data energy state over clock and output.
+pub fn data_when(flop: &Flop, clock: bool, stored: bool) -> String {
+    crate::arcs::when([(flop.clock.as_str(), clock), (flop.output.as_str(), stored)].into_iter())
 }
 
 /// Liberty when of a clock energy level: `!D&!Q` or `D&Q`.

@@ -9,7 +9,7 @@ use std::process::{Command, Stdio};
 
 use views::measurements::{Check, ConstraintTable, CONSTRAINT_SLEWS};
 
-use crate::arcs::{all_states, Edge};
+use crate::arcs::{all_states, moves, Edge};
 use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::deck::{self, Analysis, Drive, Measure, Models, Step, DECK, LOG, MEASURED, SPICEINIT};
@@ -40,6 +40,8 @@ pub enum Task {
     FlopLeakage,
     /// clock edges that leave the flop's output as it is
     ClockEnergy,
+    /// data edges with the clock steady
+    DataEnergy,
 }
 
 impl Task {
@@ -58,6 +60,7 @@ impl Task {
             Task::FlopCapacitance { input } => format!("capacitance_{}", cell.inputs[input]),
             Task::FlopLeakage => "leakage".to_string(),
             Task::ClockEnergy => format!("energy_{}", flop().clock),
+            Task::DataEnergy => format!("energy_{}", flop().data),
             Task::Screen { arc, edge } => {
                 let arc = &cell.arcs[arc];
                 format!("screen_{}_{}_{}", arc.input, arc.output, edge.name())
@@ -96,6 +99,10 @@ pub struct Point {
     /// output at start and stop (V)
     pub first: f64,
     pub last: f64,
+    /// energy into the loads of the other outputs that rose (J)
+    pub side_load: f64,
+    /// outputs that switched, this one included
+    pub switched: usize,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -104,17 +111,21 @@ pub enum Outcome {
     Screen(Vec<Vec<Point>>),
     /// every table point, slew-major
     Table(Vec<Point>),
-    /// pF, input rising and falling
-    Capacitance { rise: f64, fall: f64 },
+    /// pF, input rising and falling, in the characterised state and in
+    /// every side state (full levels)
+    Capacitance { rise: f64, fall: f64, states: Vec<(Vec<bool>, f64, f64)> },
     /// W per full input state
     Leakage(Vec<f64>),
     /// Liberty values of a flop's setup or hold table (ns)
     Constraint(ConstraintTable),
     /// Liberty values of a clock phase at each constraint slew (ns)
     PulseWidth([f64; CONSTRAINT_SLEWS.len()]),
-    /// Supply charge of the rising and falling clock ramp (C), per run of
-    /// flop::clock_energy_steps
-    ClockCharges(Vec<[f64; 2]>),
+    /// Supply charge of the rising and falling clock ramp and the clock's
+    /// own charge of each (C), per run of flop::clock_energy_steps
+    ClockCharges(Vec<[f64; 4]>),
+    /// Supply charge of the data's first and second ramp and the data's own
+    /// charge of each (C), per run of flop::data_energy_steps
+    DataCharges(Vec<[f64; 4]>),
 }
 
 // ----------------------------------------------------------------------------
@@ -128,6 +139,7 @@ pub fn steps(task: Task, cell: &Cell) -> Vec<Step> {
         Task::FlopCapacitance { input } => flop::capacitance_steps(cell, flop(), input),
         Task::FlopLeakage => flop::leakage_steps(cell, flop()),
         Task::ClockEnergy => flop::clock_energy_steps(cell, flop()),
+        Task::DataEnergy => flop::data_energy_steps(cell, flop()),
         // a search chooses its runs as it goes
         Task::Constraint { .. } | Task::PulseWidth { .. } => Vec::new(),
         Task::Screen { arc, edge } => (0..cell.arcs[arc].states.len())
@@ -136,27 +148,25 @@ pub fn steps(task: Task, cell: &Cell) -> Vec<Step> {
         Task::Table { arc, edge, state } => (0..SLEWS.len())
             .flat_map(|slew| (0..LOADS.len()).map(move |load| point_step(cell, arc, state, edge, slew, load)))
             .collect(),
-        Task::Capacitance { input } => {
-            let (arc, state) = capacitance_state(cell, input);
-            let arc = &cell.arcs[arc];
-            [Edge::Rise, Edge::Fall]
-                .into_iter()
-                .map(|edge| {
-                    let mut drives: Vec<Drive> = arc.levels(state, false).into_iter().map(Drive::Level).collect();
+        Task::Capacitance { input } => side_states(cell, input)
+            .into_iter()
+            .flat_map(|levels| {
+                [Edge::Rise, Edge::Fall].map(|edge| {
+                    let mut drives: Vec<Drive> = levels.iter().copied().map(Drive::Level).collect();
                     drives[input] = Drive::Ramp(edge, SLEWS[0]);
+                    let mut measures = vec![Measure::InputCharge { input: cell.inputs[input].clone() }];
+                    for output in &cell.outputs {
+                        measures.extend([Measure::First { node: output.clone() }, Measure::Last { node: output.clone() }]);
+                    }
                     Step {
                         drives,
                         loads: vec![LOADS[0]; cell.outputs.len()],
                         analysis: Analysis::Tran(grid::stop_time(SLEWS[0], LOADS[0])),
-                        measures: vec![
-                            Measure::InputCharge { input: cell.inputs[input].clone() },
-                            Measure::First { node: arc.output.clone() },
-                            Measure::Last { node: arc.output.clone() },
-                        ],
+                        measures,
                     }
                 })
-                .collect()
-        }
+            })
+            .collect(),
         Task::Leakage => all_states(cell.inputs.len())
             .into_iter()
             .map(|levels| Step {
@@ -167,6 +177,25 @@ pub fn steps(task: Task, cell: &Cell) -> Vec<Step> {
             })
             .collect(),
     }
+}
+
+/// Every state of the other inputs, in truth-table order, as full levels
+/// with the input low.
+pub fn side_states(cell: &Cell, input: usize) -> Vec<Vec<bool>> {
+    all_states(cell.inputs.len() - 1)
+        .into_iter()
+        .map(|mut levels| {
+            levels.insert(input, false);
+            levels
+        })
+        .collect()
+}
+
+/// Liberty when of full levels over every input but one.
+pub fn side_when(cell: &Cell, input: usize, levels: &[bool]) -> String {
+    crate::arcs::when(
+        cell.inputs.iter().zip(levels).enumerate().filter(|(i, _)| *i != input).map(|(_, (name, &level))| (name.as_str(), level)),
+    )
 }
 
 /// The first arc that an input drives, and that arc's first sensitising state.
@@ -199,8 +228,15 @@ fn point_step(cell: &Cell, arc: usize, state: usize, edge: Edge, slew: usize, lo
             Measure::SupplyCharge,
             Measure::First { node: arc.output.clone() },
             Measure::Last { node: arc.output.clone() },
-        ],
+        ]
+        .into_iter()
+        .chain(other_outputs(cell, &arc.output).flat_map(|o| [Measure::First { node: o.clone() }, Measure::Last { node: o.clone() }]))
+        .collect(),
     }
+}
+
+fn other_outputs<'a>(cell: &'a Cell, output: &'a str) -> impl Iterator<Item = &'a String> + 'a {
+    cell.outputs.iter().filter(move |o| *o != output)
 }
 
 // ----------------------------------------------------------------------------
@@ -222,7 +258,7 @@ pub fn interpret(task: Task, cell: &Cell, vdd: f64, values: &[Vec<f64>]) -> Resu
             if rise <= 0.0 || fall <= 0.0 {
                 return Err(format!("the input drew no charge ({rise:e} C rising, {fall:e} C falling)"));
             }
-            Ok(Outcome::Capacitance { rise: rise / vdd * 1e12, fall: fall / vdd * 1e12 })
+            Ok(Outcome::Capacitance { rise: rise / vdd * 1e12, fall: fall / vdd * 1e12, states: Vec::new() })
         }
         Task::FlopLeakage => {
             let flop = cell.flop.as_ref().expect("flop tasks are of flops");
@@ -239,39 +275,86 @@ pub fn interpret(task: Task, cell: &Cell, vdd: f64, values: &[Vec<f64>]) -> Resu
         Task::ClockEnergy => {
             let mut charges = Vec::new();
             for (step, v) in values.iter().enumerate() {
-                let [rise, fall, before, after] = v[..] else { unreachable!("parse counts the values") };
+                let [rise, fall, input_rise, input_fall, before, after] = v[..] else { unreachable!("parse counts the values") };
                 let level = flop::ENERGY_LEVELS[step / SLEWS.len()];
                 still(before, after, level, vdd).map_err(|e| format!("step {step}: {e}"))?;
-                charges.push([rise, fall]);
+                charges.push([rise, fall, input_rise, input_fall]);
             }
             Ok(Outcome::ClockCharges(charges))
+        }
+        Task::DataEnergy => {
+            let mut charges = Vec::new();
+            for (step, v) in values.iter().enumerate() {
+                let [first, second, input_first, input_second, before, after] = v[..] else { unreachable!("parse counts the values") };
+                let (_, stored) = flop::DATA_STATES[step / SLEWS.len()];
+                still(before, after, stored, vdd).map_err(|e| format!("step {step}: {e}"))?;
+                charges.push([first, second, input_first, input_second]);
+            }
+            Ok(Outcome::DataCharges(charges))
         }
         Task::Constraint { .. } | Task::PulseWidth { .. } => unreachable!("a search has no measured file"),
         Task::Screen { edge, .. } => {
             let points = points(edge, vdd, values, &SCREEN)?;
             Ok(Outcome::Screen(points.chunks(SCREEN.len()).map(<[Point]>::to_vec).collect()))
         }
-        Task::Table { edge, .. } => {
+        Task::Table { arc, edge, state } => {
             let grid: Vec<(usize, usize)> =
                 (0..SLEWS.len()).flat_map(|s| (0..LOADS.len()).map(move |l| (s, l))).collect();
-            Ok(Outcome::Table(points(edge, vdd, values, &grid)?))
+            let mut table = points(edge, vdd, values, &grid)?;
+
+            // the other outputs, each as the state's class moves it
+            let arc = &cell.arcs[arc];
+            let input_edge = arc.input_edge(state, edge);
+            let levels = arc.levels(state, input_edge.levels().0);
+            for (step, (point, v)) in table.iter_mut().zip(values).enumerate() {
+                for (k, output) in other_outputs(cell, &arc.output).enumerate() {
+                    let (first, last) = (v[5 + 2 * k], v[6 + 2 * k]);
+                    match moves(&cell.arcs, arc.pin, output, &levels, input_edge) {
+                        Some(moved) => {
+                            settle(step, moved, first, last, vdd, grid[step % grid.len()]).map_err(|e| format!("{output}: {e}"))?;
+                            point.switched += 1;
+                            if moved == Edge::Rise {
+                                point.side_load += LOADS[0] * 1e-12 * vdd * (last - first);
+                            }
+                        }
+                        None => {
+                            let rail = if first > vdd / 2.0 { vdd } else { 0.0 };
+                            if !grid::settled(first, rail, vdd) || !grid::settled(last, rail, vdd) {
+                                return Err(format!("step {step}: {output} should stay but goes from {first:.4} V to {last:.4} V"));
+                            }
+                        }
+                    }
+                }
+            }
+            Ok(Outcome::Table(table))
         }
         Task::Capacitance { input } => {
-            let (arc, state) = capacitance_state(cell, input);
-            let arc = &cell.arcs[arc];
-            let mut farads = [0.0; 2];
-            for (step, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-                let output_edge = if arc.input_edge(state, Edge::Rise) == edge { Edge::Rise } else { Edge::Fall };
-                let [charge, first, last] = values[step][..] else { unreachable!("parse counts the values") };
-                settle(step, output_edge, first, last, vdd, (0, 0))?;
-                // the source delivers charge on the input's rise and takes it back on its fall
-                let drawn = if edge == Edge::Rise { -charge } else { charge };
-                if drawn <= 0.0 {
-                    return Err(format!("step {step}: the input drew no charge ({drawn:e} C)"));
+            let mut states = Vec::new();
+            for (k, levels) in side_states(cell, input).into_iter().enumerate() {
+                let mut farads = [0.0; 2];
+                for (side, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+                    let step = 2 * k + side;
+                    let v = &values[step];
+                    for (o, output) in cell.outputs.iter().enumerate() {
+                        let (first, last) = (v[1 + 2 * o], v[2 + 2 * o]);
+                        let at_rail = |value: f64| grid::settled(value, 0.0, vdd) || grid::settled(value, vdd, vdd);
+                        if !at_rail(first) || !at_rail(last) {
+                            return Err(format!("step {step}: {output} goes from {first:.4} V to {last:.4} V, not from rail to rail"));
+                        }
+                    }
+                    // the source delivers charge on the input's rise and takes it back on its fall
+                    let drawn = if edge == Edge::Rise { -v[0] } else { v[0] };
+                    if drawn <= 0.0 {
+                        return Err(format!("step {step}: the input drew no charge ({drawn:e} C)"));
+                    }
+                    farads[side] = drawn / vdd * 1e12;
                 }
-                farads[step] = drawn / vdd;
+                states.push((levels, farads[0], farads[1]));
             }
-            Ok(Outcome::Capacitance { rise: farads[0] * 1e12, fall: farads[1] * 1e12 })
+            let (arc, state) = capacitance_state(cell, input);
+            let nominal = cell.arcs[arc].levels(state, false);
+            let &(_, rise, fall) = states.iter().find(|(levels, _, _)| *levels == nominal).expect("the side states hold every state");
+            Ok(Outcome::Capacitance { rise, fall, states })
         }
         Task::Leakage => Ok(Outcome::Leakage(values.iter().map(|v| -v[0] * vdd).collect())),
     }
@@ -282,11 +365,11 @@ fn points(edge: Edge, vdd: f64, values: &[Vec<f64>], grid: &[(usize, usize)]) ->
         .iter()
         .enumerate()
         .map(|(step, v)| {
-            let [delay, transition, supply_charge, first, last] = v[..] else {
+            let [delay, transition, supply_charge, first, last] = v[..5] else {
                 unreachable!("parse counts the values")
             };
             settle(step, edge, first, last, vdd, grid[step % grid.len()])?;
-            Ok(Point { delay: delay * 1e9, transition: transition * 1e9, supply_charge, first, last })
+            Ok(Point { delay: delay * 1e9, transition: transition * 1e9, supply_charge, first, last, side_load: 0.0, switched: 1 })
         })
         .collect()
 }
@@ -549,16 +632,70 @@ mod tests {
     }
 
     #[test]
-    fn capacitance_is_charge_over_swing_for_both_edges() {
+    fn capacitance_is_charge_over_swing_for_both_edges_in_every_side_state() {
         let cell = xor2();
-        let values = [vec![-1.2e-15, 0.0, 1.2], vec![1.08e-15, 1.2, 0.0]];
-        let outcome = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &values).unwrap();
-        let Outcome::Capacitance { rise, fall } = outcome else { panic!() };
-        assert!((rise - 0.001).abs() < 1e-12 && (fall - 0.0009).abs() < 1e-12);
+        let steps = steps(Task::Capacitance { input: 0 }, &cell);
+        assert_eq!(steps.len(), 4);
+        assert_eq!(steps[3].drives, [Drive::Ramp(Edge::Fall, SLEWS[0]), Drive::Level(true)]);
 
-        let backwards = [vec![1.2e-15, 0.0, 1.2], vec![1.08e-15, 1.2, 0.0]];
+        // B low, then B high with 20% more charge
+        let values = [vec![-1.2e-15, 0.0, 1.2], vec![1.08e-15, 1.2, 0.0], vec![-1.44e-15, 1.2, 0.0], vec![1.2e-15, 0.0, 1.2]];
+        let outcome = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &values).unwrap();
+        let Outcome::Capacitance { rise, fall, states } = outcome else { panic!() };
+        assert!((rise - 0.001).abs() < 1e-12 && (fall - 0.0009).abs() < 1e-12);
+        assert_eq!(states.len(), 2);
+        assert_eq!(states[1].0, [false, true]);
+        assert!((states[1].1 - 0.0012).abs() < 1e-12 && (states[1].2 - 0.001).abs() < 1e-12, "{states:?}");
+        assert_eq!(side_when(&cell, 0, &states[1].0), "B");
+
+        let mut backwards = values.clone();
+        backwards[2][0] = 1.44e-15;
         let error = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &backwards).unwrap_err();
-        assert!(error.contains("drew no charge"), "{error}");
+        assert!(error.contains("step 2: the input drew no charge"), "{error}");
+
+        // an output left between the rails
+        let mut stuck = values;
+        stuck[1][2] = 0.6;
+        let error = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &stuck).unwrap_err();
+        assert!(error.contains("step 1: X goes from 1.2000 V to 0.6000 V"), "{error}");
+    }
+
+    #[test]
+    fn a_table_measures_the_other_outputs_and_their_rising_loads() {
+        let cell = crate::cell::test_cell("be_ha_1", &[("X", "A ^ B"), ("Y", "A & B")], &["A", "B"]);
+        // X rising from A falling with B high: Y falls with it
+        let task = Task::Table { arc: 0, edge: Edge::Rise, state: 1 };
+        let steps = steps(task, &cell);
+        assert_eq!(steps[0].measures.len(), 7);
+        assert_eq!(steps[0].loads, [LOADS[0], LOADS[0]]);
+        let values: Vec<Vec<f64>> = (0..25).map(|_| vec![2e-10, 1e-10, -1e-14, 0.0, 1.2, 1.2, 0.0]).collect();
+        let Outcome::Table(points) = interpret(task, &cell, 1.2, &values).unwrap() else { panic!() };
+        assert_eq!((points[7].switched, points[7].side_load), (2, 0.0));
+
+        // X rising from A rising with B low: Y stays low
+        let values: Vec<Vec<f64>> = (0..25).map(|_| vec![2e-10, 1e-10, -1e-14, 0.0, 1.2, 0.0, 0.0]).collect();
+        let Outcome::Table(points) = interpret(Task::Table { arc: 0, edge: Edge::Rise, state: 0 }, &cell, 1.2, &values).unwrap() else { panic!() };
+        assert_eq!((points[24].switched, points[24].side_load), (1, 0.0));
+
+        // Y stays where its class moves it, and moves where its class keeps it
+        let still: Vec<Vec<f64>> = (0..25).map(|_| vec![2e-10, 1e-10, -1e-14, 0.0, 1.2, 1.2, 1.2]).collect();
+        let error = interpret(Task::Table { arc: 0, edge: Edge::Rise, state: 1 }, &cell, 1.2, &still).unwrap_err();
+        assert!(error.starts_with("Y: step 0"), "{error}");
+        let moved: Vec<Vec<f64>> = (0..25).map(|_| vec![2e-10, 1e-10, -1e-14, 0.0, 1.2, 0.0, 1.2]).collect();
+        let error = interpret(Task::Table { arc: 0, edge: Edge::Rise, state: 0 }, &cell, 1.2, &moved).unwrap_err();
+        assert!(error.contains("Y should stay but goes from 0.0000 V to 1.2000 V"), "{error}");
+    }
+
+    #[test]
+    fn a_rising_other_output_books_its_load() {
+        let cell = crate::cell::test_cell("be_ha_1", &[("X", "A ^ B"), ("Y", "A & B")], &["A", "B"]);
+        let y = cell.arcs.iter().position(|a| a.input == "B" && a.output == "Y").unwrap();
+        let task = Task::Table { arc: y, edge: Edge::Fall, state: 0 };
+        // Y falling from B falling with A high: X rises to 1.19 V from 0.01 V
+        let values: Vec<Vec<f64>> = (0..25).map(|_| vec![2e-10, 1e-10, -1e-14, 1.2, 0.0, 0.01, 1.19]).collect();
+        let Outcome::Table(points) = interpret(task, &cell, 1.2, &values).unwrap() else { panic!() };
+        assert_eq!(points[3].switched, 2);
+        assert!((points[3].side_load - LOADS[0] * 1e-12 * 1.2 * 1.18).abs() < 1e-24, "{}", points[3].side_load);
     }
 
     // ---- double-edge flop
@@ -579,7 +716,7 @@ mod tests {
         let cell = crate::flop::test_cell();
         let task = Task::FlopCapacitance { input: 0 };
         let outcome = interpret(task, &cell, 1.2, &[vec![-2.4e-15, 2.52e-15, 0.001, 0.002]]).unwrap();
-        let Outcome::Capacitance { rise, fall } = outcome else { panic!() };
+        let Outcome::Capacitance { rise, fall, .. } = outcome else { panic!() };
         assert!((rise - 0.002).abs() < 1e-12 && (fall - 0.0021).abs() < 1e-12, "{rise} {fall}");
 
         let error = interpret(task, &cell, 1.2, &[vec![2.4e-15, 2.52e-15, 0.0, 0.0]]).unwrap_err();
@@ -587,6 +724,23 @@ mod tests {
         // the output moved: 3% of VDD is off its rail
         let error = interpret(task, &cell, 1.2, &[vec![-2.4e-15, 2.52e-15, 0.0, 0.036]]).unwrap_err();
         assert!(error.contains("0.0360 V after the toggles"), "{error}");
+    }
+
+    #[test]
+    fn data_energy_runs_keep_the_stored_level_in_every_state() {
+        let cell = crate::flop::test_cell();
+        assert_eq!(Task::DataEnergy.name(&cell), "energy_D");
+        let steps = steps(Task::DataEnergy, &cell);
+        assert_eq!(steps.len(), 4 * SLEWS.len());
+        // CLK high and Q high from the tenth run on
+        let stored = |k: usize| if k / SLEWS.len() % 2 == 1 { 1.2 } else { 0.0 };
+        let mut values: Vec<Vec<f64>> = (0..20).map(|k| vec![-1e-14, -1.2e-14, -2e-15, 2e-15, stored(k), stored(k)]).collect();
+        let Outcome::DataCharges(charges) = interpret(Task::DataEnergy, &cell, 1.2, &values).unwrap() else { panic!() };
+        assert_eq!(charges.len(), 20);
+
+        values[12][5] = 1.2;
+        let error = interpret(Task::DataEnergy, &cell, 1.2, &values).unwrap_err();
+        assert!(error.starts_with("step 12: the output is 1.2000 V after"), "{error}");
     }
 
     #[test]
@@ -605,12 +759,13 @@ mod tests {
     #[test]
     fn clock_energy_runs_keep_their_level() {
         let cell = crate::flop::test_cell();
-        let mut values: Vec<Vec<f64>> = (0..10).map(|k| vec![-1e-14, -1.2e-14, if k < 5 { 0.0 } else { 1.2 }, if k < 5 { 0.0 } else { 1.2 }]).collect();
+        let level = |k: usize| if k < 5 { 0.0 } else { 1.2 };
+        let mut values: Vec<Vec<f64>> = (0..10).map(|k| vec![-1e-14, -1.2e-14, -2e-15, 2e-15, level(k), level(k)]).collect();
         let Outcome::ClockCharges(charges) = interpret(Task::ClockEnergy, &cell, 1.2, &values).unwrap() else { panic!() };
         assert_eq!(charges.len(), 10);
-        assert_eq!(charges[9], [-1e-14, -1.2e-14]);
+        assert_eq!(charges[9], [-1e-14, -1.2e-14, -2e-15, 2e-15]);
 
-        values[7][3] = 0.5;
+        values[7][5] = 0.5;
         let error = interpret(Task::ClockEnergy, &cell, 1.2, &values).unwrap_err();
         assert!(error.starts_with("step 7: the output is 0.5000 V after"), "{error}");
     }

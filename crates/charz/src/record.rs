@@ -9,11 +9,15 @@
 //   cell_rise cell_fall      output, input, side state, timing sense or a
 //   rise_transition          flop's clock edge (rising_edge, falling_edge),
 //   fall_transition          input slew, load; a flop's related pin is its
-//   rise_energy fall_energy  clock
+//                            clock
+//   rise_energy fall_energy  as above, the when a class of side states; an
+//                            edge may have several classes
 //   screen_rise screen_fall  delay of every sensitising state at the
 //                            screening points, the input edge as sense
-//   capacitance_rise         input, its state as the when
+//   capacitance_rise         input, its characterised state as the when
 //   capacitance_fall
+//   side_capacitance_rise    input, one side state as the when
+//   side_capacitance_fall
 //   leakage                  the full state as the when: every input, and a
 //                            flop's stored output
 //
@@ -25,15 +29,15 @@
 //                            data may change beyond the clock edge
 //   min_pulse_width_high     clock, its slew; the shortest phase after
 //   min_pulse_width_low      which the next edge still captures
-//   clock_energy_rise        clock, the state of data and output as the
-//   clock_energy_fall        when, its slew on the delay index; internal
-//                            energy of a clock edge that leaves the output
+//   input_energy_rise        clock or data, the state of the other pins as
+//   input_energy_fall        the when, its slew on the delay index; internal
+//                            energy of an input edge that leaves the output
 
 use std::collections::BTreeMap;
 
 use views::measurements::{Check, ConstraintTable, CONSTRAINT_SLEWS};
 
-use crate::arcs::{all_states, slowest_at_each, when, Edge};
+use crate::arcs::{all_states, class_state, class_when, classes, slowest_at_each, when, Edge};
 use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::flop::{self, Flop};
@@ -64,6 +68,8 @@ pub struct Measured {
     pub tables: BTreeMap<(usize, Edge, usize), Vec<Point>>,
     /// pF per input, rise and fall
     pub capacitances: BTreeMap<usize, (f64, f64)>,
+    /// pF per input in each side state, with its when
+    pub side_capacitances: BTreeMap<usize, Vec<(String, f64, f64)>>,
     /// W per full input state, or per state of a flop's clock, data and output
     pub leakage: Vec<f64>,
     /// a flop's tables per clock edge and output edge
@@ -72,9 +78,12 @@ pub struct Measured {
     pub constraints: BTreeMap<(Check, Edge, Edge), ConstraintTable>,
     /// a flop's Liberty values per clock phase, high first
     pub pulse_widths: BTreeMap<bool, [f64; CONSTRAINT_SLEWS.len()]>,
-    /// supply charges of the rising and falling clock ramps, per run of
-    /// flop::clock_energy_steps
-    pub clock_charges: Vec<[f64; 2]>,
+    /// supply and clock charges of the rising and falling clock ramps, per
+    /// run of flop::clock_energy_steps
+    pub clock_charges: Vec<[f64; 4]>,
+    /// supply and data charges of the first and second data ramp, per run
+    /// of flop::data_energy_steps
+    pub data_charges: Vec<[f64; 4]>,
 }
 
 /// The run's facts for the meta rows.
@@ -85,16 +94,17 @@ pub struct Meta<'a> {
 }
 
 /// Internal energy of an output edge (pJ): the supply's energy over the
-/// transient less the final state's leakage over the same time and, for a
-/// rise, the energy that charged the load. The load's share is C * VDD times
-/// the swing it actually made, which is C * VDD^2 once settled.
+/// transient less the final state's leakage over the same time and the
+/// energy that charged every load that rose, shared equally among the
+/// outputs that switched. A load's share is C * VDD times the swing it
+/// actually made, which is C * VDD^2 once settled.
 pub fn internal_energy(point: &Point, edge: Edge, vdd: f64, leakage: f64, window: f64, load: f64) -> f64 {
     let supply = -point.supply_charge * vdd;
     let load_energy = match edge {
         Edge::Rise => load * 1e-12 * vdd * (point.last - point.first),
         Edge::Fall => 0.0,
     };
-    (supply - leakage * window * 1e-9 - load_energy) * 1e12
+    (supply - leakage * window * 1e-9 - load_energy - point.side_load) * 1e12 / point.switched as f64
 }
 
 /// The first lines and the meta rows.
@@ -144,35 +154,17 @@ pub fn write(cell: &Cell, meta: &Meta, measured: &Measured) -> Result<String, St
             let mut whens = Vec::new();
             let mut delays = Vec::new();
             let mut transitions = Vec::new();
-            let mut energies = Vec::new();
             for &state in &screen.candidates {
                 let state_when = arc.when(state, &cell.inputs);
-                let table = measured
-                    .tables
-                    .get(&(index, edge, state))
-                    .ok_or_else(|| format!("no table of the {of} in state '{state_when}'"))?;
-                if table.len() != SLEWS.len() * LOADS.len() {
-                    return Err(format!(
-                        "the table of the {of} in state '{state_when}' has {} points where the grid has {}",
-                        table.len(),
-                        SLEWS.len() * LOADS.len()
-                    ));
-                }
-                let input_edge = arc.input_edge(state, edge);
-                let leakage = leakage_of(&arc.levels(state, input_edge.levels().1))?;
-                let energy_of = |(number, point): (usize, &Point)| {
-                    let (slew, load) = (SLEWS[number / LOADS.len()], LOADS[number % LOADS.len()]);
-                    internal_energy(point, edge, corner.vdd, leakage, stop_time(slew, load), load)
-                };
+                let table = full_table(measured, index, edge, state, &of, &state_when)?;
                 whens.push(state_when);
                 delays.push(table.iter().map(|p| p.delay).collect::<Vec<f64>>());
                 transitions.push(table.iter().map(|p| p.transition).collect::<Vec<f64>>());
-                energies.push(table.iter().enumerate().map(energy_of).collect::<Vec<f64>>());
             }
 
-            // at each point the slowest candidate, all three quantities its own
+            // at each point the slowest candidate, both quantities its own
             let slowest = slowest_at_each(&delays).map_err(|e| format!("the {of}: {e}"))?;
-            for (quantity, values) in [(delay, &delays), (transition, &transitions), (energy, &energies)] {
+            for (quantity, values) in [(delay, &delays), (transition, &transitions)] {
                 for (number, &candidate) in slowest.iter().enumerate() {
                     let (slew, load) = (SLEWS[number / LOADS.len()], LOADS[number % LOADS.len()]);
                     row([
@@ -184,6 +176,37 @@ pub fn write(cell: &Cell, meta: &Meta, measured: &Measured) -> Result<String, St
                         &slew.to_string(),
                         &load.to_string(),
                         &value_text(values[candidate][number]),
+                    ]);
+                }
+            }
+
+            // energy of each class from its own state's table
+            let timed: Vec<(usize, &[f64])> = screen.candidates.iter().copied().zip(delays.iter().map(Vec::as_slice)).collect();
+            for class in classes(&cell.arcs, index, edge, &cell.outputs, &cell.inputs).map_err(|e| format!("the {of}: {e}"))? {
+                let (state, _) = class_state(&class, &timed);
+                let table = full_table(measured, index, edge, state, &of, &arc.when(state, &cell.inputs))?;
+                if let Some(point) = table.iter().find(|p| p.switched != class.switched()) {
+                    return Err(format!(
+                        "the {of} in state '{}' switched {} outputs where its class switches {}",
+                        arc.when(state, &cell.inputs),
+                        point.switched,
+                        class.switched()
+                    ));
+                }
+                let leakage = leakage_of(&arc.levels(state, class.input_edge.levels().1))?;
+                let class_when = class_when(arc, &class.states, &cell.inputs);
+                for (number, point) in table.iter().enumerate() {
+                    let (slew, load) = (SLEWS[number / LOADS.len()], LOADS[number % LOADS.len()]);
+                    let value = internal_energy(point, edge, corner.vdd, leakage, stop_time(slew, load), load);
+                    row([
+                        energy,
+                        &arc.output,
+                        &arc.input,
+                        &class_when,
+                        arc.sense.liberty(),
+                        &slew.to_string(),
+                        &load.to_string(),
+                        &value_text(value),
                     ]);
                 }
             }
@@ -217,6 +240,7 @@ pub fn write(cell: &Cell, meta: &Meta, measured: &Measured) -> Result<String, St
         let state_when = cell.arcs[arc].when(state, &cell.inputs);
         row(["capacitance_rise", name, "", &state_when, "", "", "", &value_text(*rise)]);
         row(["capacitance_fall", name, "", &state_when, "", "", "", &value_text(*fall)]);
+        side_capacitance_rows(&mut row, measured, input, name)?;
     }
 
     if measured.leakage.len() != full.len() {
@@ -230,6 +254,29 @@ pub fn write(cell: &Cell, meta: &Meta, measured: &Measured) -> Result<String, St
     let mut text = rows.join("\n");
     text.push('\n');
     Ok(text)
+}
+
+/// Capacitance of an input in every side state that was measured.
+fn side_capacitance_rows(row: &mut impl FnMut([&str; 8]), measured: &Measured, input: usize, name: &str) -> Result<(), String> {
+    let states = measured.side_capacitances.get(&input).ok_or(format!("no capacitance of {name} in its side states"))?;
+    for (state_when, rise, fall) in states {
+        row(["side_capacitance_rise", name, "", state_when, "", "", "", &value_text(*rise)]);
+        row(["side_capacitance_fall", name, "", state_when, "", "", "", &value_text(*fall)]);
+    }
+    Ok(())
+}
+
+/// A table of an arc's output edge in one state, with every point of the grid.
+fn full_table<'a>(measured: &'a Measured, arc: usize, edge: Edge, state: usize, of: &str, state_when: &str) -> Result<&'a [Point], String> {
+    let table = measured.tables.get(&(arc, edge, state)).ok_or_else(|| format!("no table of the {of} in state '{state_when}'"))?;
+    if table.len() != SLEWS.len() * LOADS.len() {
+        return Err(format!(
+            "the table of the {of} in state '{state_when}' has {} points where the grid has {}",
+            table.len(),
+            SLEWS.len() * LOADS.len()
+        ));
+    }
+    Ok(table)
 }
 
 /// The rows of a double-edge flop.
@@ -308,36 +355,77 @@ fn write_flop(cell: &Cell, flop: &Flop, meta: &Meta, measured: &Measured) -> Res
         }
     }
 
-    // capacitances
-    for (input, name) in cell.inputs.iter().enumerate() {
-        let (rise, fall) = measured.capacitances.get(&input).ok_or(format!("no capacitance of {name}"))?;
-        let state_when = flop::capacitance_when(flop, input);
-        row(["capacitance_rise", name, "", &state_when, "", "", "", &value_text(*rise)]);
-        row(["capacitance_fall", name, "", &state_when, "", "", "", &value_text(*fall)]);
-    }
-
-    // clock edges that leave the output
+    // clock edges that leave the output, and data edges with the clock steady
     let runs = flop::ENERGY_LEVELS.len() * SLEWS.len();
     if measured.clock_charges.len() != runs {
         return Err(format!("{} clock energy runs where the flop has {runs}", measured.clock_charges.len()));
     }
+    let runs = flop::DATA_STATES.len() * SLEWS.len();
+    if measured.data_charges.len() != runs {
+        return Err(format!("{} data energy runs where the flop has {runs}", measured.data_charges.len()));
+    }
+    let mut energy_rows: Vec<[String; 8]> = Vec::new();
+    let mut sides: BTreeMap<usize, Vec<(String, f64, f64)>> = BTreeMap::new();
+    let mut file = |pin: &str, state_when: &str, energies: &[Vec<f64>; 2]| {
+        for (quantity, values) in [("input_energy_rise", &energies[0]), ("input_energy_fall", &energies[1])] {
+            for (slew, energy) in SLEWS.iter().zip(values) {
+                energy_rows.push([quantity, pin, "", state_when, "", &slew.to_string(), "", &value_text(*energy)].map(str::to_string));
+            }
+        }
+    };
     for (k, level) in flop::ENERGY_LEVELS.into_iter().enumerate() {
         let state_when = flop::energy_when(flop, level);
         let mut energies = [Vec::new(), Vec::new()];
         for (s, &slew) in SLEWS.iter().enumerate() {
-            let [rise, fall] = measured.clock_charges[k * SLEWS.len() + s];
+            let [rise, fall, input_rise, input_fall] = measured.clock_charges[k * SLEWS.len() + s];
             let (run, rise_start, fall_start) = flop::toggle_run(flop::Toggled::Clock, level, slew);
             let windows = [(rise, fall_start - rise_start, true), (fall, run.stop - fall_start, false)];
             for (edge, (charge, window, clock)) in windows.into_iter().enumerate() {
                 let leakage = leakage_of([clock, level, level]);
                 energies[edge].push((-charge * vdd - leakage * window * 1e-9) * 1e12);
             }
-        }
-        for (quantity, values) in [("clock_energy_rise", &energies[0]), ("clock_energy_fall", &energies[1])] {
-            for (slew, energy) in SLEWS.iter().zip(values) {
-                row([quantity, &flop.clock, "", &state_when, "", &slew.to_string(), "", &value_text(*energy)]);
+            if s == 0 {
+                sides.entry(flop.clock_pin).or_default().push((state_when.clone(), -input_rise / vdd * 1e12, input_fall / vdd * 1e12));
             }
         }
+        file(&flop.clock, &state_when, &energies);
+    }
+    for (k, (clock, stored)) in flop::DATA_STATES.into_iter().enumerate() {
+        let state_when = flop::data_when(flop, clock, stored);
+        let mut energies = [Vec::new(), Vec::new()];
+        for (s, &slew) in SLEWS.iter().enumerate() {
+            let [first, second, input_first, input_second] = measured.data_charges[k * SLEWS.len() + s];
+            let (run, first_start, second_start) = flop::data_run(clock, stored, slew);
+            // the first ramp leaves the stored value, the second returns to it
+            let windows = [(first, second_start - first_start, !stored), (second, run.stop - second_start, stored)];
+            for (charge, window, data) in windows {
+                let leakage = leakage_of([clock, data, stored]);
+                energies[usize::from(!data)].push((-charge * vdd - leakage * window * 1e-9) * 1e12);
+            }
+            if s == 0 {
+                let (input_rise, input_fall) = if stored { (input_second, input_first) } else { (input_first, input_second) };
+                sides.entry(flop.data_pin).or_default().push((state_when.clone(), -input_rise / vdd * 1e12, input_fall / vdd * 1e12));
+            }
+        }
+        file(&flop.data, &state_when, &energies);
+    }
+
+    // capacitances, in the characterised state and in every side state
+    for (input, name) in cell.inputs.iter().enumerate() {
+        let (rise, fall) = measured.capacitances.get(&input).ok_or(format!("no capacitance of {name}"))?;
+        let state_when = flop::capacitance_when(flop, input);
+        row(["capacitance_rise", name, "", &state_when, "", "", "", &value_text(*rise)]);
+        row(["capacitance_fall", name, "", &state_when, "", "", "", &value_text(*fall)]);
+        for (state_when, rise, fall) in sides.get(&input).into_iter().flatten() {
+            if *rise <= 0.0 || *fall <= 0.0 {
+                return Err(format!("{name} drew no charge in state '{state_when}' ({rise} pF rising, {fall} pF falling)"));
+            }
+            row(["side_capacitance_rise", name, "", state_when, "", "", "", &value_text(*rise)]);
+            row(["side_capacitance_fall", name, "", state_when, "", "", "", &value_text(*fall)]);
+        }
+    }
+    for fields in &energy_rows {
+        row(fields.each_ref().map(String::as_str));
     }
 
     // leakage of every state
@@ -393,13 +481,14 @@ mod tests {
     }
 
     fn complete() -> Measured {
-        let point = Point { delay: 0.1, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2 };
+        let point = Point { delay: 0.1, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2, side_load: 0.0, switched: 1 };
         let mut measured = Measured::default();
         for edge in [Edge::Rise, Edge::Fall] {
             measured.screens.insert((0, edge), Screen { points: vec![vec![point; SCREEN.len()]], candidates: vec![0] });
             measured.tables.insert((0, edge, 0), vec![point; SLEWS.len() * LOADS.len()]);
         }
         measured.capacitances.insert(0, (0.002, 0.0021));
+        measured.side_capacitances.insert(0, vec![(String::new(), 0.002, 0.0021)]);
         measured.leakage = vec![100e-12, 120e-12];
         measured
     }
@@ -427,7 +516,9 @@ mod tests {
         assert!(lines.contains(&"capacitance_fall,A,,,,,,0.0021"));
         assert!(lines.contains(&"leakage,,,!A,,,,100"));
         assert!(lines.contains(&"leakage,,,A,,,,120"));
-        assert_eq!(lines.len(), 2 + 8 + 2 * 3 * 25 + 2 * 5 + 2 + 2);
+        assert!(lines.contains(&"side_capacitance_rise,A,,,,,,0.002"));
+        // and two side capacitances
+        assert_eq!(lines.len(), 2 + 8 + 2 * 3 * 25 + 2 * 5 + 2 + 2 + 2);
         assert!(lines.iter().all(|line| line.split(',').count() == 8 || line.starts_with('#')));
     }
 
@@ -490,20 +581,22 @@ mod tests {
         (0..SLEWS.len() * LOADS.len())
             .map(|number| {
                 let delay = if number < LOADS.len() { early } else { late };
-                Point { delay, transition, supply_charge, first: 1.2, last: 0.0 }
+                Point { delay, transition, supply_charge, first: 1.2, last: 0.0, side_load: 0.0, switched: 1 }
             })
             .collect()
     }
 
     /// Arc A -> X falling in both its states, the tables crossing after the first slew.
     fn crossing(candidates: Vec<usize>, tables: [Vec<Point>; 2]) -> Measured {
-        let point = Point { delay: 0.1, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2 };
+        let point = Point { delay: 0.1, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2, side_load: 0.0, switched: 1 };
         let mut measured = Measured::default();
         for arc in 0..2 {
             for edge in [Edge::Rise, Edge::Fall] {
                 let points = vec![vec![point; SCREEN.len()]; 2];
                 measured.screens.insert((arc, edge), Screen { points, candidates: vec![0] });
-                measured.tables.insert((arc, edge, 0), vec![point; SLEWS.len() * LOADS.len()]);
+                for state in 0..2 {
+                    measured.tables.insert((arc, edge, state), vec![point; SLEWS.len() * LOADS.len()]);
+                }
             }
         }
         measured.screens.get_mut(&(0, Edge::Fall)).unwrap().candidates = candidates;
@@ -512,6 +605,8 @@ mod tests {
         measured.tables.insert((0, Edge::Fall, 1), second);
         for input in 0..2 {
             measured.capacitances.insert(input, (0.002, 0.0021));
+            let other = ["B", "A"][input];
+            measured.side_capacitances.insert(input, vec![(format!("!{other}"), 0.002, 0.0021), (other.to_string(), 0.0022, 0.0023)]);
         }
         measured.leakage = vec![0.0; 4];
         measured
@@ -526,6 +621,13 @@ mod tests {
         (fields[3].to_string(), fields[7].to_string())
     }
 
+    /// (when, value) of an energy row of arc A -> X at a slew and 1 fF in a class.
+    fn at_when(text: &str, quantity: &str, slew: f64, when: &str) -> (String, String) {
+        let prefix = format!("{quantity},X,A,{when},non_unate,{slew},{},", LOADS[0]);
+        let line = text.lines().find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("{prefix}"));
+        (when.to_string(), line.split(',').nth(7).unwrap().to_string())
+    }
+
     #[test]
     fn each_point_takes_the_slowest_candidate_with_its_own_transition_and_energy() {
         let corner = corner();
@@ -536,7 +638,7 @@ mod tests {
             let text = write(&xor2(), &meta(&corner), &crossing(vec![0, 1], tables)).unwrap();
             let fast = [at(&text, "cell_fall", SLEWS[0], LOADS[3]), at(&text, "fall_transition", SLEWS[0], LOADS[3])];
             let slow = [at(&text, "cell_fall", SLEWS[2], LOADS[3]), at(&text, "fall_transition", SLEWS[2], LOADS[3])];
-            let energy = [at(&text, "fall_energy", SLEWS[0], LOADS[0]), at(&text, "fall_energy", SLEWS[4], LOADS[0])];
+            let energy = [at_when(&text, "fall_energy", SLEWS[0], "!B"), at_when(&text, "fall_energy", SLEWS[4], "B")];
             (fast, slow, energy)
         };
         let owned = |pairs: [(&str, &str); 2]| pairs.map(|(when, value)| (when.to_string(), value.to_string()));
@@ -544,13 +646,14 @@ mod tests {
         let (fast, slow, energy) = pick([low.clone(), high.clone()]);
         assert_eq!(fast, owned([("!B", "0.3"), ("!B", "0.05")]));
         assert_eq!(slow, owned([("B", "0.4"), ("B", "0.07")]));
+        // energy per class from its own state's table, wherever it is slower
         assert_eq!(energy, owned([("!B", "0.0012"), ("B", "0.0024")]));
 
         // the tables swapped between the states, the values follow the tables
         let (fast, slow, energy) = pick([high, low]);
         assert_eq!(fast, owned([("B", "0.3"), ("B", "0.05")]));
         assert_eq!(slow, owned([("!B", "0.4"), ("!B", "0.07")]));
-        assert_eq!(energy, owned([("B", "0.0012"), ("!B", "0.0024")]));
+        assert_eq!(energy, owned([("!B", "0.0024"), ("B", "0.0012")]));
     }
 
     #[test]
@@ -561,11 +664,16 @@ mod tests {
         let text = write(&xor2(), &meta(&corner), &crossing(vec![0, 1], [first.clone(), second.clone()])).unwrap();
         assert_eq!(at(&text, "fall_transition", SLEWS[3], LOADS[1]), ("!B".to_string(), "0.05".to_string()));
 
-        let mut measured = crossing(vec![1], [first, second]);
-        measured.tables.remove(&(0, Edge::Fall, 0));
+        // the table of state 0 serves its class's energy alone, never the timing
+        let measured = crossing(vec![1], [crossing_table(0.9, 0.9, 0.09, -3e-15), second]);
         let text = write(&xor2(), &meta(&corner), &measured).unwrap();
-        let states: Vec<&str> = text.lines().filter(|l| l.starts_with("fall_energy,X,A,")).map(|l| l.split(',').nth(3).unwrap()).collect();
-        assert_eq!(states, ["B"; 25]);
+        let whens = |quantity: &str| -> Vec<String> {
+            let prefix = format!("{quantity},X,A,");
+            text.lines().filter(|l| l.starts_with(&prefix)).map(|l| l.split(',').nth(3).unwrap().to_string()).collect()
+        };
+        assert_eq!(whens("cell_fall"), ["B"; 25]);
+        assert_eq!(whens("fall_energy")[..], [vec!["!B"; 25], vec!["B"; 25]].concat());
+        assert_eq!(at_when(&text, "fall_energy", SLEWS[0], "!B").1, "0.0036");
         assert_eq!(text.lines().filter(|l| l.starts_with("screen_fall,X,A,")).count(), 2 * SCREEN.len());
     }
 
@@ -578,8 +686,69 @@ mod tests {
         assert_eq!(write(&xor2(), &meta(&corner), &measured).unwrap_err(), "no table of the fall of A to X in state 'B'");
     }
 
+    /// X = A ^ B and Y = A & B: X rising from A rising with B low leaves Y,
+    /// from A falling with B high takes Y down too.
+    fn half_adder() -> Cell {
+        crate::cell::test_cell("be_ha_1", &[("X", "A ^ B"), ("Y", "A & B")], &["A", "B"])
+    }
+
+    fn half_adder_measured(switched: usize) -> Measured {
+        let mut measured = Measured::default();
+        let cell = half_adder();
+        for (arc, a) in cell.arcs.iter().enumerate() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (first, last) = if edge == Edge::Rise { (0.0, 1.2) } else { (1.2, 0.0) };
+                let points = vec![vec![point(-1e-15, first, last); SCREEN.len()]; a.states.len()];
+                measured.screens.insert((arc, edge), Screen { points, candidates: vec![0] });
+                for state in 0..a.states.len() {
+                    let mut p = point(-1e-15, first, last);
+                    if a.output == "X" && state == 1 {
+                        p.switched = switched;
+                    }
+                    if a.output == "Y" {
+                        p.switched = 2;
+                    }
+                    measured.tables.insert((arc, edge, state), vec![p; SLEWS.len() * LOADS.len()]);
+                }
+            }
+        }
+        for input in 0..2 {
+            measured.capacitances.insert(input, (0.002, 0.0021));
+            measured.side_capacitances.insert(input, vec![("!B".to_string(), 0.002, 0.0021)]);
+        }
+        measured.leakage = vec![0.0; 4];
+        measured
+    }
+
+    #[test]
+    fn a_two_output_event_puts_half_its_energy_into_each_table() {
+        let corner = corner();
+        let text = write(&half_adder(), &meta(&corner), &half_adder_measured(2)).unwrap();
+        let row = |prefix: &str| text.lines().find(|l| l.starts_with(prefix)).unwrap_or_else(|| panic!("{prefix}\n{text}")).to_string();
+        // 1e-15 C at 1.2 V less the 1 fF load's 1.44 fJ where X rises
+        let alone = (1.2e-15 - 1e-15 * 1.44) * 1e12;
+        assert_eq!(row("rise_energy,X,A,!B,non_unate,0.0186,0.001,"), format!("rise_energy,X,A,!B,non_unate,0.0186,0.001,{}", value_text(alone)));
+        assert_eq!(row("rise_energy,X,A,B,non_unate,0.0186,0.001,"), format!("rise_energy,X,A,B,non_unate,0.0186,0.001,{}", value_text(alone / 2.0)));
+        // Y falls in the same event, its own table the other half
+        assert_eq!(row("fall_energy,Y,A,B,positive_unate,0.0186,0.001,"), format!("fall_energy,Y,A,B,positive_unate,0.0186,0.001,{}", value_text(1.2e-15 * 1e12 / 2.0)));
+
+        // a table whose event switched one output where its class switches two
+        let error = write(&half_adder(), &meta(&corner), &half_adder_measured(1)).unwrap_err();
+        assert_eq!(error, "the rise of A to X in state 'B' switched 1 outputs where its class switches 2");
+    }
+
+    #[test]
+    fn energy_takes_off_the_rising_side_load_and_splits() {
+        let mut rising = point(-2.6e-14, 0.0, 1.2);
+        rising.side_load = 0.001e-12 * 1.2 * 1.2;
+        rising.switched = 2;
+        let energy = internal_energy(&rising, Edge::Rise, 1.2, 0.0, 2.0, 0.01);
+        let expected = (2.6e-14 * 1.2 - 0.01e-12 * 1.44 - 0.001e-12 * 1.44) * 1e12 / 2.0;
+        assert!((energy - expected).abs() < 1e-12, "{energy} {expected}");
+    }
+
     fn point(supply_charge: f64, first: f64, last: f64) -> Point {
-        Point { delay: 0.1, transition: 0.05, supply_charge, first, last }
+        Point { delay: 0.1, transition: 0.05, supply_charge, first, last, side_load: 0.0, switched: 1 }
     }
 
     #[test]
@@ -615,7 +784,7 @@ mod tests {
         for clock in [Edge::Rise, Edge::Fall] {
             for output in [Edge::Rise, Edge::Fall] {
                 let (first, last) = if output == Edge::Rise { (0.0, 1.2) } else { (1.2, 0.0) };
-                let point = Point { delay: 0.25, transition: 0.08, supply_charge: -2e-14, first, last };
+                let point = Point { delay: 0.25, transition: 0.08, supply_charge: -2e-14, first, last, side_load: 0.0, switched: 1 };
                 measured.edge_tables.insert((clock, output), vec![point; SLEWS.len() * LOADS.len()]);
             }
         }
@@ -632,7 +801,11 @@ mod tests {
         measured.capacitances.insert(0, (0.0021, 0.0022));
         measured.capacitances.insert(1, (0.0042, 0.0041));
         measured.leakage = (0..8).map(|k| (300.0 + 10.0 * k as f64) * 1e-12).collect();
-        measured.clock_charges = vec![[-1e-14, -1.5e-14]; 10];
+        measured.clock_charges = vec![[-1e-14, -1.5e-14, -2.4e-15, 2.52e-15]; 10];
+        // the first data ramp rises where Q is low and falls where it is high
+        measured.data_charges = (0..20)
+            .map(|run| if run / SLEWS.len() % 2 == 0 { [-0.8e-14, -0.9e-14, -2.4e-15, 2.64e-15] } else { [-0.8e-14, -0.9e-14, 2.64e-15, -2.4e-15] })
+            .collect();
         measured
     }
 
@@ -652,14 +825,18 @@ mod tests {
         assert!(lines.contains(&"min_pulse_width_low,CLK,,,,0.0186,,0.103"));
         assert!(lines.contains(&"capacitance_fall,D,,!CLK&!Q,,,,0.0041"));
         assert!(lines.contains(&"leakage,,,CLK&!D&Q,,,,350"));
-        assert!(lines.contains(&"clock_energy_rise,CLK,,D&Q,,0.0186,,0.0119998"), "{text}");
-        // 8 meta, 4 tables of 3 quantities, 8 constraint tables, 2 x 3 widths, 4 capacitances, 2 x 2 x 5 energies, 8 states
-        assert_eq!(lines.len(), 2 + 8 + 4 * 3 * 25 + 8 * 9 + 6 + 4 + 20 + 8);
+        assert!(lines.contains(&"input_energy_rise,CLK,,D&Q,,0.0186,,0.0119998"), "{text}");
+        assert!(lines.contains(&"side_capacitance_fall,D,,CLK&Q,,,,0.0022"), "{text}");
+        assert!(lines.contains(&"side_capacitance_rise,CLK,,D&Q,,,,0.002"), "{text}");
+        assert!(text.lines().any(|l| l.starts_with("input_energy_fall,D,,CLK&!Q,,2.5074,,")), "{text}");
+        // 8 meta, 4 tables of 3 quantities, 8 constraint tables, 2 x 3 widths, 4 capacitances,
+        // 2 x 2 x 5 clock energies, 4 x 2 x 5 data energies, 2 x (2 + 4) side capacitances, 8 states
+        assert_eq!(lines.len(), 2 + 8 + 4 * 3 * 25 + 8 * 9 + 6 + 4 + 20 + 40 + 12 + 8);
         assert!(lines.iter().all(|line| line.split(',').count() == 8 || line.starts_with('#')));
 
         // every row reads back under the strict reader
         let m = views::measurements::parse(&text, "flop.csv").unwrap();
-        assert_eq!((m.arcs.len(), m.constraints.len(), m.pulse_widths.len(), m.clock_energies.len()), (2, 4, 1, 2));
+        assert_eq!((m.arcs.len(), m.constraints.len(), m.pulse_widths.len(), m.input_energies.len()), (2, 4, 1, 6));
     }
 
     /// The clock energy of a rise: the supply's 1e-14 C at 1.2 V less the
@@ -674,7 +851,7 @@ mod tests {
         let fall_energy = (1.5e-14 * 1.2 - 300e-12 * (run_low.stop - fall_low) * 1e-9) * 1e12;
         let corner = corner();
         let text = write(&crate::flop::test_cell(), &meta(&corner), &flop_measured()).unwrap();
-        let row = format!("clock_energy_fall,CLK,,!D&!Q,,2.5074,,{}", value_text(fall_energy));
+        let row = format!("input_energy_fall,CLK,,!D&!Q,,2.5074,,{}", value_text(fall_energy));
         assert!(text.lines().any(|l| l == row), "{row}");
         assert!(run.stop > fall);
     }
@@ -682,7 +859,7 @@ mod tests {
     #[test]
     fn flop_rise_energy_uses_the_measured_window_and_final_state() {
         // Q rising at the falling clock edge ends in !CLK&D&Q, 330 pW
-        let point = Point { delay: 0.25, transition: 0.08, supply_charge: -2e-14, first: 0.0, last: 1.2 };
+        let point = Point { delay: 0.25, transition: 0.08, supply_charge: -2e-14, first: 0.0, last: 1.2, side_load: 0.0, switched: 1 };
         let run = flop::arc_run(Edge::Fall, Edge::Rise, SLEWS[2], LOADS[3]);
         let expected = (2e-14 * 1.2 - 330e-12 * (run.stop - run.edge) * 1e-9 - LOADS[3] * 1e-12 * 1.2 * 1.2) * 1e12;
         let corner = corner();

@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use layout::CellSource;
 use views::measurements::Check;
 
-use crate::arcs::{candidates, Edge};
+use crate::arcs::{candidates, class_state, classes, Edge};
 use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::deck::Models;
@@ -71,7 +71,7 @@ fn flop_jobs(cell: &Cell) -> Vec<Task> {
         tasks.extend(edges.map(|output| Task::ClockToQ { clock, output }));
     }
     tasks.extend((0..cell.inputs.len()).map(|input| Task::FlopCapacitance { input }));
-    tasks.extend([Task::FlopLeakage, Task::ClockEnergy]);
+    tasks.extend([Task::FlopLeakage, Task::ClockEnergy, Task::DataEnergy]);
     tasks
 }
 
@@ -149,7 +149,7 @@ pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary
             let state = &mut progress[index];
             state.jobs += 1;
             state.cpu_seconds += cpu_seconds;
-            let follow = collect(task, outcome, &mut state.measured).map_err(|e| job_error(cell, task, e))?;
+            let follow = collect(cell, task, outcome, &mut state.measured).map_err(|e| job_error(cell, task, e))?;
             // one table of each screen is foreseen
             let added = match task {
                 Task::Screen { .. } => follow.len() - 1,
@@ -172,13 +172,20 @@ pub fn characterise(sources: &[CellSource], setup: &Setup) -> Result<Vec<Summary
 }
 
 /// Files a job's outcome; a screen names the table jobs that follow it, one
-/// per state that is the slowest at one screening point or more.
-fn collect(task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<Task>, String> {
+/// per state that is the slowest at one screening point or more, and one
+/// for each class of side states that holds none of those.
+fn collect(cell: &Cell, task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<Task>, String> {
     match (task, outcome) {
         (Task::Screen { arc, edge }, Outcome::Screen(points)) => {
             let delays: Vec<Vec<f64>> = points.iter().map(|state| state.iter().map(|p| p.delay).collect()).collect();
             let states = candidates(&delays).map_err(|e| format!("screen: {e}"))?;
-            let tables = states.iter().map(|&state| Task::Table { arc, edge, state }).collect();
+            let mut tables: Vec<Task> = states.iter().map(|&state| Task::Table { arc, edge, state }).collect();
+            let timed: Vec<(usize, &[f64])> = states.iter().map(|&s| (s, delays[s].as_slice())).collect();
+            for class in classes(&cell.arcs, arc, edge, &cell.outputs, &cell.inputs).map_err(|e| format!("screen: {e}"))? {
+                if let (state, false) = class_state(&class, &timed) {
+                    tables.push(Task::Table { arc, edge, state });
+                }
+            }
             measured.screens.insert((arc, edge), Screen { points, candidates: states });
             Ok(tables)
         }
@@ -186,8 +193,10 @@ fn collect(task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<
             measured.tables.insert((arc, edge, state), points);
             Ok(vec![])
         }
-        (Task::Capacitance { input }, Outcome::Capacitance { rise, fall }) => {
+        (Task::Capacitance { input }, Outcome::Capacitance { rise, fall, states }) => {
             measured.capacitances.insert(input, (rise, fall));
+            let sides = states.into_iter().map(|(levels, rise, fall)| (jobs::side_when(cell, input, &levels), rise, fall)).collect();
+            measured.side_capacitances.insert(input, sides);
             Ok(vec![])
         }
         (Task::Leakage | Task::FlopLeakage, Outcome::Leakage(watts)) => {
@@ -206,12 +215,16 @@ fn collect(task: Task, outcome: Outcome, measured: &mut Measured) -> Result<Vec<
             measured.pulse_widths.insert(high, widths);
             Ok(vec![])
         }
-        (Task::FlopCapacitance { input }, Outcome::Capacitance { rise, fall }) => {
+        (Task::FlopCapacitance { input }, Outcome::Capacitance { rise, fall, .. }) => {
             measured.capacitances.insert(input, (rise, fall));
             Ok(vec![])
         }
         (Task::ClockEnergy, Outcome::ClockCharges(charges)) => {
             measured.clock_charges = charges;
+            Ok(vec![])
+        }
+        (Task::DataEnergy, Outcome::DataCharges(charges)) => {
+            measured.data_charges = charges;
             Ok(vec![])
         }
         (task, _) => Err(format!("job {task:?} gave an outcome of another kind")),
@@ -252,35 +265,48 @@ mod tests {
     use crate::jobs::Point;
 
     fn screened(delays: &[[f64; 5]]) -> Outcome {
-        let point = |delay| Point { delay, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2 };
+        let point = |delay| Point { delay, transition: 0.05, supply_charge: -1e-15, first: 0.0, last: 1.2, side_load: 0.0, switched: 1 };
         Outcome::Screen(delays.iter().map(|state| state.iter().copied().map(point).collect()).collect())
     }
 
+    fn xor3() -> Cell {
+        crate::cell::test_cell("be_x3_1", &[("X", "A ^ B ^ C")], &["A", "B", "C"])
+    }
+
+    /// B to X rising: B rises with !A&!C or A&C (states 0 and 3) and falls
+    /// with !A&C or A&!C (states 1 and 2), two classes.
     #[test]
-    fn a_screen_names_a_table_for_each_candidate() {
+    fn a_screen_names_a_table_for_each_candidate_and_each_class_without_one() {
+        let cell = xor3();
         let mut measured = Measured::default();
         let screen = Task::Screen { arc: 1, edge: Edge::Rise };
-        let states = [[0.20, 0.85, 0.5, 1.3, 0.50], [0.24, 0.9, 0.4, 1.2, 0.52], [0.18, 0.8, 0.6, 1.4, 0.47]];
-        let follow = collect(screen, screened(&states), &mut measured).unwrap();
-        assert_eq!(
-            follow,
-            [Task::Table { arc: 1, edge: Edge::Rise, state: 1 }, Task::Table { arc: 1, edge: Edge::Rise, state: 2 }]
-        );
+        let table = |state| Task::Table { arc: 1, edge: Edge::Rise, state };
+        let states = [[0.20, 0.85, 0.5, 1.3, 0.50], [0.24, 0.9, 0.4, 1.2, 0.52], [0.18, 0.8, 0.6, 1.4, 0.47], [0.1; 5]];
+        let follow = collect(&cell, screen, screened(&states), &mut measured).unwrap();
+        assert_eq!(follow, [table(1), table(2), table(0)]);
         assert_eq!(measured.screens[&(1, Edge::Rise)].candidates, [1, 2]);
 
-        let follow = collect(screen, screened(&[[0.3; 5], [0.2; 5]]), &mut measured).unwrap();
-        assert_eq!(follow, [Task::Table { arc: 1, edge: Edge::Rise, state: 0 }]);
+        // the slowest state in the other class, in either order
+        let follow = collect(&cell, screen, screened(&[[0.3; 5], [0.2; 5], [0.1; 5], [0.1; 5]]), &mut measured).unwrap();
+        assert_eq!(follow, [table(0), table(1)]);
+        let follow = collect(&cell, screen, screened(&[[0.1; 5], [0.2; 5], [0.1; 5], [0.3; 5]]), &mut measured).unwrap();
+        assert_eq!(follow, [table(3), table(1)]);
 
-        let error = collect(screen, Outcome::Screen(vec![]), &mut measured).unwrap_err();
+        // a candidate in each class needs no more
+        let follow = collect(&cell, screen, screened(&[[0.3, 0.1, 0.1, 0.1, 0.1], [0.1, 0.3, 0.1, 0.1, 0.1], [0.1; 5], [0.1; 5]]), &mut measured).unwrap();
+        assert_eq!(follow, [table(0), table(1)]);
+
+        let error = collect(&cell, screen, Outcome::Screen(vec![]), &mut measured).unwrap_err();
         assert_eq!(error, "screen: no state to choose from");
     }
 
     #[test]
     fn a_table_is_filed_under_its_state() {
+        let cell = xor3();
         let mut measured = Measured::default();
         let table = Task::Table { arc: 0, edge: Edge::Fall, state: 3 };
-        assert!(collect(table, Outcome::Table(vec![]), &mut measured).unwrap().is_empty());
+        assert!(collect(&cell, table, Outcome::Table(vec![]), &mut measured).unwrap().is_empty());
         assert!(measured.tables.contains_key(&(0, Edge::Fall, 3)));
-        assert!(collect(table, Outcome::Leakage(vec![]), &mut measured).unwrap_err().contains("another kind"));
+        assert!(collect(&cell, table, Outcome::Leakage(vec![]), &mut measured).unwrap_err().contains("another kind"));
     }
 }

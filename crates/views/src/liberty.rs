@@ -8,7 +8,10 @@ use layout::expr::{self, Expr};
 use layout::{CellSource, Direction};
 
 use crate::generated;
-use crate::measurements::{Arc, Check, ConstraintTable, Measurements, PinCapacitance, Quantity, Sense, Table, CONSTRAINT_SLEWS, LOADS, SLEWS};
+use crate::measurements::{
+    capacitance_range, Arc, Check, ConstraintTable, Measurements, PinCapacitance, Quantity, Sense, SideCapacitance, Table, CONSTRAINT_SLEWS, LOADS,
+    SLEWS,
+};
 use crate::verilog::{double_edge, functions, port_names, DoubleEdge};
 
 /// bedge's own names, since the kit's stand for its 7 x 7 and 4 x 4 indices
@@ -241,20 +244,14 @@ pub fn cell(source: &CellSource, area_um2: f64, measurements: &Measurements) -> 
                     text += "      }\n";
                 }
                 for arc in &own {
-                    text += &format!("      internal_power () {{\n        related_pin : \"{}\";\n", arc.related);
-                    text += &table("rise_power", POWER_TEMPLATE, arc.table(Quantity::RiseEnergy));
-                    text += &table("fall_power", POWER_TEMPLATE, arc.table(Quantity::FallEnergy));
-                    text += "      }\n";
+                    text += &internal_power(arc, &inputs, origin)?;
                 }
                 text += "    }\n";
             }
             Direction::Input => {
                 let capacitance = measurements.capacitances.get(pin).ok_or(format!("{origin}: no capacitance of input {pin}"))?;
                 text += &format!("    pin ({pin}) {{\n      direction : \"input\";\n");
-                text += &format!("      max_transition : {};\n", number(MAX_TRANSITION_NS));
-                text += &format!("      capacitance : {};\n", number((capacitance.rise + capacitance.fall) / 2.0));
-                text += &format!("      rise_capacitance : {};\n", number(capacitance.rise));
-                text += &format!("      fall_capacitance : {};\n", number(capacitance.fall));
+                text += &input_capacitance(capacitance, side_capacitances(measurements, pin));
                 text += "    }\n";
             }
             // the kit's Liberty has no supply pins
@@ -330,19 +327,37 @@ fn flop_cell(source: &CellSource, flop: &DoubleEdge, area_um2: f64, measurements
         return Err(format!("{origin}:{}: pulse width of {}, which is not the clock of {name}", other.line, other.pin));
     }
     let states = [clock, data, output];
-    let energies: Vec<_> = measurements.clock_energies.iter().collect();
-    if energies.is_empty() {
-        return Err(format!("{origin}: no clock energy of {clock}"));
-    }
-    for energy in &energies {
-        if energy.pin != clock {
-            return Err(format!("{origin}:{}: clock energy of {}, which is not the clock of {name}", energy.line, energy.pin));
-        }
-        let when = expr::parse(&energy.when).map_err(|e| format!("{origin}:{}: clock energy state '{}': {e}", energy.line, energy.when))?;
-        if let Some(other) = when.inputs().into_iter().find(|n| !states.contains(&n.as_str()) || n == clock) {
-            return Err(format!("{origin}:{}: clock energy state '{}' names {other}, which is not {data} or {output}", energy.line, energy.when));
+    for (pin, kind) in [(clock, "clock"), (data, "data")] {
+        if !measurements.input_energies.iter().any(|energy| energy.pin == pin) {
+            return Err(format!("{origin}: no {kind} energy of {pin}"));
         }
     }
+    for energy in &measurements.input_energies {
+        let kind = if energy.pin == clock { "clock" } else { "data" };
+        if energy.pin != clock && energy.pin != data {
+            return Err(format!("{origin}:{}: input energy of {}, which is not the clock or data of {name}", energy.line, energy.pin));
+        }
+        let when = expr::parse(&energy.when).map_err(|e| format!("{origin}:{}: {kind} energy state '{}': {e}", energy.line, energy.when))?;
+        if let Some(other) = when.inputs().into_iter().find(|n| !states.contains(&n.as_str()) || *n == energy.pin) {
+            let others: Vec<&str> = states.iter().copied().filter(|s| *s != energy.pin).collect();
+            return Err(format!(
+                "{origin}:{}: {kind} energy state '{}' names {other}, which is not {}",
+                energy.line,
+                energy.when,
+                others.join(" or ")
+            ));
+        }
+    }
+    let pin_energies = |pin: &str| {
+        let mut text = String::new();
+        for energy in measurements.input_energies.iter().filter(|energy| energy.pin == pin) {
+            text += &format!("      internal_power () {{\n        when : \"{}\";\n", energy.when);
+            text += &clock_power_table("rise_power", &energy.rise);
+            text += &clock_power_table("fall_power", &energy.fall);
+            text += "      }\n";
+        }
+        text
+    };
     let leakages = leakage_states(&states, measurements)?;
     for pin in measurements.capacitances.keys() {
         if pin != clock && pin != data {
@@ -390,27 +405,23 @@ fn flop_cell(source: &CellSource, flop: &DoubleEdge, area_um2: f64, measurements
             text += "      }\n    }\n";
         } else if pin == clock {
             text += &format!("    pin ({pin}) {{\n      clock : true;\n      direction : \"input\";\n");
-            text += &input_capacitance(clock_capacitance);
+            text += &input_capacitance(clock_capacitance, side_capacitances(measurements, clock));
             text += &format!("      timing () {{\n        related_pin : \"{clock}\";\n        timing_type : min_pulse_width;\n");
             text += &pulse_table("rise_constraint", &widths.high);
             text += &pulse_table("fall_constraint", &widths.low);
             text += "      }\n";
-            for energy in &energies {
-                text += &format!("      internal_power () {{\n        when : \"{}\";\n", energy.when);
-                text += &clock_power_table("rise_power", &energy.rise);
-                text += &clock_power_table("fall_power", &energy.fall);
-                text += "      }\n";
-            }
+            text += &pin_energies(clock);
             text += "    }\n";
         } else if pin == data {
             text += &format!("    pin ({pin}) {{\n      direction : \"input\";\n");
-            text += &input_capacitance(data_capacitance);
+            text += &input_capacitance(data_capacitance, side_capacitances(measurements, data));
             for constraint in &constraints {
                 text += &format!("      timing () {{\n        related_pin : \"{clock}\";\n        timing_type : {};\n", constraint.timing_type());
                 text += &constraint_table("rise_constraint", &constraint.rise);
                 text += &constraint_table("fall_constraint", &constraint.fall);
                 text += "      }\n";
             }
+            text += &pin_energies(data);
             text += "    }\n";
         }
     }
@@ -444,12 +455,59 @@ fn edge_mean(rising: &Arc, falling: &Arc, quantity: Quantity) -> Table {
     mean
 }
 
-fn input_capacitance(capacitance: &PinCapacitance) -> String {
+fn side_capacitances<'a>(measurements: &'a Measurements, pin: &str) -> &'a [SideCapacitance] {
+    measurements.side_capacitances.get(pin).map_or(&[], Vec::as_slice)
+}
+
+/// The characterised state's capacitance, and the range over the side
+/// states where it varies by more than CAPACITANCE_SPREAD.
+fn input_capacitance(capacitance: &PinCapacitance, sides: &[SideCapacitance]) -> String {
     let mut text = format!("      max_transition : {};\n", number(MAX_TRANSITION_NS));
     text += &format!("      capacitance : {};\n", number((capacitance.rise + capacitance.fall) / 2.0));
     text += &format!("      rise_capacitance : {};\n", number(capacitance.rise));
     text += &format!("      fall_capacitance : {};\n", number(capacitance.fall));
+    if let Some([rise, fall]) = capacitance_range(capacitance, sides) {
+        text += &format!("      rise_capacitance_range ({}, {});\n", number(rise.0), number(rise.1));
+        text += &format!("      fall_capacitance_range ({}, {});\n", number(fall.0), number(fall.1));
+    }
     text
+}
+
+/// One internal_power group per class of side states, rise and fall of one
+/// class together; a when names only the cell's other inputs.
+fn internal_power(arc: &Arc, inputs: &[&str], origin: &str) -> Result<String, String> {
+    let mut whens: Vec<&str> = Vec::new();
+    for energy in &arc.energies {
+        let named = match energy.when.as_str() {
+            "" => Default::default(),
+            when => expr::parse(when)
+                .map_err(|e| format!("{origin}:{}: energy state '{when}' of {} -> {}: {e}", energy.line, arc.related, arc.output))?
+                .inputs(),
+        };
+        if let Some(other) = named.into_iter().find(|n| !inputs.contains(&n.as_str()) || *n == arc.related) {
+            return Err(format!(
+                "{origin}:{}: energy state '{}' of {} -> {} names {other}, which is not another input",
+                energy.line, energy.when, arc.related, arc.output
+            ));
+        }
+        if !whens.contains(&energy.when.as_str()) {
+            whens.push(&energy.when);
+        }
+    }
+    let mut text = String::new();
+    for when in whens {
+        text += &format!("      internal_power () {{\n        related_pin : \"{}\";\n", arc.related);
+        if !when.is_empty() {
+            text += &format!("        when : \"{when}\";\n");
+        }
+        for (rises, group) in [(true, "rise_power"), (false, "fall_power")] {
+            if let Some(energy) = arc.energies(rises).find(|energy| energy.when == when) {
+                text += &table(group, POWER_TEMPLATE, &energy.table);
+            }
+        }
+        text += "      }\n";
+    }
+    Ok(text)
 }
 
 fn constraint_table(group: &str, values: &ConstraintTable) -> String {
@@ -871,22 +929,29 @@ mod tests {
 
         let timings: Vec<&Group> = pin.iter_subgroups_of_type("timing").collect();
         let powers: Vec<&Group> = pin.iter_subgroups_of_type("internal_power").collect();
-        assert_eq!((timings.len(), powers.len()), (3, 3));
+        // one group per class: the rise and fall classes of A and of B differ, those of C are one
+        assert_eq!((timings.len(), powers.len()), (3, 5));
+        let whens: Vec<String> = powers.iter().map(|p| string(p, "when")).collect();
+        assert_eq!(whens, ["!B&!C", "B&!C", "A&!C", "A&C", "!A&B"]);
+        assert!(powers[0].iter_subgroups_of_type("fall_power").next().is_none());
+        assert!(powers[1].iter_subgroups_of_type("rise_power").next().is_none());
+        let (rises, falls) = ([powers[0], powers[2], powers[4]], [powers[1], powers[3], powers[4]]);
         for (k, input) in ["A", "B", "C"].into_iter().enumerate() {
             let timing = timings[k];
             assert_eq!(string(timing, "related_pin"), input);
             assert_eq!(timing.simple_attribute("timing_sense"), Some(&Value::Expression("non_unate".to_string())));
             assert_eq!(timing.simple_attribute("timing_type"), Some(&Value::Expression("combinational".to_string())));
             assert!(timing.simple_attribute("when").is_none());
-            assert_eq!(string(powers[k], "related_pin"), input);
+            assert_eq!(string(rises[k], "related_pin"), input);
+            assert_eq!(string(falls[k], "related_pin"), input);
 
             let groups = [
                 (timing, "cell_rise", Quantity::CellRise),
                 (timing, "rise_transition", Quantity::RiseTransition),
                 (timing, "cell_fall", Quantity::CellFall),
                 (timing, "fall_transition", Quantity::FallTransition),
-                (powers[k], "rise_power", Quantity::RiseEnergy),
-                (powers[k], "fall_power", Quantity::FallEnergy),
+                (rises[k], "rise_power", Quantity::RiseEnergy),
+                (falls[k], "fall_power", Quantity::FallEnergy),
             ];
             for (group, name, quantity) in groups {
                 let values = table_values(group, name);
@@ -903,10 +968,48 @@ mod tests {
     }
 
     #[test]
+    fn a_capacitance_range_past_five_percent_reads_back() {
+        // A: 0.0021 pF rising and 0.00221 pF falling in its characterised state
+        let with_sides = |rise: f64| {
+            edited(|lines| {
+                lines.push("side_capacitance_rise,A,,!B&!C,,,,0.0021".to_string());
+                lines.push("side_capacitance_fall,A,,!B&!C,,,,0.00221".to_string());
+                lines.push(format!("side_capacitance_rise,A,,B&C,,,,{rise}"));
+                lines.push("side_capacitance_fall,A,,B&C,,,,0.00221".to_string());
+            })
+        };
+        let library_pin = |measured: &Measurements| {
+            let text = write(&xor3_source(), 34.4736, measured).unwrap();
+            let library = read_back(&text);
+            library.get_cell("be_xor3_test").unwrap().get_pin("A").unwrap().clone()
+        };
+        let pin = library_pin(&with_sides(0.002205));
+        assert!(pin.complex_attribute("rise_capacitance_range").is_none());
+        assert_eq!(float(&pin, "rise_capacitance"), 0.0021);
+
+        let text = write(&xor3_source(), 34.4736, &with_sides(0.002206)).unwrap();
+        assert!(text.contains("      rise_capacitance_range (0.0021, 0.002206);\n      fall_capacitance_range (0.00221, 0.00221);\n"), "{text}");
+        let pin = library_pin(&with_sides(0.002206));
+        assert!(pin.complex_attribute("rise_capacitance_range").is_some());
+        assert_eq!(float(&pin, "rise_capacitance"), 0.0021);
+    }
+
+    #[test]
+    fn an_energy_class_that_names_its_own_input_fails() {
+        let measured = edited(|lines| {
+            for line in lines.iter_mut().filter(|l| l.starts_with("rise_energy,X,A,")) {
+                *line = line.replace(",!B&!C,", ",A&!C,");
+            }
+        });
+        let error = write(&xor3_source(), 34.4736, &measured).unwrap_err();
+        assert!(error.contains("energy state 'A&!C' of A -> X names A, which is not another input"), "{error}");
+    }
+
+    #[test]
     fn states_that_change_between_points_leave_the_text_as_it_was() {
         // arc B -> X rises in !A&C at the first slew, A&!C elsewhere
         let restated = edited(|lines| {
-            for line in lines.iter_mut().filter(|l| l.contains(",X,B,A&!C,non_unate,0.0186,")) {
+            for line in lines.iter_mut().filter(|l| l.contains(",X,B,A&!C,non_unate,0.0186,") && !l.starts_with("rise_energy")) {
                 *line = line.replace(",A&!C,", ",!A&C,");
             }
         });
@@ -1300,7 +1403,7 @@ mod tests {
         refused_flop(&|lines| lines.retain(|l| !l.contains(",Q,CLK,,falling_edge,")), "no falling_edge arc CLK -> Q");
         refused_flop(&|lines| lines.retain(|l| !l.starts_with("hold_") || !l.contains(",rising_edge,")), "no hold_rising of D to CLK");
         refused_flop(&|lines| lines.retain(|l| !l.starts_with("min_pulse_width_")), "no pulse width of CLK");
-        refused_flop(&|lines| lines.retain(|l| !l.starts_with("clock_energy_")), "no clock energy of CLK");
+        refused_flop(&|lines| lines.retain(|l| !l.starts_with("input_energy_")), "no clock energy of CLK");
         refused_flop(&|lines| lines.retain(|l| !l.starts_with("capacitance_") || !l.contains(",D,")), "no capacitance of input D");
         refused_flop(&|lines| lines.retain(|l| !l.starts_with("leakage,,,CLK&D&Q,")), "no leakage of state CLK&D&Q");
         // copies of whole tables under other pins
@@ -1320,7 +1423,7 @@ mod tests {
         refused_flop(&|lines| copied(lines, &|l| l.starts_with("min_pulse_width_"), ",CLK,", ",D,"), "pulse width of D, which is not the clock");
         refused_flop(&|lines| copied(lines, &|l| l.starts_with("capacitance_") && l.contains(",CLK,"), ",CLK,", ",Q,"), "capacitance of Q, which is not an input");
         refused_flop(&|lines| {
-            for line in lines.iter_mut().filter(|l| l.starts_with("clock_energy_") && l.contains(",D&Q,")) {
+            for line in lines.iter_mut().filter(|l| l.starts_with("input_energy_") && l.contains(",D&Q,")) {
                 *line = line.replace(",D&Q,", ",CLK&Q,");
             }
         }, "clock energy state 'CLK&Q' names CLK");

@@ -114,6 +114,10 @@ impl Quantity {
         }
     }
 
+    pub fn is_energy(self) -> bool {
+        matches!(self, Quantity::RiseEnergy | Quantity::FallEnergy)
+    }
+
     /// Whether the quantity belongs to the output's rising edge.
     pub fn rises(self) -> bool {
         matches!(self, Quantity::CellRise | Quantity::RiseTransition | Quantity::RiseEnergy)
@@ -134,9 +138,20 @@ pub type Table = [[f64; LOADS.len()]; SLEWS.len()];
 /// slew; empty where the function reads no other input.
 pub type States = [[String; LOADS.len()]; SLEWS.len()];
 
-/// One input to one output. Each point of an output edge's tables holds the
-/// values of the side state whose delay is the greatest there, which may
-/// differ from point to point.
+/// Internal energy of one output edge in one class of side states (pJ).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Energy {
+    pub rises: bool,
+    /// the class's states; empty where it holds every state
+    pub when: String,
+    pub table: Table,
+    pub line: usize,
+}
+
+/// One input to one output. Each point of an output edge's timing tables
+/// holds the values of the side state whose delay is the greatest there,
+/// which may differ from point to point; its energy has a table per class
+/// of side states.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub output: String,
@@ -147,11 +162,26 @@ pub struct Arc {
     /// Line of the arc's first row.
     pub line: usize,
     tables: BTreeMap<Quantity, Table>,
+    /// in the order of their first rows
+    pub energies: Vec<Energy>,
 }
 
 impl Arc {
+    /// A timing table, or the energy of an edge that has one class only.
     pub fn table(&self, quantity: Quantity) -> &Table {
+        if quantity.is_energy() {
+            let mut tables = self.energies(quantity.rises());
+            match (tables.next(), tables.next()) {
+                (Some(energy), None) => return &energy.table,
+                _ => panic!("{} of {} -> {} has more than one class", quantity.name(), self.related, self.output),
+            }
+        }
         &self.tables[&quantity]
+    }
+
+    /// The energy tables of one output edge.
+    pub fn energies(&self, rises: bool) -> impl Iterator<Item = &Energy> {
+        self.energies.iter().filter(move |energy| energy.rises == rises)
     }
 
     /// The side states of the quantity's output edge.
@@ -181,6 +211,29 @@ pub struct Meta {
 pub struct PinCapacitance {
     pub rise: f64,
     pub fall: f64,
+}
+
+/// Input capacitance in pF in one state of the other pins.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SideCapacitance {
+    pub when: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// Capacitance range of a pin that varies by more than this share with its
+/// side state; above it the Liberty gives the range.
+pub const CAPACITANCE_SPREAD: f64 = 0.05;
+
+/// Least and greatest rise and fall capacitance over a pin's side states,
+/// the characterised state's own included, where either edge's greatest
+/// exceeds its least by more than CAPACITANCE_SPREAD of the least.
+pub fn capacitance_range(nominal: &PinCapacitance, sides: &[SideCapacitance]) -> Option<[(f64, f64); 2]> {
+    let span = |values: &mut dyn Iterator<Item = f64>, first: f64| values.fold((first, first), |(low, high), v| (low.min(v), high.max(v)));
+    let rise = span(&mut sides.iter().map(|s| s.rise), nominal.rise);
+    let fall = span(&mut sides.iter().map(|s| s.fall), nominal.fall);
+    let varies = |(low, high): (f64, f64)| high > low * (1.0 + CAPACITANCE_SPREAD);
+    (varies(rise) || varies(fall)).then_some([rise, fall])
 }
 
 /// Leakage power in pW of one full input state.
@@ -250,7 +303,7 @@ pub struct PulseWidth {
 /// Internal energy of a clock pin's rising and falling edge at each input
 /// slew, in a state whose output does not change, in pJ.
 #[derive(Clone, Debug, PartialEq)]
-pub struct ClockEnergy {
+pub struct InputEnergy {
     pub pin: String,
     pub when: String,
     pub rise: [f64; SLEWS.len()],
@@ -265,11 +318,13 @@ pub struct Measurements {
     /// In the order of their first rows.
     pub arcs: Vec<Arc>,
     pub capacitances: BTreeMap<String, PinCapacitance>,
+    /// per pin, in the order of their rows
+    pub side_capacitances: BTreeMap<String, Vec<SideCapacitance>>,
     pub leakages: Vec<Leakage>,
     /// flops only, each in the order of its first rows
     pub constraints: Vec<Constraint>,
     pub pulse_widths: Vec<PulseWidth>,
-    pub clock_energies: Vec<ClockEnergy>,
+    pub input_energies: Vec<InputEnergy>,
 }
 
 impl Measurements {
@@ -354,6 +409,8 @@ struct PartialArc {
     sense: Sense,
     line: usize,
     tables: BTreeMap<Quantity, Points>,
+    /// per output edge (rising first) and class, with the first line
+    energies: Vec<((Quantity, String), Points, usize)>,
 }
 
 /// A value with the line that gave it.
@@ -382,6 +439,7 @@ struct Reader {
     meta: BTreeMap<String, (String, usize)>,
     arcs: Vec<((String, String), PartialArc)>,
     capacitances: BTreeMap<String, [Option<(f64, usize)>; 2]>,
+    side_capacitances: BTreeMap<String, Vec<(String, [Slot; 2])>>,
     leakages: Vec<(Leakage, usize)>,
     screens: BTreeMap<[String; 7], usize>,
     constraints: Vec<((Check, String, String, Sense), PartialConstraint)>,
@@ -441,6 +499,23 @@ impl Reader {
                 *entry = Some((value, number));
             }
 
+            "side_capacitance_rise" | "side_capacitance_fall" => {
+                blank(&[("related", related), ("sense", sense), ("slew", slew), ("load", load)])?;
+                name("pin", pin)?;
+                condition(when)?;
+                let value = Range::Positive(MAX_CAPACITANCE_PF, "pF").check(quantity, number_of("value", value)?)?;
+                let states = self.side_capacitances.entry(pin.to_string()).or_default();
+                let position = match states.iter().position(|(w, _)| w == when) {
+                    Some(position) => position,
+                    None => {
+                        states.push((when.to_string(), [None, None]));
+                        states.len() - 1
+                    }
+                };
+                let slot = &mut states[position].1[usize::from(quantity == "side_capacitance_fall")];
+                fill(slot, value, number, || format!("{quantity} of pin {pin} in state '{when}'"))?;
+            }
+
             "leakage" => {
                 blank(&[("pin", pin), ("related", related), ("sense", sense), ("slew", slew), ("load", load)])?;
                 if when.is_empty() {
@@ -489,7 +564,7 @@ impl Reader {
                 fill(slot, value, number, || format!("{quantity} of pin {pin} at slew {} ns", CONSTRAINT_SLEWS[i]))?;
             }
 
-            "clock_energy_rise" | "clock_energy_fall" => {
+            "input_energy_rise" | "input_energy_fall" => {
                 blank(&[("related", related), ("sense", sense), ("load", load)])?;
                 name("pin", pin)?;
                 condition(when)?;
@@ -503,7 +578,7 @@ impl Reader {
                         self.energies.len() - 1
                     }
                 };
-                let edge = usize::from(quantity == "clock_energy_fall");
+                let edge = usize::from(quantity == "input_energy_fall");
                 let slot = &mut self.energies[position].1.edges[edge][i];
                 fill(slot, value, number, || format!("{quantity} of pin {pin} in state '{when}' at slew {} ns", SLEWS[i]))?;
             }
@@ -580,7 +655,7 @@ impl Reader {
                 if let Some((_, other)) = self.arcs.iter().find(|(k, other)| *k == key && !(other.sense.is_edge() && sense.is_edge())) {
                     return Err(format!("arc {related} -> {output} is {sense_text} here but {} on line {}", other.sense.name(), other.line));
                 }
-                let arc = PartialArc { states: Default::default(), sense, line: number, tables: BTreeMap::new() };
+                let arc = PartialArc { states: Default::default(), sense, line: number, tables: BTreeMap::new(), energies: Vec::new() };
                 self.arcs.push((key, arc));
                 self.arcs.len() - 1
             }
@@ -589,6 +664,30 @@ impl Reader {
         if arc.sense != sense {
             return Err(format!("arc {related} -> {output} is {sense_text} here but {} on line {}", arc.sense.name(), arc.line));
         }
+        // energy per class, any number of classes per edge
+        if quantity.is_energy() {
+            let key = (quantity, when.to_string());
+            let position = match arc.energies.iter().position(|(k, _, _)| *k == key) {
+                Some(position) => position,
+                None => {
+                    arc.energies.push((key, [[None; LOADS.len()]; SLEWS.len()], number));
+                    arc.energies.len() - 1
+                }
+            };
+            let point = &mut arc.energies[position].1[i][j];
+            if let Some((_, first)) = point {
+                return Err(format!(
+                    "second {} of {} in state '{when}' at slew {} ns, load {} pF (the first is on line {first})",
+                    quantity.name(),
+                    arc_name(related, output, sense),
+                    SLEWS[i],
+                    LOADS[j]
+                ));
+            }
+            *point = Some((value, number));
+            return Ok(());
+        }
+
         // one side state per point of an output edge, all its quantities alike
         let edge = if quantity.rises() { "rise" } else { "fall" };
         match &mut arc.states[usize::from(!quantity.rises())][i][j] {
@@ -658,25 +757,37 @@ impl Reader {
         }
         let mut arcs = Vec::new();
         for ((output, related), partial) in self.arcs {
-            let mut tables = BTreeMap::new();
-            for quantity in Quantity::ALL {
-                let missing = |what: String| format!("{origin}:{}: {}: {what}", partial.line, arc_name(&related, &output, partial.sense));
-                let points = partial.tables.get(&quantity).ok_or_else(|| missing(format!("no {} table", quantity.name())))?;
+            let missing = |what: String| format!("{origin}:{}: {}: {what}", partial.line, arc_name(&related, &output, partial.sense));
+            let whole = |points: &Points, what: &str| -> Result<Table, String> {
                 let mut table = [[0.0; LOADS.len()]; SLEWS.len()];
                 for (i, row) in points.iter().enumerate() {
                     for (j, point) in row.iter().enumerate() {
-                        let (value, _) = point.ok_or_else(|| {
-                            missing(format!("{} has no value at slew {} ns, load {} pF", quantity.name(), SLEWS[i], LOADS[j]))
-                        })?;
+                        let (value, _) =
+                            point.ok_or_else(|| missing(format!("{what} has no value at slew {} ns, load {} pF", SLEWS[i], LOADS[j])))?;
                         table[i][j] = value;
                     }
                 }
-                tables.insert(quantity, table);
+                Ok(table)
+            };
+            let mut tables = BTreeMap::new();
+            for quantity in Quantity::ALL.into_iter().filter(|q| !q.is_energy()) {
+                let points = partial.tables.get(&quantity).ok_or_else(|| missing(format!("no {} table", quantity.name())))?;
+                tables.insert(quantity, whole(points, quantity.name())?);
+            }
+            let mut energies = Vec::new();
+            for quantity in [Quantity::RiseEnergy, Quantity::FallEnergy] {
+                if !partial.energies.iter().any(|((q, _), _, _)| *q == quantity) {
+                    return Err(missing(format!("no {} table", quantity.name())));
+                }
+            }
+            for ((quantity, when), points, line) in &partial.energies {
+                let table = whole(points, &format!("{} in state '{when}'", quantity.name()))?;
+                energies.push(Energy { rises: quantity.rises(), when: when.clone(), table, line: *line });
             }
             // complete tables leave no point without a state
             let [rise_states, fall_states] =
                 partial.states.map(|edge| edge.map(|row| row.map(|state| state.map(|(when, _)| when).unwrap_or_default())));
-            arcs.push(Arc { output, related, rise_states, fall_states, sense: partial.sense, line: partial.line, tables });
+            arcs.push(Arc { output, related, rise_states, fall_states, sense: partial.sense, line: partial.line, tables, energies });
         }
 
         // flop constraints, pulse widths and clock energies, each complete
@@ -707,15 +818,15 @@ impl Reader {
             pulse_widths.push(PulseWidth { pin, high, low, line: partial.line });
         }
 
-        let mut clock_energies = Vec::new();
+        let mut input_energies = Vec::new();
         for ((pin, when), partial) in self.energies {
             let edge = |k: usize, word: &str| {
                 complete(&partial.edges[k], |i| {
-                    format!("{origin}:{}: pin {pin} in state '{when}': clock_energy_{word} has no value at slew {} ns", partial.line, SLEWS[i])
+                    format!("{origin}:{}: pin {pin} in state '{when}': input_energy_{word} has no value at slew {} ns", partial.line, SLEWS[i])
                 })
             };
             let (rise, fall) = (edge(0, "rise")?, edge(1, "fall")?);
-            clock_energies.push(ClockEnergy { pin, when, rise, fall, line: partial.line });
+            input_energies.push(InputEnergy { pin, when, rise, fall, line: partial.line });
         }
 
         // capacitances and leakage
@@ -732,12 +843,28 @@ impl Reader {
             };
             capacitances.insert(pin, PinCapacitance { rise, fall });
         }
+        let mut side_capacitances = BTreeMap::new();
+        for (pin, states) in self.side_capacitances {
+            if !capacitances.contains_key(&pin) {
+                let line = states[0].1.iter().flatten().next().map_or(0, |(_, line)| *line);
+                return Err(format!("{origin}:{line}: pin {pin} has side capacitances but no capacitance_rise or capacitance_fall"));
+            }
+            let mut sides = Vec::new();
+            for (when, slots) in states {
+                let [rise, fall] = complete(&slots, |k| {
+                    let line = slots.iter().flatten().next().map_or(0, |(_, line)| *line);
+                    format!("{origin}:{line}: pin {pin} in state '{when}' has no side_capacitance_{}", ["rise", "fall"][k])
+                })?;
+                sides.push(SideCapacitance { when, rise, fall });
+            }
+            side_capacitances.insert(pin, sides);
+        }
         if self.leakages.is_empty() {
             return Err(format!("{origin}: no leakage row"));
         }
         let leakages = self.leakages.into_iter().map(|(leakage, _)| leakage).collect();
 
-        Ok(Measurements { origin: origin.to_string(), meta, arcs, capacitances, leakages, constraints, pulse_widths, clock_energies })
+        Ok(Measurements { origin: origin.to_string(), meta, arcs, capacitances, side_capacitances, leakages, constraints, pulse_widths, input_energies })
     }
 }
 
@@ -923,7 +1050,14 @@ pub(crate) mod synthetic {
         for (level, when) in ["!D&!Q", "D&Q"].into_iter().enumerate() {
             for (edge, word) in ["rise", "fall"].into_iter().enumerate() {
                 for (k, slew) in SLEWS.iter().enumerate() {
-                    lines.push(format!("clock_energy_{word},CLK,,{when},,{slew},,{}", clock_energy(edge, level, k)));
+                    lines.push(format!("input_energy_{word},CLK,,{when},,{slew},,{}", clock_energy(edge, level, k)));
+                }
+            }
+        }
+        for (level, when) in ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"].into_iter().enumerate() {
+            for (edge, word) in ["rise", "fall"].into_iter().enumerate() {
+                for (k, slew) in SLEWS.iter().enumerate() {
+                    lines.push(format!("input_energy_{word},D,,{when},,{slew},,{}", clock_energy(edge, level + 2, k)));
                 }
             }
         }
@@ -1099,7 +1233,63 @@ mod tests {
         let arc = line_of(&lines, "cell_rise,");
         let gone = line_of(&lines, "rise_energy,X,A,,negative_unate,2.5074,0.0234,");
         lines.remove(gone - 1);
-        fails_at(&lines, arc, "arc A -> X: rise_energy has no value at slew 2.5074 ns, load 0.0234 pF");
+        fails_at(&lines, arc, "arc A -> X: rise_energy in state '' has no value at slew 2.5074 ns, load 0.0234 pF");
+    }
+
+    #[test]
+    fn energy_classes_are_tables_of_their_own() {
+        // a second class of the rise of A -> X, in state B&C
+        let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
+        let class: Vec<String> = lines.iter().filter(|l| l.starts_with("rise_energy,X,A,!B&!C,")).map(|l| l.replace(",!B&!C,", ",B&C,")).collect();
+        lines.extend(class.iter().cloned());
+        let m = parse_lines(&lines).unwrap();
+        let arc = m.arc("X", "A").unwrap();
+        let whens: Vec<&str> = arc.energies(true).map(|e| e.when.as_str()).collect();
+        assert_eq!(whens, ["!B&!C", "B&C"]);
+        assert_eq!(arc.energies(false).count(), 1);
+
+        // a class short of a point, and a point of a class twice
+        let mut short = lines.clone();
+        short.pop();
+        let first = line_of(&short, "cell_rise,X,A,");
+        fails_at(&short, first, "rise_energy in state 'B&C' has no value at slew 2.5074 ns, load 0.3 pF");
+        let mut twice = lines.clone();
+        twice.push(class[0].clone());
+        let repeated = line_of(&twice, &class[0]);
+        fails_at(&twice, twice.len() - 2 + 2, &format!("second rise_energy of arc A -> X in state 'B&C' at slew 0.0186 ns, load 0.001 pF (the first is on line {repeated})"));
+    }
+
+    #[test]
+    fn side_capacitances_read_strictly_and_give_a_range_past_five_percent() {
+        let mut lines = synthetic::inverter();
+        lines.push("side_capacitance_rise,A,,,,,,0.0021".to_string());
+        lines.push("side_capacitance_fall,A,,,,,,0.00221".to_string());
+        let m = parse_lines(&lines).unwrap();
+        assert_eq!(m.side_capacitances["A"], [SideCapacitance { when: String::new(), rise: 0.0021, fall: 0.00221 }]);
+
+        let mut twice = lines.clone();
+        twice.push("side_capacitance_fall,A,,,,,,0.00222".to_string());
+        fails_at(&twice, twice.len(), &format!("second side_capacitance_fall of pin A in state '' (the first is on line {})", twice.len() - 1));
+        let mut half = lines.clone();
+        half.pop();
+        let error = parse_lines(&half).unwrap_err();
+        assert!(error.contains("pin A in state '' has no side_capacitance_fall"), "{error}");
+        let mut garbled = lines.clone();
+        garbled.push("side_capacitance_rise,A,,B&,,,,0.002".to_string());
+        fails_at(&garbled, garbled.len(), "when 'B&'");
+        let mut foreign = lines;
+        foreign.push("side_capacitance_rise,Z,,,,,,0.002".to_string());
+        foreign.push("side_capacitance_fall,Z,,,,,,0.002".to_string());
+        assert!(parse_lines(&foreign).unwrap_err().contains("pin Z has side capacitances but no capacitance_rise"));
+
+        // 5% over the least is no range, just past it is, whichever state holds the least
+        let nominal = PinCapacitance { rise: 0.002, fall: 0.002 };
+        let side = |rise: f64| SideCapacitance { when: "B".to_string(), rise, fall: 0.002 };
+        assert_eq!(capacitance_range(&nominal, &[side(0.0021)]), None);
+        assert_eq!(capacitance_range(&nominal, &[side(0.002101)]), Some([(0.002, 0.002101), (0.002, 0.002)]));
+        assert_eq!(capacitance_range(&nominal, &[side(0.0019)]), Some([(0.0019, 0.002), (0.002, 0.002)]));
+        let high = PinCapacitance { rise: 0.0021011, fall: 0.002 };
+        assert_eq!(capacitance_range(&high, &[side(0.002)]), Some([(0.002, 0.0021011), (0.002, 0.002)]));
     }
 
     #[test]
@@ -1180,7 +1370,7 @@ mod tests {
     #[test]
     fn states_may_differ_between_points_of_one_table() {
         let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
-        restate(&mut lines, &["cell_rise", "rise_transition", "rise_energy"], "A&!C", "!A&C");
+        restate(&mut lines, &["cell_rise", "rise_transition"], "A&!C", "!A&C");
         let m = parse_lines(&lines).unwrap();
         let arc = m.arc("X", "B").unwrap();
         assert_eq!(arc.rise_states[0], ["!A&C"; 5]);
@@ -1195,7 +1385,7 @@ mod tests {
         let point = "X,A,!B&!C,non_unate,0.3294,0.0648,";
         let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
         let first = line_of(&lines, &format!("cell_rise,{point}"));
-        let at = line_of(&lines, &format!("rise_energy,{point}"));
+        let at = line_of(&lines, &format!("rise_transition,{point}"));
         lines[at - 1] = lines[at - 1].replace(",!B&!C,", ",B&!C,");
         let words = format!("rise tables of arc A -> X at slew 0.3294 ns, load 0.0648 pF are in state 'B&!C' here but '!B&!C' on line {first}");
         fails_at(&lines, at, &words);
@@ -1211,14 +1401,14 @@ mod tests {
     fn states_of_a_table_still_need_every_point_once() {
         // a point given again in another state is a second point
         let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
-        restate(&mut lines, &["cell_fall", "fall_transition", "fall_energy"], "A&C", "!A&!C");
+        restate(&mut lines, &["cell_fall", "fall_transition"], "A&C", "!A&!C");
         let first = line_of(&lines, "cell_fall,X,B,!A&!C,non_unate,0.0186,0.001,");
         lines.push(lines[first - 1].clone());
         fails_at(&lines, lines.len(), &format!("(the first is on line {first})"));
 
         // and one left out is missing, whatever the states of the others
         let mut lines = synthetic::xor3("typ_1p20V_25C", 1.2, 25.0);
-        restate(&mut lines, &["cell_fall", "fall_transition", "fall_energy"], "A&C", "!A&!C");
+        restate(&mut lines, &["cell_fall", "fall_transition"], "A&C", "!A&!C");
         let arc = line_of(&lines, "cell_rise,X,B,");
         lines.retain(|l| !l.starts_with("fall_transition,X,B,!A&!C,non_unate,0.0186,0.18,"));
         fails_at(&lines, arc, "arc B -> X: fall_transition has no value at slew 0.0186 ns, load 0.18 pF");
@@ -1355,9 +1545,10 @@ mod tests {
         let widths = m.pulse_width("CLK").unwrap();
         assert_eq!(widths.high, [0.0931, 0.3231, 0.5531]);
         assert_eq!(widths.low[2], synthetic::pulse_width(1, 2));
-        assert_eq!(m.clock_energies.len(), 2);
-        assert_eq!(m.clock_energies[1].when, "D&Q");
-        assert_eq!(m.clock_energies[1].fall[4], synthetic::clock_energy(1, 1, 4));
+        assert_eq!(m.input_energies.len(), 6);
+        assert_eq!((m.input_energies[5].pin.as_str(), m.input_energies[5].when.as_str()), ("D", "CLK&Q"));
+        assert_eq!(m.input_energies[1].when, "D&Q");
+        assert_eq!(m.input_energies[1].fall[4], synthetic::clock_energy(1, 1, 4));
         assert_eq!(m.capacitances["D"].fall, synthetic::capacitance(1, true));
         assert_eq!(m.leakages[5], Leakage { when: "CLK&!D&Q".to_string(), value: 350.0 });
     }
@@ -1383,11 +1574,11 @@ mod tests {
             "min_pulse_width_low,CLK,,,,0.0186,,50.0001",
             "min_pulse_width_low,,,,,0.0186,,0.1",
             // clock energy: a state, a slew on the delay index, at most 10 pJ either way
-            "clock_energy_rise,CLK,,D&,,0.0186,,0.01",
-            "clock_energy_rise,CLK,,D&Q,,0.51636,,0.01",
-            "clock_energy_rise,CLK,,D&Q,rising_edge,0.0186,,0.01",
-            "clock_energy_fall,CLK,,D&Q,,0.0186,,-10.0001",
-            "clock_energy_fall,CLK,,D&Q,,0.0186,0.3,0.01",
+            "input_energy_rise,CLK,,D&,,0.0186,,0.01",
+            "input_energy_rise,CLK,,D&Q,,0.51636,,0.01",
+            "input_energy_rise,CLK,,D&Q,rising_edge,0.0186,,0.01",
+            "input_energy_fall,CLK,,D&Q,,0.0186,,-10.0001",
+            "input_energy_fall,CLK,,D&Q,,0.0186,0.3,0.01",
             // a flop's arc with an unknown edge
             "cell_rise,Q,CLK,,both_edges,0.0186,0.001,0.1",
         ] {
@@ -1406,7 +1597,7 @@ mod tests {
             ("hold_fall,D,CLK,,falling_edge,2.5074,2.5074,", "50"),
             ("min_pulse_width_low,CLK,,,,0.51636,,", "50"),
             ("min_pulse_width_high,CLK,,,,2.5074,,", "1e-9"),
-            ("clock_energy_fall,CLK,,!D&!Q,,1.263,,", "-10"),
+            ("input_energy_fall,CLK,,!D&!Q,,1.263,,", "-10"),
         ] {
             let mut lines = flop_lines();
             let at = line_of(&lines, prefix);
@@ -1422,7 +1613,7 @@ mod tests {
             "setup_fall,D,CLK,,falling_edge,0.51636,2.5074,",
             "hold_rise,D,CLK,,rising_edge,0.0186,0.0186,",
             "min_pulse_width_low,CLK,,,,2.5074,,",
-            "clock_energy_rise,CLK,,D&Q,,0.3294,,",
+            "input_energy_rise,CLK,,D&Q,,0.3294,,",
         ] {
             let mut lines = flop_lines();
             let first = line_of(&lines, prefix);
@@ -1438,7 +1629,7 @@ mod tests {
             ("hold_fall,D,CLK,,rising_edge,0.51636,2.5074,", "hold_rise,D,CLK,,rising_edge,", "hold of D at the rising_edge of CLK: hold_fall has no value at data slew 0.51636 ns, clock slew 2.5074 ns"),
             ("setup_rise,D,CLK,,falling_edge,0.0186,0.0186,", "setup_rise,D,CLK,,falling_edge,", "setup_rise has no value at data slew 0.0186 ns, clock slew 0.0186 ns"),
             ("min_pulse_width_low,CLK,,,,0.51636,,", "min_pulse_width_high,", "pin CLK: min_pulse_width_low has no value at slew 0.51636 ns"),
-            ("clock_energy_fall,CLK,,D&Q,,2.5074,,", "clock_energy_rise,CLK,,D&Q,", "pin CLK in state 'D&Q': clock_energy_fall has no value at slew 2.5074 ns"),
+            ("input_energy_fall,CLK,,D&Q,,2.5074,,", "input_energy_rise,CLK,,D&Q,", "pin CLK in state 'D&Q': input_energy_fall has no value at slew 2.5074 ns"),
         ] {
             let mut lines = flop_lines();
             let gone = line_of(&lines, prefix);

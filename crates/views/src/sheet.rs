@@ -423,22 +423,26 @@ fn timing_section(arcs: &[(&str, &str)], corners: &[Corner; 2]) -> Result<String
 fn energy_section(arcs: &[(&str, &str)], corners: &[Corner; 2]) -> Result<String, String> {
     let mut text = "## 5 Energy\n\n".to_string();
     text += &format!(
-        "The following table gives the internal energy of each output edge in fJ at an input slew of {:.1} ps and a load of {:.1} fF, \
-         in the state of the greatest delay at that point, which the table names. It is the energy drawn from the supply less the leakage over the same time \
-         and, for a rising output, less the energy that charged the load.\n\n",
+        "The following table gives the internal energy of each output edge in fJ at an input slew of {:.1} ps and a load of {:.1} fF \
+         for each class of side states, the states in which the input makes the same edge and the same other outputs switch. \
+         It is the energy drawn from the supply less the leakage over the same time and less the energy that charged every rising load. \
+         An input edge that switches two outputs puts half of its energy into the table of each.\n\n",
         SLEW * PS_PER_NS,
         LOAD * FF_PER_PF
     );
-    text += &row(&["Arc", "Corner", "Output edge", "State", "Energy (fJ)"]);
+    text += &row(&["Arc", "Corner", "Output edge", "Class", "Energy (fJ)"]);
     text += &row(&["---", "---", "---", "---", "---:"]);
     for (input, output) in arcs {
         for corner in corners {
             let arc = measured_arc(corner.measured, input, output);
             for edge in EDGES {
-                let mut cells = edge_cells(input, output, corner, &edge);
-                cells.push(state(corner.measured, arc, edge.energy, SLEW, LOAD)?);
-                cells.push(format!("{:.2}", point(corner.measured, arc, edge.energy, SLEW, LOAD)? * FJ_PER_PJ));
-                text += &row(&cells);
+                let (i, j) = grid_point(corner.measured, arc, edge.energy, SLEW, LOAD)?;
+                for energy in arc.energies(edge.energy.rises()) {
+                    let mut cells = edge_cells(input, output, corner, &edge);
+                    cells.push(if energy.when.is_empty() { "every state".to_string() } else { code(&energy.when) });
+                    cells.push(format!("{:.2}", energy.table[i][j] * FJ_PER_PJ));
+                    text += &row(&cells);
+                }
             }
         }
     }
@@ -492,7 +496,7 @@ fn check_flop(measured: &Measurements, flop: &DoubleEdge) -> Result<(), String> 
     if measured.pulse_width(clock).is_none() {
         return Err(format!("{origin}: no pulse width of {clock}"));
     }
-    if !measured.clock_energies.iter().any(|energy| energy.pin == clock) {
+    if !measured.input_energies.iter().any(|energy| energy.pin == clock) {
         return Err(format!("{origin}: no clock energy of {clock}"));
     }
     Ok(())
@@ -650,21 +654,25 @@ fn flop_energy_section(flop: &DoubleEdge, corners: &[Corner; 2]) -> Result<Strin
     text += "\n";
 
     let at = SLEWS.iter().position(|s| (s - SLEW).abs() <= 1e-9 * SLEW).expect("the quoted slew is on the index");
+    let data = flop.data.as_str();
     text += &format!(
-        "An edge of {clock} that leaves {output} as it is draws the internal energy of the following table, in fJ at a clock slew of {:.1} ps, \
-         in each state that the table names.\n\n",
+        "An edge of {clock} that leaves {output} as it is, or an edge of {data} with {clock} steady, draws the internal energy of the following table, \
+         in fJ at an input slew of {:.1} ps, in each state that the table names.\n\n",
         SLEW * PS_PER_NS
     );
-    text += &row(&["State", "Corner", "Clock rise (fJ)", "Clock fall (fJ)"]);
-    text += &row(&["---", "---", "---:", "---:"]);
-    for corner in corners {
-        for energy in corner.measured.clock_energies.iter().filter(|energy| energy.pin == clock) {
-            text += &row(&[
-                code(&energy.when),
-                corner.label.to_string(),
-                format!("{:.2}", energy.rise[at] * FJ_PER_PJ),
-                format!("{:.2}", energy.fall[at] * FJ_PER_PJ),
-            ]);
+    text += &row(&["Pin", "State", "Corner", "Rise (fJ)", "Fall (fJ)"]);
+    text += &row(&["---", "---", "---", "---:", "---:"]);
+    for pin in [clock, data] {
+        for corner in corners {
+            for energy in corner.measured.input_energies.iter().filter(|energy| energy.pin == pin) {
+                text += &row(&[
+                    pin.to_string(),
+                    code(&energy.when),
+                    corner.label.to_string(),
+                    format!("{:.2}", energy.rise[at] * FJ_PER_PJ),
+                    format!("{:.2}", energy.fall[at] * FJ_PER_PJ),
+                ]);
+            }
         }
     }
     Ok(text + "\n")
@@ -921,7 +929,8 @@ mod tests {
 
     /// Puts the rows of arc A -> X of one output edge at slew 0.0966 ns and the load into another state.
     fn restate_a(lines: &mut [String], rises: bool, load: &str, from: &str, to: &str) {
-        let quantities = if rises { ["cell_rise", "rise_transition", "rise_energy"] } else { ["cell_fall", "fall_transition", "fall_energy"] };
+        // energy has its own classes, which stay
+        let quantities = if rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
         for quantity in quantities {
             let at = lines.iter().position(|l| l.starts_with(&format!("{quantity},X,A,{from},non_unate,0.0966,{load},"))).unwrap();
             lines[at] = lines[at].replace(&format!(",{from},"), &format!(",{to},"));
@@ -938,7 +947,8 @@ mod tests {
         has(&text, "| A to X | typical | rise | `B` | 81.5 | 43.1 | `!B` | 243.6 | 392.1 |");
         has(&text, "| A to X | typical | fall | `B` | 65.2 | 30.7 | `!B` | 187.4 | 278.5 |");
         has(&text, "| A to X | typical | rise | `B` | 4.12 |");
-        has(&text, "| A to X | typical | fall | `B` | 3.88 |");
+        // energy stays in its class, whichever state is slower
+        has(&text, "| A to X | typical | fall | `!B` | 3.88 |");
         has(&text, "| A to X | slow | fall | `!B` | 107.0 | 158.3 | `!B` | 351.7 | 960.4 |");
     }
 
@@ -1199,8 +1209,10 @@ mod tests {
         // clock rise at slew index 1 in !D&!Q: 0.0077 + 0.0009 = 0.0086 pJ
         let text = flop_sheet();
         has(&text, "| rising | typical | rise | 4.47 |");
-        has(&text, "| `!D&!Q` | typical | 8.60 | 11.50 |");
-        has(&text, "| `D&Q` | slow | 12.30 | 16.65 |");
+        has(&text, "| CLK | `!D&!Q` | typical | 8.60 | 11.50 |");
+        has(&text, "| CLK | `D&Q` | slow | 12.30 | 16.65 |");
+        // data rise at slew index 1 in !CLK&Q, level 3: 0.0077 + 0.0009 - 0.0012 = 0.0074 pJ
+        has(&text, "| D | `!CLK&Q` | typical | 7.40 | 10.30 |");
         // 300 + 10 k pW over the eight states: mean 335, largest 370 in CLK&D&Q
         assert!(text.contains("the mean over the 8 states of CLK, D and Q, and the largest state with its value."), "{text}");
         has(&text, "| typical | 335.0 | 370.0 | `CLK&D&Q` |");
@@ -1211,7 +1223,7 @@ mod tests {
         let typical = synthetic::flop("typ_1p20V_25C", 1.2, 25.0);
         for (drop, words) in [
             ("min_pulse_width_", "no pulse width of CLK"),
-            ("clock_energy_", "no clock energy of CLK"),
+            ("input_energy_", "no clock energy of CLK"),
             ("hold_", "no hold of D at the rising_edge of CLK"),
             ("leakage,,,CLK&D&Q,", "7 leakage states where the cell has 8"),
         ] {

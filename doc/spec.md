@@ -91,6 +91,10 @@ The tables are 5 x 5 on a subset of the kit's index values, given in the followi
 | input slew (ns) | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 |
 | output load (pF) | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
 
-A combinational arc is measured in every side-input state that sensitises it at the four corners and the centre of the table (0.3294 ns, 0.0648 pF), separately for each output edge. Every state that is the slowest at one of those five points is then measured on the full table, and each point of the arc's table takes the delay, transition and energy of the state that is slowest there, because the states of be_xor3_1 cross inside the table and a table from one state was up to 9% fast at points where another state is slower. Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply, in the input's first sensitising state. Leakage is given for every input state. The internal energy of an output edge is the supply energy less the leakage over the same time and, for a rising output, less the energy that charged the load.
+A combinational arc is measured in every side-input state that sensitises it at the four corners and the centre of the table (0.3294 ns, 0.0648 pF), separately for each output edge. Every state that is the slowest at one of those five points is then measured on the full table, and each point of the arc's timing tables takes the delay and transition of the state that is slowest there, because the states of be_xor3_1 cross inside the table and a table from one state was up to 9% fast at points where another state is slower. Leakage is given for every input state.
+
+The internal energy of an input event is the supply energy over the event less the leakage of the final state over the same time and less C x VDD x swing of every output load that rises. It is booked once. An event that switches k outputs puts 1/k of its energy into the rise_power or fall_power table of each output that switches, each table measured with its own output at the table's load and every other output at 0.001 pF, so at that load the tables of one event sum to the event's energy. Energy is given per class of side states, a class being the states in which the input makes the same edge and the same other outputs switch the same way, and each class has one internal_power group with its when condition. A class is measured in one state: the slowest of its states that has a timing table, or else its first state, on a full table of its own. The D pin of a flop carries the energy of D edges with CLK steady in every state of CLK and Q, and CLK carries the energy of its edges in the states where D equals Q.
+
+Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply. The Liberty's rise_capacitance and fall_capacitance are those of the input's first sensitising state (of !CLK&!Q for D and of !D&!Q for CLK). Capacitance is also measured in every side state: every state of the other inputs of a combinational cell, every state of CLK and Q for D, and the states with D equal to Q for CLK. Where a pin's greatest value exceeds its least by more than 5%, the pin gets rise_capacitance_range and fall_capacitance_range over those states.
 
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.

@@ -83,14 +83,22 @@ The following table gives the internal energy in fJ of each output edge for each
 | falling | slow | rise | 29.87 |
 | falling | slow | fall | 32.62 |
 
-An edge of CLK that leaves Q as it is draws the internal energy of the following table, in fJ at a clock slew of 96.6 ps, in each state that the table names.
+An edge of CLK that leaves Q as it is, or an edge of D with CLK steady, draws the internal energy of the following table, in fJ at an input slew of 96.6 ps, in each state that the table names.
 
-| State | Corner | Clock rise (fJ) | Clock fall (fJ) |
-| --- | --- | ---: | ---: |
-| `!D&!Q` | typical | 18.41 | 22.20 |
-| `D&Q` | typical | 17.04 | 23.48 |
-| `!D&!Q` | slow | 15.05 | 17.88 |
-| `D&Q` | slow | 13.92 | 18.93 |
+| Pin | State | Corner | Rise (fJ) | Fall (fJ) |
+| --- | --- | --- | ---: | ---: |
+| CLK | `!D&!Q` | typical | 18.41 | 22.20 |
+| CLK | `D&Q` | typical | 17.04 | 23.48 |
+| CLK | `!D&!Q` | slow | 15.05 | 17.88 |
+| CLK | `D&Q` | slow | 13.92 | 18.93 |
+| D | `!CLK&!Q` | typical | 16.86 | 17.41 |
+| D | `!CLK&Q` | typical | 13.20 | 21.04 |
+| D | `CLK&!Q` | typical | 14.94 | 19.66 |
+| D | `CLK&Q` | typical | 11.55 | 23.04 |
+| D | `!CLK&!Q` | slow | 13.92 | 14.15 |
+| D | `!CLK&Q` | slow | 10.96 | 17.09 |
+| D | `CLK&!Q` | slow | 12.35 | 15.98 |
+| D | `CLK&Q` | slow | 9.63 | 18.74 |
 
 ## 6 Leakage
 

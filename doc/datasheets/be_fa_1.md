@@ -76,34 +76,46 @@ Delays run from 50% of the input edge to 50% of the output edge, and transitions
 
 ## 5 Energy
 
-The following table gives the internal energy of each output edge in fJ at an input slew of 96.6 ps and a load of 23.4 fF, in the state of the greatest delay at that point, which the table names. It is the energy drawn from the supply less the leakage over the same time and, for a rising output, less the energy that charged the load.
+The following table gives the internal energy of each output edge in fJ at an input slew of 96.6 ps and a load of 23.4 fF for each class of side states, the states in which the input makes the same edge and the same other outputs switch. It is the energy drawn from the supply less the leakage over the same time and less the energy that charged every rising load. An input edge that switches two outputs puts half of its energy into the table of each.
 
-| Arc | Corner | Output edge | State | Energy (fJ) |
+| Arc | Corner | Output edge | Class | Energy (fJ) |
 | --- | --- | --- | --- | ---: |
-| A to CO | typical | rise | `!B&CI` | 11.03 |
-| A to CO | typical | fall | `!B&CI` | 23.50 |
-| A to CO | slow | rise | `B&!CI` | 8.92 |
-| A to CO | slow | fall | `!B&CI` | 18.86 |
-| B to CO | typical | rise | `A&!CI` | 10.49 |
-| B to CO | typical | fall | `!A&CI` | 23.07 |
-| B to CO | slow | rise | `A&!CI` | 8.67 |
-| B to CO | slow | fall | `!A&CI` | 18.54 |
-| CI to CO | typical | rise | `A&!B` | 10.86 |
-| CI to CO | typical | fall | `A&!B` | 20.63 |
-| CI to CO | slow | rise | `A&!B` | 8.87 |
-| CI to CO | slow | fall | `A&!B` | 16.51 |
-| A to S | typical | rise | `B&!CI` | 21.99 |
-| A to S | typical | fall | `!B&CI` | 12.54 |
-| A to S | slow | rise | `B&!CI` | 17.60 |
-| A to S | slow | fall | `!B&CI` | 10.25 |
-| B to S | typical | rise | `!A&CI` | 21.59 |
-| B to S | typical | fall | `A&!CI` | 12.05 |
-| B to S | slow | rise | `!A&CI` | 17.32 |
-| B to S | slow | fall | `A&!CI` | 9.90 |
-| CI to S | typical | rise | `!A&B` | 19.53 |
-| CI to S | typical | fall | `A&!B` | 12.38 |
-| CI to S | slow | rise | `!A&B` | 15.69 |
-| CI to S | slow | fall | `A&!B` | 10.07 |
+| A to CO | typical | rise | `(B&!CI)\|(!B&CI)` | 5.41 |
+| A to CO | typical | fall | `(B&!CI)\|(!B&CI)` | 11.03 |
+| A to CO | slow | rise | `(B&!CI)\|(!B&CI)` | 4.46 |
+| A to CO | slow | fall | `(B&!CI)\|(!B&CI)` | 8.85 |
+| B to CO | typical | rise | `(A&!CI)\|(!A&CI)` | 5.24 |
+| B to CO | typical | fall | `(A&!CI)\|(!A&CI)` | 10.81 |
+| B to CO | slow | rise | `(A&!CI)\|(!A&CI)` | 4.33 |
+| B to CO | slow | fall | `(A&!CI)\|(!A&CI)` | 8.69 |
+| CI to CO | typical | rise | `(A&!B)\|(!A&B)` | 5.43 |
+| CI to CO | typical | fall | `(A&!B)\|(!A&B)` | 9.60 |
+| CI to CO | slow | rise | `(A&!B)\|(!A&B)` | 4.43 |
+| CI to CO | slow | fall | `(A&!B)\|(!A&B)` | 7.67 |
+| A to S | typical | rise | `(B&CI)\|(!B&!CI)` | 0.89 |
+| A to S | typical | rise | `(B&!CI)\|(!B&CI)` | 10.99 |
+| A to S | typical | fall | `(B&CI)\|(!B&!CI)` | 13.21 |
+| A to S | typical | fall | `(B&!CI)\|(!B&CI)` | 5.55 |
+| A to S | slow | rise | `(B&CI)\|(!B&!CI)` | 0.88 |
+| A to S | slow | rise | `(B&!CI)\|(!B&CI)` | 8.80 |
+| A to S | slow | fall | `(B&CI)\|(!B&!CI)` | 10.62 |
+| A to S | slow | fall | `(B&!CI)\|(!B&CI)` | 4.54 |
+| B to S | typical | rise | `(A&CI)\|(!A&!CI)` | 1.25 |
+| B to S | typical | rise | `(A&!CI)\|(!A&CI)` | 10.79 |
+| B to S | typical | fall | `(A&CI)\|(!A&!CI)` | 14.66 |
+| B to S | typical | fall | `(A&!CI)\|(!A&CI)` | 5.31 |
+| B to S | slow | rise | `(A&CI)\|(!A&!CI)` | 1.20 |
+| B to S | slow | rise | `(A&!CI)\|(!A&CI)` | 8.66 |
+| B to S | slow | fall | `(A&CI)\|(!A&!CI)` | 11.65 |
+| B to S | slow | fall | `(A&!CI)\|(!A&CI)` | 4.37 |
+| CI to S | typical | rise | `(A&B)\|(!A&!B)` | 2.90 |
+| CI to S | typical | rise | `(A&!B)\|(!A&B)` | 9.77 |
+| CI to S | typical | fall | `(A&B)\|(!A&!B)` | 12.82 |
+| CI to S | typical | fall | `(A&!B)\|(!A&B)` | 5.47 |
+| CI to S | slow | rise | `(A&B)\|(!A&!B)` | 2.46 |
+| CI to S | slow | rise | `(A&!B)\|(!A&B)` | 7.84 |
+| CI to S | slow | fall | `(A&B)\|(!A&!B)` | 10.29 |
+| CI to S | slow | fall | `(A&!B)\|(!A&B)` | 4.45 |
 
 ## 6 Leakage
 

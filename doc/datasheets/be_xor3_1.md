@@ -62,22 +62,34 @@ Delays run from 50% of the input edge to 50% of the output edge, and transitions
 
 ## 5 Energy
 
-The following table gives the internal energy of each output edge in fJ at an input slew of 96.6 ps and a load of 23.4 fF, in the state of the greatest delay at that point, which the table names. It is the energy drawn from the supply less the leakage over the same time and, for a rising output, less the energy that charged the load.
+The following table gives the internal energy of each output edge in fJ at an input slew of 96.6 ps and a load of 23.4 fF for each class of side states, the states in which the input makes the same edge and the same other outputs switch. It is the energy drawn from the supply less the leakage over the same time and less the energy that charged every rising load. An input edge that switches two outputs puts half of its energy into the table of each.
 
-| Arc | Corner | Output edge | State | Energy (fJ) |
+| Arc | Corner | Output edge | Class | Energy (fJ) |
 | --- | --- | --- | --- | ---: |
-| A to X | typical | rise | `!B&C` | 25.70 |
-| A to X | typical | fall | `!B&C` | 24.05 |
-| A to X | slow | rise | `!B&C` | 20.95 |
-| A to X | slow | fall | `!B&C` | 19.65 |
-| B to X | typical | rise | `!A&C` | 23.24 |
-| B to X | typical | fall | `!A&C` | 21.13 |
-| B to X | slow | rise | `!A&C` | 18.71 |
-| B to X | slow | fall | `!A&C` | 17.03 |
-| C to X | typical | rise | `!A&B` | 11.48 |
-| C to X | typical | fall | `!A&B` | 7.93 |
-| C to X | slow | rise | `!A&B` | 9.10 |
-| C to X | slow | fall | `!A&B` | 6.32 |
+| A to X | typical | rise | `(B&C)\|(!B&!C)` | 21.60 |
+| A to X | typical | rise | `(B&!C)\|(!B&C)` | 25.70 |
+| A to X | typical | fall | `(B&C)\|(!B&!C)` | 28.11 |
+| A to X | typical | fall | `(B&!C)\|(!B&C)` | 24.05 |
+| A to X | slow | rise | `(B&C)\|(!B&!C)` | 17.75 |
+| A to X | slow | rise | `(B&!C)\|(!B&C)` | 20.95 |
+| A to X | slow | fall | `(B&C)\|(!B&!C)` | 22.81 |
+| A to X | slow | fall | `(B&!C)\|(!B&C)` | 19.65 |
+| B to X | typical | rise | `(A&C)\|(!A&!C)` | 16.12 |
+| B to X | typical | rise | `(A&!C)\|(!A&C)` | 23.24 |
+| B to X | typical | fall | `(A&C)\|(!A&!C)` | 23.99 |
+| B to X | typical | fall | `(A&!C)\|(!A&C)` | 21.13 |
+| B to X | slow | rise | `(A&C)\|(!A&!C)` | 13.27 |
+| B to X | slow | rise | `(A&!C)\|(!A&C)` | 18.71 |
+| B to X | slow | fall | `(A&C)\|(!A&!C)` | 19.31 |
+| B to X | slow | fall | `(A&!C)\|(!A&C)` | 17.03 |
+| C to X | typical | rise | `(A&B)\|(!A&!B)` | 3.97 |
+| C to X | typical | rise | `(A&!B)\|(!A&B)` | 11.48 |
+| C to X | typical | fall | `(A&B)\|(!A&!B)` | 10.01 |
+| C to X | typical | fall | `(A&!B)\|(!A&B)` | 7.93 |
+| C to X | slow | rise | `(A&B)\|(!A&!B)` | 3.33 |
+| C to X | slow | rise | `(A&!B)\|(!A&B)` | 9.10 |
+| C to X | slow | fall | `(A&B)\|(!A&!B)` | 8.05 |
+| C to X | slow | fall | `(A&!B)\|(!A&B)` | 6.32 |
 
 ## 6 Leakage
 
