@@ -8,7 +8,7 @@ use std::process;
 
 use charz::arcs::Edge;
 use charz::deck::{self, Models};
-use charz::flop::{self, Flop, MARGIN, STEPS};
+use charz::flop::{self, Flop, Probe, Settled, Trial, MARGIN};
 use charz::jobs::{self, Context, Outcome, Task};
 use charz::session::Session;
 use charz::{Cell, Corner};
@@ -128,54 +128,92 @@ fn pulse_widths_finish_and_grow_with_slew() {
 }
 
 // ----------------------------------------------------------------------------
-// Setup against a second method
+// Secant search against a plain bisection
 // ----------------------------------------------------------------------------
 
-/// The setup of D rising at the rising clock edge, smallest slews, found by
-/// bisection, against a sweep of 0.5 ps steps on the same criterion and
-/// clock timing: the sweep's first capture lies between the bisection's
-/// last step below its boundary and a sweep step above it.
+/// One ngspice session on the schematic, judging runs on the push-out criterion.
+struct Judge {
+    _build: Build,
+    session: Session,
+    cell: Cell,
+    folder: PathBuf,
+    vdd: f64,
+}
+
+impl Judge {
+    fn new(name: &str) -> Judge {
+        let build = Build::new(name);
+        let cell = Cell::plan(&source(), &place_netlist(&build)).unwrap();
+        let kit = kit();
+        let context = Context { corner: &kit.corner, models: &kit.models, pdk_root: &kit.pdk_root, ngspice: &kit.ngspice };
+        let folder = build.path.join("judge");
+        fs::create_dir_all(&folder).unwrap();
+        fs::copy(&kit.models.spiceinit, folder.join(deck::SPICEINIT)).unwrap();
+        let text = deck::circuit(name, &cell, &kit.corner, &kit.models, true) + ".end\n";
+        fs::write(folder.join(deck::DECK), text).unwrap();
+        let session = Session::start(&context, &folder).unwrap();
+        Judge { _build: build, session, cell, folder, vdd: kit.corner.vdd }
+    }
+
+    fn trial(&mut self, run: &flop::Run) -> Trial {
+        let flop: &Flop = self.cell.flop.as_ref().unwrap();
+        self.session.run(&flop::probe_commands(&self.cell, flop, run, self.vdd)).unwrap();
+        let wave = flop::parse_wave(&fs::read_to_string(self.folder.join(flop::WAVE)).unwrap()).unwrap();
+        flop::judge(&wave, run.expected, run.centre, run.stop, self.vdd).unwrap()
+    }
+
+    fn settled(&mut self, run: &flop::Run) -> Settled {
+        let Trial::Captured { delay, settle } = self.trial(run) else { panic!("the settled run misses") };
+        Settled { delay, settle }
+    }
+
+    /// The secant search and a bisection of 12 steps over the same window
+    /// and run timing; gives both boundaries.
+    fn both(&mut self, window: (f64, f64), settled: Settled, make: impl Fn(f64) -> flop::Run) -> (f64, f64) {
+        let found = flop::secant(window, flop::TOLERANCE, flop::MOST_RUNS, |x| Ok(Probe::of(self.trial(&make(x)), settled.delay))).unwrap();
+        let halved = flop::bisect(window, 12, |x| Ok(self.trial(&make(x)).passes(settled.delay))).unwrap();
+        (found, halved)
+    }
+}
+
+/// At the smallest slews, setup and hold of D rising at the rising edge and
+/// the high phase's pulse width with D at 1: the secant search's boundary
+/// lies within 1 ps of a plain bisection of 12 steps on the same criterion.
 #[test]
-fn setup_by_bisection_agrees_with_a_sweep() {
+fn secant_search_agrees_with_a_bisection() {
+    let mut judge = Judge::new("agree");
+    let slew = CONSTRAINT_SLEWS[0];
+    let window = (-flop::FIRST_HALF, flop::FIRST_HALF);
+
+    let settled = judge.settled(&flop::settled_setup_run(Edge::Rise, Edge::Rise, slew));
+    let (setup, setup_halved) = judge.both(window, settled, |x| {
+        flop::setup_run(Edge::Rise, Edge::Rise, slew, slew, x, window.1, settled.tail())
+    });
+
+    let settled = judge.settled(&flop::settled_hold_run(Edge::Rise, Edge::Rise, slew));
+    let (hold, hold_halved) = judge.both(window, settled, |x| {
+        flop::hold_run(Edge::Rise, Edge::Rise, slew, slew, Some(x), window.0, settled.tail())
+    });
+
+    let settled = judge.settled(&flop::pulse_run(true, true, slew, None, flop::SETTLED_TAIL));
+    let span = (0.0, charz::grid::ramp(slew) + flop::PULSE_SPAN);
+    let (pulse, pulse_halved) = judge.both(span, settled, |x| flop::pulse_run(true, true, slew, Some(x), settled.tail()));
+
+    for (name, found, halved) in [("setup", setup, setup_halved), ("hold", hold, hold_halved), ("pulse", pulse, pulse_halved)] {
+        eprintln!("{name}: secant {:.3} ps, bisection {:.3} ps", found * 1e3, halved * 1e3);
+        assert!((found - halved).abs() <= 0.001, "{name}: secant {found} ns, bisection {halved} ns");
+    }
+}
+
+/// The whole setup job at the rising edge: its first point is the secant
+/// boundary plus the margin, and the table moves with the slews.
+#[test]
+fn setup_table_moves_with_the_slews() {
     let Outcome::Constraint(table) = run("setup", Task::Constraint { check: Check::Setup, clock: Edge::Rise, data: Edge::Rise }) else {
         panic!()
     };
     let boundary = table[0][0] - MARGIN;
-    let step = 2.0 * flop::FIRST_HALF / (1 << STEPS) as f64;
-    assert!(boundary > 0.0 && boundary < 0.2, "{boundary} ns");
+    assert!(boundary > 0.0 && boundary < 0.25, "{boundary} ns");
     // a data edge that arrives later needs less setup at a slower clock
     assert!(table[0][2] < table[0][0] && table[2][0] > table[0][0], "{table:?}");
-
-    let build = Build::new("sweep");
-    let cell = Cell::plan(&source(), &place_netlist(&build)).unwrap();
-    let flop: &Flop = cell.flop.as_ref().unwrap();
-    let kit = kit();
-    let context = Context { corner: &kit.corner, models: &kit.models, pdk_root: &kit.pdk_root, ngspice: &kit.ngspice };
-    let folder = build.path.join("sweep");
-    fs::create_dir_all(&folder).unwrap();
-    fs::copy(&kit.models.spiceinit, folder.join(deck::SPICEINIT)).unwrap();
-    let text = deck::circuit("sweep", &cell, &kit.corner, &kit.models, true) + ".end\n";
-    fs::write(folder.join(deck::DECK), text).unwrap();
-
-    let mut session = Session::start(&context, &folder).unwrap();
-    let slew = CONSTRAINT_SLEWS[0];
-    let offsets: Vec<f64> = (0..=12).map(|k| boundary - step - 0.0015 + 0.0005 * k as f64).collect();
-    let mut first = None;
-    for &offset in &offsets {
-        // the clock edge where the bisection's window put it
-        let run = flop::setup_run(Edge::Rise, Edge::Rise, slew, slew, offset, flop::FIRST_HALF);
-        session.run(&flop::probe_commands(&cell, flop, &run, kit.corner.vdd)).unwrap();
-        let wave = flop::parse_wave(&fs::read_to_string(folder.join(flop::WAVE)).unwrap()).unwrap();
-        let captured = flop::captures(&wave, run.expected, run.deadline, run.stop, kit.corner.vdd).unwrap();
-        if captured && first.is_none() {
-            first = Some(offset);
-        }
-        // the criterion is monotonic over the sweep
-        assert!(captured || first.is_none(), "captured at {first:?} ns, missed again at {offset} ns");
-    }
-    session.finish().unwrap();
-
-    // the boundary lies in the bisection's last step, the sweep's first capture less than a sweep step above it
-    let first = first.expect("the sweep reaches the bisection's boundary");
-    assert!(first > boundary - step && first < boundary + 0.0005, "sweep {first} ns, bisection {boundary} ns");
 }

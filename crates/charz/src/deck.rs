@@ -97,6 +97,8 @@ pub enum Analysis {
     /// Transient to a stop time whose maximum step is a share of the
     /// measured part alone, from a start to the stop (ns).
     Window { from: f64, stop: f64 },
+    /// Transient to a stop time with a given maximum step (ns).
+    Stepped { stop: f64, most: f64 },
     Op,
 }
 
@@ -233,6 +235,7 @@ pub fn setup(step: &Step, cell: &Cell, vdd: f64, piecewise: bool) -> Vec<String>
     match step.analysis {
         Analysis::Tran(stop) => commands.push(transient(stop * 1e-9, stop * 1e-9 * STEP_SHARE)),
         Analysis::Window { from, stop } => commands.push(transient(stop * 1e-9, (stop - from) * 1e-9 * STEP_SHARE)),
+        Analysis::Stepped { stop, most } => commands.push(transient(stop * 1e-9, most * 1e-9)),
         Analysis::Op => commands.push("op".to_string()),
     }
     commands

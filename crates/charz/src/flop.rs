@@ -73,18 +73,38 @@ pub const LEAKAGE_REST:   f64 = 3.0;
 pub const LEAKAGE_WINDOW: f64 = 1.0;
 
 // ----------------------------------------------------------------------------
-// Capture criterion and searches
+// Push-out criterion and searches
 // ----------------------------------------------------------------------------
 
-/// A run captures when its output lies within this share of VDD of the
-/// expected rail from REACH after the end of the deciding clock ramp, and
-/// stays there for STAY more.
-pub const CAPTURE_SHARE: f64 = 0.1;
-pub const REACH:         f64 = 0.8;
-pub const STAY:          f64 = 0.5;
+/// A trial passes when CLK to Q is at most this share over the settled
+/// delay, and Q then stays within BAND_SHARE of VDD of the captured rail.
+pub const PUSH_OUT:   f64 = 0.10;
+pub const BAND_SHARE: f64 = 0.1;
 
-/// Bisection steps of every search point.
-pub const STEPS: usize = 8;
+/// Storing edge of every search run: the smallest slew, because the state
+/// it sets does not depend on its slew.
+pub const STORE_SLEW: f64 = SLEWS[0];
+
+/// Settled runs: the data moves this long before the clock ramp starts,
+/// and the run lasts this long after the clock's 50% point.
+pub const SETTLED_LEAD: f64 = 1.0;
+pub const SETTLED_TAIL: f64 = 1.5;
+
+/// A trial stops this long after its latest passing crossing: twice the
+/// settled run's time from 50% into the band, and a base.
+pub const TAIL_BASE: f64 = 0.1;
+
+/// Least maximum time step of a search run; a longer run steps by a
+/// hundredth of its part from the deciding clock ramp on, as other runs do.
+pub const SEARCH_STEP: f64 = 0.02;
+
+/// A point's search ends when its bracket is this narrow; it fails when
+/// that takes more runs than MOST_RUNS, its two end trials included.
+pub const TOLERANCE: f64 = 0.0005;
+pub const MOST_RUNS: usize = 32;
+
+/// Secant steps in a row that may leave more than half the bracket.
+pub const SLOW_STEPS: usize = 3;
 
 /// Window of a table's first constraint point: this far either side of 0.
 pub const FIRST_HALF: f64 = 0.25;
@@ -202,14 +222,14 @@ impl Signal {
 }
 
 /// One transient of the flop: its clock and data, the start of the clock
-/// ramp that it measures or that decides it, its capture deadline, its end
-/// and the output level it should end at.
+/// ramp that it measures or that decides it, that ramp's 50% point, its
+/// end and the output level it should end at.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Run {
     pub clock: Signal,
     pub data: Signal,
     pub edge: f64,
-    pub deadline: f64,
+    pub centre: f64,
     pub stop: f64,
     pub expected: bool,
 }
@@ -233,68 +253,94 @@ pub fn arc_run(clock: Edge, output: Edge, slew: f64, load: f64) -> Run {
     clk.ramp(edge, ramp(slew), after);
 
     let stop = edge + settled;
-    Run { clock: clk, data, edge, deadline: stop, stop, expected: new }
+    Run { clock: clk, data, edge, centre: edge + ramp(slew) / 2.0, stop, expected: new }
 }
 
-/// A setup point: the data moves from the stored level to the new one an
-/// offset before the clock edge's 50% point; the clock edge sits where the
-/// window's largest offset still leaves a gap after the storing edge.
-pub fn setup_run(clock: Edge, data_edge: Edge, clock_slew: f64, data_slew: f64, offset: f64, largest: f64) -> Run {
+/// A setup point: a fast storing edge keeps the data's old level, the data
+/// moves to the new one an offset before the deciding clock edge's 50%
+/// point, and the run stops a tail after that point. The clock edge sits
+/// where the window's largest offset still leaves a gap after the storing
+/// edge, so every trial of a point shares its timing.
+pub fn setup_run(clock: Edge, data_edge: Edge, clock_slew: f64, data_slew: f64, offset: f64, largest: f64, tail: f64) -> Run {
     assert!(offset <= largest, "setup offset {offset} ns past the window's {largest} ns");
-    let (rc, rd) = (ramp(clock_slew), ramp(data_slew));
+    let (rc, rd, rs) = (ramp(clock_slew), ramp(data_slew), ramp(STORE_SLEW));
     let after = clock.levels().1;
     let (old, new) = data_edge.levels();
 
     let mut clk = Signal::new(after);
-    clk.ramp(START, rc, !after);
-    let free = START + rc + GAP;
+    clk.ramp(START, rs, !after);
+    let free = START + rs + GAP;
     let centre = free + (largest + rd / 2.0).max(rc / 2.0);
     clk.ramp(centre - rc / 2.0, rc, after);
     let mut data = Signal::new(old);
     data.ramp(centre - offset - rd / 2.0, rd, new);
 
-    let deadline = centre + rc / 2.0 + REACH;
-    Run { clock: clk, data, edge: centre - rc / 2.0, deadline, stop: deadline + STAY, expected: new }
+    Run { clock: clk, data, edge: centre - rc / 2.0, centre, stop: centre + tail, expected: new }
+}
+
+/// The setup run of the settled delay: the data, at the smallest slew,
+/// ends its ramp SETTLED_LEAD before the clock ramp starts.
+pub fn settled_setup_run(clock: Edge, data_edge: Edge, clock_slew: f64) -> Run {
+    let lead = ramp(CONSTRAINT_SLEWS[0]) / 2.0 + ramp(clock_slew) / 2.0 + SETTLED_LEAD;
+    setup_run(clock, data_edge, clock_slew, CONSTRAINT_SLEWS[0], lead, lead, SETTLED_TAIL)
 }
 
 /// A hold point: the storing edge keeps the data's new level, the data
 /// goes to the old level, which the clock edge must capture, and returns
-/// to the new level an offset after the clock edge's 50% point.
-pub fn hold_run(clock: Edge, data_edge: Edge, clock_slew: f64, data_slew: f64, offset: f64, smallest: f64) -> Run {
-    assert!(offset >= smallest, "hold offset {offset} ns short of the window's {smallest} ns");
-    let (rc, rd) = (ramp(clock_slew), ramp(data_slew));
+/// to the new level an offset after the clock edge's 50% point (never,
+/// for the settled delay).
+pub fn hold_run(clock: Edge, data_edge: Edge, clock_slew: f64, data_slew: f64, offset: Option<f64>, smallest: f64, tail: f64) -> Run {
+    let (rc, rd, rs) = (ramp(clock_slew), ramp(data_slew), ramp(STORE_SLEW));
     let after = clock.levels().1;
     let (old, new) = data_edge.levels();
 
     let mut clk = Signal::new(after);
-    clk.ramp(START, rc, !after);
+    clk.ramp(START, rs, !after);
     let mut data = Signal::new(new);
-    let back = START + rc + GAP;
+    let back = START + rs + GAP;
     data.ramp(back, rd, old);
     let free = back + rd + GAP;
     let centre = free + (rd / 2.0 - smallest).max(rc / 2.0);
     clk.ramp(centre - rc / 2.0, rc, after);
-    data.ramp(centre + offset - rd / 2.0, rd, new);
+    if let Some(offset) = offset {
+        assert!(offset >= smallest, "hold offset {offset} ns short of the window's {smallest} ns");
+        data.ramp(centre + offset - rd / 2.0, rd, new);
+    }
 
-    let deadline = centre + rc / 2.0 + REACH;
-    Run { clock: clk, data, edge: centre - rc / 2.0, deadline, stop: deadline + STAY, expected: old }
+    Run { clock: clk, data, edge: centre - rc / 2.0, centre, stop: centre + tail, expected: old }
 }
 
-/// A pulse-width point: the first clock edge stores the other value in the
+/// The hold run of the settled delay: the data never returns.
+pub fn settled_hold_run(clock: Edge, data_edge: Edge, clock_slew: f64) -> Run {
+    hold_run(clock, data_edge, clock_slew, CONSTRAINT_SLEWS[0], None, 0.0, SETTLED_TAIL)
+}
+
+/// A pulse-width point: the fast storing edge keeps the other value in the
 /// latch of the pulse's phase, the data moves to the value, and a clock
-/// pulse of the phase's level follows; its second edge must keep the value.
-pub fn pulse_run(high: bool, value: bool, slew: f64, width: f64) -> Run {
-    let (rc, rd) = (ramp(slew), ramp(DATA_SLEW));
+/// pulse of the phase's level follows; its second edge must keep the
+/// value. The run stops a tail after the second edge's 50% point, or
+/// after the first's where the phase never ends (the settled delay).
+pub fn pulse_run(high: bool, value: bool, slew: f64, width: Option<f64>, tail: f64) -> Run {
+    let (rc, rd, rs) = (ramp(slew), ramp(DATA_SLEW), ramp(STORE_SLEW));
     let mut clk = Signal::new(high);
-    clk.ramp(START, rc, !high);
+    clk.ramp(START, rs, !high);
     let mut data = Signal::new(!value);
-    let change = START + rc + GAP;
+    let change = START + rs + GAP;
     data.ramp(change, rd, value);
     let edge = change + rd + GAP;
-    clk.pulse(edge, rc, width, high);
+    let centre = edge + rc / 2.0;
+    let last = match width {
+        Some(width) => {
+            clk.pulse(edge, rc, width, high);
+            centre + width
+        }
+        None => {
+            clk.ramp(edge, rc, high);
+            centre
+        }
+    };
 
-    let deadline = edge + rc + width + REACH;
-    Run { clock: clk, data, edge, deadline, stop: deadline + STAY, expected: value }
+    Run { clock: clk, data, edge, centre, stop: last + tail, expected: value }
 }
 
 /// Which input a toggle run moves.
@@ -324,7 +370,7 @@ pub fn toggle_run(toggled: Toggled, level: bool, slew: f64) -> (Run, f64, f64) {
     moved.ramp(fall, r, false);
 
     let stop = fall + r + GAP;
-    (Run { clock: clk, data, edge: rise, deadline: stop, stop, expected: level }, rise, fall)
+    (Run { clock: clk, data, edge: rise, centre: rise + r / 2.0, stop, expected: level }, rise, fall)
 }
 
 /// A leakage state: the clock edge into the state stores the output's
@@ -339,7 +385,7 @@ pub fn leakage_run(clock: bool, data_level: bool, stored: bool) -> Run {
         data.ramp(change, r, data_level);
     }
     let stop = change + r + LEAKAGE_REST;
-    Run { clock: clk, data, edge: change, deadline: stop, stop, expected: stored }
+    Run { clock: clk, data, edge: change, centre: change, stop, expected: stored }
 }
 
 // ----------------------------------------------------------------------------
@@ -466,15 +512,42 @@ pub fn energy_when(flop: &Flop, level: bool) -> String {
 }
 
 // ----------------------------------------------------------------------------
-// Capture criterion
+// Push-out criterion
 // ----------------------------------------------------------------------------
 
-/// Whether a waveform of (ns, V) samples lies within CAPTURE_SHARE of VDD
-/// of the expected rail at every sample from the deadline to its end,
-/// which must reach the stop time. A waveform that is empty, runs
-/// backwards, holds a number that is not finite, ends early or has no
-/// sample after the deadline fails as an error.
-pub fn captures(wave: &[(f64, f64)], expected: bool, deadline: f64, stop: f64, vdd: f64) -> Result<bool, String> {
+/// How Q answered a deciding clock edge.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Trial {
+    /// One crossing of VDD/2 to the captured value, `delay` after the clock's
+    /// 50% point, then into the band `settle` later and there to the end (ns).
+    Captured { delay: f64, settle: f64 },
+    /// No crossing, a crossing the wrong way, a second crossing, or a Q that
+    /// never reaches the band or leaves it again.
+    Missed,
+}
+
+impl Trial {
+    /// Passes when captured with CLK to Q at most PUSH_OUT over the settled delay.
+    pub fn passes(&self, settled: f64) -> bool {
+        matches!(*self, Trial::Captured { delay, .. } if delay <= (1.0 + PUSH_OUT) * settled)
+    }
+
+    /// The push-out on which the searches step: the log of the excess delay
+    /// over the allowed excess, 0 at the criterion; none where Q missed.
+    /// An excess below a thousandth of the settled delay counts as that.
+    pub fn excess(&self, settled: f64) -> Option<f64> {
+        match *self {
+            Trial::Captured { delay, .. } => Some(((delay - settled).max(1e-3 * settled) / (PUSH_OUT * settled)).ln()),
+            Trial::Missed => None,
+        }
+    }
+}
+
+/// Judges a waveform of (ns, V) samples against a clock 50% point. A
+/// waveform that is empty, runs backwards, holds a number that is not
+/// finite, ends before the stop or has fewer than two samples after the
+/// clock's 50% point fails as an error.
+pub fn judge(wave: &[(f64, f64)], expected: bool, centre: f64, stop: f64, vdd: f64) -> Result<Trial, String> {
     let Some(&(end, _)) = wave.last() else { return Err("the waveform is empty".to_string()) };
     if let Some(&(time, value)) = wave.iter().find(|(t, v)| !t.is_finite() || !v.is_finite()) {
         return Err(format!("the waveform holds {value} V at {time} ns"));
@@ -485,12 +558,35 @@ pub fn captures(wave: &[(f64, f64)], expected: bool, deadline: f64, stop: f64, v
     if end < stop * (1.0 - 1e-6) {
         return Err(format!("the waveform ends at {end} ns, before the stop at {stop} ns"));
     }
-    let after: Vec<f64> = wave.iter().filter(|(t, _)| *t >= deadline).map(|(_, v)| *v).collect();
-    if after.is_empty() {
-        return Err(format!("the waveform has no sample after the deadline at {deadline} ns"));
+    let first = wave.iter().position(|(t, _)| *t >= centre).unwrap_or(wave.len());
+    if wave.len() - first < 2 {
+        return Err(format!("the waveform has fewer than two samples after the clock edge at {centre} ns"));
     }
+
+    // crossings from the clock's 50% point on, the sample before it included
+    let half = 0.5 * vdd;
+    let watched = &wave[first.saturating_sub(1)..];
+    let mut crossings = Vec::new();
+    for pair in watched.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        if (v0 > half) != (v1 > half) {
+            let time = t0 + (half - v0) * (t1 - t0) / (v1 - v0);
+            crossings.push((time.max(centre), v1 > half));
+        }
+    }
+    let [(crossed, rising)] = crossings[..] else { return Ok(Trial::Missed) };
+    if rising != expected {
+        return Ok(Trial::Missed);
+    }
+
+    // into the band and there to the end
     let rail = if expected { vdd } else { 0.0 };
-    Ok(after.iter().all(|v| (v - rail).abs() <= CAPTURE_SHARE * vdd))
+    let inside = |v: f64| (v - rail).abs() <= BAND_SHARE * vdd;
+    let Some(entry) = wave.iter().position(|&(t, v)| t > crossed && inside(v)) else { return Ok(Trial::Missed) };
+    if !wave[entry..].iter().all(|&(_, v)| inside(v)) {
+        return Ok(Trial::Missed);
+    }
+    Ok(Trial::Captured { delay: crossed - centre, settle: wave[entry].0 - crossed })
 }
 
 /// The samples of ngspice's wrdata of one vector: time (s) and value (V)
@@ -512,36 +608,111 @@ pub fn parse_wave(text: &str) -> Result<Vec<(f64, f64)>, String> {
 }
 
 // ----------------------------------------------------------------------------
-// Bisection
+// Secant search
 // ----------------------------------------------------------------------------
 
-/// The boundary between failing and passing values, by bisection over a
-/// window whose low end fails and high end passes: the passing end of the
-/// last interval, which lies within the window over 2^steps of the
-/// boundary. An end is tried only where every step went the other way, so
-/// a boundary outside the window fails at one more run.
-pub fn bisect(window: (f64, f64), steps: usize, mut passes: impl FnMut(f64) -> Result<bool, String>) -> Result<f64, String> {
+/// What a search learns from one trial: whether it passed, and its
+/// push-out where Q captured.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Probe {
+    pub passed: bool,
+    pub excess: Option<f64>,
+}
+
+impl Probe {
+    pub fn of(trial: Trial, settled: f64) -> Probe {
+        Probe { passed: trial.passes(settled), excess: trial.excess(settled) }
+    }
+}
+
+/// The boundary between failing and passing values over a window whose
+/// low end must fail and high end pass: the passing end of a bracket no
+/// wider than the tolerance. Each step is a regula falsi on the push-out
+/// of the bracket's ends (Illinois: the end kept twice has its value
+/// halved), kept half a tolerance inside the bracket. It is a bisection
+/// while an end has no push-out (untried, or a trial that missed), and
+/// after SLOW_STEPS steps in a row that did not halve the bracket. An end
+/// of the window is tried only where every trial went the other way, so a
+/// boundary outside the window fails at one more trial; so does a search
+/// of more than `most` trials.
+pub fn secant(window: (f64, f64), tolerance: f64, most: usize, mut trial: impl FnMut(f64) -> Result<Probe, String>) -> Result<f64, String> {
     let (low, high) = window;
     if low.is_nan() || high.is_nan() || low >= high {
         return Err(format!("the window [{low}, {high}] ns is empty"));
     }
-    let (mut failing, mut passing) = (low, high);
-    let (mut failed, mut passed) = (false, false);
+    let (mut failing, mut failing_excess, mut failed): (f64, Option<f64>, bool) = (low, None, false);
+    let (mut passing, mut passing_excess, mut passed): (f64, Option<f64>, bool) = (high, None, false);
+    let mut trials = 0;
+    let mut last_passed = None;
+    let mut slow_steps = 0;
+    let count = |trials: &mut usize, failing: f64, passing: f64| {
+        *trials += 1;
+        if *trials > most {
+            Err(format!("the bracket [{failing}, {passing}] ns is still wider than {tolerance} ns after {most} trials"))
+        } else {
+            Ok(())
+        }
+    };
+
+    // steps
+    while passing - failing > tolerance {
+        count(&mut trials, failing, passing)?;
+        let width = passing - failing;
+        let interpolated = match (failing_excess, passing_excess) {
+            (Some(above), Some(below)) if slow_steps < SLOW_STEPS && above > below => {
+                let estimate = passing - below * (passing - failing) / (below - above);
+                Some(estimate.clamp(failing + 0.5 * tolerance, passing - 0.5 * tolerance))
+            }
+            _ => None,
+        };
+        let offset = interpolated.unwrap_or(0.5 * (failing + passing));
+
+        let probe = trial(offset)?;
+        if probe.passed {
+            (passing, passing_excess, passed) = (offset, probe.excess, true);
+            if last_passed == Some(true) {
+                failing_excess = failing_excess.map(|value| 0.5 * value);
+            }
+        } else {
+            (failing, failing_excess, failed) = (offset, probe.excess, true);
+            if last_passed == Some(false) {
+                passing_excess = passing_excess.map(|value| 0.5 * value);
+            }
+        }
+        last_passed = Some(probe.passed);
+        slow_steps = if interpolated.is_some() && passing - failing > 0.5 * width { slow_steps + 1 } else { 0 };
+    }
+
+    // ends that every trial avoided
+    if !passed {
+        count(&mut trials, failing, passing)?;
+        if !trial(high)?.passed {
+            return Err(format!("the boundary lies above the window [{low}, {high}] ns, whose high end fails"));
+        }
+    }
+    if !failed {
+        count(&mut trials, failing, passing)?;
+        if trial(low)?.passed {
+            return Err(format!("the boundary lies below the window [{low}, {high}] ns, whose low end passes"));
+        }
+    }
+    Ok(passing)
+}
+
+/// The boundary by plain bisection of a number of steps over a window whose
+/// ends are not tried: the passing end of the last interval.
+pub fn bisect(window: (f64, f64), steps: usize, mut passes: impl FnMut(f64) -> Result<bool, String>) -> Result<f64, String> {
+    let (mut failing, mut passing) = window;
+    if failing.is_nan() || passing.is_nan() || failing >= passing {
+        return Err(format!("the window [{failing}, {passing}] ns is empty"));
+    }
     for _ in 0..steps {
         let middle = 0.5 * (failing + passing);
         if passes(middle)? {
             passing = middle;
-            passed = true;
         } else {
             failing = middle;
-            failed = true;
         }
-    }
-    if !passed && !passes(high)? {
-        return Err(format!("the boundary lies above the window [{low}, {high}] ns, which fails at both ends"));
-    }
-    if !failed && passes(low)? {
-        return Err(format!("the boundary lies below the window [{low}, {high}] ns, which passes at both ends"));
     }
     Ok(passing)
 }
@@ -558,14 +729,14 @@ pub fn neighbour_half(from: (usize, usize), to: (usize, usize)) -> f64 {
     NEIGHBOUR_BASE + NEIGHBOUR_SHARE * (change(from.0, to.0) + change(from.1, to.1))
 }
 
-/// Every point of a constraint table by bisection, row by row: the first
-/// over `first`, every other around its left neighbour's boundary, or the
-/// one above at a row's start, by `half(neighbour, point)`. The probe sees
-/// the point, the offset and its window.
+/// Every point of a constraint table by the secant search, row by row:
+/// the first over `first`, every other around its left neighbour's
+/// boundary, or the one above at a row's start, by `half(neighbour,
+/// point)`. The trial sees the point, the offset and its window.
 pub fn search_table(
     first: (f64, f64),
     half: impl Fn((usize, usize), (usize, usize)) -> f64,
-    mut passes: impl FnMut((usize, usize), f64, (f64, f64)) -> Result<bool, String>,
+    mut trial: impl FnMut((usize, usize), f64, (f64, f64)) -> Result<Probe, String>,
 ) -> Result<ConstraintTable, String> {
     const N: usize = CONSTRAINT_SLEWS.len();
     let mut table = [[0.0; N]; N];
@@ -580,7 +751,7 @@ pub fn search_table(
                 None => first,
                 Some((a, b)) => around(table[a][b], half((a, b), (i, j))),
             };
-            table[i][j] = bisect(window, STEPS, |offset| passes((i, j), offset, window)).map_err(|e| {
+            table[i][j] = secant(window, TOLERANCE, MOST_RUNS, |offset| trial((i, j), offset, window)).map_err(|e| {
                 format!("data slew {} ns, clock slew {} ns: {e}", CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
             })?;
         }
@@ -625,7 +796,7 @@ pub fn probe_commands(cell: &Cell, flop: &Flop, run: &Run, vdd: f64) -> Vec<Stri
     let step = Step {
         drives: drives(cell, flop, run),
         loads: loads(cell, flop, SEARCH_LOAD),
-        analysis: Analysis::Window { from: run.edge, stop: run.stop },
+        analysis: Analysis::Stepped { stop: run.stop, most: SEARCH_STEP.max((run.stop - run.edge) * grid::STEP_SHARE) },
         measures: Vec::new(),
     };
     let mut commands = deck::setup(&step, cell, vdd, true);
@@ -634,33 +805,92 @@ pub fn probe_commands(cell: &Cell, flop: &Flop, run: &Run, vdd: f64) -> Vec<Stri
     commands
 }
 
-/// Runs one search in the folder, whose deck holds the circuit alone;
-/// gives its values with the margin added, and ngspice's CPU time.
-pub fn search(search: Search, cell: &Cell, flop: &Flop, folder: &Path, context: &Context) -> Result<(Found, f64), String> {
-    let mut session = Session::start(context, folder)?;
-    let vdd = context.corner.vdd;
-    let mut probes = String::new();
-    let mut probe = |run: &Run, label: &str| -> Result<bool, String> {
-        session.run(&probe_commands(cell, flop, run, vdd))?;
+/// The settled delay and settling time of a run that must capture.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Settled {
+    pub delay: f64,
+    pub settle: f64,
+}
 
-        let path = folder.join(WAVE);
+impl Settled {
+    /// Time from the deciding clock's 50% point to the stop of a trial.
+    pub fn tail(&self) -> f64 {
+        (1.0 + PUSH_OUT) * self.delay + 2.0 * self.settle + TAIL_BASE
+    }
+}
+
+/// One ngspice session's trials, with a line of probes.txt each.
+struct Trials<'a> {
+    session: Session,
+    cell: &'a Cell,
+    flop: &'a Flop,
+    folder: &'a Path,
+    vdd: f64,
+    lines: String,
+    count: usize,
+}
+
+impl Trials<'_> {
+    fn run(&mut self, run: &Run, label: &str) -> Result<Trial, String> {
+        self.session.run(&probe_commands(self.cell, self.flop, run, self.vdd))?;
+        self.count += 1;
+        let path = self.folder.join(WAVE);
         let text = fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
         let wave = parse_wave(&text).map_err(|e| format!("{}: {e}", path.display()))?;
-        let passed = captures(&wave, run.expected, run.deadline, run.stop, vdd).map_err(|e| format!("{label}: {e}"))?;
-        writeln!(probes, "{label} {}", if passed { "captures" } else { "misses" }).unwrap();
-        Ok(passed)
-    };
+        judge(&wave, run.expected, run.centre, run.stop, self.vdd).map_err(|e| format!("{label}: {e}"))
+    }
+
+    /// The settled delay from a run that must capture.
+    fn settled(&mut self, run: &Run, label: &str) -> Result<Settled, String> {
+        match self.run(run, label)? {
+            Trial::Captured { delay, settle } => {
+                writeln!(self.lines, "{label} settled {delay:.6} settle {settle:.6}").unwrap();
+                Ok(Settled { delay, settle })
+            }
+            Trial::Missed => Err(format!("{label}: the settled run misses")),
+        }
+    }
+
+    fn probe(&mut self, run: &Run, settled: &Settled, label: &str) -> Result<Probe, String> {
+        let trial = self.run(run, label)?;
+        let probe = Probe::of(trial, settled.delay);
+        let verdict = match trial {
+            Trial::Captured { delay, .. } => format!("delay {delay:.6} {}", if probe.passed { "passes" } else { "late" }),
+            Trial::Missed => "misses".to_string(),
+        };
+        writeln!(self.lines, "{label} {verdict}").unwrap();
+        Ok(probe)
+    }
+}
+
+/// Runs one search in the folder, whose deck holds the circuit alone;
+/// gives its values with the margin added, and ngspice's CPU time.
+/// probes.txt lists every run, then their count and that CPU time.
+pub fn search(search: Search, cell: &Cell, flop: &Flop, folder: &Path, context: &Context) -> Result<(Found, f64), String> {
+    let session = Session::start(context, folder)?;
+    let mut trials = Trials { session, cell, flop, folder, vdd: context.corner.vdd, lines: String::new(), count: 0 };
 
     let found = match search {
         Search::Constraint { check, clock, data } => {
+            // settled delay per clock slew
+            let mut settled = Vec::new();
+            for &clock_slew in &CONSTRAINT_SLEWS {
+                let run = match check {
+                    Check::Setup => settled_setup_run(clock, data, clock_slew),
+                    Check::Hold => settled_hold_run(clock, data, clock_slew),
+                };
+                settled.push(trials.settled(&run, &format!("clock slew {clock_slew}"))?);
+            }
+
             let first = (-FIRST_HALF, FIRST_HALF);
             let table = search_table(first, neighbour_half, |(i, j), offset, (low, high)| {
                 let (data_slew, clock_slew) = (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]);
+                let tail = settled[j].tail();
                 let run = match check {
-                    Check::Setup => setup_run(clock, data, clock_slew, data_slew, offset, high),
-                    Check::Hold => hold_run(clock, data, clock_slew, data_slew, offset, low),
+                    Check::Setup => setup_run(clock, data, clock_slew, data_slew, offset, high, tail),
+                    Check::Hold => hold_run(clock, data, clock_slew, data_slew, Some(offset), low, tail),
                 };
-                probe(&run, &format!("data slew {data_slew} clock slew {clock_slew} offset {offset:.6}"))
+                trials.probe(&run, &settled[j], &format!("data slew {data_slew} clock slew {clock_slew} offset {offset:.6}"))
             })?;
             Found::Constraint(table.map(|row| row.map(|boundary| boundary + MARGIN)))
         }
@@ -670,8 +900,11 @@ pub fn search(search: Search, cell: &Cell, flop: &Flop, folder: &Path, context: 
                 let window = (0.0, ramp(slew) + PULSE_SPAN);
                 let mut boundaries = [0.0; 2];
                 for (b, value) in [false, true].into_iter().enumerate() {
-                    boundaries[b] = bisect(window, STEPS, |width| {
-                        probe(&pulse_run(high, value, slew, width), &format!("slew {slew} value {} width {width:.6}", u8::from(value)))
+                    let label = format!("slew {slew} value {}", u8::from(value));
+                    let reference = trials.settled(&pulse_run(high, value, slew, None, SETTLED_TAIL), &label)?;
+                    boundaries[b] = secant(window, TOLERANCE, MOST_RUNS, |width| {
+                        let run = pulse_run(high, value, slew, Some(width), reference.tail());
+                        trials.probe(&run, &reference, &format!("{label} width {width:.6}"))
                     })
                     .map_err(|e| format!("slew {slew} ns, data {}: {e}", u8::from(value)))?;
                 }
@@ -680,9 +913,12 @@ pub fn search(search: Search, cell: &Cell, flop: &Flop, folder: &Path, context: 
             Found::PulseWidth(widths)
         }
     };
-    let path = folder.join(PROBES);
-    fs::write(&path, probes).map_err(|e| format!("{}: {e}", path.display()))?;
+
+    let Trials { session, mut lines, count, .. } = trials;
     let cpu_seconds = session.finish()?;
+    writeln!(lines, "runs {count} cpu {cpu_seconds:.2} s").unwrap();
+    let path = folder.join(PROBES);
+    fs::write(&path, lines).map_err(|e| format!("{}: {e}", path.display()))?;
     Ok((found, cpu_seconds))
 }
 
@@ -724,62 +960,114 @@ mod tests {
 
     const VDD: f64 = 1.2;
 
-    /// A probe that passes at and above a boundary, counting its calls.
-    fn threshold(boundary: f64, calls: &mut usize) -> impl FnMut(f64) -> Result<bool, String> + '_ {
+    /// A trial with the push-out of a metastable latch: CLK to Q grows from
+    /// `settled` as the offset nears `edge`, is 10% over it at `boundary`,
+    /// and Q misses below `edge`. Counts its calls and keeps their offsets.
+    fn latch(boundary: f64, edge: f64, settled: f64, offsets: &mut Vec<f64>) -> impl FnMut(f64) -> Result<Probe, String> + '_ {
+        let scale = (boundary - edge) / 2.0;
         move |x| {
-            *calls += 1;
-            Ok(x >= boundary)
+            offsets.push(x);
+            if x < edge {
+                return Ok(Probe::of(Trial::Missed, settled));
+            }
+            let delay = settled * (1.0 + PUSH_OUT * (-(x - boundary) / scale).exp());
+            Ok(Probe::of(Trial::Captured { delay, settle: 0.05 }, settled))
         }
     }
 
-    // ---- bisection
+    // ---- secant search
 
     #[test]
-    fn boundary_found_within_the_last_step_from_either_side() {
-        let window = (-0.4, 0.4);
-        let step = 0.8 / 256.0;
-        // near the low end most steps go down, near the high end most go up
-        for boundary in [-0.39, -0.2501, -0.0123, 0.0, 0.1337, 0.39] {
-            let mut calls = 0;
-            let found = bisect(window, STEPS, threshold(boundary, &mut calls)).unwrap();
-            assert!(found >= boundary && found - boundary <= step, "{boundary}: {found}");
-            assert_eq!(calls, STEPS, "{boundary}");
+    fn secant_finds_the_boundary_within_the_tolerance() {
+        for (boundary, edge) in [(0.0947, 0.05), (-0.0123, -0.04), (0.2, 0.199), (-0.2, -0.245)] {
+            let mut offsets = Vec::new();
+            let found = secant((-0.25, 0.25), TOLERANCE, MOST_RUNS, latch(boundary, edge, 0.22, &mut offsets)).unwrap();
+            assert!(found >= boundary - 1e-12 && found - boundary <= TOLERANCE, "{boundary}: {found}");
+            // fewer trials than a bisection to the same width
+            assert!(offsets.len() <= 10, "{boundary}: {} trials", offsets.len());
         }
     }
 
     #[test]
-    fn boundary_just_inside_each_end_is_found_and_just_outside_fails() {
-        let window = (-0.4, 0.4);
-        let step = 0.8 / 256.0;
-
-        // the high end passes: one more run confirms it
-        let mut calls = 0;
-        let found = bisect(window, STEPS, threshold(0.4 - 1e-9, &mut calls)).unwrap();
-        assert!((found - 0.4).abs() < 1e-12 && calls == STEPS + 1, "{found} {calls}");
-        let mut calls = 0;
-        let error = bisect(window, STEPS, threshold(0.4 + 1e-9, &mut calls)).unwrap_err();
-        assert!(error.contains("above the window [-0.4, 0.4] ns"), "{error}");
-
-        // the low end fails: one more run confirms it
-        let mut calls = 0;
-        let found = bisect(window, STEPS, threshold(-0.4 + 1e-9, &mut calls)).unwrap();
-        assert!(found - (-0.4) <= step && calls == STEPS + 1, "{found} {calls}");
-        let mut calls = 0;
-        let error = bisect(window, STEPS, threshold(-0.4, &mut calls)).unwrap_err();
-        assert!(error.contains("below the window [-0.4, 0.4] ns"), "{error}");
+    fn a_trial_that_misses_makes_the_next_step_a_bisection() {
+        let mut offsets = Vec::new();
+        secant((-0.25, 0.25), TOLERANCE, MOST_RUNS, latch(0.0947, 0.05, 0.22, &mut offsets)).unwrap();
+        // 0 misses, so the next step halves; 0.125 passes and 0.0625 is late
+        assert_eq!(offsets[..3], [0.0, 0.125, 0.0625]);
+        // with push-out at both ends the step interpolates, here onto the
+        // boundary itself rather than the midpoint 0.09375
+        assert!((offsets[3] - 0.0947).abs() < 1e-4, "{offsets:?}");
+        assert!(offsets.len() <= 6, "{offsets:?}");
     }
 
     #[test]
-    fn empty_window_and_failing_probe_fail() {
-        assert!(bisect((0.1, 0.1), STEPS, |_| Ok(true)).unwrap_err().contains("is empty"));
-        assert!(bisect((0.2, 0.1), STEPS, |_| Ok(true)).unwrap_err().contains("is empty"));
-        let error = bisect((0.0, 1.0), STEPS, |_| Err("ngspice: no convergence".to_string())).unwrap_err();
+    fn the_passing_end_of_a_narrow_bracket_is_the_boundary() {
+        // every trial from 0.1 on passes, every one below is late
+        let mut calls = 0;
+        let found = secant((-0.25, 0.25), TOLERANCE, MOST_RUNS, |x| {
+            calls += 1;
+            let delay = if x >= 0.1 { 0.2 } else { 0.25 };
+            Ok(Probe::of(Trial::Captured { delay, settle: 0.05 }, 0.2))
+        })
+        .unwrap();
+        assert!(found >= 0.1 && found - 0.1 <= TOLERANCE, "{found}");
+        assert!(calls <= MOST_RUNS, "{calls}");
+    }
+
+    #[test]
+    fn bounds_that_do_not_bracket_fail() {
+        let mut offsets = Vec::new();
+        let error = secant((-0.25, 0.25), TOLERANCE, MOST_RUNS, latch(0.26, 0.2, 0.22, &mut offsets)).unwrap_err();
+        assert!(error.contains("above the window [-0.25, 0.25] ns, whose high end fails"), "{error}");
+        assert_eq!(offsets.last(), Some(&0.25));
+        let mut offsets = Vec::new();
+        let error = secant((-0.25, 0.25), TOLERANCE, MOST_RUNS, latch(-0.25, -0.3, 0.22, &mut offsets)).unwrap_err();
+        assert!(error.contains("below the window [-0.25, 0.25] ns, whose low end passes"), "{error}");
+        assert_eq!(offsets.last(), Some(&-0.25));
+        // just inside the low end is found
+        let mut offsets = Vec::new();
+        let found = secant((-0.25, 0.25), TOLERANCE, MOST_RUNS, latch(-0.2499, -0.26, 0.22, &mut offsets)).unwrap();
+        assert!(found - (-0.2499) <= TOLERANCE && found >= -0.2499, "{found}");
+    }
+
+    #[test]
+    fn a_search_past_its_count_fails() {
+        let mut offsets = Vec::new();
+        let error = secant((-0.25, 0.25), TOLERANCE, 3, latch(0.0947, 0.05, 0.22, &mut offsets)).unwrap_err();
+        assert!(error.contains("still wider than 0.0005 ns after 3 trials"), "{error}");
+        assert_eq!(offsets.len(), 3);
+    }
+
+    #[test]
+    fn empty_window_and_failing_trial_fail() {
+        let pass = |_| Ok(Probe { passed: true, excess: None });
+        assert!(secant((0.1, 0.1), TOLERANCE, MOST_RUNS, pass).unwrap_err().contains("is empty"));
+        assert!(secant((0.2, 0.1), TOLERANCE, MOST_RUNS, pass).unwrap_err().contains("is empty"));
+        let error = secant((0.0, 1.0), TOLERANCE, MOST_RUNS, |_| Err("ngspice: no convergence".to_string())).unwrap_err();
         assert_eq!(error, "ngspice: no convergence");
+        assert!(bisect((0.1, 0.1), 12, |_| Ok(true)).unwrap_err().contains("is empty"));
+    }
+
+    #[test]
+    fn plain_bisection_halves_a_fixed_number_of_times() {
+        let mut calls = 0;
+        let found = bisect((-0.25, 0.25), 12, |x| {
+            calls += 1;
+            Ok(x >= 0.0947)
+        })
+        .unwrap();
+        assert_eq!(calls, 12);
+        assert!(found >= 0.0947 && found - 0.0947 <= 0.5 / 4096.0, "{found}");
     }
 
     /// A boundary that grows with the data slew index and falls with the clock's.
     fn boundary_at(i: usize, j: usize) -> f64 {
         0.05 + 0.2 * i as f64 - 0.12 * j as f64
+    }
+
+    fn step_at(offset: f64, boundary: f64) -> Result<Probe, String> {
+        let delay = if offset >= boundary { 0.2 } else { 0.3 };
+        Ok(Probe::of(Trial::Captured { delay, settle: 0.05 }, 0.2))
     }
 
     #[test]
@@ -790,7 +1078,7 @@ mod tests {
             |_, _| 0.3,
             |(i, j), offset, window| {
                 windows.insert((i, j), window);
-                Ok(offset >= boundary_at(i, j))
+                step_at(offset, boundary_at(i, j))
             },
         )
         .unwrap();
@@ -800,7 +1088,7 @@ mod tests {
             for j in 0..3 {
                 let width = windows[&(i, j)].1 - windows[&(i, j)].0;
                 let found = table[i][j];
-                assert!(found >= boundary_at(i, j) && found - boundary_at(i, j) <= width / 256.0 + 1e-12, "({i}, {j}): {found}");
+                assert!(found >= boundary_at(i, j) && found - boundary_at(i, j) <= TOLERANCE, "({i}, {j}): {found}");
                 let neighbour = if j > 0 { (i, j - 1) } else if i > 0 { (i - 1, 0) } else { continue };
                 let centre = 0.5 * (windows[&(i, j)].0 + windows[&(i, j)].1);
                 assert!((centre - table[neighbour.0][neighbour.1]).abs() < 1e-12, "({i}, {j}) centred on {neighbour:?}");
@@ -814,7 +1102,7 @@ mod tests {
         // the clock slew's second step moves the boundary by 0.5 ns, past a reach of 0.3
         let error = search_table((-FIRST_HALF, FIRST_HALF), |_, _| 0.3, |(i, j), offset, _| {
             let boundary = if j == 2 { 0.6 } else { 0.05 + 0.01 * i as f64 };
-            Ok(offset >= boundary)
+            step_at(offset, boundary)
         })
         .unwrap_err();
         assert!(error.starts_with("data slew 0.0186 ns, clock slew 2.5074 ns: the boundary lies above"), "{error}");
@@ -840,71 +1128,88 @@ mod tests {
 
     type BTreeMapOf = std::collections::BTreeMap<(usize, usize), (f64, f64)>;
 
-    // ---- capture criterion
+    // ---- push-out criterion
 
-    /// A rise from 0 V at `start` to VDD over 0.1 ns, sampled every 10 ps to 3 ns.
-    fn rising(start: f64) -> Vec<(f64, f64)> {
-        (0..=300).map(|k| k as f64 * 0.01).map(|t| (t, VDD * ((t - start) / 0.1).clamp(0.0, 1.0))).collect()
+    /// Q from 0 V to VDD over 0.1 ns with its 50% point at `half_time`,
+    /// sampled every 10 ps from 0 to 3 ns.
+    fn rising(half_time: f64) -> Vec<(f64, f64)> {
+        (0..=300).map(|k| k as f64 * 0.01).map(|t| (t, VDD * ((t - half_time) / 0.1 + 0.5).clamp(0.0, 1.0))).collect()
+    }
+
+    fn delay_of(trial: Trial) -> f64 {
+        match trial {
+            Trial::Captured { delay, .. } => delay,
+            Trial::Missed => panic!("missed"),
+        }
     }
 
     #[test]
-    fn a_rise_before_the_deadline_that_stays_captures() {
-        assert_eq!(captures(&rising(1.0), true, 2.0, 3.0, VDD), Ok(true));
-        assert_eq!(captures(&rising(1.0), false, 2.0, 3.0, VDD), Ok(false));
+    fn ten_percent_over_the_settled_delay_passes_and_past_it_fails() {
+        // clock at 1 ns, settled delay 0.2 ns: the limit is 1.22 ns
+        let settled = 0.2;
+        let inside = judge(&rising(1.2195), true, 1.0, 3.0, VDD).unwrap();
+        let past = judge(&rising(1.2205), true, 1.0, 3.0, VDD).unwrap();
+        assert!((delay_of(inside) - 0.2195).abs() < 1e-9, "{inside:?}");
+        assert!(inside.passes(settled) && !past.passes(settled));
+        assert!(inside.excess(settled).unwrap() < 0.0 && past.excess(settled).unwrap() > 0.0);
+        // Q enters the band 40 ps after its 50% point
+        let Trial::Captured { settle, .. } = inside else { panic!() };
+        assert!(settle > 0.035 && settle <= 0.045, "{settle}");
+        // a falling Q, and the settled delay itself
+        let falling: Vec<(f64, f64)> = rising(1.2).into_iter().map(|(t, v)| (t, VDD - v)).collect();
+        assert!(judge(&falling, false, 1.0, 3.0, VDD).unwrap().passes(settled));
+        assert!((Trial::Captured { delay: 0.2, settle: 0.04 }).excess(settled).unwrap() < -4.0);
     }
 
     #[test]
-    fn a_rise_after_the_deadline_misses() {
-        assert_eq!(captures(&rising(2.05), true, 2.0, 3.0, VDD), Ok(false));
-        // a fall that never comes
+    fn a_second_crossing_misses() {
+        // back across VDD/2 and up again
+        let mut wave = rising(1.2);
+        for sample in &mut wave[180..190] {
+            sample.1 = 0.3 * VDD;
+        }
+        assert_eq!(judge(&wave, true, 1.0, 3.0, VDD), Ok(Trial::Missed));
+        // a dip out of the band that stays above VDD/2
+        let mut wave = rising(1.2);
+        wave[250].1 = 0.85 * VDD;
+        assert_eq!(judge(&wave, true, 1.0, 3.0, VDD), Ok(Trial::Missed));
+        // the same dip at 0.91 VDD is inside the band
+        wave[250].1 = 0.91 * VDD;
+        assert!(judge(&wave, true, 1.0, 3.0, VDD).unwrap().passes(0.2));
+        // a glitch before the clock's 50% point does not count
+        let mut wave = rising(1.2);
+        wave[50].1 = 0.7 * VDD;
+        assert!(judge(&wave, true, 1.0, 3.0, VDD).unwrap().passes(0.2));
+    }
+
+    #[test]
+    fn a_run_that_misses() {
         let low: Vec<(f64, f64)> = (0..=300).map(|k| (k as f64 * 0.01, 0.0)).collect();
-        assert_eq!(captures(&low, true, 2.0, 3.0, VDD), Ok(false));
-    }
-
-    #[test]
-    fn a_glitch_after_the_deadline_misses_and_one_before_it_does_not() {
-        let mut late = rising(1.0);
-        late[250].1 = 0.6;
-        assert_eq!(captures(&late, true, 2.0, 3.0, VDD), Ok(false));
-
-        let mut early = rising(1.0);
-        early[150].1 = 0.0;
-        assert_eq!(captures(&early, true, 2.0, 3.0, VDD), Ok(true));
-
-        // a capture that is lost again before the end
-        let mut lost = rising(1.0);
-        for sample in &mut lost[280..] {
-            sample.1 = 0.0;
-        }
-        assert_eq!(captures(&lost, true, 2.0, 3.0, VDD), Ok(false));
-    }
-
-    #[test]
-    fn the_band_is_ten_percent_of_vdd() {
-        for (level, inside) in [(VDD * 0.901, true), (VDD * 0.899, false)] {
-            let mut wave = rising(1.0);
-            wave[260].1 = level;
-            assert_eq!(captures(&wave, true, 2.0, 3.0, VDD), Ok(inside), "{level}");
-        }
-        let mut wave: Vec<(f64, f64)> = (0..=300).map(|k| (k as f64 * 0.01, 0.0)).collect();
-        wave[299].1 = VDD * 0.099;
-        assert_eq!(captures(&wave, false, 2.0, 3.0, VDD), Ok(true));
-        wave[299].1 = VDD * 0.101;
-        assert_eq!(captures(&wave, false, 2.0, 3.0, VDD), Ok(false));
+        assert_eq!(judge(&low, true, 1.0, 3.0, VDD), Ok(Trial::Missed));
+        // the wrong way
+        assert_eq!(judge(&rising(1.2), false, 1.0, 3.0, VDD), Ok(Trial::Missed));
+        // across VDD/2 but short of the band at the end
+        let slow: Vec<(f64, f64)> = (0..=300).map(|k| k as f64 * 0.01).map(|t| (t, if t < 1.2 { 0.0 } else { 0.8 * VDD })).collect();
+        assert_eq!(judge(&slow, true, 1.0, 3.0, VDD), Ok(Trial::Missed));
+        // already captured before the clock: no crossing after it
+        assert_eq!(judge(&rising(0.5), true, 1.0, 3.0, VDD), Ok(Trial::Missed));
+        assert!(!Trial::Missed.passes(0.2) && Trial::Missed.excess(0.2).is_none());
     }
 
     #[test]
     fn a_broken_waveform_fails() {
-        assert!(captures(&[], true, 2.0, 3.0, VDD).unwrap_err().contains("empty"));
-        let short: Vec<(f64, f64)> = rising(1.0).into_iter().take(250).collect();
-        assert!(captures(&short, true, 2.0, 3.0, VDD).unwrap_err().contains("before the stop at 3 ns"));
-        let mut backwards = rising(1.0);
+        assert!(judge(&[], true, 1.0, 3.0, VDD).unwrap_err().contains("empty"));
+        let short: Vec<(f64, f64)> = rising(1.2).into_iter().take(250).collect();
+        assert!(judge(&short, true, 1.0, 3.0, VDD).unwrap_err().contains("before the stop at 3 ns"));
+        let mut backwards = rising(1.2);
         backwards[100].0 = 0.5;
-        assert!(captures(&backwards, true, 2.0, 3.0, VDD).unwrap_err().contains("runs back"));
-        let mut nan = rising(1.0);
+        assert!(judge(&backwards, true, 1.0, 3.0, VDD).unwrap_err().contains("runs back"));
+        let mut nan = rising(1.2);
         nan[10].1 = f64::NAN;
-        assert!(captures(&nan, true, 2.0, 3.0, VDD).unwrap_err().contains("NaN V"));
-        assert!(captures(&rising(1.0), true, 3.5, 3.0, VDD).unwrap_err().contains("no sample after the deadline"));
+        assert!(judge(&nan, true, 1.0, 3.0, VDD).unwrap_err().contains("NaN V"));
+        assert!(judge(&rising(1.2), true, 2.995, 3.0, VDD).unwrap_err().contains("fewer than two samples"));
+        // garbled wrdata text
+        assert!(parse_wave("0 0\n1e-9 1.2.3\n").unwrap_err().contains("line 2"));
     }
 
     #[test]
@@ -956,32 +1261,56 @@ mod tests {
     #[test]
     fn setup_data_arrives_the_offset_before_the_clock() {
         for (clock, data, offset) in [(Edge::Rise, Edge::Rise, 0.05), (Edge::Fall, Edge::Fall, -0.1), (Edge::Rise, Edge::Fall, 0.3)] {
-            let run = setup_run(clock, data, 0.51636, 0.0186, offset, 0.3);
+            let run = setup_run(clock, data, 0.51636, 0.0186, offset, 0.3, 0.4);
             let centre = run.clock.crossing(1).unwrap();
             assert!((centre - (run.edge + ramp(0.51636) / 2.0)).abs() < 1e-12);
+            assert!((centre - run.centre).abs() < 1e-12);
             assert!((centre - run.data.crossing(0).unwrap() - offset).abs() < 1e-12, "{offset}");
             // the storing edge keeps the data's old level, and the new one is expected
             assert_eq!(run.data.at(0.0), share(data.levels().0));
             assert_eq!(run.clock.at(0.0), share(clock.levels().1));
             assert_eq!(run.expected, data.levels().1);
-            assert!((run.deadline - (centre + ramp(0.51636) / 2.0 + REACH)).abs() < 1e-12);
-            assert!((run.stop - run.deadline - STAY).abs() < 1e-12);
+            assert!((run.stop - centre - 0.4).abs() < 1e-12);
+            // the storing edge is fast whatever the clock slew
+            assert_eq!(run.clock.at(START + ramp(STORE_SLEW)), share(!clock.levels().1));
         }
         // the window's largest offset still leaves a gap after the storing edge
-        let run = setup_run(Edge::Rise, Edge::Rise, 0.0186, 2.5074, 0.3, 0.3);
+        let run = setup_run(Edge::Rise, Edge::Rise, 0.0186, 2.5074, 0.3, 0.3, 0.4);
         let data_start = run.data.crossing(0).unwrap() - ramp(2.5074) / 2.0;
-        assert!((data_start - (START + ramp(0.0186) + GAP)).abs() < 1e-12, "{data_start}");
+        assert!((data_start - (START + ramp(STORE_SLEW) + GAP)).abs() < 1e-12, "{data_start}");
+    }
+
+    #[test]
+    fn settled_runs_move_the_data_long_before_the_clock() {
+        let run = settled_setup_run(Edge::Fall, Edge::Rise, 2.5074);
+        let data_end = run.data.crossing(0).unwrap() + ramp(CONSTRAINT_SLEWS[0]) / 2.0;
+        assert!((run.edge - data_end - SETTLED_LEAD).abs() < 1e-12, "{data_end}");
+        assert!((run.stop - run.centre - SETTLED_TAIL).abs() < 1e-12);
+        assert_eq!(run.expected, true);
+
+        // the data never returns
+        let run = settled_hold_run(Edge::Rise, Edge::Fall, 0.0186);
+        assert_eq!(run.data.crossing(1), None);
+        assert_eq!((run.data.at(run.stop), run.expected), (1.0, true));
+
+        let run = pulse_run(false, true, 0.51636, None, SETTLED_TAIL);
+        assert_eq!(run.clock.crossing(2), None);
+        assert_eq!(run.clock.at(run.stop), 0.0);
+
+        // a trial's tail: 10% over the settled delay, twice its settling, and the base
+        let tail = Settled { delay: 0.2, settle: 0.05 }.tail();
+        assert!((tail - (0.22 + 0.1 + TAIL_BASE)).abs() < 1e-12, "{tail}");
     }
 
     #[test]
     fn hold_data_leaves_the_offset_after_the_clock() {
         for (clock, data, offset) in [(Edge::Rise, Edge::Rise, -0.04), (Edge::Fall, Edge::Fall, 0.2)] {
-            let run = hold_run(clock, data, 0.0186, 0.51636, offset, -0.3);
+            let run = hold_run(clock, data, 0.0186, 0.51636, Some(offset), -0.3, 0.4);
             let centre = run.clock.crossing(1).unwrap();
             assert!((run.data.crossing(1).unwrap() - centre - offset).abs() < 1e-12, "{offset}");
             // stored: the new level; captured: the old one
             assert_eq!(run.data.at(0.0), share(data.levels().1));
-            let back = START + ramp(0.0186) + GAP + ramp(0.51636);
+            let back = START + ramp(STORE_SLEW) + GAP + ramp(0.51636);
             assert_eq!(run.data.at(back + 0.01), share(data.levels().0));
             assert_eq!(run.expected, data.levels().0);
         }
@@ -990,7 +1319,7 @@ mod tests {
     #[test]
     #[should_panic(expected = "past the window")]
     fn setup_offset_past_its_window_is_refused() {
-        setup_run(Edge::Rise, Edge::Rise, 0.0186, 0.0186, 0.31, 0.3);
+        setup_run(Edge::Rise, Edge::Rise, 0.0186, 0.0186, 0.31, 0.3, 0.4);
     }
 
     #[test]
@@ -1009,12 +1338,12 @@ mod tests {
 
     #[test]
     fn pulse_run_keeps_the_value_through_both_edges() {
-        let run = pulse_run(true, true, 0.0186, 0.1);
+        let run = pulse_run(true, true, 0.0186, Some(0.1), 0.4);
         assert_eq!((run.clock.at(0.0), run.data.at(0.0), run.expected), (1.0, 0.0, true));
         let (up, down) = (run.clock.crossing(1).unwrap(), run.clock.crossing(2).unwrap());
         assert!((down - up - 0.1).abs() < 1e-12);
         assert_eq!(run.data.at(up - GAP + 0.01), 1.0);
-        assert!((run.deadline - (run.edge + ramp(0.0186) + 0.1 + REACH)).abs() < 1e-12);
+        assert!((run.stop - (run.centre + 0.1 + 0.4)).abs() < 1e-12);
     }
 
     #[test]
