@@ -38,10 +38,12 @@ declare -A search_low=([hold]=-400 [pulse]=40)
 declare -A search_high=([hold]=400 [pulse]=1000)
 
 # second method
-# At the check corner one transient holds two instances per case, with
-# the case's time taken margin ps earlier and later: the earlier must not
-# capture, the later must.
+# At the check corner one transient holds three instances per case: one
+# with D held and the phase long for the settled delay, and two with the
+# case's time taken margin ps earlier and later. On the deck's criterion
+# the earlier must fail and the later pass.
 margin=2
+push_out=1.10
 ramp=31e-12
 
 # log lines that void a run
@@ -118,7 +120,8 @@ above() {
 # with one instance per line, its CLK and D built here from the stimulus
 # that detff_tg_constraints.sp states: CLK edges at 1, 2 and 4 ns (and at
 # 4 ns + the pulse width), D at the old value, the captured one from 3 ns,
-# and the old again from 4 ns + the hold time.
+# and the old again from 4 ns + the hold time. A settled instance has
+# neither the fourth edge nor D's return.
 check_deck() {
     local section=$1 vdd=$2 temperature=$3
     awk -v vdd="$vdd" -v ramp="$ramp" -v section="$section" -v temperature="$temperature" \
@@ -145,9 +148,9 @@ check_deck() {
             old = captured ? 0 : vdd
             new = vdd - old
             clock = point(0, before) edge(1e-9, before, after) edge(2e-9, after, before) edge(4e-9, before, after)
-            if (kind == "pulse") clock = clock edge(4e-9 + time, after, before)
+            if (kind == "pulse" && side != "settled") clock = clock edge(4e-9 + time, after, before)
             data = point(0, old) edge(3e-9, old, new)
-            if (kind == "hold") data = data edge(4e-9 + time, new, old)
+            if (kind == "hold" && side != "settled") data = data edge(4e-9 + time, new, old)
             printf "* instance %d %s %s %s %s %s %.4f %s\n", instance, name, kind, rising, captured, side, $5, "ps"
             printf "VCLK%d clk%d 0 PWL(%s)\n", instance, instance, clock
             printf "VD%d d%d 0 PWL(%s)\n", instance, instance, data
@@ -169,12 +172,13 @@ check_deck() {
         }'
 }
 
-# captures in the check wave
-# Prints one 0 or 1 a column of check_q.txt: 1 when from 3.5 ns on Q
-# crosses VDD/2 once and from 6 to 7 ns stays above 0.9 VDD (captured 1)
-# or below 0.1 VDD (captured 0). Fails with the reason when the file is
-# empty, garbled or short of the run.
-captures() {
+# crossings in the check wave
+# Prints one line a column of check_q.txt: 1 and CLK to Q (s) when from
+# 4 ns on Q crosses VDD/2 once, to the captured value, then enters the band
+# within 10% of VDD of the captured rail and stays there to the end; else
+# 0 and -. Fails with the reason when the file is empty, garbled or short
+# of the run.
+crossings() {
     local file=$1 vdd=$2 captured_list=$3
     awk -v vdd="$vdd" -v captured_list="$captured_list" -v name="$(basename "$file")" '
         function refuse(message) {
@@ -197,14 +201,22 @@ captures() {
             time = $1 + 0
             if (samples > 0 && time <= last_time) refuse(name ":" FNR ": time not increasing")
             for (i = 1; i <= count; i++) {
-                value = $(i + 1)
+                value = $(i + 1) + 0
                 side = value > half
-                if (samples > 0 && time >= 3.5e-9 && side != last_side[i]) crossings[i]++
-                last_side[i] = side
-                if (time >= 6e-9) {
-                    if (!(i in lowest) || value < lowest[i]) lowest[i] = value
-                    if (!(i in highest) || value > highest[i]) highest[i] = value
+                if (samples > 0 && time >= 4e-9 && side != last_side[i]) {
+                    crossings[i]++
+                    if (crossings[i] == 1) {
+                        crossed[i] = last_time + (half - last_value[i]) * (time - last_time) / (value - last_value[i])
+                        upward[i] = side
+                    }
                 }
+                inside = captured[i] ? value >= 0.9 * vdd : value <= 0.1 * vdd
+                if (crossings[i] >= 1 && time > crossed[i]) {
+                    if (inside) entered[i] = 1
+                    else if (entered[i]) left[i] = 1
+                }
+                last_side[i] = side
+                last_value[i] = value
             }
             samples++
             last_time = time
@@ -214,8 +226,10 @@ captures() {
             if (samples == 0) refuse(name " has no samples")
             if (last_time < 7e-9 * (1 - 1e-6)) refuse(name " ends at " last_time " s, before 7 ns")
             for (i = 1; i <= count; i++) {
-                settled = captured[i] ? lowest[i] > 0.9 * vdd : highest[i] < 0.1 * vdd
-                print (crossings[i] == 1 && settled) ? 1 : 0
+                if (crossings[i] == 1 && upward[i] == captured[i] && entered[i] && !left[i])
+                    printf "1 %.6e\n", crossed[i] - 4e-9
+                else
+                    print "0 -"
             }
         }
     ' "$file"
@@ -336,11 +350,12 @@ mkdir -p "$run" || stop "cannot create $run"
 cp "$spiceinit" "$run/.spiceinit"
 convert_netlist "$netlist" "$run/$cell.spice" "$cell" "$ports" || stop "netlist $netlist refused"
 
-# one earlier and one later instance per case with a figure
+# a settled, an earlier and a later instance per case with a figure
 instances=()
 for entry in "${cases[@]}"; do
     read -r name kind rising captured <<< "$entry"
     [[ -n ${figure_at[$corner,$name]+set} ]] || continue
+    instances+=("$name $kind $rising $captured 0.0000 settled")
     for side in earlier later; do
         time=$(awk -v v="${figure_at[$corner,$name]}" -v m="$margin" -v side="$side" \
             'BEGIN { printf "%.4f", side == "earlier" ? v - m : v + m }')
@@ -349,8 +364,9 @@ for entry in "${cases[@]}"; do
 done
 
 echo
-echo "second method at $corner: each case's time $margin ps earlier must not capture, $margin ps later must"
-echo "(one transient, two instances per case, stimulus and judgement built here), run folder $run"
+echo "second method at $corner: each case's time $margin ps earlier must fail, $margin ps later must pass, CLK to Q"
+echo "at most $push_out times the settled delay (one transient, three instances per case, stimulus and judgement"
+echo "built here), run folder $run"
 echo
 if [[ ${#instances[@]} -eq 0 ]]; then
     fail "check: no case figure at $corner to check"
@@ -365,21 +381,39 @@ else
         fail "check: wave file check_q.txt not found"
     elif [[ ! -s $run/check_q.txt ]]; then
         fail "check: wave file check_q.txt is empty"
-    elif ! verdicts=$(captures "$run/check_q.txt" "$vdd" "$captured_list"); then
+    elif ! verdicts=$(crossings "$run/check_q.txt" "$vdd" "$captured_list"); then
         fail "check: $verdicts"
     else
         mapfile -t verdict_of < <(printf '%s\n' "$verdicts")
-        printf '  %-18s  %-10s  %-8s  %-10s  %s\n' case "time (ps)" side "at (ps)" captures
+        declare -A settled_of=()
         for index in "${!instances[@]}"; do
             read -r name kind rising captured time side <<< "${instances[index]}"
-            got=${verdict_of[index]:-}
-            shown=$([[ $got == 1 ]] && echo yes || echo no)
-            printf '  %-18s  %-10s  %-8s  %-10s  %s\n' "$name" \
-                "$(awk -v v="${figure_at[$corner,$name]}" 'BEGIN { printf "%.1f", v }')" "$side" "$time" "$shown"
-            if [[ $side == earlier && $got != 0 ]]; then
-                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q captures at $time ps, $margin ps earlier"
-            elif [[ $side == later && $got != 1 ]]; then
-                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q does not capture at $time ps, $margin ps later"
+            read -r ok delay <<< "${verdict_of[index]:-0 -}"
+            [[ $side == settled && $ok == 1 ]] && settled_of[$name]=$delay
+        done
+        printf '  %-18s  %-10s  %-8s  %-10s  %-12s  %s\n' case "time (ps)" side "at (ps)" "CLK to Q (ps)" passes
+        for index in "${!instances[@]}"; do
+            read -r name kind rising captured time side <<< "${instances[index]}"
+            read -r ok delay <<< "${verdict_of[index]:-0 -}"
+            shown_delay=-
+            [[ $ok == 1 ]] && shown_delay=$(awk -v d="$delay" 'BEGIN { printf "%.1f", d * 1e12 }')
+            if [[ $side == settled ]]; then
+                printf '  %-18s  %-10s  %-8s  %-10s  %-12s  %s\n' "$name" - settled - "$shown_delay" -
+                [[ $ok == 1 ]] || fail "check: $name settled instance does not capture"
+                continue
+            fi
+            passes=0
+            if [[ $ok == 1 && -n ${settled_of[$name]+set} ]] &&
+               awk -v d="$delay" -v s="${settled_of[$name]}" -v p="$push_out" 'BEGIN { exit !(d <= p * s) }'; then
+                passes=1
+            fi
+            printf '  %-18s  %-10s  %-8s  %-10s  %-12s  %s\n' "$name" \
+                "$(awk -v v="${figure_at[$corner,$name]}" 'BEGIN { printf "%.1f", v }')" "$side" "$time" "$shown_delay" \
+                "$([[ $passes == 1 ]] && echo yes || echo no)"
+            if [[ $side == earlier && $passes != 0 ]]; then
+                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q passes at $time ps, $margin ps earlier"
+            elif [[ $side == later && $passes != 1 ]]; then
+                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q does not pass at $time ps, $margin ps later"
             fi
         done
     fi

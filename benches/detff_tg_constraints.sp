@@ -5,13 +5,17 @@ be_detff_tg_1 hold and pulse width constraints
 
 * signoff bench: the run supplies the models, .temp, vdd and the cell.
 * Figures, in ps:
-*   hold   the least time from a CLK edge to a D change back to the old
-*          value that leaves the capture undisturbed, worst of the four
-*          cases hold_rise_d_rise ... hold_fall_d_fall
-*   pulse  the shortest CLK high or low phase after which Q still holds
-*          the value captured, worst of pulse_high_d1 ... pulse_low_d0
-* CLK and D ramps are 31 ps, 18.6 ps from 20 % to 80 %. Times are taken
-* between 50 % crossings.
+*   hold   the least time from a CLK edge to D leaving the captured value
+*          that still passes, worst of the four cases hold_rise_d_rise ...
+*          hold_fall_d_fall
+*   pulse  the shortest CLK high or low phase that still passes, worst of
+*          pulse_high_d1 ... pulse_low_d0
+* A trial passes when, after the test edge's 50% point, Q crosses VDD/2
+* once, to the captured value, with CLK to Q at most 1.10 times the
+* settled delay, and then stays within 10% of VDD of the captured rail to
+* the end of the run. The settled delay is CLK to Q of the same case with
+* D held and the phase long. CLK and D ramps are 31 ps, 18.6 ps from 20 %
+* to 80 %. Times are taken between 50 % crossings.
 
 * stimulus
 * CLK edges at 1, 2 and 4 ns, and a fourth at 4 ns + pulse_width; the
@@ -51,11 +55,10 @@ CQ q 0 10f
 set num_threads=1
 set rndseed=1
 
-* Pass: from 3.5 ns on, Q crosses VDD/2 once, to the captured value, and
-* from 6 to 7 ns it stays above 0.9 VDD (captured 1) or below 0.1 VDD
-* (captured 0). A bisection of 12 steps between a failing and a passing
-* time follows two trials at those two ends; it prints the least passing
-* time, or the end that fails to bracket the boundary:
+* Each case first runs with D held and the phase long for its settled
+* delay, then a bisection of 12 steps between a failing and a passing time
+* follows two trials at those two ends; it prints the least passing time,
+* or the end that fails to bracket the boundary:
 *   hold   -400 ps (fails) to 400 ps (passes), 0.2 ps apart at the end
 *   pulse  40 ps (fails) to 1000 ps (passes), 0.23 ps apart at the end
 
@@ -66,8 +69,11 @@ let highest = 0
 let passed = 0
 let step = 0
 let half = 0
-let level = 0
 let crossings = 0
+let delay = 0
+let settled = 0
+let first_in = 0
+let last_out = 0
 let hold_worst = -1e6
 let pulse_worst = -1e6
 
@@ -78,18 +84,18 @@ foreach figure_kind 1 2
             alterparam test_rise = $rising
             alterparam captured = $value
             if $figure_kind eq 1
-                alterparam pulse_width = 10n
                 let lowest = -400p
                 let highest = 400p
             else
-                alterparam hold_offset = 10n
                 let lowest = 40p
                 let highest = 1000p
             end
 
-            * trials: the passing end, the failing end, then 12 halvings
-            let step = 0
+            * trials: the settled run, the passing end, the failing end, then 12 halvings
+            let step = -1
             while step lt 14
+                alterparam hold_offset = 10n
+                alterparam pulse_width = 10n
                 if step eq 0
                     let trial = highest
                 else
@@ -99,49 +105,62 @@ foreach figure_kind 1 2
                         let trial = 0.5*(lowest + highest)
                     end
                 end
-                if $figure_kind eq 1
-                    alterparam hold_offset = $&trial
-                else
-                    alterparam pulse_width = $&trial
+                if step ge 0
+                    if $figure_kind eq 1
+                        alterparam hold_offset = $&trial
+                    else
+                        alterparam pulse_width = $&trial
+                    end
                 end
                 reset
                 tran 1p 7n 0 10p
 
-                * judge
+                * one crossing after the test edge, and its time
                 let half = 0.5*v(vdd)[0]
                 let last = length(time) - 1
                 let before_last = last - 1
                 let above = v(q) gt half
                 let change = above[1,$&last] - above[0,$&before_last]
-                let watched = time[1,$&last] ge 3.5n
+                let watched = time[1,$&last] ge 4n
                 let crossings = floor(mean(abs(change)*watched)*length(change) + 0.5)
-                if $value eq 1
-                    meas tran settled min v(q) from=6n to=7n
-                    let level = settled/v(vdd)[0]
-                    let passed = (crossings eq 1) and (level gt 0.9)
-                else
-                    meas tran settled max v(q) from=6n to=7n
-                    let level = settled/v(vdd)[0]
-                    let passed = (crossings eq 1) and (level lt 0.1)
+                let delay = 1
+                if crossings eq 1
+                    meas tran crossed when v(q)=$&half td=4n cross=1
+                    let delay = crossed - 4n
                 end
 
+                * into the band after the crossing, and there to the end
+                let inside = abs(v(q) - $value*v(vdd)[0]) le 0.1*v(vdd)[0]
+                let entered = inside*(time gt (4n + delay))
+                let first_in = vecmin(time*entered + (1 - entered))
+                let last_out = vecmax(time*(1 - inside))
+                let passed = (crossings eq 1) and (first_in lt 1) and (last_out lt first_in)
+
                 * next bound
-                if step eq 0
-                    if passed eq 0
-                        let lowest = highest
-                        let step = 14
+                if step lt 0
+                    let settled = -1
+                    if passed eq 1
+                        let settled = delay
                     end
                 else
-                    if step eq 1
-                        if passed eq 1
-                            let highest = lowest
+                    let passed = passed and (delay le 1.1*settled)
+                    if step eq 0
+                        if passed eq 0
+                            let lowest = highest
                             let step = 14
                         end
                     else
-                        if passed eq 1
-                            let highest = trial
+                        if step eq 1
+                            if passed eq 1
+                                let highest = lowest
+                                let step = 14
+                            end
                         else
-                            let lowest = trial
+                            if passed eq 1
+                                let highest = trial
+                            else
+                                let lowest = trial
+                            end
                         end
                     end
                 end

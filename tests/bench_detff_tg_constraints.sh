@@ -39,10 +39,13 @@ fi
 # FAKE_END=NAME), FAKE_SHIFT=NAME:PS moving only its printed time,
 # FAKE_SWAP=NAME,NAME printing two cases under each other's names, and
 # hold and pulse as the worst printed case unless FAKE_HOLD is given.
-# For the check deck, writes check_q.txt: an instance captures when its
-# time is at or past its case's boundary, Q then moving at 4.2 ns to
-# FAKE_SETTLE of the captured level (FAKE_GLITCH=1: back across VDD/2 from
-# 5 to 5.1 ns); FAKE_WAVE breaks the file.
+# For the check deck, writes check_q.txt: a settled instance captures, and
+# another when its time is at or past its case's boundary, Q then moving
+# from 4.2 to 4.3 ns to FAKE_SETTLE of the captured level, 250 ps after
+# the clock at 50% (FAKE_PUSH=SHARE: later instances that many times
+# later; FAKE_LATE=1: instances short of the boundary capture 20% late;
+# FAKE_GLITCH=1: back across VDD/2 from 5 to 5.1 ns); FAKE_WAVE breaks the
+# file.
 fake="$scratch/ngspice"
 cat > "$fake" << 'EOF'
 #!/usr/bin/env bash
@@ -100,14 +103,16 @@ case $deck in
     constraint_check.sp)
         [[ ${FAKE_WAVE:-} == missing ]] && exit "${FAKE_STATUS:-0}"
         awk -v boundaries="$boundaries" -v vdd="$vdd" -v at="${FAKE_AT:-}" -v end="${FAKE_END:-}" \
-            -v settle="${FAKE_SETTLE:-1}" -v glitch="${FAKE_GLITCH:-0}" -v shape="${FAKE_WAVE:-}" '
+            -v settle="${FAKE_SETTLE:-1}" -v glitch="${FAKE_GLITCH:-0}" -v shape="${FAKE_WAVE:-}" \
+            -v push="${FAKE_PUSH:-1}" -v late="${FAKE_LATE:-0}" '
             function level(i, time) {
                 old = captured[i] ? 0 : vdd
-                if (!captures[i] || time < 4.2e-9) return old
+                start = 4.2e-9 + 0.25e-9 * (share[i] - 1)
+                if (!captures[i] || time < start) return old
                 target = captured[i] ? settle * vdd : (1 - settle) * vdd
                 if (glitch && time >= 5e-9 && time < 5.1e-9) return old
-                if (time >= 4.3e-9) return target
-                return old + (target - old) * (time - 4.2e-9) / 0.1e-9
+                if (time >= start + 0.1e-9) return target
+                return old + (target - old) * (time - start) / 0.1e-9
             }
             FNR == NR {
                 if ($1 == "*" && $2 == "instance") {
@@ -115,6 +120,7 @@ case $deck in
                     captured[count] = $7
                     instance_time[count] = $9
                     instance_case[count] = $4
+                    instance_side[count] = $8
                 }
                 next
             }
@@ -126,8 +132,15 @@ case $deck in
                     if (word[i] == at_part[1]) boundary[word[i]] = at_part[2]
                     if (word[i] == end) boundary[word[i]] = word[i] ~ /^hold/ ? 1e9 : 1e9
                 }
-                for (i = 1; i <= count; i++)
-                    captures[i] = instance_time[i] + 0 >= boundary[instance_case[i]] + 0
+                for (i = 1; i <= count; i++) {
+                    share[i] = 1
+                    captures[i] = instance_side[i] == "settled" || instance_time[i] + 0 >= boundary[instance_case[i]] + 0
+                    if (instance_side[i] == "later") share[i] = push
+                    if (!captures[i] && late) {
+                        captures[i] = 1
+                        share[i] = 1.2
+                    }
+                }
                 if (shape == "empty") exit
                 header = " time"
                 for (i = 1; i <= count; i++) header = header "  v(q" i ")"
@@ -203,19 +216,22 @@ check hold_least        fail "hold = -49.6 ps, not the worst case, 2.5 ps" "${st
 
 # second method, 2 ps either side
 check late_inside       pass "$pass_line"               "${stand_in[@]}" FAKE_SHIFT=hold_fall_d_rise:1.9 "${run[@]}" "$outdir/late_inside"
-check late_outside      fail "yet Q captures at 2.6000 ps, 2 ps earlier" "${stand_in[@]}" FAKE_SHIFT=hold_fall_d_rise:2.1 "${run[@]}" "$outdir/late_outside"
+check late_outside      fail "yet Q passes at 2.6000 ps, 2 ps earlier" "${stand_in[@]}" FAKE_SHIFT=hold_fall_d_rise:2.1 "${run[@]}" "$outdir/late_outside"
 check early_inside      pass "$pass_line"               "${stand_in[@]}" FAKE_SHIFT=pulse_low_d1:-1.9 "${run[@]}" "$outdir/early_inside"
-check early_outside     fail "yet Q does not capture at 95.0000 ps, 2 ps later" "${stand_in[@]}" FAKE_SHIFT=pulse_low_d1:-2.1 "${run[@]}" "$outdir/early_outside"
-check pulse_doubled     fail "pulse_low_d0 = 206.6 ps, yet Q captures" "${stand_in[@]}" FAKE_SHIFT=pulse_low_d0:103.3 "${run[@]}" "$outdir/pulse_doubled"
-check edges_swapped     fail "hold_rise_d_rise = 2.5 ps, yet Q captures" "${stand_in[@]}" FAKE_SWAP=hold_rise_d_rise,hold_fall_d_rise "${run[@]}" "$outdir/edges_swapped"
-check settle_below      fail "yet Q does not capture"   "${stand_in[@]}" FAKE_SETTLE=0.8999 "${run[@]}" "$outdir/settle_below"
+check early_outside     fail "yet Q does not pass at 95.0000 ps, 2 ps later" "${stand_in[@]}" FAKE_SHIFT=pulse_low_d1:-2.1 "${run[@]}" "$outdir/early_outside"
+check pulse_doubled     fail "pulse_low_d0 = 206.6 ps, yet Q passes" "${stand_in[@]}" FAKE_SHIFT=pulse_low_d0:103.3 "${run[@]}" "$outdir/pulse_doubled"
+check edges_swapped     fail "hold_rise_d_rise = 2.5 ps, yet Q passes" "${stand_in[@]}" FAKE_SWAP=hold_rise_d_rise,hold_fall_d_rise "${run[@]}" "$outdir/edges_swapped"
+check settle_below      fail "yet Q does not pass"   "${stand_in[@]}" FAKE_SETTLE=0.8999 "${run[@]}" "$outdir/settle_below"
 check settle_above      pass "$pass_line"               "${stand_in[@]}" FAKE_SETTLE=0.9001 "${run[@]}" "$outdir/settle_above"
-check glitch            fail "yet Q does not capture"   "${stand_in[@]}" FAKE_GLITCH=1 "${run[@]}" "$outdir/glitch"
+check glitch            fail "yet Q does not pass"   "${stand_in[@]}" FAKE_GLITCH=1 "${run[@]}" "$outdir/glitch"
+check push_inside       pass "$pass_line"               "${stand_in[@]}" FAKE_PUSH=1.099 "${run[@]}" "$outdir/push_inside"
+check push_outside      fail "yet Q does not pass"      "${stand_in[@]}" FAKE_PUSH=1.101 "${run[@]}" "$outdir/push_outside"
+check late_before       pass "$pass_line"               "${stand_in[@]}" FAKE_LATE=1 "${run[@]}" "$outdir/late_before"
 check wave_missing      fail "wave file check_q.txt not found" "${stand_in[@]}" FAKE_WAVE=missing "${run[@]}" "$outdir/wave_missing"
 check wave_empty        fail "wave file check_q.txt is empty"  "${stand_in[@]}" FAKE_WAVE=empty "${run[@]}" "$outdir/wave_empty"
 check wave_garbled      fail "check_q.txt:100: unparsed line"  "${stand_in[@]}" FAKE_WAVE=garbled "${run[@]}" "$outdir/wave_garbled"
 check wave_short        fail "check_q.txt ends at"              "${stand_in[@]}" FAKE_WAVE=short "${run[@]}" "$outdir/wave_short"
-check wave_columns      fail "expected time and 16 columns"     "${stand_in[@]}" FAKE_WAVE=columns "${run[@]}" "$outdir/wave_columns"
+check wave_columns      fail "expected time and 24 columns"     "${stand_in[@]}" FAKE_WAVE=columns "${run[@]}" "$outdir/wave_columns"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]
