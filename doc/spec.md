@@ -93,4 +93,6 @@ The tables are 5 x 5 on a subset of the kit's index values, given in the followi
 
 A combinational arc is measured in every side-input state that sensitises it at the four corners and the centre of the table (0.3294 ns, 0.0648 pF), separately for each output edge. Every state that is the slowest at one of those five points is then measured on the full table, and each point of the arc's table takes the delay, transition and energy of the state that is slowest there, because the states of be_xor3_1 cross inside the table and a table from one state was up to 9% fast at points where another state is slower. Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply, in the input's first sensitising state. Leakage is given for every input state. The internal energy of an output edge is the supply energy less the leakage over the same time and, for a rising output, less the energy that charged the load.
 
+Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF, and the specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at 10 fF with 18.6 ps slews. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
+
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.

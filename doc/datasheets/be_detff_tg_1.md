@@ -52,21 +52,21 @@ Setup is the least time by which D must settle before a clock edge, and hold the
 
 | Clock edge | Corner | Data edge | Setup (ps) | Hold (ps) |
 | --- | --- | --- | ---: | ---: |
-| rising | typical | rise | 60.6 | -50.7 |
-| rising | typical | fall | 29.3 | -11.7 |
-| rising | slow | rise | 103.6 | -87.8 |
-| rising | slow | fall | 43.0 | -13.6 |
-| falling | typical | rise | 15.7 | 0.0 |
-| falling | typical | fall | 78.2 | -66.4 |
-| falling | slow | rise | 35.2 | -7.8 |
-| falling | slow | fall | 125.0 | -109.3 |
+| rising | typical | rise | 62.9 | 108.9 |
+| rising | typical | fall | 107.6 | 0.3 |
+| rising | slow | rise | 106.2 | 171.7 |
+| rising | slow | fall | 171.7 | 4.1 |
+| falling | typical | rise | 96.7 | 153.3 |
+| falling | typical | fall | 80.4 | -39.7 |
+| falling | slow | rise | 171.0 | 10.4 |
+| falling | slow | fall | 130.8 | -58.0 |
 
 The shortest high and low phase of CLK, between 50% points, after which the following edge still captures, is given in ps at a clock slew of 18.6 ps.
 
 | Corner | High (ps) | Low (ps) |
 | --- | ---: | ---: |
-| typical | 102.7 | 122.8 |
-| slow | 167.1 | 191.3 |
+| typical | 120.3 | 143.8 |
+| slow | 194.7 | 229.2 |
 
 ## 5 Energy
 
