@@ -97,4 +97,6 @@ The internal energy of an input event is the supply energy over the event less t
 
 Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply. The Liberty's rise_capacitance and fall_capacitance are those of the input's first sensitising state (of !CLK&!Q for D and of !D&!Q for CLK). Capacitance is also measured in every side state: every state of the other inputs of a combinational cell, every state of CLK and Q for D, and the states with D equal to Q for CLK. Where a pin's greatest value exceeds its least by more than 5%, the pin gets rise_capacitance_range and fall_capacitance_range over those states.
 
+Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF, and the specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at 10 fF with 18.6 ps slews. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
+
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.
