@@ -389,7 +389,7 @@ pub fn data_run(clock: bool, stored: bool, slew: f64) -> (Run, f64, f64) {
     data.ramp(second, r, stored);
 
     let stop = second + r + GAP;
-    (Run { clock: clk, data, edge: first, deadline: stop, stop, expected: stored }, first, second)
+    (Run { clock: clk, data, edge: first, centre: first + r / 2.0, stop, expected: stored }, first, second)
 }
 
 /// A leakage state: the clock edge into the state stores the output's
