@@ -1,5 +1,5 @@
 // ============================================================================
-// constraints.rs : be_detff_tg_1 setup, hold and pulse width by bisection
+// constraints.rs : be_detff_tg_1 setup, hold and pulse width searches
 // ============================================================================
 
 use std::fs::OpenOptions;
@@ -33,6 +33,10 @@ pub const MARGIN: f64 = 2.0;
 
 /// Each bisection ends under this width (ps).
 pub const RESOLUTION: f64 = 0.5;
+
+/// Hold and pulse width scan down from the passing end in steps of at
+/// most this (ps), because their push-out is not monotone in the offset.
+pub const SCAN: f64 = 15.0;
 
 /// A Liberty value passes within the larger of these of it.
 pub const FLOOR: f64 = 5.0;
@@ -268,7 +272,19 @@ fn trial_of(quantity: &Quantity, captured: bool, value: Option<f64>) -> Stimulus
     }
 }
 
-/// Settled delay, then the bisection, in one ngspice process. Every trial
+/// Setup by bisection, hold and pulse width by the downward scan, each on
+/// its bracket (ps) for a settled delay.
+pub fn boundary(kind: Kind, settled: f64, trial: impl FnMut(f64) -> Result<bool, String>) -> Result<Search, String> {
+    // A D change or second edge later than the push-out limit cannot move
+    // Q's crossing, so the limit is the passing end of a hold or pulse scan.
+    match kind {
+        Kind::Setup => bisect::least_passing(OFFSETS.0, OFFSETS.1, RESOLUTION, trial),
+        Kind::Hold => bisect::outermost_passing(OFFSETS.0, PUSH_OUT * settled, SCAN, RESOLUTION, trial),
+        Kind::Pulse => bisect::outermost_passing(WIDTHS.0, PUSH_OUT * settled, SCAN, RESOLUTION, trial),
+    }
+}
+
+/// Settled delay, then the search, in one ngspice process. Every trial
 /// is listed in the folder's trials.txt.
 pub fn search(setup: &Setup, folder: &Path, netlist: &Path, quantity: &Quantity, captured: bool) -> Result<Found, String> {
     let title = format!("* second: {CELL} {} to Q {}", quantity.name(), u8::from(captured));
@@ -289,9 +305,8 @@ pub fn search(setup: &Setup, folder: &Path, netlist: &Path, quantity: &Quantity,
         _ => return Err(format!("{}: the settled trial does not capture: {}", folder.display(), settled.reason)),
     };
 
-    let (low, high) = if quantity.kind == Kind::Pulse { WIDTHS } else { OFFSETS };
     let mut count = 0;
-    let found: Search = bisect::least_passing(low, high, RESOLUTION, |value| {
+    let found = boundary(quantity.kind, settled, |value| {
         count += 1;
         let stimulus = trial_of(quantity, captured, Some(value));
         let wave = simulate(&mut session, &format!("trial{count}"), &stimulus)?;
@@ -420,6 +435,34 @@ mod tests {
         assert!(!none.passed && none.reason.contains("does not cross"), "{none:?}");
         let wrong = judge(&wave(EDGE + AFTER, &[(EDGE + 150.0, true)]), &setup_trial(&QUANTITIES[1], false, 100.0), None);
         assert!(wrong.is_err(), "{wrong:?}");
+    }
+
+    // passes from 12 ps on, but for a late bump at 125 to 150 ps
+    fn bumped(x: f64) -> Result<bool, String> {
+        Ok(x >= 12.0 && !(125.0..=150.0).contains(&x))
+    }
+
+    #[test]
+    fn hold_and_pulse_give_the_bump_setup_the_bisection() {
+        for kind in [Kind::Hold, Kind::Pulse] {
+            let found = boundary(kind, 277.3, bumped).unwrap();
+            assert!(found.value > 150.0 && found.value - 150.0 < RESOLUTION, "{kind:?}: {found:?}");
+        }
+        let setup = boundary(Kind::Setup, 277.3, bumped).unwrap();
+        assert!(setup.value >= 12.0 && setup.value - 12.0 < RESOLUTION, "{setup:?}");
+    }
+
+    #[test]
+    fn scan_starts_at_the_push_out_limit() {
+        let mut tried = Vec::new();
+        boundary(Kind::Hold, 277.3, |x| {
+            tried.push(x);
+            bumped(x)
+        })
+        .unwrap();
+        assert!((tried[0] - 305.03).abs() < 1e-9 && tried[1] < tried[0] && tried[0] - tried[1] <= SCAN, "{tried:?}");
+        let late = boundary(Kind::Pulse, 277.3, |x| Ok(x >= 12.0 && x < 305.0)).unwrap_err();
+        assert!(late.contains("305.03") && late.contains("fails"), "{late}");
     }
 
     #[test]
