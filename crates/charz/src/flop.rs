@@ -106,6 +106,13 @@ pub const MOST_RUNS: usize = 32;
 /// Secant steps in a row that may leave more than half the bracket.
 pub const SLOW_STEPS: usize = 3;
 
+/// Scan step above a hold or pulse-width boundary. A hold trial's push-out
+/// is not monotone: a D change that reaches the newly transparent latch
+/// while Q is still moving slows Q, so failing offsets can lie above a
+/// passing one. The scan runs to PUSH_OUT over the settled delay, past
+/// which no D change or second clock edge can move Q's crossing.
+pub const SCAN_STEP: f64 = 0.02;
+
 /// Window of a table's first constraint point: this far either side of 0.
 pub const FIRST_HALF: f64 = 0.25;
 
@@ -757,6 +764,44 @@ pub fn secant(window: (f64, f64), tolerance: f64, most: usize, mut trial: impl F
     Ok(passing)
 }
 
+/// The outermost boundary above a boundary that a search found: offsets
+/// every `step` from it to `reach` or just past it are tried, and where
+/// any fails, the boundary is searched again between the highest failing
+/// offset and the next one, which must pass. A failure at the last point
+/// takes one more step, and fails the search if that fails too.
+pub fn outermost(
+    boundary: f64,
+    reach: f64,
+    step: f64,
+    mut trial: impl FnMut(f64) -> Result<Probe, String>,
+) -> Result<f64, String> {
+    if !(step > 0.0) || boundary.is_nan() || reach.is_nan() {
+        return Err(format!("no scan from {boundary} ns to {reach} ns by {step} ns"));
+    }
+    let count = ((reach - boundary) / step).ceil().max(0.0) as usize;
+    let points: Vec<f64> = (1..=count).map(|k| boundary + k as f64 * step).collect();
+    let mut highest = None;
+    for (k, &offset) in points.iter().enumerate() {
+        if !trial(offset)?.passed {
+            highest = Some(k);
+        }
+    }
+    let Some(k) = highest else { return Ok(boundary) };
+
+    let failing = points[k];
+    let passing = match points.get(k + 1) {
+        Some(&next) => next,
+        None => {
+            let next = failing + step;
+            if !trial(next)?.passed {
+                return Err(format!("offsets {failing} ns and {next} ns fail, past the reach of {reach} ns"));
+            }
+            next
+        }
+    };
+    secant((failing, passing), TOLERANCE, MOST_RUNS, trial)
+}
+
 /// The boundary by plain bisection of a number of steps over a window whose
 /// ends are not tried: the passing end of the last interval.
 pub fn bisect(window: (f64, f64), steps: usize, mut passes: impl FnMut(f64) -> Result<bool, String>) -> Result<f64, String> {
@@ -794,6 +839,7 @@ pub fn neighbour_half(from: (usize, usize), to: (usize, usize)) -> f64 {
 pub fn search_table(
     first: (f64, f64),
     half: impl Fn((usize, usize), (usize, usize)) -> f64,
+    reach: impl Fn((usize, usize)) -> Option<f64>,
     mut trial: impl FnMut((usize, usize), f64, (f64, f64)) -> Result<Probe, String>,
 ) -> Result<ConstraintTable, String> {
     const N: usize = CONSTRAINT_SLEWS.len();
@@ -809,9 +855,12 @@ pub fn search_table(
                 None => first,
                 Some((a, b)) => around(table[a][b], half((a, b), (i, j))),
             };
-            table[i][j] = secant(window, TOLERANCE, MOST_RUNS, |offset| trial((i, j), offset, window)).map_err(|e| {
-                format!("data slew {} ns, clock slew {} ns: {e}", CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
-            })?;
+            let at = |e: String| format!("data slew {} ns, clock slew {} ns: {e}", CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]);
+            let mut boundary = secant(window, TOLERANCE, MOST_RUNS, |offset| trial((i, j), offset, window)).map_err(at)?;
+            if let Some(reach) = reach((i, j)) {
+                boundary = outermost(boundary, reach, SCAN_STEP, |offset| trial((i, j), offset, window)).map_err(at)?;
+            }
+            table[i][j] = boundary;
         }
     }
     Ok(table)
@@ -941,7 +990,12 @@ pub fn search(search: Search, cell: &Cell, flop: &Flop, folder: &Path, context: 
             }
 
             let first = (-FIRST_HALF, FIRST_HALF);
-            let table = search_table(first, neighbour_half, |(i, j), offset, (low, high)| {
+            // hold only: failing offsets can lie above a passing one
+            let reach = |(_, j): (usize, usize)| match check {
+                Check::Setup => None,
+                Check::Hold => Some((1.0 + PUSH_OUT) * settled[j].delay),
+            };
+            let table = search_table(first, neighbour_half, reach, |(i, j), offset, (low, high)| {
                 let (data_slew, clock_slew) = (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]);
                 let tail = settled[j].tail();
                 let run = match check {
@@ -960,11 +1014,13 @@ pub fn search(search: Search, cell: &Cell, flop: &Flop, folder: &Path, context: 
                 for (b, value) in [false, true].into_iter().enumerate() {
                     let label = format!("slew {slew} value {}", u8::from(value));
                     let reference = trials.settled(&pulse_run(high, value, slew, None, SETTLED_TAIL), &label)?;
-                    boundaries[b] = secant(window, TOLERANCE, MOST_RUNS, |width| {
+                    let mut trial = |width: f64| {
                         let run = pulse_run(high, value, slew, Some(width), reference.tail());
                         trials.probe(&run, &reference, &format!("{label} width {width:.6}"))
-                    })
-                    .map_err(|e| format!("slew {slew} ns, data {}: {e}", u8::from(value)))?;
+                    };
+                    let at = |e: String| format!("slew {slew} ns, data {}: {e}", u8::from(value));
+                    let boundary = secant(window, TOLERANCE, MOST_RUNS, &mut trial).map_err(at)?;
+                    boundaries[b] = outermost(boundary, (1.0 + PUSH_OUT) * reference.delay, SCAN_STEP, &mut trial).map_err(at)?;
                 }
                 widths[k] = worst(boundaries[0], boundaries[1]) + MARGIN;
             }
@@ -1134,6 +1190,7 @@ mod tests {
         let table = search_table(
             (-FIRST_HALF, FIRST_HALF),
             |_, _| 0.3,
+            |_| None,
             |(i, j), offset, window| {
                 windows.insert((i, j), window);
                 step_at(offset, boundary_at(i, j))
@@ -1158,12 +1215,74 @@ mod tests {
     #[test]
     fn a_point_beyond_its_neighbours_reach_fails_naming_it() {
         // the clock slew's second step moves the boundary by 0.5 ns, past a reach of 0.3
-        let error = search_table((-FIRST_HALF, FIRST_HALF), |_, _| 0.3, |(i, j), offset, _| {
+        let error = search_table((-FIRST_HALF, FIRST_HALF), |_, _| 0.3, |_| None, |(i, j), offset, _| {
             let boundary = if j == 2 { 0.6 } else { 0.05 + 0.01 * i as f64 };
             step_at(offset, boundary)
         })
         .unwrap_err();
         assert!(error.starts_with("data slew 0.0186 ns, clock slew 2.5074 ns: the boundary lies above"), "{error}");
+    }
+
+    /// Passes from `inner` on, except inside `bump`; counts its trials.
+    fn bumped(inner: f64, bump: (f64, f64), trials: &mut usize) -> impl FnMut(f64) -> Result<Probe, String> + '_ {
+        move |x| {
+            *trials += 1;
+            let passed = x >= inner && !(x >= bump.0 && x < bump.1);
+            let delay = if passed { 0.2 } else { 0.3 };
+            Ok(Probe::of(Trial::Captured { delay, settle: 0.05 }, 0.2))
+        }
+    }
+
+    #[test]
+    fn outermost_takes_the_upper_edge_of_a_bump() {
+        let mut trials = 0;
+        let found = outermost(0.0, 0.3, SCAN_STEP, bumped(0.0, (0.125, 0.151), &mut trials)).unwrap();
+        assert!(found >= 0.151 && found - 0.151 <= TOLERANCE, "{found}");
+
+        // a bump as wide as one step still holds a scan point
+        let mut trials = 0;
+        let found = outermost(0.0, 0.3, SCAN_STEP, bumped(0.0, (0.1, 0.1 + SCAN_STEP), &mut trials)).unwrap();
+        assert!(found >= 0.12 && found - 0.12 <= TOLERANCE, "{found}");
+    }
+
+    #[test]
+    fn outermost_keeps_a_boundary_with_nothing_failing_above() {
+        let mut trials = 0;
+        assert_eq!(outermost(0.05, 0.3, SCAN_STEP, bumped(0.05, (1.0, 1.0), &mut trials)).unwrap(), 0.05);
+        // 0.07 to 0.31, one trial a step
+        assert_eq!(trials, 13);
+
+        let mut trials = 0;
+        assert_eq!(outermost(0.4, 0.3, SCAN_STEP, bumped(0.0, (0.0, 0.0), &mut trials)).unwrap(), 0.4);
+        assert_eq!(trials, 0);
+    }
+
+    #[test]
+    fn outermost_fails_where_the_reach_fails_too() {
+        let mut trials = 0;
+        let error = outermost(0.0, 0.1, SCAN_STEP, bumped(0.0, (0.05, 1.0), &mut trials)).unwrap_err();
+        assert!(error.contains("past the reach of 0.1 ns"), "{error}");
+
+        // failing at the last point, passing one step on
+        let mut trials = 0;
+        let found = outermost(0.0, 0.1, SCAN_STEP, bumped(0.0, (0.05, 0.11), &mut trials)).unwrap();
+        assert!(found >= 0.11 && found - 0.11 <= TOLERANCE, "{found}");
+
+        for step in [0.0, -0.02, f64::NAN] {
+            assert!(outermost(0.0, 0.1, step, bumped(0.0, (1.0, 1.0), &mut trials)).is_err(), "{step}");
+        }
+    }
+
+    #[test]
+    fn a_table_with_reach_takes_each_outermost_boundary() {
+        let table = search_table((-FIRST_HALF, FIRST_HALF), |_, _| 0.3, |_| Some(0.3), |(i, j), offset, _| {
+            // a bump above the first point's inner boundary only
+            let passed = offset >= 0.0 && !((i, j) == (0, 0) && (0.125..0.151).contains(&offset));
+            Ok(Probe::of(Trial::Captured { delay: if passed { 0.2 } else { 0.3 }, settle: 0.05 }, 0.2))
+        })
+        .unwrap();
+        assert!(table[0][0] >= 0.151 && table[0][0] - 0.151 <= TOLERANCE, "{table:?}");
+        assert!(table[0][1] >= 0.0 && table[0][1] <= TOLERANCE, "{table:?}");
     }
 
     #[test]

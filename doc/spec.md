@@ -78,7 +78,7 @@ The tools of the flow read the files that `make` writes as the following table r
 | OpenSTA | `read_liberty`, then `report_lib_cell bedge_typ_1p20V_25C/be_detff_tg_1` | no warning; CLK-to-Q arcs of both edges, setup and hold at both edges, and the pulse width are listed |
 | signoff | `signoff run signoff/central.toml --only liberty` | liberty passes |
 
-Setup, hold and pulse width are searched by a bisection of 8 steps at each point, starting from the neighbouring point's result. A trial passes when Q lies within 10% of the supply of the expected rail from 0.8 ns after the deciding clock ramp ends until 0.5 ns later. The Liberty value is the passing end of the last interval plus 2 ps. The constraint tables are 3 x 3 on D slew and CLK slew, with the kit's constraint index values 0.0186, 0.51636 and 2.5074 ns.
+Setup, hold and pulse width are searched at each point from the neighbouring point's result on the push-out criterion of section 6. The constraint tables are 3 x 3 on D slew and CLK slew, with the kit's constraint index values 0.0186, 0.51636 and 2.5074 ns.
 
 ## 6 Characterisation
 
@@ -97,6 +97,8 @@ The internal energy of an input event is the supply energy over the event less t
 
 Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply. The Liberty's rise_capacitance and fall_capacitance are those of the input's first sensitising state (of !CLK&!Q for D and of !D&!Q for CLK). Capacitance is also measured in every side state: every state of the other inputs of a combinational cell, every state of CLK and Q for D, and the states with D equal to Q for CLK. Where a pin's greatest value exceeds its least by more than 5%, the pin gets rise_capacitance_range and fall_capacitance_range over those states.
 
-Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF, and the specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at 10 fF with 18.6 ps slews. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
+Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF. The specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at the table's first point (18.6 ps slews and 0.0234 pF), so each is the Liberty's worst at that point. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
+
+The push-out of a hold trial is not monotone in the offset. A D change that reaches the newly transparent latch while Q is still moving slows Q, so on be_detff_tg_1 (typical corner, falling CLK edge, D rising, first point) a D change at about 12 ps passes, from 125 to 150 ps Q is 10.1% late and from 160 ps on it passes again. Hold and pulse width are therefore the outermost boundary, the least offset from which every later offset passes. After the search, offsets are tried every 20 ps up to 1.10 times the settled delay, beyond which a D change or a second clock edge cannot move Q's crossing, and where one fails the boundary is searched again between the highest failing offset and the next. A failing region narrower than 20 ps can lie between two of these offsets and be missed. Setup is taken as monotone and has no such scan.
 
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.
