@@ -99,6 +99,6 @@ Pin capacitance is the charge drawn from the input's source over a ramp of the s
 
 Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF. The specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at the table's first point (18.6 ps slews and 0.0234 pF), so each is the Liberty's worst at that point. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
 
-The push-out of a hold trial is not monotone in the offset. A D change that reaches the newly transparent latch while Q is still moving slows Q, so on be_detff_tg_1 (typical corner, falling CLK edge, D rising, first point) a D change at about 12 ps passes, from 125 to 150 ps Q is 10.1% late and from 160 ps on it passes again. Hold and pulse width are therefore the outermost boundary, the least offset from which every later offset passes. After the search, offsets are tried every 20 ps up to 1.10 times the settled delay, beyond which a D change or a second clock edge cannot move Q's crossing, and where one fails the boundary is searched again between the highest failing offset and the next. A failing region narrower than 20 ps can lie between two of these offsets and be missed. Setup is taken as monotone and has no such scan.
+The push-out of a hold trial is not monotone in the offset. A D change that reaches the newly transparent latch while Q is still moving slows Q, so on be_detff_tg_1 (typical corner, falling CLK edge, D rising, first point) a D change at about 10 ps passes in the bisection of `second constraints`, Q is 10.1 to 10.2% late from 125 to 150 ps and it passes again from 160 ps on, in the searches of the characterisation of commit ab9bd98. Hold and pulse width are therefore the outermost boundary, the least offset from which every later offset passes. After the search, offsets are tried every 20 ps up to 1.10 times the settled delay, beyond which a D change or a second clock edge cannot move Q's crossing, and where one fails the boundary is searched again between the highest failing offset and the next. A failing region narrower than 20 ps can lie between two of these offsets and be missed. Setup is taken as monotone and has no such scan.
 
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.
