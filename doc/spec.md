@@ -97,8 +97,20 @@ The internal energy of an input event is the supply energy over the event less t
 
 Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply. The Liberty's rise_capacitance and fall_capacitance are those of the input's first sensitising state (of !CLK&!Q for D and of !D&!Q for CLK). Capacitance is also measured in every side state: every state of the other inputs of a combinational cell, every state of CLK and Q for D, and the states with D equal to Q for CLK. Where a pin's greatest value exceeds its least by more than 5%, the pin gets rise_capacitance_range and fall_capacitance_range over those states.
 
+A second simulation, written apart from the characteriser, checks one point of each figure kind that signoff does not simulate closely (`make test-figures`), at the typical corner with 18.6 ps slews and 0.001 pF loads. Its testbenches read the extracted netlists and the merged Liberty. The following table gives each comparison and its tolerance, each tight enough to catch a factor of 2 or a table of the other edge or output.
+
+| Figure | Case | Tolerance |
+|---|---|---|
+| internal energy, two outputs | be_fa_1, A falling with B = 0 and CI = 1, against the sum of the S and CO entries whose when holds | 10% |
+| internal energy, one output | be_fa_1, A rising with B = CI = 0, against the S entry | 10% |
+| leakage | be_fa_1 in state !A&!B&CI and be_detff_tg_1 in state !CLK&!D&!Q | 5% |
+| pin capacitance | be_fa_1 A in every side state, both edges, against its range | range widened by 5% at each end |
+| D-pin energy | be_detff_tg_1, D rising and falling with CLK and Q low | 10% |
+
 Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF. The specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at the table's first point (18.6 ps slews and 0.0234 pF), so each is the Liberty's worst at that point. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
 
 The push-out of a hold trial is not monotone in the offset. A D change that reaches the newly transparent latch while Q is still moving slows Q, so on be_detff_tg_1 (typical corner, falling CLK edge, D rising, first point) a D change at about 10 ps passes in the bisection of `second constraints`, Q is 10.1 to 10.2% late from 125 to 150 ps and it passes again from 160 ps on, in the searches of the characterisation of commit ab9bd98. Hold and pulse width are therefore the outermost boundary, the least offset from which every later offset passes. After the search, offsets are tried every 20 ps up to 1.10 times the settled delay, beyond which a D change or a second clock edge cannot move Q's crossing, and where one fails the boundary is searched again between the highest failing offset and the next. A failing region narrower than 20 ps can lie between two of these offsets and be missed. Setup is taken as monotone and has no such scan.
+
+A second method, written apart from the characteriser, checks these figures (`make test-constraints`). It searches each constraint of be_detff_tg_1 at the typical corner's first table point, 18.6 ps slews and 0.0234 pF, on its own testbench and reads the Liberty through the liberty-parser crate. Setup is a bisection from -200 to 300 ps. Hold and pulse width are taken at their outermost boundary by a scan down from 1.10 times the settled delay in equal steps of at most 15 ps until a trial fails, and a bisection to under 0.5 ps between that trial and the passing one above it. Each result plus 2 ps must lie within 5 ps or 5% of the Liberty value, whichever is larger.
 
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.
