@@ -583,7 +583,8 @@ fn flop_timing_section(flop: &DoubleEdge, corners: &[Corner; 2]) -> Result<Strin
     text += &format!(
         "Setup is the least time by which {data} must settle before a clock edge, and hold the least time for which it must stay after it, \
          both between 50% points; a negative figure lets {data} change on the far side of the edge. \
-         Each is the boundary that ngspice finds by bisection, moved to the safe side by the characteriser's margin. \
+         Each is taken where CLK to {output} is 10% longer than with {data} settled, at a load of 23.4 fF, \
+         and is moved to the safe side by the characteriser's margin of 2 ps. \
          The following table gives them in ps for each clock edge and data edge at a data and clock slew of {:.1} ps.\n\n",
         CONSTRAINT_SLEW * PS_PER_NS
     );
@@ -609,7 +610,8 @@ fn flop_timing_section(flop: &DoubleEdge, corners: &[Corner; 2]) -> Result<Strin
 
     // pulse widths
     text += &format!(
-        "The shortest high and low phase of {clock}, between 50% points, after which the following edge still captures, \
+        "The shortest high and low phase of {clock}, between 50% points, for which the phase's first edge still gives CLK to {output} \
+         within 10% of its settled delay and {output} keeps its value after the second edge, \
          is given in ps at a clock slew of {:.1} ps.\n\n",
         CONSTRAINT_SLEW * PS_PER_NS
     );
