@@ -59,7 +59,7 @@ Setup is the least time by which D must settle before a clock edge, and hold the
 | falling | typical | rise | 96.7 | 153.3 |
 | falling | typical | fall | 80.4 | -39.7 |
 | falling | slow | rise | 171.0 | 10.4 |
-| falling | slow | fall | 130.8 | -58.0 |
+| falling | slow | fall | 130.8 | 79.5 |
 
 The shortest high and low phase of CLK, between 50% points, after which the following edge still captures, is given in ps at a clock slew of 18.6 ps.
 
