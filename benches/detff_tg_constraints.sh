@@ -35,16 +35,23 @@ cases=(
     "pulse_low_d0       pulse  0  0"
 )
 declare -A search_low=([hold]=-400 [pulse]=40)
-declare -A search_high=([hold]=400 [pulse]=1000)
+declare -A search_high=([hold]=1000 [pulse]=1000)
 
 # second method
-# At the check corner one transient holds three instances per case: one
-# with D held and the phase long for the settled delay, and two with the
-# case's time taken margin ps earlier and later. On the deck's criterion
-# the earlier must fail and the later pass.
+# At the check corner, in transients of many instances: first one with D
+# held and the phase long per case for its settled delay d0, then the
+# case's time margin ps earlier and later and scan points every scan_step
+# ps above the later one up to push_out x d0. On the deck's criterion the
+# earlier must fail and the others pass. When the earlier passes, a third
+# transient tries fine_steps points between it and the figure, one of
+# which must fail, because the failing side below a bump's upper edge can
+# be narrower than the margin.
 margin=2
+scan_step=20
+fine_steps="1.5 1.0 0.5"
 push_out=1.10
 ramp=31e-12
+load=23.4e-15
 
 # log lines that void a run
 log_errors='error|warning from checkvalid'
@@ -125,7 +132,7 @@ above() {
 check_deck() {
     local section=$1 vdd=$2 temperature=$3
     awk -v vdd="$vdd" -v ramp="$ramp" -v section="$section" -v temperature="$temperature" \
-        -v models="$models" -v cell="$cell" '
+        -v models="$models" -v cell="$cell" -v load="$load" '
         function point(time, level) {
             return sprintf(" %.6e %.6g", time, level)
         }
@@ -155,7 +162,7 @@ check_deck() {
             printf "VCLK%d clk%d 0 PWL(%s)\n", instance, instance, clock
             printf "VD%d d%d 0 PWL(%s)\n", instance, instance, data
             printf "X%d q%d clk%d d%d vdd vss %s\n", instance, instance, instance, instance, cell
-            printf "CQ%d q%d 0 10f\n", instance, instance
+            printf "CQ%d q%d 0 %.6g\n", instance, instance, load
             saved = saved " v(q" instance ")"
         }
         END {
@@ -344,78 +351,164 @@ for row in "${corners[@]}"; do
     read -r corner section vdd temperature <<< "$row"
     [[ $corner == "$check_corner" ]] && break
 done
-run="$outdir/check"
-rm -rf "$run"
-mkdir -p "$run" || stop "cannot create $run"
-cp "$spiceinit" "$run/.spiceinit"
-convert_netlist "$netlist" "$run/$cell.spice" "$cell" "$ports" || stop "netlist $netlist refused"
+check_dir="$outdir/check"
+rm -rf "$check_dir"
+mkdir -p "$check_dir" || stop "cannot create $check_dir"
+convert_netlist "$netlist" "$check_dir/$cell.spice" "$cell" "$ports" || stop "netlist $netlist refused"
 
-# a settled, an earlier and a later instance per case with a figure
+# one transient
+# Runs the lines of instances in check_dir/ROUND and sets verdict_of to
+# one "passes delay" line each; a trial passes when it captures with CLK to
+# Q at most push_out times its case's settled delay (settled_of), or, for
+# a settled instance, when it captures at all.
+check_round() {
+    local round=$1 folder="$check_dir/$1" status verdicts captured_list index
+    local name kind rising captured time side ok delay passes
+    verdict_of=()
+    mkdir -p "$folder" || stop "cannot create $folder"
+    cp "$spiceinit" "$folder/.spiceinit"
+    cp "$check_dir/$cell.spice" "$folder/$cell.spice"
+    printf '%s\n' "${instances[@]}" | check_deck "$section" "$vdd" "$temperature" > "$folder/constraint_check.sp"
+    (cd "$folder" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 "$ngspice_command" -b constraint_check.sp) > "$folder/ngspice.log" 2>&1
+    status=$?
+    if [[ $status -ne 0 ]]; then
+        fail "check $round: ngspice exited with status $status"
+        return 1
+    fi
+    if grep -qiE "$log_errors" "$folder/ngspice.log"; then
+        fail "check $round: ngspice log has errors: $(grep -iE -m 1 "$log_errors" "$folder/ngspice.log")"
+        return 1
+    fi
+    if [[ ! -f $folder/check_q.txt ]]; then
+        fail "check $round: wave file check_q.txt not found"
+        return 1
+    fi
+    if [[ ! -s $folder/check_q.txt ]]; then
+        fail "check $round: wave file check_q.txt is empty"
+        return 1
+    fi
+    captured_list=$(printf '%s\n' "${instances[@]}" | awk '{ printf "%s ", $4 }')
+    if ! verdicts=$(crossings "$folder/check_q.txt" "$vdd" "$captured_list"); then
+        fail "check $round: $verdicts"
+        return 1
+    fi
+    mapfile -t verdict_of < <(printf '%s\n' "$verdicts")
+    for index in "${!instances[@]}"; do
+        read -r name kind rising captured time side <<< "${instances[index]}"
+        read -r ok delay <<< "${verdict_of[index]:-0 -}"
+        passes=0
+        if [[ $side == settled ]]; then
+            passes=$ok
+        elif [[ $ok == 1 && -n ${settled_of[$name]+set} ]] &&
+             awk -v d="$delay" -v s="${settled_of[$name]}" -v p="$push_out" 'BEGIN { exit !(d <= p * s) }'; then
+            passes=1
+        fi
+        verdict_of[index]="$passes $delay"
+    done
+}
+
+# table rows
+row() {
+    printf '  %-18s  %-10s  %-8s  %-19s  %-13s  %s\n' "$@"
+}
+in_ps() {
+    awk -v v="$1" -v scale="${2:-1}" 'BEGIN { printf "%.1f", v * scale }'
+}
+
+echo
+echo "second method at $corner: each case's time $margin ps earlier must fail, and $margin ps later and every"
+echo "$scan_step ps above that up to $push_out x d0 must pass, CLK to Q at most $push_out x d0 (stimulus and judgement"
+echo "built here), run folder $check_dir"
+echo
+
+# settled delays
+declare -A settled_of=()
 instances=()
 for entry in "${cases[@]}"; do
     read -r name kind rising captured <<< "$entry"
     [[ -n ${figure_at[$corner,$name]+set} ]] || continue
     instances+=("$name $kind $rising $captured 0.0000 settled")
-    for side in earlier later; do
-        time=$(awk -v v="${figure_at[$corner,$name]}" -v m="$margin" -v side="$side" \
-            'BEGIN { printf "%.4f", side == "earlier" ? v - m : v + m }')
-        instances+=("$name $kind $rising $captured $time $side")
-    done
 done
-
-echo
-echo "second method at $corner: each case's time $margin ps earlier must fail, $margin ps later must pass, CLK to Q"
-echo "at most $push_out times the settled delay (one transient, three instances per case, stimulus and judgement"
-echo "built here), run folder $run"
-echo
 if [[ ${#instances[@]} -eq 0 ]]; then
     fail "check: no case figure at $corner to check"
-else
-    printf '%s\n' "${instances[@]}" | check_deck "$section" "$vdd" "$temperature" > "$run/constraint_check.sp"
-    (cd "$run" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 "$ngspice_command" -b constraint_check.sp) > "$run/ngspice.log" 2>&1
-    status=$?
-    [[ $status -eq 0 ]] || fail "check: ngspice exited with status $status"
-    grep -qiE "$log_errors" "$run/ngspice.log" && fail "check: ngspice log has errors: $(grep -iE -m 1 "$log_errors" "$run/ngspice.log")"
-    captured_list=$(printf '%s\n' "${instances[@]}" | awk '{ printf "%s ", $4 }')
-    if [[ ! -f $run/check_q.txt ]]; then
-        fail "check: wave file check_q.txt not found"
-    elif [[ ! -s $run/check_q.txt ]]; then
-        fail "check: wave file check_q.txt is empty"
-    elif ! verdicts=$(crossings "$run/check_q.txt" "$vdd" "$captured_list"); then
-        fail "check: $verdicts"
-    else
-        mapfile -t verdict_of < <(printf '%s\n' "$verdicts")
-        declare -A settled_of=()
+elif check_round settled; then
+    settled_instances=("${instances[@]}")
+    for index in "${!settled_instances[@]}"; do
+        read -r name kind rising captured time side <<< "${settled_instances[index]}"
+        read -r passes delay <<< "${verdict_of[index]}"
+        if [[ $passes == 1 ]]; then
+            settled_of[$name]=$delay
+        else
+            fail "check: $name settled instance does not capture"
+        fi
+    done
+
+    # either side of each figure, and the scan above it
+    instances=()
+    for entry in "${cases[@]}"; do
+        read -r name kind rising captured <<< "$entry"
+        [[ -n ${settled_of[$name]+set} ]] || continue
+        while read -r time side; do
+            instances+=("$name $kind $rising $captured $time $side")
+        done < <(awk -v figure="${figure_at[$corner,$name]}" -v margin="$margin" -v step="$scan_step" \
+                     -v top="$(awk -v d="${settled_of[$name]}" -v p="$push_out" 'BEGIN { printf "%.4f", p * d * 1e12 }')" '
+            BEGIN {
+                later = figure + margin
+                printf "%.4f earlier\n%.4f later\n", figure - margin, later
+                for (time = later + step; time < top; time += step) printf "%.4f scan\n", time
+                if (later < top) printf "%.4f scan\n", top
+            }')
+    done
+    declare -A narrow=()
+    if [[ ${#instances[@]} -gt 0 ]] && check_round sides; then
+        row case "time (ps)" side "at (ps)" "CLK to Q (ps)" passes
+        previous=
         for index in "${!instances[@]}"; do
             read -r name kind rising captured time side <<< "${instances[index]}"
-            read -r ok delay <<< "${verdict_of[index]:-0 -}"
-            [[ $side == settled && $ok == 1 ]] && settled_of[$name]=$delay
-        done
-        printf '  %-18s  %-10s  %-8s  %-10s  %-12s  %s\n' case "time (ps)" side "at (ps)" "CLK to Q (ps)" passes
-        for index in "${!instances[@]}"; do
-            read -r name kind rising captured time side <<< "${instances[index]}"
-            read -r ok delay <<< "${verdict_of[index]:-0 -}"
+            read -r passes delay <<< "${verdict_of[index]}"
+            figure=${figure_at[$corner,$name]}
             shown_delay=-
-            [[ $ok == 1 ]] && shown_delay=$(awk -v d="$delay" 'BEGIN { printf "%.1f", d * 1e12 }')
-            if [[ $side == settled ]]; then
-                printf '  %-18s  %-10s  %-8s  %-10s  %-12s  %s\n' "$name" - settled - "$shown_delay" -
-                [[ $ok == 1 ]] || fail "check: $name settled instance does not capture"
-                continue
+            [[ $delay == - ]] || shown_delay=$(in_ps "$delay" 1e12)
+            if [[ $name != "$previous" ]]; then
+                row "$name" - settled - "$(in_ps "${settled_of[$name]}" 1e12)" -
+                previous=$name
             fi
-            passes=0
-            if [[ $ok == 1 && -n ${settled_of[$name]+set} ]] &&
-               awk -v d="$delay" -v s="${settled_of[$name]}" -v p="$push_out" 'BEGIN { exit !(d <= p * s) }'; then
-                passes=1
-            fi
-            printf '  %-18s  %-10s  %-8s  %-10s  %-12s  %s\n' "$name" \
-                "$(awk -v v="${figure_at[$corner,$name]}" 'BEGIN { printf "%.1f", v }')" "$side" "$time" "$shown_delay" \
-                "$([[ $passes == 1 ]] && echo yes || echo no)"
-            if [[ $side == earlier && $passes != 0 ]]; then
-                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q passes at $time ps, $margin ps earlier"
+            row "$name" "$(in_ps "$figure")" "$side" "$time" "$shown_delay" "$([[ $passes == 1 ]] && echo yes || echo no)"
+            if [[ $side == earlier && $passes == 1 ]]; then
+                narrow[$name]=$time
             elif [[ $side == later && $passes != 1 ]]; then
-                fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q does not pass at $time ps, $margin ps later"
+                fail "check: $name = $figure ps, yet Q does not pass at $time ps, $margin ps later"
+            elif [[ $side == scan && $passes != 1 ]]; then
+                fail "check: $name = $figure ps, yet Q does not pass at $time ps, a scan point up to $push_out x d0"
             fi
         done
+
+        # fine points below a figure whose earlier instance passes
+        instances=()
+        for entry in "${cases[@]}"; do
+            read -r name kind rising captured <<< "$entry"
+            [[ -n ${narrow[$name]+set} ]] || continue
+            for fine in $fine_steps; do
+                time=$(awk -v v="${figure_at[$corner,$name]}" -v d="$fine" 'BEGIN { printf "%.4f", v - d }')
+                instances+=("$name $kind $rising $captured $time below")
+            done
+        done
+        if [[ ${#instances[@]} -gt 0 ]] && check_round below; then
+            declare -A shown_below=()
+            for index in "${!instances[@]}"; do
+                read -r name kind rising captured time side <<< "${instances[index]}"
+                read -r passes delay <<< "${verdict_of[index]}"
+                shown_delay=-
+                [[ $delay == - ]] || shown_delay=$(in_ps "$delay" 1e12)
+                row "$name" "$(in_ps "${figure_at[$corner,$name]}")" "$side" "$time" "$shown_delay" \
+                    "$([[ $passes == 1 ]] && echo yes || echo no)"
+                [[ $passes == 1 ]] || shown_below[$name]=1
+            done
+            for name in "${!narrow[@]}"; do
+                [[ -n ${shown_below[$name]+set} ]] ||
+                    fail "check: $name = ${figure_at[$corner,$name]} ps, yet Q passes at ${narrow[$name]} ps, $margin ps earlier, and at each point up to ${fine_steps##* } ps below"
+            done
+        fi
     fi
 fi
 

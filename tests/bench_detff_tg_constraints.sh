@@ -39,13 +39,16 @@ fi
 # FAKE_END=NAME), FAKE_SHIFT=NAME:PS moving only its printed time,
 # FAKE_SWAP=NAME,NAME printing two cases under each other's names, and
 # hold and pulse as the worst printed case unless FAKE_HOLD is given.
+# FAKE_BUMP=NAME:LOW:HIGH makes the case capture 20% late from LOW to HIGH
+# ps; the deck then prints HIGH, or 1000 ps when HIGH is past 1.10 x 250
+# ps, unless FAKE_FIRST=1 keeps the boundary below the bump.
 # For the check deck, writes check_q.txt: a settled instance captures, and
 # another when its time is at or past its case's boundary, Q then moving
 # from 4.2 to 4.3 ns to FAKE_SETTLE of the captured level, 250 ps after
 # the clock at 50% (FAKE_PUSH=SHARE: later instances that many times
 # later; FAKE_LATE=1: instances short of the boundary capture 20% late;
 # FAKE_GLITCH=1: back across VDD/2 from 5 to 5.1 ns); FAKE_WAVE breaks the
-# file.
+# file, in the run folder FAKE_WAVE_ROUND only when that is given.
 fake="$scratch/ngspice"
 cat > "$fake" << 'EOF'
 #!/usr/bin/env bash
@@ -60,7 +63,7 @@ case $deck in
             -v temperature_offset="${FAKE_TEMPERATURE_OFFSET:-0}" -v extra="${FAKE_EXTRA:-}" \
             -v at="${FAKE_AT:-}" -v end="${FAKE_END:-}" -v shift="${FAKE_SHIFT:-}" -v swap="${FAKE_SWAP:-}" \
             -v hold_given="${FAKE_HOLD:-}" -v drop="${FAKE_DROP:-}" -v garble="${FAKE_GARBLE:-}" \
-            -v repeat="${FAKE_REPEAT:-}" '
+            -v repeat="${FAKE_REPEAT:-}" -v bump="${FAKE_BUMP:-}" -v first="${FAKE_FIRST:-0}" '
             function emit(name, value) {
                 if (name == drop) return
                 if (name == garble) { printf "%s = %s\n", name, "1.2.3e-1"; return }
@@ -74,11 +77,14 @@ case $deck in
                 split(at, at_part, ":")
                 split(shift, shift_part, ":")
                 split(swap, swap_part, ",")
+                split(bump, bump_part, ":")
                 for (i = 1; i < count; i += 2) {
                     name = word[i]
                     time[name] = word[i + 1]
                     if (name == at_part[1]) time[name] = at_part[2]
-                    if (name == end) time[name] = name ~ /^hold/ ? 400 : 1000
+                    if (name == end) time[name] = 1000
+                    if (name == bump_part[1] && !first && bump_part[3] + 0 > time[name] + 0)
+                        time[name] = bump_part[3] + 0 > 275 ? 1000 : bump_part[3]
                     if (name == shift_part[1]) time[name] += shift_part[2]
                     order[++names] = name
                 }
@@ -101,10 +107,12 @@ case $deck in
             }'
         ;;
     constraint_check.sp)
-        [[ ${FAKE_WAVE:-} == missing ]] && exit "${FAKE_STATUS:-0}"
+        shape=${FAKE_WAVE:-}
+        [[ -n ${FAKE_WAVE_ROUND:-} && ${FAKE_WAVE_ROUND:-} != "$(basename "$PWD")" ]] && shape=
+        [[ $shape == missing ]] && exit "${FAKE_STATUS:-0}"
         awk -v boundaries="$boundaries" -v vdd="$vdd" -v at="${FAKE_AT:-}" -v end="${FAKE_END:-}" \
-            -v settle="${FAKE_SETTLE:-1}" -v glitch="${FAKE_GLITCH:-0}" -v shape="${FAKE_WAVE:-}" \
-            -v push="${FAKE_PUSH:-1}" -v late="${FAKE_LATE:-0}" '
+            -v settle="${FAKE_SETTLE:-1}" -v glitch="${FAKE_GLITCH:-0}" -v shape="$shape" \
+            -v push="${FAKE_PUSH:-1}" -v late="${FAKE_LATE:-0}" -v bump="${FAKE_BUMP:-}" '
             function level(i, time) {
                 old = captured[i] ? 0 : vdd
                 start = 4.2e-9 + 0.25e-9 * (share[i] - 1)
@@ -127,15 +135,19 @@ case $deck in
             END {
                 words = split(boundaries, word, " ")
                 split(at, at_part, ":")
+                split(bump, bump_part, ":")
                 for (i = 1; i < words; i += 2) {
                     boundary[word[i]] = word[i + 1]
                     if (word[i] == at_part[1]) boundary[word[i]] = at_part[2]
-                    if (word[i] == end) boundary[word[i]] = word[i] ~ /^hold/ ? 1e9 : 1e9
+                    if (word[i] == end) boundary[word[i]] = 1e9
                 }
                 for (i = 1; i <= count; i++) {
                     share[i] = 1
                     captures[i] = instance_side[i] == "settled" || instance_time[i] + 0 >= boundary[instance_case[i]] + 0
                     if (instance_side[i] == "later") share[i] = push
+                    if (captures[i] && instance_side[i] != "settled" && instance_case[i] == bump_part[1] &&
+                        instance_time[i] + 0 >= bump_part[2] + 0 && instance_time[i] + 0 < bump_part[3] + 0)
+                        share[i] = 1.2
                     if (!captures[i] && late) {
                         captures[i] = 1
                         share[i] = 1.2
@@ -196,9 +208,9 @@ check vector_missing   fail "log has errors"            "${stand_in[@]}" "FAKE_E
 check temperature_off  fail "analysis ran at"           "${stand_in[@]}" FAKE_TEMPERATURE_OFFSET=0.0011 "${run[@]}" "$outdir/temperature_off"
 check temperature_near pass "$pass_line"                "${stand_in[@]}" FAKE_TEMPERATURE_OFFSET=0.0009 "${run[@]}" "$outdir/temperature_near"
 
-# search ends: hold -400 to 400 ps, pulse 40 to 1000 ps
-check hold_top         fail "hold_fall_d_rise = 400 ps, an end of the search" "${stand_in[@]}" FAKE_END=hold_fall_d_rise "${run[@]}" "$outdir/hold_top"
-check hold_below_top   pass "$pass_line"                "${stand_in[@]}" FAKE_AT=hold_fall_d_rise:399.9 "${run[@]}" "$outdir/hold_below_top"
+# search ends: hold -400 to 1000 ps, pulse 40 to 1000 ps
+check hold_top         fail "hold_fall_d_rise = 1000 ps, an end of the search" "${stand_in[@]}" FAKE_END=hold_fall_d_rise "${run[@]}" "$outdir/hold_top"
+check hold_below_top   pass "$pass_line"                "${stand_in[@]}" FAKE_AT=hold_fall_d_rise:999.9 "${run[@]}" "$outdir/hold_below_top"
 check hold_bottom      fail "hold_rise_d_rise = -400 ps, an end of the search" "${stand_in[@]}" FAKE_AT=hold_rise_d_rise:-400 "${run[@]}" "$outdir/hold_bottom"
 check hold_above_bottom pass "$pass_line"               "${stand_in[@]}" FAKE_AT=hold_rise_d_rise:-399.9 "${run[@]}" "$outdir/hold_above_bottom"
 check pulse_bottom     fail "pulse_high_d0 = 40 ps, an end of the search" "${stand_in[@]}" FAKE_AT=pulse_high_d0:40 "${run[@]}" "$outdir/pulse_bottom"
@@ -221,17 +233,31 @@ check early_inside      pass "$pass_line"               "${stand_in[@]}" FAKE_SH
 check early_outside     fail "yet Q does not pass at 95.0000 ps, 2 ps later" "${stand_in[@]}" FAKE_SHIFT=pulse_low_d1:-2.1 "${run[@]}" "$outdir/early_outside"
 check pulse_doubled     fail "pulse_low_d0 = 206.6 ps, yet Q passes" "${stand_in[@]}" FAKE_SHIFT=pulse_low_d0:103.3 "${run[@]}" "$outdir/pulse_doubled"
 check edges_swapped     fail "hold_rise_d_rise = 2.5 ps, yet Q passes" "${stand_in[@]}" FAKE_SWAP=hold_rise_d_rise,hold_fall_d_rise "${run[@]}" "$outdir/edges_swapped"
-check settle_below      fail "yet Q does not pass"   "${stand_in[@]}" FAKE_SETTLE=0.8999 "${run[@]}" "$outdir/settle_below"
+check settle_below      fail "settled instance does not capture" "${stand_in[@]}" FAKE_SETTLE=0.8999 "${run[@]}" "$outdir/settle_below"
 check settle_above      pass "$pass_line"               "${stand_in[@]}" FAKE_SETTLE=0.9001 "${run[@]}" "$outdir/settle_above"
-check glitch            fail "yet Q does not pass"   "${stand_in[@]}" FAKE_GLITCH=1 "${run[@]}" "$outdir/glitch"
+check glitch            fail "settled instance does not capture" "${stand_in[@]}" FAKE_GLITCH=1 "${run[@]}" "$outdir/glitch"
 check push_inside       pass "$pass_line"               "${stand_in[@]}" FAKE_PUSH=1.099 "${run[@]}" "$outdir/push_inside"
 check push_outside      fail "yet Q does not pass"      "${stand_in[@]}" FAKE_PUSH=1.101 "${run[@]}" "$outdir/push_outside"
 check late_before       pass "$pass_line"               "${stand_in[@]}" FAKE_LATE=1 "${run[@]}" "$outdir/late_before"
-check wave_missing      fail "wave file check_q.txt not found" "${stand_in[@]}" FAKE_WAVE=missing "${run[@]}" "$outdir/wave_missing"
-check wave_empty        fail "wave file check_q.txt is empty"  "${stand_in[@]}" FAKE_WAVE=empty "${run[@]}" "$outdir/wave_empty"
-check wave_garbled      fail "check_q.txt:100: unparsed line"  "${stand_in[@]}" FAKE_WAVE=garbled "${run[@]}" "$outdir/wave_garbled"
-check wave_short        fail "check_q.txt ends at"              "${stand_in[@]}" FAKE_WAVE=short "${run[@]}" "$outdir/wave_short"
-check wave_columns      fail "expected time and 24 columns"     "${stand_in[@]}" FAKE_WAVE=columns "${run[@]}" "$outdir/wave_columns"
+check wave_missing      fail "check settled: wave file check_q.txt not found" "${stand_in[@]}" FAKE_WAVE=missing "${run[@]}" "$outdir/wave_missing"
+check wave_empty        fail "check settled: wave file check_q.txt is empty"  "${stand_in[@]}" FAKE_WAVE=empty "${run[@]}" "$outdir/wave_empty"
+check wave_garbled      fail "check settled: check_q.txt:100: unparsed line"  "${stand_in[@]}" FAKE_WAVE=garbled "${run[@]}" "$outdir/wave_garbled"
+check wave_short        fail "check settled: check_q.txt ends at"              "${stand_in[@]}" FAKE_WAVE=short "${run[@]}" "$outdir/wave_short"
+check wave_columns      fail "check settled: check_q.txt:1: expected time and 8 columns" "${stand_in[@]}" FAKE_WAVE=columns "${run[@]}" "$outdir/wave_columns"
+check sides_missing     fail "check sides: wave file check_q.txt not found" "${stand_in[@]}" FAKE_WAVE=missing FAKE_WAVE_ROUND=sides "${run[@]}" "$outdir/sides_missing"
+check sides_garbled     fail "check sides: check_q.txt:100: unparsed line"  "${stand_in[@]}" FAKE_WAVE=garbled FAKE_WAVE_ROUND=sides "${run[@]}" "$outdir/sides_garbled"
+check below_short       fail "check below: check_q.txt ends at" "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:149:150 FAKE_WAVE=short FAKE_WAVE_ROUND=below "${run[@]}" "$outdir/below_short"
+
+# bumps above the boundary; d0 is 250 ps, so the scan ends at 275 ps
+check bump_taken        pass "hold                150.0       150.0" "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:100:150 "${run[@]}" "$outdir/bump_taken"
+check bump_missed       fail "hold_fall_d_rise = 2.5 ps, yet Q does not pass at 104.5000 ps, a scan point" "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:100:150 FAKE_FIRST=1 "${run[@]}" "$outdir/bump_missed"
+check bump_pulse        pass "pulse               200.0       200.0" "${stand_in[@]}" FAKE_BUMP=pulse_high_d1:150:200 "${run[@]}" "$outdir/bump_pulse"
+check bump_pulse_missed fail "pulse_high_d1 = 86.2 ps, yet Q does not pass at 168.2000 ps, a scan point" "${stand_in[@]}" FAKE_BUMP=pulse_high_d1:150:200 FAKE_FIRST=1 "${run[@]}" "$outdir/bump_pulse_missed"
+check bump_past_top     fail "hold_fall_d_rise = 1000 ps, an end of the search" "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:100:275.1 "${run[@]}" "$outdir/bump_past_top"
+check scan_top_inside   pass "$pass_line"               "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:265:274.9 FAKE_FIRST=1 "${run[@]}" "$outdir/scan_top_inside"
+check scan_top_past     fail "yet Q does not pass at 275.0000 ps, a scan point" "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:265:275.1 FAKE_FIRST=1 "${run[@]}" "$outdir/scan_top_past"
+check narrow_inside     pass "$pass_line"               "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:149.4:150 "${run[@]}" "$outdir/narrow_inside"
+check narrow_outside    fail "yet Q passes at 148.0000 ps, 2 ps earlier, and at each point up to 0.5 ps below" "${stand_in[@]}" FAKE_BUMP=hold_fall_d_rise:149.6:150 "${run[@]}" "$outdir/narrow_outside"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]
