@@ -17,6 +17,13 @@ pub const MEASURED: &str = "measured.txt";
 pub const LOG: &str = "ngspice.log";
 pub const SPICEINIT: &str = ".spiceinit";
 
+/// Supply charge meter: a capacitor fed with the supply's current, beside
+/// a resistor that gives its node an operating point. The charge is the
+/// capacitor's gain plus what the resistor carried, its mean voltage over
+/// the time over its value.
+pub const CHARGE_FARADS: f64 = 1e-12;
+pub const CHARGE_OHMS:   f64 = 1e9;
+
 // ----------------------------------------------------------------------------
 // Model setup
 // ----------------------------------------------------------------------------
@@ -186,6 +193,13 @@ pub fn circuit(title: &str, cell: &Cell, corner: &Corner, models: &Models, piece
     line(format!(".include \"{}\"", cell.include.display()));
     line(format!("xdut {} {}", cell.ports.join(" "), cell.name));
     line(format!("vvdd {} 0 {vdd}", cell.power));
+    // The supply's charge is integrated by a capacitor, so by the simulator's
+    // own Gear steps: meas integ sums the current by trapezoids, which missed
+    // 0.37 fJ of the 94 fJ that be_fa_1 draws on a 64.8 fF load at a step of
+    // 51 ps, nearly half of that event's internal energy.
+    line("fq_vdd 0 qvdd vvdd 1".to_string());
+    line(format!("cq_vdd qvdd 0 {}", number(CHARGE_FARADS)));
+    line(format!("rq_vdd qvdd 0 {}", number(CHARGE_OHMS)));
     line(format!("vvss {} 0 0", cell.ground));
     for input in &cell.inputs {
         if piecewise {
@@ -263,13 +277,24 @@ fn measure_command(name: &str, measure: &Measure, vdd: f64) -> String {
                 level(to)
             )
         }
-        Measure::SupplyCharge => format!("meas tran {name} integ i(vvdd)"),
+        Measure::SupplyCharge => format!(
+            "meas tran {name}_mean avg v(qvdd)\nlet {name} = (v(qvdd)[length(time)-1] - v(qvdd)[0]) * {} + {name}_mean * (time[length(time)-1] - time[0]) / {}",
+            number(CHARGE_FARADS),
+            number(CHARGE_OHMS)
+        ),
         Measure::InputCharge { input } => format!("meas tran {name} integ i(vin_{input})"),
         Measure::First { node } => format!("let {name} = v({node})[0]"),
         Measure::Last { node } => format!("let {name} = v({node})[length(time)-1]"),
         Measure::SupplyCurrent => format!("let {name} = i(vvdd)"),
         Measure::SupplyChargeIn { from, to } => {
-            format!("meas tran {name} integ i(vvdd) from={} to={}", number(from * 1e-9), number(to * 1e-9))
+            let (from, to) = (number(from * 1e-9), number(to * 1e-9));
+            format!(
+                "meas tran {name}_from find v(qvdd) at={from}\nmeas tran {name}_to find v(qvdd) at={to}\n\
+                 meas tran {name}_mean avg v(qvdd) from={from} to={to}\n\
+                 let {name} = ({name}_to - {name}_from) * {} + {name}_mean * ({to} - {from}) / {}",
+                number(CHARGE_FARADS),
+                number(CHARGE_OHMS)
+            )
         }
         Measure::InputChargeIn { input, from, to } => {
             format!("meas tran {name} integ i(vin_{input}) from={} to={}", number(from * 1e-9), number(to * 1e-9))
@@ -387,6 +412,7 @@ mod tests {
         assert!(lines.contains(&".temp 25"));
         assert!(lines.contains(&"xdut X A B VDD VSS be_test_1"));
         assert!(lines.contains(&"vvdd VDD 0 1.2"));
+        assert!(lines.contains(&"fq_vdd 0 qvdd vvdd 1") && lines.contains(&"cq_vdd qvdd 0 1e-12"), "{lines:?}");
         assert!(deck.contains("abstol=4e-10\n"));
         assert!(lines.contains(&"alter @vin_B[pulse] = [ 1.2e0 1.2e0 2e-11 1e-11 1e-11 1e0 2e0 ]"));
         assert!(lines.contains(&"alter cload_X c=3e-13"));
@@ -420,7 +446,16 @@ mod tests {
     #[test]
     fn windowed_measures_name_their_times_in_seconds() {
         let command = |measure: Measure| measure_command("m2", &measure, 1.2);
-        assert_eq!(command(Measure::SupplyChargeIn { from: 1.5, to: 4.0 }), "meas tran m2 integ i(vvdd) from=1.5e-9 to=4e-9");
+        assert_eq!(
+            command(Measure::SupplyChargeIn { from: 1.5, to: 4.0 }),
+            "meas tran m2_from find v(qvdd) at=1.5e-9\nmeas tran m2_to find v(qvdd) at=4e-9\n\
+             meas tran m2_mean avg v(qvdd) from=1.5e-9 to=4e-9\n\
+             let m2 = (m2_to - m2_from) * 1e-12 + m2_mean * (4e-9 - 1.5e-9) / 1e9"
+        );
+        assert_eq!(
+            command(Measure::SupplyCharge),
+            "meas tran m2_mean avg v(qvdd)\nlet m2 = (v(qvdd)[length(time)-1] - v(qvdd)[0]) * 1e-12 + m2_mean * (time[length(time)-1] - time[0]) / 1e9"
+        );
         assert_eq!(
             command(Measure::InputChargeIn { input: "CLK".to_string(), from: 0.631, to: 1.162 }),
             "meas tran m2 integ i(vin_CLK) from=6.31e-10 to=1.162e-9"
