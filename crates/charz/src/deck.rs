@@ -287,9 +287,11 @@ fn measure_command(name: &str, measure: &Measure, vdd: f64) -> String {
         Measure::Last { node } => format!("let {name} = v({node})[length(time)-1]"),
         Measure::SupplyCurrent => format!("let {name} = i(vvdd)"),
         Measure::SupplyChargeIn { from, to } => {
+            // the last time point can fall a rounding short of the stop, where find fails
+            let end = number((to - 1e-6 * (to - from)) * 1e-9);
             let (from, to) = (number(from * 1e-9), number(to * 1e-9));
             format!(
-                "meas tran {name}_from find v(qvdd) at={from}\nmeas tran {name}_to find v(qvdd) at={to}\n\
+                "meas tran {name}_from find v(qvdd) at={from}\nmeas tran {name}_to find v(qvdd) at={end}\n\
                  meas tran {name}_mean avg v(qvdd) from={from} to={to}\n\
                  let {name} = ({name}_to - {name}_from) * {} + {name}_mean * ({to} - {from}) / {}",
                 number(CHARGE_FARADS),
@@ -448,7 +450,7 @@ mod tests {
         let command = |measure: Measure| measure_command("m2", &measure, 1.2);
         assert_eq!(
             command(Measure::SupplyChargeIn { from: 1.5, to: 4.0 }),
-            "meas tran m2_from find v(qvdd) at=1.5e-9\nmeas tran m2_to find v(qvdd) at=4e-9\n\
+            "meas tran m2_from find v(qvdd) at=1.5e-9\nmeas tran m2_to find v(qvdd) at=3.9999975e-9\n\
              meas tran m2_mean avg v(qvdd) from=1.5e-9 to=4e-9\n\
              let m2 = (m2_to - m2_from) * 1e-12 + m2_mean * (4e-9 - 1.5e-9) / 1e9"
         );
