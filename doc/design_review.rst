@@ -209,9 +209,9 @@ row of the pending list holds the case open.
 ==============================================
 
 The review of the plan's changes after the first landing, the design review,
-section 4, found the five cases RV1 to RV5. The three below concern the
-routed block and its cells. RV1 and RV3 concern the characteriser's tables
-and are entered when those tables change.
+section 4, found the five cases RV1 to RV5. RV1 and RV3 concern the time
+and the tables of the characteriser, and the other three the routed block
+and its cells.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,40 @@ and are entered when those tables change.
      - Fix in the plan
      - Covered by
      - Status
+   * - RV1
+     - CI cannot end within 60 minutes on two cores once the nine cells and
+       two blocks are built, because the constraint sweep, the flops'
+       constraint searches and energy per side state take most of the time.
+     - high
+     - The second method becomes a bisection at one table point, the
+       constraint searches step by a secant on the push-out and simulate a
+       shorter window, and energy is measured per class of side states (the
+       plan, sections 4.5 and 10).
+     - The stage times of doc/ci-times.md under taskset -c 0,1, and the
+       budget rows of the pending list.
+     - RV1_STATUS
+   * - RV3
+     - A push-out criterion breaks the constraint checks: the sweep fails
+       every value more than 3 ps from the pass or fail boundary, the
+       specification rows use the capture criterion and so give the cell a
+       second hold figure, and signoff's arcs check judges push-out.
+     - high
+     - One criterion, 10% push-out of CLK to Q, for the characteriser, the
+       second method and the specification rows, and a differs entry only
+       where signoff's trial cannot judge a push-out value (the plan,
+       section 4.5).
+     - make test-constraints on the push-out criterion; the specification
+       bench of detff_tg_hold and detff_tg_pulse; signoff's arcs check.
+     - Closed. The characteriser, `second constraints` and the
+       specification bench take setup, hold and pulse width on the same
+       criterion, hold and pulse width at their outermost boundary, and the
+       bench at the table's first point (18.6 ps, 23.4 fF), so the cell has
+       one hold figure. make test-constraints passes all 10 figures at the
+       typical corner's first point. signoff's arcs check judged all 20
+       constraint items at push-out values and passed them in the run at
+       commit c4e74bd, so no differs entry is needed. The hold figure,
+       150.3 ps typical and 170.5 ps slow, misses the 100 ps limit of
+       detff_tg_hold, which stays in the pending list.
    * - RV2
      - An abutment run allows 500 junctions, so signoff's abutment check
        cannot place every kit cell beside every bedge cell in CI, and

@@ -19,14 +19,14 @@ module be_detff_tg_1 (Q, CLK, D);
     specify
         (posedge CLK => (Q +: D)) = (0.297991, 0.244131);
         (negedge CLK => (Q +: D)) = (0.253469, 0.310887);
-        $setup(posedge D, posedge CLK, 0.0605938);
-        $setup(negedge D, posedge CLK, 0.0293438);
-        $hold(posedge CLK, posedge D, -0.0507344);
-        $hold(posedge CLK, negedge D, -0.0116719);
-        $setup(posedge D, negedge CLK, 0.0156719);
-        $setup(negedge D, negedge CLK, 0.0781719);
-        $hold(negedge CLK, posedge D, 4.6875e-05);
-        $hold(negedge CLK, negedge D, -0.0663594);
+        $setup(posedge D, posedge CLK, 0.0629444);
+        $setup(negedge D, posedge CLK, 0.107607);
+        $hold(posedge CLK, posedge D, 0.108883);
+        $hold(posedge CLK, negedge D, 0.000331431);
+        $setup(posedge D, negedge CLK, 0.0966926);
+        $setup(negedge D, negedge CLK, 0.0804357);
+        $hold(negedge CLK, posedge D, 0.153307);
+        $hold(negedge CLK, negedge D, -0.0396512);
     endspecify
 
 endmodule

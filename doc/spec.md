@@ -111,6 +111,6 @@ Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of t
 
 The push-out of a hold trial is not monotone in the offset. A D change that reaches the newly transparent latch while Q is still moving slows Q, so on be_detff_tg_1 (typical corner, falling CLK edge, D rising, first point) a D change at about 10 ps passes in the bisection of `second constraints`, Q is 10.1 to 10.2% late from 125 to 150 ps and it passes again from 160 ps on, in the searches of the characterisation of commit ab9bd98. Hold and pulse width are therefore the outermost boundary, the least offset from which every later offset passes. After the search, offsets are tried every 20 ps up to 1.10 times the settled delay, beyond which a D change or a second clock edge cannot move Q's crossing, and where one fails the boundary is searched again between the highest failing offset and the next. A failing region narrower than 20 ps can lie between two of these offsets and be missed. Setup is taken as monotone and has no such scan.
 
-A second method, written apart from the characteriser, checks these figures (`make test-constraints`). It searches each constraint of be_detff_tg_1 at the typical corner's first table point, 18.6 ps slews and 0.0234 pF, on its own testbench and reads the Liberty through the liberty-parser crate. Setup is a bisection from -200 to 300 ps. Hold and pulse width are taken at their outermost boundary by a scan down from 1.10 times the settled delay in equal steps of at most 15 ps until a trial fails, and a bisection to under 0.5 ps between that trial and the passing one above it. Each result plus 2 ps must lie within 5 ps or 5% of the Liberty value, whichever is larger.
+A second method, written apart from the characteriser, checks these figures (`make test-constraints`). It searches each constraint of be_detff_tg_1 at the typical corner's first table point, 18.6 ps slews and 0.0234 pF, on its own testbench and reads the Liberty through the liberty-parser crate. Setup is a bisection from -200 to 300 ps. Hold and pulse width are taken at their outermost boundary by a scan down from 1.10 times the settled delay in equal steps of at most 15 ps until a trial fails, and a bisection to under 0.5 ps between that trial and the passing one above it. Each result plus 2 ps must lie within 5 ps or 5% of the Liberty value, whichever is larger. signoff's arcs check judges the push-out values too. It tries each setup, hold and pulse width at one table point a little above its value, where the cell must work, and 30% short of it, where the cell must be disturbed. In `signoff run signoff/central.toml` at commit c4e74bd all 20 such items of be_detff_tg_1 passed at both corners, so no `[models] differs` entry names the criterion.
 
 The Verilog model's specify delays and the datasheets quote the tables at an input slew of 0.0966 ns and a load of 0.0234 pF.

@@ -48,7 +48,7 @@ Delays from CLK to Q run from 50% of the clock edge to 50% of the output edge, a
 | falling | slow | rise | 384.3 | 169.9 | 1581.4 | 1876.6 |
 | falling | slow | fall | 480.4 | 153.3 | 1507.1 | 1503.9 |
 
-Setup is the least time by which D must settle before a clock edge, and hold the least time for which it must stay after it, both between 50% points; a negative figure lets D change on the far side of the edge. Each is the boundary that ngspice finds by bisection, moved to the safe side by the characteriser's margin. The following table gives them in ps for each clock edge and data edge at a data and clock slew of 18.6 ps.
+Setup is the least time by which D must settle before a clock edge, and hold the least time for which it must stay after it, both between 50% points; a negative figure lets D change on the far side of the edge. Each is taken where CLK to Q is 10% longer than with D settled, at a load of 23.4 fF, and is moved to the safe side by the characteriser's margin of 2 ps. The following table gives them in ps for each clock edge and data edge at a data and clock slew of 18.6 ps.
 
 | Clock edge | Corner | Data edge | Setup (ps) | Hold (ps) |
 | --- | --- | --- | ---: | ---: |
@@ -61,7 +61,7 @@ Setup is the least time by which D must settle before a clock edge, and hold the
 | falling | slow | rise | 171.0 | 10.4 |
 | falling | slow | fall | 130.8 | 79.5 |
 
-The shortest high and low phase of CLK, between 50% points, after which the following edge still captures, is given in ps at a clock slew of 18.6 ps.
+The shortest high and low phase of CLK, between 50% points, for which the phase's first edge still gives CLK to Q within 10% of its settled delay and Q keeps its value after the second edge, is given in ps at a clock slew of 18.6 ps.
 
 | Corner | High (ps) | Low (ps) |
 | --- | ---: | ---: |
@@ -74,31 +74,31 @@ The following table gives the internal energy in fJ of each output edge for each
 
 | Clock edge | Corner | Output edge | Energy (fJ) |
 | --- | --- | --- | ---: |
-| rising | typical | rise | 34.49 |
-| rising | typical | fall | 32.16 |
-| rising | slow | rise | 28.09 |
-| rising | slow | fall | 26.22 |
-| falling | typical | rise | 36.92 |
-| falling | typical | fall | 40.46 |
-| falling | slow | rise | 29.87 |
-| falling | slow | fall | 32.62 |
+| rising | typical | rise | 34.66 |
+| rising | typical | fall | 32.20 |
+| rising | slow | rise | 28.23 |
+| rising | slow | fall | 26.24 |
+| falling | typical | rise | 37.12 |
+| falling | typical | fall | 40.50 |
+| falling | slow | rise | 35.07 |
+| falling | slow | fall | 32.65 |
 
 An edge of CLK that leaves Q as it is, or an edge of D with CLK steady, draws the internal energy of the following table, in fJ at an input slew of 96.6 ps, in each state that the table names.
 
 | Pin | State | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | --- | ---: | ---: |
-| CLK | `!D&!Q` | typical | 18.41 | 22.20 |
-| CLK | `D&Q` | typical | 17.04 | 23.48 |
-| CLK | `!D&!Q` | slow | 15.05 | 17.88 |
-| CLK | `D&Q` | slow | 13.92 | 18.93 |
-| D | `!CLK&!Q` | typical | 16.86 | 17.41 |
-| D | `!CLK&Q` | typical | 13.20 | 21.04 |
-| D | `CLK&!Q` | typical | 14.94 | 19.66 |
-| D | `CLK&Q` | typical | 11.55 | 23.04 |
-| D | `!CLK&!Q` | slow | 13.92 | 14.15 |
-| D | `!CLK&Q` | slow | 10.96 | 17.09 |
-| D | `CLK&!Q` | slow | 12.35 | 15.98 |
-| D | `CLK&Q` | slow | 9.63 | 18.74 |
+| CLK | `!D&!Q` | typical | 18.47 | 22.26 |
+| CLK | `D&Q` | typical | 17.09 | 23.54 |
+| CLK | `!D&!Q` | slow | 15.07 | 17.92 |
+| CLK | `D&Q` | slow | 13.94 | 18.97 |
+| D | `!CLK&!Q` | typical | 16.90 | 17.46 |
+| D | `!CLK&Q` | typical | 13.23 | 21.09 |
+| D | `CLK&!Q` | typical | 14.96 | 19.71 |
+| D | `CLK&Q` | typical | 11.57 | 23.08 |
+| D | `!CLK&!Q` | slow | 13.95 | 14.21 |
+| D | `!CLK&Q` | slow | 10.99 | 17.14 |
+| D | `CLK&!Q` | slow | 19.50 | 8.70 |
+| D | `CLK&Q` | slow | 9.65 | 18.79 |
 
 ## 6 Leakage
 

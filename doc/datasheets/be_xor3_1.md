@@ -66,30 +66,30 @@ The following table gives the internal energy of each output edge in fJ at an in
 
 | Arc | Corner | Output edge | Class | Energy (fJ) |
 | --- | --- | --- | --- | ---: |
-| A to X | typical | rise | `(B&C)\|(!B&!C)` | 21.60 |
-| A to X | typical | rise | `(B&!C)\|(!B&C)` | 25.70 |
-| A to X | typical | fall | `(B&C)\|(!B&!C)` | 28.11 |
-| A to X | typical | fall | `(B&!C)\|(!B&C)` | 24.05 |
-| A to X | slow | rise | `(B&C)\|(!B&!C)` | 17.75 |
-| A to X | slow | rise | `(B&!C)\|(!B&C)` | 20.95 |
-| A to X | slow | fall | `(B&C)\|(!B&!C)` | 22.81 |
-| A to X | slow | fall | `(B&!C)\|(!B&C)` | 19.65 |
-| B to X | typical | rise | `(A&C)\|(!A&!C)` | 16.12 |
-| B to X | typical | rise | `(A&!C)\|(!A&C)` | 23.24 |
-| B to X | typical | fall | `(A&C)\|(!A&!C)` | 23.99 |
-| B to X | typical | fall | `(A&!C)\|(!A&C)` | 21.13 |
-| B to X | slow | rise | `(A&C)\|(!A&!C)` | 13.27 |
-| B to X | slow | rise | `(A&!C)\|(!A&C)` | 18.71 |
-| B to X | slow | fall | `(A&C)\|(!A&!C)` | 19.31 |
-| B to X | slow | fall | `(A&!C)\|(!A&C)` | 17.03 |
-| C to X | typical | rise | `(A&B)\|(!A&!B)` | 3.97 |
-| C to X | typical | rise | `(A&!B)\|(!A&B)` | 11.48 |
-| C to X | typical | fall | `(A&B)\|(!A&!B)` | 10.01 |
-| C to X | typical | fall | `(A&!B)\|(!A&B)` | 7.93 |
-| C to X | slow | rise | `(A&B)\|(!A&!B)` | 3.33 |
-| C to X | slow | rise | `(A&!B)\|(!A&B)` | 9.10 |
-| C to X | slow | fall | `(A&B)\|(!A&!B)` | 8.05 |
-| C to X | slow | fall | `(A&!B)\|(!A&B)` | 6.32 |
+| A to X | typical | rise | `(B&C)\|(!B&!C)` | 21.66 |
+| A to X | typical | rise | `(B&!C)\|(!B&C)` | 25.77 |
+| A to X | typical | fall | `(B&C)\|(!B&!C)` | 28.15 |
+| A to X | typical | fall | `(B&!C)\|(!B&C)` | 24.09 |
+| A to X | slow | rise | `(B&C)\|(!B&!C)` | 17.80 |
+| A to X | slow | rise | `(B&!C)\|(!B&C)` | 21.01 |
+| A to X | slow | fall | `(B&C)\|(!B&!C)` | 22.84 |
+| A to X | slow | fall | `(B&!C)\|(!B&C)` | 19.67 |
+| B to X | typical | rise | `(A&C)\|(!A&!C)` | 16.18 |
+| B to X | typical | rise | `(A&!C)\|(!A&C)` | 23.29 |
+| B to X | typical | fall | `(A&C)\|(!A&!C)` | 24.01 |
+| B to X | typical | fall | `(A&!C)\|(!A&C)` | 21.15 |
+| B to X | slow | rise | `(A&C)\|(!A&!C)` | 13.32 |
+| B to X | slow | rise | `(A&!C)\|(!A&C)` | 18.77 |
+| B to X | slow | fall | `(A&C)\|(!A&!C)` | 19.32 |
+| B to X | slow | fall | `(A&!C)\|(!A&C)` | 17.05 |
+| C to X | typical | rise | `(A&B)\|(!A&!B)` | 4.05 |
+| C to X | typical | rise | `(A&!B)\|(!A&B)` | 11.54 |
+| C to X | typical | fall | `(A&B)\|(!A&!B)` | 10.04 |
+| C to X | typical | fall | `(A&!B)\|(!A&B)` | 7.96 |
+| C to X | slow | rise | `(A&B)\|(!A&!B)` | 3.40 |
+| C to X | slow | rise | `(A&!B)\|(!A&B)` | 9.17 |
+| C to X | slow | fall | `(A&B)\|(!A&!B)` | 8.08 |
+| C to X | slow | fall | `(A&!B)\|(!A&B)` | 6.34 |
 
 ## 6 Leakage
 
