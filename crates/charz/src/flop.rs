@@ -513,22 +513,28 @@ pub fn clock_energy_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
     for level in ENERGY_LEVELS {
         for &slew in &SLEWS {
             let (run, rise, fall) = toggle_run(Toggled::Clock, level, slew);
-            steps.push(Step {
-                drives: drives(cell, flop, &run),
-                loads: loads(cell, flop, LOADS[0]),
-                analysis: Analysis::Window { from: rise, stop: run.stop },
-                measures: vec![
-                    Measure::SupplyChargeIn { from: rise, to: fall },
-                    Measure::SupplyChargeIn { from: fall, to: run.stop },
-                    Measure::InputChargeIn { input: flop.clock.clone(), from: rise, to: fall },
-                    Measure::InputChargeIn { input: flop.clock.clone(), from: fall, to: run.stop },
-                    Measure::At { node: flop.output.clone(), time: rise },
-                    Measure::Last { node: flop.output.clone() },
-                ],
-            });
+            steps.push(toggle_step(cell, flop, &run, rise, fall, &flop.clock));
         }
     }
     steps
+}
+
+/// One run of an input moved twice: the supply charge and the input's
+/// charge of its first and second ramp, and the output at its start and end.
+fn toggle_step(cell: &Cell, flop: &Flop, run: &Run, first: f64, second: f64, input: &str) -> Step {
+    Step {
+        drives: drives(cell, flop, run),
+        loads: loads(cell, flop, LOADS[0]),
+        analysis: Analysis::Window { from: first, stop: run.stop },
+        measures: vec![
+            Measure::SupplyChargeIn { from: first, to: second },
+            Measure::SupplyChargeIn { from: second, to: run.stop },
+            Measure::InputChargeIn { input: input.to_string(), from: first, to: second },
+            Measure::InputChargeIn { input: input.to_string(), from: second, to: run.stop },
+            Measure::At { node: flop.output.clone(), time: first },
+            Measure::Last { node: flop.output.clone() },
+        ],
+    }
 }
 
 /// The states of the data energy runs, clock and stored output, in
@@ -543,20 +549,7 @@ pub fn data_energy_steps(cell: &Cell, flop: &Flop) -> Vec<Step> {
     for (clock, stored) in DATA_STATES {
         for &slew in &SLEWS {
             let (run, first, second) = data_run(clock, stored, slew);
-            let data = cell.inputs[flop.data_pin].clone();
-            steps.push(Step {
-                drives: drives(cell, flop, &run),
-                loads: loads(cell, flop, LOADS[0]),
-                analysis: Analysis::Window { from: first, stop: run.stop },
-                measures: vec![
-                    Measure::SupplyChargeIn { from: first, to: second },
-                    Measure::SupplyChargeIn { from: second, to: run.stop },
-                    Measure::InputChargeIn { input: data.clone(), from: first, to: second },
-                    Measure::InputChargeIn { input: data, from: second, to: run.stop },
-                    Measure::At { node: flop.output.clone(), time: first },
-                    Measure::Last { node: flop.output.clone() },
-                ],
-            });
+            steps.push(toggle_step(cell, flop, &run, first, second, &flop.data));
         }
     }
     steps
