@@ -234,7 +234,19 @@ and its cells.
        plan, sections 4.5 and 10).
      - The stage times of doc/ci-times.md under taskset -c 0,1, and the
        budget rows of the pending list.
-     - RV1_STATUS
+     - Partly closed. The second method is now a bisection at one table
+       point and took 45.5 s in the two-core CI run of commit a0f7bc3,
+       against 314.1 s for the sweep, so its budget row is gone. Energy is
+       measured per class of side states, which added about a quarter to
+       the combinational cells' characterisation. The constraint searches
+       step by a secant and simulate a shorter window, about 30% less time
+       a run, but the push-out criterion needs a settled run per clock slew
+       and a finer bracket, and the outermost hold boundary needs a scan
+       every 20 ps, so be_detff_tg_1 took 758 s a corner against 265 s
+       before. The whole run took 2692.5 s, within 60 minutes for the three
+       cells, but the projection for nine cells is 54.5 minutes of
+       characterisation alone, and the characterisation, bench and own
+       checks budgets stay open in the pending list.
    * - RV3
      - A push-out criterion breaks the constraint checks: the sweep fails
        every value more than 3 ps from the pass or fail boundary, the

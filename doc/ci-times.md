@@ -2,28 +2,29 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit d9d3662, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run. The run ended with exit 0, and signoff central ended in SIGNOFF PASS.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit a0f7bc3, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run. The run ended with exit 0, and signoff central ended in SIGNOFF OPEN, with the hold of be_detff_tg_1 open in the pending list.
 
 The stages and their times are given in the following table, as `make check` printed them. The budget column is that of the plan, section 10, whose budgets are set for nine cells and two blocks.
 
 | Stage | Seconds | Budget (min) | Contents |
 |---|---|---|---|
-| cargo-test | 189.8 | 5 | fetch and compile the workspace in release, run every Rust test, one of which characterises parts of be_detff_tg_1 |
-| views | 409.9 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
-| block-central | 77.3 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
-| bench | 291.4 | 5 | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
-| signoff-central | 337.4 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
-| test-pins | 343.0 | 5, with the next four | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
-| test-blocks | 4.1 | | the Liberty read check's 16 cases, then the block's 17 logs |
-| abut-cover | 8.2 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
-| test-constraints | 314.1 | 1 | the flop's setup, hold and pulse widths swept against its Liberty, and the cases of that check |
-| study-cells | 8.0 | 5, with the three above | the comparison of be_fa_1 with the kit's composite and its 14 cases |
-| test-plan | 0.3 | | every planned item built or listed |
-| total | 1983.5 | 58 | |
+| cargo-test | 218.7 | 5 | fetch and compile the workspace in release, run every Rust test, one of which characterises parts of be_detff_tg_1 |
+| views | 938.0 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
+| block-central | 149.5 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
+| bench | 610.8 | 5 | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
+| signoff-central | 353.6 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
+| test-pins | 351.3 | 5, with the next five | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
+| test-blocks | 4.2 | | the Liberty read check's 16 cases, then the block's 17 logs |
+| abut-cover | 8.1 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
+| test-constraints | 45.5 | 1 | the second method's tests, then the flop's setup, hold and pulse widths at one table point against its Liberty |
+| test-figures | 4.3 | | the second method's tests, then energy, leakage and pin capacitance at one point against a second simulation |
+| study-cells | 8.3 | | the comparison of be_fa_1 with the kit's composite and its 14 cases |
+| test-plan | 0.2 | | every planned item built or listed |
+| total | 2692.5 | 58 | |
 
-The characterisation inside the views stage printed 72 jobs and 434.8 s of CPU at the typical corner and 71 jobs and 368.8 s at the slow corner, of which be_detff_tg_1 took 301.9 s and 228.9 s. Pin access takes most of the own checks, because each cell is placed 112 times. The constraint sweep steps 1 ps across 240 ps for each of six values and takes most of its stage. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
+The characterisation inside the views stage printed 81 jobs and 810.8 s of CPU at the typical corner and 80 jobs and 1044.2 s at the slow corner, of which be_detff_tg_1 took 653.8 s and 862.5 s. Most of the flop's time goes to the hold searches, which scan every 20 ps above each boundary for the outermost one (the specification, section 6). The bench stage grew from 291.4 s, because the flop's constraint bench now runs a settled run and a scan for each case and its own second check runs up to three transients of many instances. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
 
-The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
+The run of commit d9d3662, before the push-out criterion and energy per class, took 1983.5 s: cargo-test 189.8, views 409.9, block-central 77.3, bench 291.4, signoff-central 337.4, test-pins 343.0, test-blocks 4.1, abut-cover 8.2, test-constraints 314.1 (a sweep of 1 ps steps), study-cells 8.0 and test-plan 0.3. The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
 
 ## 2 Characterisation
 
@@ -77,3 +78,5 @@ The projection is given in the following table, in CPU seconds per corner.
 At 7 x 7 the library would take 34 minutes against the budget of 20, so the grid became 5 x 5 on a subset of the kit's index values, as the plan's section 4.5 requires (the specification, section 6). At 5 x 5 the projection is 20.3 minutes, still just over the budget. The tables of every crossing state then raised the CPU time of be_xor3_1 by a factor of 1.52 over both corners. Scaled by that factor for the seven combinational cells, the projection becomes 28.9 minutes. be_fa_1 then measured 109 s a corner against the 137 s so projected, so the other full adder is scaled by the same ratio of 0.80. With the two measured cells in place of their projections, the nine cells come to 1676 s a corner, or 27.9 minutes at both corners on 2 cores. be_detff_tg_1 then measured 429 s a corner against the 106 s projected, and be_detff_1 is now projected at the same 429 s. With the three measured cells, the nine cells come to 2306 s a corner, or 38.4 minutes at both corners on 2 cores, nearly twice the budget, and the pending list holds the miss. The constraint searches of the two flops and the screening of the compressor are two thirds of it. The compressor is more than half of it, because each of its five inputs reaches S in 16 side states, and every state is screened.
 
 The CI run of commit d9d3662 (section 1) characterised the redrawn cells inside its views stage on 2 workers, and `bedge char` printed, as the mean of the two corners, 46.8 s for be_xor3_1, 89.6 s for be_fa_1 and 265.4 s for be_detff_tg_1. With these in place of the three earlier measurements, and be_detff_1 projected at be_detff_tg_1's new figure, the nine cells come to 1942 s a corner, or 32.4 minutes at both corners on 2 cores, against the 18 minutes that the plan's section 10 now gives the views stage, and the pending list holds the miss. The three cells were timed here within a whole CI run and not alone, so part of the drop from the earlier figures may come from a different load on the machine.
+
+The CI run of commit a0f7bc3 (section 1) characterised the cells with energy per class of side states, capacitance in every side state, D-pin energy and constraints at 10% push-out, hold and pulse width at their outermost boundary. On 2 workers `bedge char` printed, as the mean of the two corners, 54.5 s for be_xor3_1, 114.9 s for be_fa_1 and 758.2 s for be_detff_tg_1. The two combinational cells grew by a factor of 1.24 over the run of commit d9d3662, from the extra energy tables and capacitance runs, and the other combinational cells of the projection are scaled by the same factor. With be_detff_1 projected at be_detff_tg_1's new figure, the nine cells come to 3269 s a corner, or 54.5 minutes at both corners on 2 cores, three times the 18 minutes of the plan's section 10, and the pending list holds the miss. The two flops' hold searches are about a third of it.
