@@ -335,11 +335,17 @@ pub fn interpret(task: Task, cell: &Cell, vdd: f64, values: &[Vec<f64>]) -> Resu
                 for (side, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
                     let step = 2 * k + side;
                     let v = &values[step];
+                    // each output moves as the function says, or stays at its rail
                     for (o, output) in cell.outputs.iter().enumerate() {
                         let (first, last) = (v[1 + 2 * o], v[2 + 2 * o]);
-                        let at_rail = |value: f64| grid::settled(value, 0.0, vdd) || grid::settled(value, vdd, vdd);
-                        if !at_rail(first) || !at_rail(last) {
-                            return Err(format!("step {step}: {output} goes from {first:.4} V to {last:.4} V, not from rail to rail"));
+                        match moves(&cell.arcs, input, output, &levels, edge) {
+                            Some(moved) => settle(step, moved, first, last, vdd, (0, 0)).map_err(|e| format!("{output}: {e}"))?,
+                            None => {
+                                let rail = if first > vdd / 2.0 { vdd } else { 0.0 };
+                                if !grid::settled(first, rail, vdd) || !grid::settled(last, rail, vdd) {
+                                    return Err(format!("step {step}: {output} should stay but goes from {first:.4} V to {last:.4} V"));
+                                }
+                            }
                         }
                     }
                     // the source delivers charge on the input's rise and takes it back on its fall
@@ -654,10 +660,16 @@ mod tests {
         assert!(error.contains("step 2: the input drew no charge"), "{error}");
 
         // an output left between the rails
-        let mut stuck = values;
+        let mut stuck = values.clone();
         stuck[1][2] = 0.6;
         let error = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &stuck).unwrap_err();
-        assert!(error.contains("step 1: X goes from 1.2000 V to 0.6000 V"), "{error}");
+        assert!(error.starts_with("X: step 1"), "{error}");
+
+        // an output that stays at a rail where the function moves it
+        let mut still = values;
+        still[2][1..3].copy_from_slice(&[1.2, 1.2]);
+        let error = interpret(Task::Capacitance { input: 0 }, &cell, 1.2, &still).unwrap_err();
+        assert!(error.starts_with("X: step 2") && error.contains("exceeded its step count"), "{error}");
     }
 
     #[test]
