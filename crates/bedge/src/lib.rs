@@ -2,6 +2,7 @@
 // lib.rs : the bedge tool's library
 // ============================================================================
 
+pub mod bench;
 pub mod char;
 pub mod draw;
 pub mod kit;

@@ -8,7 +8,7 @@ use std::time::Instant;
 use bedge::options::{self, Options};
 use tech::{Kit, Rules};
 
-const USAGE: &str = "usage: bedge COMMAND [OPTION...] (draw, char, liberty, verilog, sheet, merge, kit; bedge --help describes them)";
+const USAGE: &str = "usage: bedge COMMAND [OPTION...] (draw, char, bench, liberty, verilog, sheet, merge, kit; bedge --help describes them)";
 
 /// One subcommand, with the options it takes and its help.
 struct Command {
@@ -19,7 +19,7 @@ struct Command {
     run:     fn(&[String]) -> Result<(), String>,
 }
 
-const COMMANDS: [Command; 7] = [
+const COMMANDS: [Command; 8] = [
     Command {
         name:    "draw",
         summary: "Draws each cell from its source into BUILD/gds, BUILD/cdl and BUILD/lef.",
@@ -33,6 +33,13 @@ const COMMANDS: [Command; 7] = [
         usage:   CHAR,
         options: CHAR_OPTIONS,
         run:     char,
+    },
+    Command {
+        name:    "bench",
+        summary: "Runs a bench deck on a cell netlist at each corner into BUILD/bench and judges its [[spec]] rows.",
+        usage:   bedge::bench::USAGE,
+        options: bedge::bench::OPTIONS,
+        run:     bedge::bench::run,
     },
     Command {
         name:    "liberty",

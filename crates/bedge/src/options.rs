@@ -12,6 +12,9 @@ pub struct Options {
     pub all: bool,
     pub build: PathBuf,
     pub corner: Option<String>,
+    /// every --corner, in order
+    pub corners: Vec<String>,
+    pub limits: Vec<PathBuf>,
     pub rules: PathBuf,
     pub kit: String,
     pub jobs: Option<usize>,
@@ -27,6 +30,8 @@ impl Options {
             all: false,
             build: PathBuf::from("build"),
             corner: None,
+            corners: Vec::new(),
+            limits: Vec::new(),
             rules: PathBuf::from("tech/sg13g2_rules.toml"),
             kit: tech::KIT_NAME.to_string(),
             jobs: None,
@@ -48,7 +53,12 @@ impl Options {
             match option {
                 "--all" => options.all = true,
                 "--build" => options.build = value()?.into(),
-                "--corner" => options.corner = Some(value()?),
+                "--corner" => {
+                    let corner = value()?;
+                    options.corners.push(corner.clone());
+                    options.corner = Some(corner);
+                }
+                "--limits" => options.limits.push(value()?.into()),
                 "--rules" => options.rules = value()?.into(),
                 "--kit" => options.kit = value()?,
                 "--jobs" => {
@@ -100,7 +110,8 @@ pub fn help(usage: &str, summary: &str, allowed: &[&str]) -> Result<String, Stri
     for option in allowed {
         let (form, text) = match *option {
             "--all"    => ("--all", "every cell of the library".to_string()),
-            "--corner" => ("--corner NAME", "corner of the [[corner]] tables in signoff/central.limits.toml".to_string()),
+            "--corner" => ("--corner NAME", "corner of the [[corner]] tables in signoff/central.limits.toml (bench: of its limits files, one or more)".to_string()),
+            "--limits" => ("--limits FILE", "limits file of corners and [[spec]] rows, one per --limits (default signoff/central.limits.toml)".to_string()),
             "--jobs"   => ("--jobs N", "ngspice runs at once (default: one per core)".to_string()),
             "--build"  => ("--build DIR", format!("build folder (default {})", defaults.build.display())),
             "--rules"  => ("--rules FILE", format!("rule table (default {})", defaults.rules.display())),

@@ -184,9 +184,10 @@ fn unknown_option_fails() {
 // ----------------------------------------------------------------------------
 
 /// Each command and the option forms that its help must list, in order.
-const HELP: [(&str, &[&str]); 7] = [
+const HELP: [(&str, &[&str]); 8] = [
     ("draw",    &["CELL...", "--all", "--build DIR", "--rules FILE", "--kit NAME"]),
     ("char",    &["CELL...", "--all", "--corner NAME", "--jobs N", "--build DIR", "--rules FILE", "--kit NAME"]),
+    ("bench",   &["--corner NAME", "--limits FILE", "--jobs N", "--build DIR"]),
     ("liberty", &["CELL...", "--all", "--corner NAME", "--build DIR", "--rules FILE", "--kit NAME"]),
     ("verilog", &["CELL...", "--all", "--build DIR"]),
     ("sheet",   &["CELL...", "--all", "--build DIR"]),

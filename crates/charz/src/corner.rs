@@ -8,7 +8,7 @@ use std::path::Path;
 #[derive(Clone, Debug, PartialEq)]
 pub struct Corner {
     pub name: String,
-    /// model section: tt, ss or ff
+    /// model section: tt, ss, ff, sf or fs
     pub process: String,
     /// V
     pub vdd: f64,
@@ -24,30 +24,45 @@ impl Corner {
 
     pub fn parse(text: &str, name: &str) -> Result<Corner, String> {
         let table: toml::Table = text.parse().map_err(|e: toml::de::Error| e.message().to_string())?;
-        let corners = match table.get("corner") {
-            Some(toml::Value::Array(corners)) => corners,
-            Some(_) => return Err("corner is not a list of [[corner]] tables".to_string()),
-            None => return Err("no [[corner]]".to_string()),
-        };
-
         let mut names = Vec::new();
-        for corner in corners {
-            let toml::Value::Table(corner) = corner else {
-                return Err("a [[corner]] is not a table".to_string());
-            };
+        for corner in tables(&table)? {
             let this = text_key(corner, "name")?;
             if this == name {
-                return Ok(Corner {
-                    name: this,
-                    process: text_key(corner, "process")?,
-                    vdd: number_key(corner, "vdd", name)?,
-                    temp: number_key(corner, "temp", name)?,
-                });
+                return read(corner, this);
             }
             names.push(this);
         }
         Err(format!("no [[corner]] named {name} (corners: {})", names.join(", ")))
     }
+
+    /// Every [[corner]] of a parsed limits file, in its order.
+    pub fn all(table: &toml::Table) -> Result<Vec<Corner>, String> {
+        tables(table)?.into_iter().map(|corner| read(corner, text_key(corner, "name")?)).collect()
+    }
+}
+
+fn tables(table: &toml::Table) -> Result<Vec<&toml::Table>, String> {
+    let corners = match table.get("corner") {
+        Some(toml::Value::Array(corners)) => corners,
+        Some(_) => return Err("corner is not a list of [[corner]] tables".to_string()),
+        None => return Err("no [[corner]]".to_string()),
+    };
+    corners
+        .iter()
+        .map(|corner| match corner {
+            toml::Value::Table(corner) => Ok(corner),
+            _ => Err("a [[corner]] is not a table".to_string()),
+        })
+        .collect()
+}
+
+fn read(corner: &toml::Table, name: String) -> Result<Corner, String> {
+    Ok(Corner {
+        process: text_key(corner, "process")?,
+        vdd: number_key(corner, "vdd", &name)?,
+        temp: number_key(corner, "temp", &name)?,
+        name,
+    })
 }
 
 fn text_key(corner: &toml::Table, key: &str) -> Result<String, String> {

@@ -37,11 +37,23 @@ pub struct Models {
 
 impl Models {
     pub fn load(pdk_root: &Path, process: &str) -> Result<Models, String> {
+        Models::sections(pdk_root, process, "")
+    }
+
+    /// The MOS sections with the kit's per-device mismatch, drawn anew from
+    /// the deck's seed.
+    pub fn mismatch(pdk_root: &Path, process: &str) -> Result<Models, String> {
+        Models::sections(pdk_root, process, "_mismatch")
+    }
+
+    fn sections(pdk_root: &Path, process: &str, mos_suffix: &str) -> Result<Models, String> {
         let kit = pdk_root.join(tech::KIT_NAME).join("libs.tech/ngspice");
         let models = kit.join("models");
+        // The diode library has no skewed sections; the cells hold no diodes.
         let (mos, dio) = match process {
-            "tt" | "ss" | "ff" => (format!("mos_{process}"), format!("dio_{process}")),
-            other => return Err(format!("process {other} has no model sections (tt, ss or ff)")),
+            "tt" | "ss" | "ff" => (format!("mos_{process}{mos_suffix}"), format!("dio_{process}")),
+            "sf" | "fs" => (format!("mos_{process}{mos_suffix}"), "dio_tt".to_string()),
+            other => return Err(format!("process {other} has no model sections (tt, ss, ff, sf or fs)")),
         };
         let libraries = [
             ("cornerMOSlv.lib", mos.as_str()),

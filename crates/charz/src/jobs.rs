@@ -476,7 +476,7 @@ pub fn execute(task: Task, cell: &Cell, folder: &Path, context: &Context) -> Res
 }
 
 /// Runs ngspice in the folder; gives a failed exit as text, and the child's CPU time.
-fn simulate(context: &Context, folder: &Path) -> Result<(Option<String>, f64), String> {
+pub(crate) fn simulate(context: &Context, folder: &Path) -> Result<(Option<String>, f64), String> {
     let log_path = folder.join(LOG);
     let log = File::create(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
     let errors = log.try_clone().map_err(|e| format!("{}: {e}", log_path.display()))?;

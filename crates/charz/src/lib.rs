@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod arcs;
+pub mod bench;
 pub mod cell;
 pub mod corner;
 pub mod deck;

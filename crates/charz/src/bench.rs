@@ -1,0 +1,628 @@
+// ============================================================================
+// bench.rs : bench decks at named corners, judged by the limits files
+// ============================================================================
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::corner::Corner;
+use crate::deck::{Models, DECK, LOG, SPICEINIT};
+use crate::jobs::{simulate, Context};
+use crate::measure;
+use crate::pool;
+
+/// Seed of a run without mismatch; sample k of a row runs with seed k.
+pub const NOMINAL_SEED: u32 = 1;
+
+/// Log line that ngspice prints before each analysis.
+const ANALYSIS: &str = "Doing analysis at TEMP =";
+
+/// Largest difference between the corner's and the analysis temperature (C).
+const TEMPERATURE_TOLERANCE: f64 = 0.001;
+
+// ----------------------------------------------------------------------------
+// Limits files
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub name: String,
+    /// bench and the figure name that its deck prints
+    pub bench: String,
+    pub figure: String,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    pub unit: String,
+    pub cell: Option<String>,
+    /// mismatch samples, one run each; 0 for none
+    pub samples: u32,
+    /// corner or process names that the row is held to
+    pub corners: Option<Vec<String>>,
+    /// printed, gates nothing
+    pub stretch: bool,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Limits {
+    pub corners: Vec<Corner>,
+    pub rows: Vec<Row>,
+}
+
+/// Row keys that change nothing here.
+const WORDS: [&str; 3] = ["unit", "about", "out_of_reach"];
+
+impl Limits {
+    /// Corners and rows of several limits files; a name given twice fails.
+    pub fn load(files: &[PathBuf]) -> Result<Limits, String> {
+        let mut limits = Limits::default();
+        for file in files {
+            let text = fs::read_to_string(file).map_err(|e| format!("{}: {e}", file.display()))?;
+            let part = Limits::parse(&text).map_err(|e| format!("{}: {e}", file.display()))?;
+            for corner in part.corners {
+                if limits.corners.iter().any(|c| c.name == corner.name) {
+                    return Err(format!("{}: corner {} is already given", file.display(), corner.name));
+                }
+                limits.corners.push(corner);
+            }
+            for row in part.rows {
+                if limits.rows.iter().any(|r| r.name == row.name) {
+                    return Err(format!("{}: row {} is already given", file.display(), row.name));
+                }
+                limits.rows.push(row);
+            }
+        }
+        Ok(limits)
+    }
+
+    /// One file; a file of rows alone may leave its corners to another.
+    pub fn parse(text: &str) -> Result<Limits, String> {
+        let table: toml::Table = text.parse().map_err(|e: toml::de::Error| e.message().to_string())?;
+        let corners = if table.contains_key("corner") { Corner::all(&table)? } else { Vec::new() };
+        let rows = match table.get("spec") {
+            Some(toml::Value::Array(rows)) => rows.iter().map(row).collect::<Result<Vec<Row>, String>>()?,
+            Some(_) => return Err("spec is not a list of [[spec]] tables".to_string()),
+            None => Vec::new(),
+        };
+        Ok(Limits { corners, rows })
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner, String> {
+        self.corners.iter().find(|c| c.name == name).ok_or_else(|| {
+            let names: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
+            format!("no [[corner]] named {name} (corners: {})", names.join(", "))
+        })
+    }
+}
+
+fn row(value: &toml::Value) -> Result<Row, String> {
+    let toml::Value::Table(table) = value else { return Err("a [[spec]] is not a table".to_string()) };
+    let name = match table.get("name") {
+        Some(toml::Value::String(name)) => name.clone(),
+        _ => return Err("a [[spec]] has no name".to_string()),
+    };
+    let at = |message: &str| format!("[[spec]] {name}: {message}");
+    let text = |key: &str| match table.get(key) {
+        Some(toml::Value::String(value)) => Ok(Some(value.clone())),
+        Some(_) => Err(at(&format!("{key} is not text"))),
+        None => Ok(None),
+    };
+    let number = |key: &str| match table.get(key) {
+        Some(toml::Value::Float(value)) if value.is_finite() => Ok(Some(*value)),
+        Some(toml::Value::Integer(value)) => Ok(Some(*value as f64)),
+        Some(_) => Err(at(&format!("{key} is not a number"))),
+        None => Ok(None),
+    };
+
+    // keys this runner does not evaluate must not pass as judged
+    for key in table.keys() {
+        match key.as_str() {
+            "name" | "figure" | "min" | "max" | "cell" | "samples" | "corners" | "stretch" => {}
+            key if WORDS.contains(&key) => {}
+            "statistic" | "at" => return Err(at(&format!("{key} is not run by bedge bench"))),
+            other => return Err(at(&format!("unknown key {other}"))),
+        }
+    }
+
+    let figure = text("figure")?.ok_or_else(|| at("no figure"))?;
+    let (bench, figure) = match figure.split_once('.') {
+        Some((bench, figure)) if !bench.is_empty() && is_name(figure) => (bench.to_string(), figure.to_string()),
+        _ => return Err(at(&format!("figure {figure} is not BENCH.NAME"))),
+    };
+    let (min, max) = (number("min")?, number("max")?);
+    match (min, max) {
+        (None, None) => return Err(at("neither min nor max")),
+        (Some(min), Some(max)) if min > max => return Err(at(&format!("min {min} is above max {max}"))),
+        _ => {}
+    }
+    let samples = match table.get("samples") {
+        Some(toml::Value::Integer(count)) if *count >= 1 && *count <= 10_000 => *count as u32,
+        Some(_) => return Err(at("samples is not a count from 1 to 10000")),
+        None => 0,
+    };
+    let corners = match table.get("corners") {
+        Some(toml::Value::Array(list)) if !list.is_empty() => Some(
+            list.iter()
+                .map(|v| v.as_str().map(str::to_string).ok_or_else(|| at("corners holds a name that is not text")))
+                .collect::<Result<Vec<String>, String>>()?,
+        ),
+        Some(_) => return Err(at("corners is not a list of names")),
+        None => None,
+    };
+    let stretch = match table.get("stretch") {
+        Some(toml::Value::Boolean(stretch)) => *stretch,
+        Some(_) => return Err(at("stretch is not true or false")),
+        None => false,
+    };
+    let (unit, cell) = (text("unit")?.unwrap_or_default(), text("cell")?);
+    Ok(Row { name: name.clone(), bench, figure, min, max, unit, cell, samples, corners, stretch })
+}
+
+fn is_name(text: &str) -> bool {
+    let mut chars = text.chars();
+    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+// ----------------------------------------------------------------------------
+// Cell netlist
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Netlist {
+    pub cell: String,
+    pub ports: Vec<String>,
+    /// ngspice text of the one subcircuit
+    pub text: String,
+}
+
+/// Reads a CDL netlist as `bedge draw` writes it, or an extracted one. The
+/// kit's sg13_lv devices are subcircuits, so each M line becomes an X
+/// instance. A line that is no comment, continuation, .SUBCKT, .ENDS or
+/// M, X, R or C device is refused.
+pub fn convert(text: &str, source: &str) -> Result<Netlist, String> {
+    let mut head: Option<(String, Vec<String>)> = None;
+    let mut closed = false;
+    let mut devices = BTreeSet::new();
+    let mut out = String::new();
+
+    for (index, line) in text.lines().enumerate() {
+        let at = |message: String| format!("{source}:{}: {message}", index + 1);
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(&first) = words.first() else {
+            out.push('\n');
+            continue;
+        };
+        let inside = head.is_some() && !closed;
+        let upper = first.to_ascii_uppercase();
+
+        if first.starts_with('*') {
+            out += line;
+        } else if upper == ".SUBCKT" {
+            if head.is_some() {
+                return Err(at("second .SUBCKT".to_string()));
+            }
+            let [_, name, ports @ ..] = &words[..] else { return Err(at(".SUBCKT without a name".to_string())) };
+            if ports.is_empty() || !ports.iter().all(|p| is_name(p)) || !is_name(name) {
+                return Err(at("unparsed .SUBCKT line".to_string()));
+            }
+            head = Some((name.to_string(), ports.iter().map(|p| p.to_string()).collect()));
+            out += line;
+        } else if upper == ".ENDS" {
+            let Some((name, _)) = &head else { return Err(at(".ENDS without .SUBCKT".to_string())) };
+            if closed || words.len() > 2 || words.get(1).is_some_and(|w| w != name) {
+                return Err(at("unparsed .ENDS line".to_string()));
+            }
+            if devices.is_empty() {
+                return Err(at(format!("{name} has no devices")));
+            }
+            closed = true;
+            out += line;
+        } else if first.starts_with('+') && inside {
+            out += line;
+        } else if matches!(upper.chars().next(), Some('M' | 'X' | 'R' | 'C')) && is_name(first) {
+            if !inside {
+                return Err(at("device outside .SUBCKT".to_string()));
+            }
+            if !devices.insert(upper.clone()) {
+                return Err(at(format!("second device named {first}")));
+            }
+            if upper.starts_with('M') {
+                if words.len() < 8 {
+                    return Err(at("device line needs four nodes, a model, w and l".to_string()));
+                }
+                if words[5] != "sg13_lv_nmos" && words[5] != "sg13_lv_pmos" {
+                    return Err(at(format!("unknown model {}", words[5])));
+                }
+                let has = |key: &str| words[6..].iter().any(|w| w.starts_with(key));
+                if !has("w=") || !has("l=") {
+                    return Err(at("device without w or l".to_string()));
+                }
+                out.push('X');
+            }
+            out += line;
+        } else {
+            return Err(at("unparsed line".to_string()));
+        }
+        out.push('\n');
+    }
+
+    match head {
+        Some((cell, ports)) if closed => Ok(Netlist { cell, ports, text: out }),
+        _ => Err(format!("{source}: no complete .SUBCKT ... .ENDS")),
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Run decks
+// ----------------------------------------------------------------------------
+
+/// The deck's title and body, its models, .temp and .end left to the run.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Deck {
+    pub name: String,
+    pub title: String,
+    pub body: Vec<String>,
+}
+
+impl Deck {
+    pub fn load(path: &Path) -> Result<Deck, String> {
+        let text = fs::read_to_string(path).map_err(|e| format!("deck {}: {e}", path.display()))?;
+        let name = path.file_stem().and_then(|s| s.to_str()).unwrap_or_default().to_string();
+        Deck::parse(&name, &text).map_err(|e| format!("deck {}: {e}", path.display()))
+    }
+
+    pub fn parse(name: &str, text: &str) -> Result<Deck, String> {
+        if !is_name(name) {
+            return Err(format!("{name} is no bench name"));
+        }
+        let mut lines = text.lines();
+        let title = lines.next().map(str::trim).unwrap_or_default();
+        if title.is_empty() || title.starts_with('.') {
+            return Err("no title line".to_string());
+        }
+
+        let mut body = Vec::new();
+        let mut ended = false;
+        for (index, line) in lines.enumerate() {
+            let first = line.split_whitespace().next().unwrap_or_default().to_ascii_lowercase();
+            let at = |message: &str| format!("line {}: {message}", index + 2);
+            if ended && !first.is_empty() && !first.starts_with('*') {
+                return Err(at("text after .end"));
+            }
+            match first.as_str() {
+                ".end" => ended = true,
+                ".lib" => return Err(at(".lib: the run gives the corner's models")),
+                ".temp" => return Err(at(".temp: the run gives the corner's temperature")),
+                _ => body.push(line.to_string()),
+            }
+        }
+        Ok(Deck { name: name.to_string(), title: title.to_string(), body })
+    }
+
+    /// The run's deck at one corner and seed.
+    pub fn compose(&self, corner: &Corner, models: &Models, seed: u32, netlist: &str) -> String {
+        let mut deck = format!("{}\n", self.title);
+        for line in &models.lines {
+            deck += &format!("{line}\n");
+        }
+        deck += &format!(".option seed={seed}\n.temp {}\n.param vdd={}\n.include \"{netlist}\"\n", corner.temp, corner.vdd);
+        for line in &self.body {
+            deck += &format!("{line}\n");
+        }
+        // A deck that sets its own vdd for a run outside the bench is given
+        // the corner's again, since the last .param of a name holds.
+        deck += &format!(".param vdd={}\n.end\n", corner.vdd);
+        deck
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Figures from the log
+// ----------------------------------------------------------------------------
+
+/// Every value printed under each name as `name = number`, where ngspice's
+/// own trailing pairs (targ=, trig=, at=, from=, to=) may follow. A name
+/// not printed, or printed with anything else after it, fails.
+pub fn figures(log: &str, names: &[&str]) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let mut found: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    for line in log.lines() {
+        let Some((left, right)) = line.split_once('=') else { continue };
+        let name = left.trim();
+        if !names.contains(&name) {
+            continue;
+        }
+        let value = figure_value(right).ok_or_else(|| format!("{name}: unparsed value in '{}'", line.trim()))?;
+        found.entry(name.to_string()).or_default().push(value);
+    }
+    if let Some(missing) = names.iter().find(|name| !found.contains_key(**name)) {
+        return Err(format!("no figure {missing} in the log"));
+    }
+    Ok(found)
+}
+
+fn figure_value(text: &str) -> Option<f64> {
+    let mut words = text.split_whitespace();
+    let value = number(words.next()?)?;
+    while let Some(word) = words.next() {
+        let (key, rest) = word.split_once('=')?;
+        if !["targ", "trig", "at", "from", "to"].contains(&key) {
+            return None;
+        }
+        let rest = if rest.is_empty() { words.next()? } else { rest };
+        number(rest)?;
+    }
+    Some(value)
+}
+
+fn number(word: &str) -> Option<f64> {
+    word.parse::<f64>().ok().filter(|v| v.is_finite())
+}
+
+/// Each analysis ran at the corner's temperature.
+pub fn check_temperature(log: &str, temp: f64) -> Result<(), String> {
+    let mut seen = false;
+    for line in log.lines() {
+        let Some(rest) = line.trim().strip_prefix(ANALYSIS) else { continue };
+        let word = rest.split_whitespace().next().unwrap_or_default();
+        let value = number(word).ok_or_else(|| format!("unparsed analysis temperature in '{}'", line.trim()))?;
+        if (value - temp).abs() > TEMPERATURE_TOLERANCE {
+            return Err(format!("an analysis ran at {value} C, not at the corner's {temp} C"));
+        }
+        seen = true;
+    }
+    if seen {
+        Ok(())
+    } else {
+        Err("no analysis temperature in the log".to_string())
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Judgement
+// ----------------------------------------------------------------------------
+
+/// One value of a row: where it was printed, and the value.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Value {
+    pub corner: String,
+    pub sample: Option<u32>,
+    pub value: f64,
+}
+
+impl Value {
+    pub fn place(&self) -> String {
+        match self.sample {
+            Some(seed) => format!("{} sample {seed}", self.corner),
+            None => self.corner.clone(),
+        }
+    }
+}
+
+/// Distance inside the row's limits, negative outside; the least over
+/// min and max where the row has both.
+pub fn margin(row: &Row, value: f64) -> f64 {
+    let below_max = row.max.map_or(f64::INFINITY, |max| max - value);
+    let above_min = row.min.map_or(f64::INFINITY, |min| value - min);
+    below_max.min(above_min)
+}
+
+/// The value nearest to or furthest past a limit; the first of equals.
+pub fn worst<'a>(row: &Row, values: &'a [Value]) -> Option<&'a Value> {
+    values.iter().fold(None, |worst: Option<&Value>, value| match worst {
+        Some(w) if margin(row, w.value) <= margin(row, value.value) => Some(w),
+        _ => Some(value),
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+
+pub struct Setup {
+    pub deck: PathBuf,
+    pub netlist: PathBuf,
+    pub limits: Vec<PathBuf>,
+    pub corners: Vec<String>,
+    pub pdk_root: PathBuf,
+    /// runs go to BUILD/bench/DECK
+    pub build: PathBuf,
+    pub workers: usize,
+    pub ngspice: PathBuf,
+}
+
+/// One ngspice run: a corner, and a sample's seed where it has mismatch.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Run {
+    pub corner: usize,
+    pub sample: Option<u32>,
+}
+
+pub struct Outcome {
+    pub table: String,
+    pub passed: usize,
+    pub failed: usize,
+}
+
+/// The corners of the given ones at which a row is held: its own list of
+/// corner or process names, else every corner, and for mismatch samples
+/// the typical ones.
+pub fn row_corners(row: &Row, corners: &[Corner]) -> Vec<usize> {
+    (0..corners.len())
+        .filter(|&k| {
+            let corner = &corners[k];
+            match &row.corners {
+                Some(names) => names.iter().any(|n| *n == corner.name || *n == corner.process),
+                None => row.samples == 0 || corner.process == "tt",
+            }
+        })
+        .collect()
+}
+
+pub fn run(setup: &Setup) -> Result<Outcome, String> {
+    let deck = Deck::load(&setup.deck)?;
+    let netlist_text =
+        fs::read_to_string(&setup.netlist).map_err(|e| format!("netlist {}: {e}", setup.netlist.display()))?;
+    let netlist = convert(&netlist_text, &setup.netlist.display().to_string())?;
+    let limits = Limits::load(&setup.limits)?;
+    let corners: Vec<Corner> = setup.corners.iter().map(|name| limits.corner(name).cloned()).collect::<Result<_, _>>()?;
+    if corners.is_empty() {
+        return Err("no corner named".to_string());
+    }
+
+    // rows of this bench
+    let rows: Vec<&Row> = limits.rows.iter().filter(|r| r.bench == deck.name).collect();
+    if rows.is_empty() {
+        return Err(format!("no [[spec]] row has a figure of bench {}", deck.name));
+    }
+    for row in &rows {
+        if row.cell.as_ref().is_some_and(|cell| *cell != netlist.cell) {
+            return Err(format!("row {} holds cell {}, the netlist's is {}", row.name, row.cell.as_ref().unwrap(), netlist.cell));
+        }
+        if row_corners(row, &corners).is_empty() {
+            return Err(format!("row {} is held at none of the corners {}", row.name, setup.corners.join(", ")));
+        }
+    }
+
+    // one run per corner, and per sample where a row asks for them
+    let mut runs = BTreeSet::new();
+    for row in &rows {
+        for corner in row_corners(row, &corners) {
+            if row.samples == 0 {
+                runs.insert(Run { corner, sample: None });
+            }
+            for seed in 1..=row.samples {
+                runs.insert(Run { corner, sample: Some(seed) });
+            }
+        }
+    }
+    let mut models = BTreeMap::new();
+    for run in &runs {
+        let process = &corners[run.corner].process;
+        let key = (process.clone(), run.sample.is_some());
+        if !models.contains_key(&key) {
+            let loaded = if run.sample.is_some() { Models::mismatch(&setup.pdk_root, process) } else { Models::load(&setup.pdk_root, process) };
+            models.insert(key, loaded?);
+        }
+    }
+
+    let names: Vec<&str> = rows.iter().map(|r| r.figure.as_str()).collect::<BTreeSet<_>>().into_iter().collect();
+    let base = setup.build.join("bench").join(&deck.name);
+    let label = |run: &Run| match run.sample {
+        Some(seed) => format!("{} sample {seed}", corners[run.corner].name),
+        None => corners[run.corner].name.clone(),
+    };
+    let mut results: BTreeMap<Run, BTreeMap<String, Vec<f64>>> = BTreeMap::new();
+    let outcome = pool::run(
+        runs.into_iter().collect(),
+        setup.workers,
+        |run: &Run| {
+            let corner = &corners[run.corner];
+            let models = &models[&(corner.process.clone(), run.sample.is_some())];
+            let folder = match run.sample {
+                Some(seed) => base.join(format!("{}_sample{seed:03}", corner.name)),
+                None => base.join(&corner.name),
+            };
+            let context = Context { corner, models, pdk_root: &setup.pdk_root, ngspice: &setup.ngspice };
+            one(&deck, &netlist, &context, run.sample.unwrap_or(NOMINAL_SEED), &folder, &names)
+                .map_err(|e| format!("deck {} at {}: {e}", deck.name, label(run)))
+        },
+        |run, result| {
+            results.insert(run, result?);
+            Ok(Vec::new())
+        },
+    );
+    outcome.map_err(|errors| errors.join("\n"))?;
+
+    Ok(judge(&rows, &corners, &results))
+}
+
+/// Writes and runs one deck in a fresh folder and reads its figures.
+fn one(deck: &Deck, netlist: &Netlist, context: &Context, seed: u32, folder: &Path, names: &[&str]) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let io = |path: &Path, e: std::io::Error| format!("{}: {e}", path.display());
+    if folder.exists() {
+        fs::remove_dir_all(folder).map_err(|e| io(folder, e))?;
+    }
+    fs::create_dir_all(folder).map_err(|e| io(folder, e))?;
+    fs::copy(&context.models.spiceinit, folder.join(SPICEINIT)).map_err(|e| io(&context.models.spiceinit, e))?;
+    let include = format!("{}.spice", netlist.cell);
+    fs::write(folder.join(&include), &netlist.text).map_err(|e| io(&folder.join(&include), e))?;
+    let text = deck.compose(context.corner, context.models, seed, &include);
+    fs::write(folder.join(DECK), text).map_err(|e| io(&folder.join(DECK), e))?;
+
+    let (status, _) = simulate(context, folder)?;
+    let log_path = folder.join(LOG);
+    let log = fs::read_to_string(&log_path).map_err(|e| io(&log_path, e))?;
+    let at_log = |message: String| format!("{message} (log {})", log_path.display());
+    if let Some(status) = status {
+        let reason = measure::check_log(&log).err().map(|e| format!(": {e}")).unwrap_or_default();
+        return Err(at_log(format!("ngspice {status}{reason}")));
+    }
+    measure::check_log(&log).map_err(at_log)?;
+    check_temperature(&log, context.corner.temp).map_err(at_log)?;
+    figures(&log, names).map_err(at_log)
+}
+
+/// The table of every row at every corner, its worst value and verdict.
+pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap<String, Vec<f64>>>) -> Outcome {
+    let mut header = vec!["row".to_string(), "limit".to_string()];
+    header.extend(corners.iter().map(|c| c.name.clone()));
+    header.extend(["worst".to_string(), "at".to_string(), "verdict".to_string()]);
+    let mut lines = vec![header];
+    let (mut passed, mut failed) = (0, 0);
+
+    for row in rows {
+        let held = row_corners(row, corners);
+        let mut values = Vec::new();
+        for (run, figures) in results {
+            if !held.contains(&run.corner) || run.sample.is_some() != (row.samples > 0) {
+                continue;
+            }
+            if run.sample.is_some_and(|seed| seed > row.samples) {
+                continue;
+            }
+            for &value in &figures[&row.figure] {
+                values.push(Value { corner: corners[run.corner].name.clone(), sample: run.sample, value });
+            }
+        }
+
+        let limit = match (row.min, row.max) {
+            (Some(min), Some(max)) => format!("{min} to {max}"),
+            (Some(min), None) => format!("min {min}"),
+            (None, Some(max)) => format!("max {max}"),
+            (None, None) => unreachable!("a row has a limit"),
+        };
+        let mut line = vec![row.name.clone(), format!("{limit} {}", row.unit).trim_end().to_string()];
+        for (k, corner) in corners.iter().enumerate() {
+            let here: Vec<Value> = values.iter().filter(|v| v.corner == corner.name).cloned().collect();
+            line.push(match worst(row, &here) {
+                Some(value) if held.contains(&k) => format!("{:.4}", value.value),
+                _ => "-".to_string(),
+            });
+        }
+        let worst = worst(row, &values).expect("every run of a row has its figure");
+        let pass = margin(row, worst.value) >= 0.0;
+        let verdict = match (pass, row.stretch) {
+            (true, false) => "pass",
+            (false, false) => "FAIL",
+            (true, true) => "met (stretch)",
+            (false, true) => "missed (stretch)",
+        };
+        match (pass, row.stretch) {
+            (true, false) => passed += 1,
+            (false, false) => failed += 1,
+            _ => {}
+        }
+        line.extend([format!("{:.4}", worst.value), worst.place(), verdict.to_string()]);
+        lines.push(line);
+    }
+
+    let widths: Vec<usize> = (0..lines[0].len()).map(|k| lines.iter().map(|l| l[k].len()).max().unwrap_or(0)).collect();
+    let mut table = String::new();
+    for line in &lines {
+        let cells: Vec<String> = line.iter().zip(&widths).map(|(cell, &width)| format!("{cell:<width$}")).collect();
+        table += cells.join("  ").trim_end();
+        table.push('\n');
+    }
+    table += &format!("{passed} passed, {failed} failed\n");
+    Outcome { table, passed, failed }
+}
