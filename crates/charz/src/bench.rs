@@ -626,3 +626,208 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
     table += &format!("{passed} passed, {failed} failed\n");
     Outcome { table, passed, failed }
 }
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIMITS: &str = r#"
+kind = "cells"
+[[corner]]
+name    = "typ_1p20V_25C"
+process = "tt"
+vdd     = 1.20
+temp    = 25
+[[corner]]
+name    = "slow_1p08V_125C"
+process = "ss"
+vdd     = 1.08
+temp    = 125
+[[spec]]
+name   = "detff_hold"
+figure = "detff_constraints.hold"
+max    = 200
+unit   = "ps"
+cell   = "be_detff_1"
+about  = "hold time after either CLK edge"
+"#;
+
+    fn limit_row(min: Option<f64>, max: Option<f64>) -> Row {
+        Row {
+            name: "r".to_string(),
+            bench: "b".to_string(),
+            figure: "f".to_string(),
+            min,
+            max,
+            unit: String::new(),
+            cell: None,
+            samples: 0,
+            corners: None,
+            stretch: false,
+        }
+    }
+
+    fn values(list: &[(&str, f64)]) -> Vec<Value> {
+        list.iter().map(|&(corner, value)| Value { corner: corner.to_string(), sample: None, value }).collect()
+    }
+
+    #[test]
+    fn reads_corners_and_rows() {
+        let limits = Limits::parse(LIMITS).unwrap();
+        assert_eq!(limits.corners.len(), 2);
+        assert_eq!(limits.corner("slow_1p08V_125C").unwrap().temp, 125.0);
+        let row = &limits.rows[0];
+        assert_eq!((row.bench.as_str(), row.figure.as_str()), ("detff_constraints", "hold"));
+        assert_eq!((row.min, row.max, row.samples), (None, Some(200.0), 0));
+        assert!(limits.corner("fast_1p32V_m40C").unwrap_err().contains("corners: typ_1p20V_25C, slow_1p08V_125C"));
+    }
+
+    #[test]
+    fn garbled_rows_fail() {
+        let with = |old: &str, new: &str| Limits::parse(&LIMITS.replace(old, new)).unwrap_err();
+        assert!(with("max    = 200", "").contains("neither min nor max"));
+        assert!(with("max    = 200", "max = \"200\"").contains("max is not a number"));
+        assert!(with("max    = 200", "max = 200\nmin = 300").contains("min 300 is above max 200"));
+        assert!(with("detff_constraints.hold", "hold").contains("is not BENCH.NAME"));
+        assert!(with("detff_constraints.hold", "detff_constraints.").contains("is not BENCH.NAME"));
+        assert!(with("unit   = \"ps\"", "samples = 0").contains("samples is not a count"));
+        assert!(with("unit   = \"ps\"", "statistic = \"mean\"").contains("statistic is not run by bedge bench"));
+        assert!(with("unit   = \"ps\"", "units = \"ps\"").contains("unknown key units"));
+        assert!(with("unit   = \"ps\"", "corners = []").contains("corners is not a list of names"));
+        assert!(Limits::parse("[[spec]]\nfigure = \"a.b\"\nmax = 1\n").unwrap_err().contains("has no name"));
+        assert!(Limits::parse("spec = 3\n").unwrap_err().contains("not a list of [[spec]]"));
+    }
+
+    #[test]
+    fn a_corner_or_row_given_twice_fails() {
+        let folder = std::env::temp_dir().join(format!("bedge-bench-limits-{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let first = folder.join("first.limits.toml");
+        fs::write(&first, LIMITS).unwrap();
+        let rows = folder.join("rows.limits.toml");
+        fs::write(&rows, "[[spec]]\nname = \"detff_pulse\"\nfigure = \"detff_constraints.pulse\"\nmax = 400\n").unwrap();
+        let limits = Limits::load(&[first.clone(), rows.clone()]).unwrap();
+        assert_eq!((limits.corners.len(), limits.rows.len()), (2, 2));
+
+        let error = Limits::load(&[first.clone(), first.clone()]).unwrap_err();
+        assert!(error.contains("corner typ_1p20V_25C is already given"), "{error}");
+        let error = Limits::load(&[rows.clone(), rows.clone()]).unwrap_err();
+        assert!(error.contains("row detff_pulse is already given"), "{error}");
+        let error = Limits::load(&[folder.join("absent.toml")]).unwrap_err();
+        assert!(error.contains("absent.toml"), "{error}");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn figures_take_ngspice_pairs_and_refuse_anything_else() {
+        let log = "tdel                =  6.931510e-10 targ=  1.698151e-09 trig=  1.005000e-09\n\
+                   vmax                =  7.615448e-01 at=  2.013500e-09\n\
+                   hold = 150\nhold = 151.5\nTotal analysis time (seconds) = 0.017\n";
+        let found = figures(log, &["tdel", "vmax", "hold"]).unwrap();
+        assert_eq!(found["tdel"], [6.931510e-10]);
+        assert_eq!(found["vmax"], [7.615448e-01]);
+        assert_eq!(found["hold"], [150.0, 151.5]);
+
+        assert_eq!(figures(log, &["pulse"]).unwrap_err(), "no figure pulse in the log");
+        for garbled in ["hold = 1.2x", "hold =", "hold = inf", "hold = NaN", "hold = 150 ps", "hold = 1 width= 2", "hold = 1 targ="] {
+            let error = figures(garbled, &["hold"]).unwrap_err();
+            assert!(error.starts_with("hold: unparsed value"), "{garbled}: {error}");
+        }
+    }
+
+    #[test]
+    fn analysis_temperature_must_be_the_corners() {
+        assert!(check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", 125.0).is_ok());
+        let error = check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 125.0).unwrap_err();
+        assert_eq!(error, "an analysis ran at 27 C, not at the corner's 125 C");
+        assert_eq!(check_temperature("hold = 1\n", 25.0).unwrap_err(), "no analysis temperature in the log");
+        assert!(check_temperature("Doing analysis at TEMP = hot\n", 25.0).unwrap_err().starts_with("unparsed analysis temperature"));
+    }
+
+    #[test]
+    fn the_worst_is_nearest_or_furthest_past_a_limit_in_either_order() {
+        let max = limit_row(None, Some(100.0));
+        assert_eq!(worst(&max, &values(&[("a", 90.0), ("b", 110.0)])).unwrap().corner, "b");
+        assert_eq!(worst(&max, &values(&[("a", 110.0), ("b", 90.0)])).unwrap().corner, "a");
+        let min = limit_row(Some(50.0), None);
+        assert_eq!(worst(&min, &values(&[("a", 49.0), ("b", 60.0)])).unwrap().corner, "a");
+        assert_eq!(worst(&min, &values(&[("a", 60.0), ("b", 49.0)])).unwrap().corner, "b");
+        let both = limit_row(Some(40.0), Some(70.0));
+        assert_eq!(worst(&both, &values(&[("a", 45.0), ("b", 69.0)])).unwrap().corner, "b");
+        assert_eq!(worst(&both, &values(&[("a", 69.0), ("b", 45.0)])).unwrap().corner, "a");
+        assert!(worst(&max, &[]).is_none());
+
+        assert!(margin(&max, 100.0) == 0.0 && margin(&max, 100.001) < 0.0 && margin(&max, 99.999) > 0.0);
+        assert!(margin(&min, 50.0) == 0.0 && margin(&min, 49.999) < 0.0 && margin(&min, 50.001) > 0.0);
+    }
+
+    #[test]
+    fn sample_rows_run_at_the_typical_corner_or_their_own() {
+        let corners = Limits::parse(LIMITS).unwrap().corners;
+        let mut row = limit_row(Some(1.0), None);
+        assert_eq!(row_corners(&row, &corners), [0, 1]);
+        row.samples = 30;
+        assert_eq!(row_corners(&row, &corners), [0]);
+        row.corners = Some(vec!["ss".to_string()]);
+        assert_eq!(row_corners(&row, &corners), [1]);
+        row.corners = Some(vec!["typ_1p20V_25C".to_string(), "ff".to_string()]);
+        assert_eq!(row_corners(&row, &corners), [0]);
+    }
+
+    #[test]
+    fn netlist_devices_become_kit_subcircuits() {
+        let cdl = "* Generated by bedge draw; do not edit.\n\n.SUBCKT inv Y A VDD VSS\n*.PININFO A:I Y:O\n\
+                   MP Y A VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1\n\
+                   MN Y A VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1\n.ENDS inv\n";
+        let netlist = convert(cdl, "inv.cdl").unwrap();
+        assert_eq!((netlist.cell.as_str(), netlist.ports.join(" ")), ("inv", "Y A VDD VSS".to_string()));
+        assert!(netlist.text.contains("\nXMP Y A VDD VDD sg13_lv_pmos") && netlist.text.contains("\nXMN Y"), "{}", netlist.text);
+
+        let extracted = ".subckt inv Y A VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u\nC0 Y VSS 0.2f\n.ends\n";
+        let netlist = convert(extracted, "inv.spice").unwrap();
+        assert!(netlist.text.starts_with(".subckt inv Y A VDD VSS\nX0 Y A"), "{}", netlist.text);
+    }
+
+    #[test]
+    fn garbled_netlists_fail_naming_the_line() {
+        let good = ".SUBCKT inv Y A VDD VSS\nMN Y A VSS VSS sg13_lv_nmos w=420n l=130n\n.ENDS inv\n";
+        let with = |old: &str, new: &str| convert(&good.replace(old, new), "inv.cdl").unwrap_err();
+        assert_eq!(with("sg13_lv_nmos", "nokit_nmos"), "inv.cdl:2: unknown model nokit_nmos");
+        assert_eq!(with(" l=130n", " ng=1"), "inv.cdl:2: device without w or l");
+        assert_eq!(with(".ENDS inv", ".ENDS other"), "inv.cdl:3: unparsed .ENDS line");
+        assert_eq!(with(".ENDS inv\n", ""), "inv.cdl: no complete .SUBCKT ... .ENDS");
+        assert_eq!(with(".ENDS inv\n", ".ENDS inv\n.SUBCKT two A\n"), "inv.cdl:4: second .SUBCKT");
+        assert_eq!(with("MN Y", ".GLOBAL VDD\nMN Y"), "inv.cdl:2: unparsed line");
+        assert_eq!(with("MN Y A VSS VSS sg13_lv_nmos w=420n l=130n\n", ""), "inv.cdl:2: inv has no devices");
+        assert_eq!(with("MN Y", "MN Y A VSS VSS sg13_lv_nmos w=1u l=1u\nmn Y"), "inv.cdl:3: second device named mn");
+        assert_eq!(convert("", "empty.cdl").unwrap_err(), "empty.cdl: no complete .SUBCKT ... .ENDS");
+    }
+
+    #[test]
+    fn a_deck_leaves_models_and_temperature_to_the_run() {
+        let deck = Deck::parse("probe", "probe deck\n.param vdd=1.2\nvin a 0 {vdd}\n.end\n").unwrap();
+        assert_eq!(deck.body, [".param vdd=1.2", "vin a 0 {vdd}"]);
+        assert_eq!(Deck::parse("probe", "").unwrap_err(), "no title line");
+        assert_eq!(Deck::parse("probe", ".param a=1\n").unwrap_err(), "no title line");
+        assert_eq!(Deck::parse("probe", "t\n.LIB models.lib mos_tt\n").unwrap_err(), "line 2: .lib: the run gives the corner's models");
+        assert_eq!(Deck::parse("probe", "t\n.temp 27\n").unwrap_err(), "line 2: .temp: the run gives the corner's temperature");
+        assert_eq!(Deck::parse("probe", "t\n.end\nr1 a b 1\n").unwrap_err(), "line 3: text after .end");
+        assert!(Deck::parse("probe-2", "t\n").unwrap_err().contains("no bench name"));
+    }
+
+    #[test]
+    fn a_skewed_process_and_mismatch_have_their_model_sections() {
+        let Some(root) = std::env::var_os("PDK_ROOT") else { panic!("PDK_ROOT names the folder that holds the kit") };
+        let root = PathBuf::from(root);
+        let skewed = Models::load(&root, "sf").unwrap();
+        assert!(skewed.lines[0].ends_with("cornerMOSlv.lib mos_sf"), "{:?}", skewed.lines);
+        assert!(skewed.lines[5].ends_with("cornerDIO.lib dio_tt"), "{:?}", skewed.lines);
+        let mismatch = Models::mismatch(&root, "fs").unwrap();
+        assert!(mismatch.lines[0].ends_with("cornerMOSlv.lib mos_fs_mismatch"), "{:?}", mismatch.lines);
+        assert!(Models::mismatch(&root, "xx").unwrap_err().contains("process xx"));
+    }
+}
