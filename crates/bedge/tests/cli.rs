@@ -280,3 +280,63 @@ fn kit_prints_the_site() {
         assert!(words.contains(&value.as_str()), "site line {line:?} lacks {value}");
     }
 }
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
+#[test]
+fn bench_needs_a_deck_a_netlist_and_a_corner() {
+    fails(&["bench", "benches/probe.sp"], "bedge: bench needs a deck and a netlist\nusage: bedge bench ");
+    fails(&["bench", "benches/probe.sp", "probe.cdl"], "bedge: bench needs --corner NAME\nusage: bedge bench ");
+}
+
+/// bench on the stand-in ngspice, with the central corners and a rows file of its own.
+fn bench_run(build: &Temp, slow_delay: &str) -> Output {
+    fs::create_dir_all(&build.path).unwrap();
+    let deck = build.path.join("probe.sp");
+    fs::write(&deck, format!("probe bench\n*> 1.2 delay = 99\n*> 1.08 delay = {slow_delay}\n.end\n")).unwrap();
+    let rows = build.path.join("probe.limits.toml");
+    fs::write(&rows, "[[spec]]\nname = \"probe_delay\"\nfigure = \"probe.delay\"\nmax = 100\nunit = \"ps\"\n").unwrap();
+
+    let path = |p: &Path| p.to_str().unwrap().to_string();
+    let args = [
+        "bench".to_string(),
+        path(&deck),
+        "tests/cases/bench_inverter.cdl".to_string(),
+        "--corner".to_string(),
+        "typ_1p20V_25C".to_string(),
+        "--corner".to_string(),
+        "slow_1p08V_125C".to_string(),
+        "--limits".to_string(),
+        "signoff/central.limits.toml".to_string(),
+        "--limits".to_string(),
+        path(&rows),
+        "--build".to_string(),
+        path(&build.path),
+        "--jobs".to_string(),
+        "2".to_string(),
+    ];
+    Command::new(env!("CARGO_BIN_EXE_bedge"))
+        .args(args)
+        .current_dir(repository())
+        .env("PDK_ROOT", pdk_root())
+        .env("NGSPICE", repository().join("tests/cases/bench_ngspice.sh"))
+        .output()
+        .expect("bedge did not start")
+}
+
+#[test]
+fn bench_prints_its_table_and_fails_on_a_row_past_its_limit() {
+    let build = Temp::new("bench-pass");
+    let output = bench_run(&build, "100");
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(stdout(&output).ends_with("1 passed, 0 failed\n"), "{}", stdout(&output));
+    assert!(build.path.join("bench/probe/slow_1p08V_125C/ngspice.log").is_file());
+
+    let build = Temp::new("bench-fail");
+    let output = bench_run(&build, "100.01");
+    assert!(!output.status.success());
+    assert!(stdout(&output).ends_with("0 passed, 1 failed\n"), "{}", stdout(&output));
+    assert_eq!(stderr(&output), "bedge: 1 of 1 rows failed\n");
+}

@@ -2,6 +2,7 @@
 // bench.rs : bench decks at named corners, judged by the limits files
 // ============================================================================
 
+use std::collections::btree_map::Entry;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -498,10 +499,9 @@ pub fn run(setup: &Setup) -> Result<Outcome, String> {
     let mut models = BTreeMap::new();
     for run in &runs {
         let process = &corners[run.corner].process;
-        let key = (process.clone(), run.sample.is_some());
-        if !models.contains_key(&key) {
+        if let Entry::Vacant(slot) = models.entry((process.clone(), run.sample.is_some())) {
             let loaded = if run.sample.is_some() { Models::mismatch(&setup.pdk_root, process) } else { Models::load(&setup.pdk_root, process) };
-            models.insert(key, loaded?);
+            slot.insert(loaded?);
         }
     }
 
