@@ -586,16 +586,16 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
         }
 
         let limit = match (row.min, row.max) {
-            (Some(min), Some(max)) => format!("{min} to {max}"),
-            (Some(min), None) => format!("min {min}"),
-            (None, Some(max)) => format!("max {max}"),
+            (Some(min), Some(max)) => format!("{} to {}", limit_text(min), limit_text(max)),
+            (Some(min), None) => format!("min {}", limit_text(min)),
+            (None, Some(max)) => format!("max {}", limit_text(max)),
             (None, None) => unreachable!("a row has a limit"),
         };
         let mut line = vec![row.name.clone(), format!("{limit} {}", row.unit).trim_end().to_string()];
         for (k, corner) in corners.iter().enumerate() {
             let here: Vec<Value> = values.iter().filter(|v| v.corner == corner.name).cloned().collect();
             line.push(match worst(row, &here) {
-                Some(value) if held.contains(&k) => format!("{:.4}", value.value),
+                Some(value) if held.contains(&k) => value_text(value.value),
                 _ => "-".to_string(),
             });
         }
@@ -612,7 +612,7 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
             (false, false) => failed += 1,
             _ => {}
         }
-        line.extend([format!("{:.4}", worst.value), worst.place(), verdict.to_string()]);
+        line.extend([value_text(worst.value), worst.place(), verdict.to_string()]);
         lines.push(line);
     }
 
@@ -625,6 +625,19 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
     }
     table += &format!("{passed} passed, {failed} failed\n");
     Outcome { table, passed, failed }
+}
+
+/// Values of a deck that prints seconds or farads show their exponent.
+fn plain(value: f64) -> bool {
+    value == 0.0 || (1e-3..1e6).contains(&value.abs())
+}
+
+fn value_text(value: f64) -> String {
+    if plain(value) { format!("{value:.4}") } else { format!("{value:.4e}") }
+}
+
+fn limit_text(value: f64) -> String {
+    if plain(value) { format!("{value}") } else { format!("{value:e}") }
 }
 
 // ----------------------------------------------------------------------------
