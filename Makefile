@@ -6,7 +6,9 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 BEDGE    := target/release/bedge
 STAGE    := scripts/stage.sh
-CELLS    := $(patsubst cells/src/%.rs,%,$(filter cells/src/be_%.rs,$(wildcard cells/src/*.rs)))
+# Drafts have a schematic and no layout yet, so only `bedge draw CELL` takes them.
+DRAFTS   := be_detff_1
+CELLS    := $(filter-out $(DRAFTS),$(patsubst cells/src/%.rs,%,$(filter cells/src/be_%.rs,$(wildcard cells/src/*.rs))))
 SOURCES  := $(shell find crates cells -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock tech/sg13g2_rules.toml
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 TYPICAL  := typ_1p20V_25C

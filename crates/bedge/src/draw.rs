@@ -50,3 +50,19 @@ pub fn draw(source: &CellSource, kit: &Kit, rules: &Rules, build: &Path) -> Resu
     }
     Ok(drawn.layout)
 }
+
+/// Writes the CDL of a draft, whose layout is not placed yet; its function
+/// is checked as for a drawn cell.
+pub fn schematic(source: &CellSource, build: &Path) -> Result<PathBuf, String> {
+    let name = &source.name;
+    if !source.columns.is_empty() || !source.wires.is_empty() {
+        return Err(format!("{name}: a draft has no placement or wires, which only a drawn cell checks"));
+    }
+    views::verilog::write(source).map_err(|e| format!("{name}: verilog: {e}"))?;
+    let [_, path, _] = paths(build, name);
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    views::write_atomic(&path, views::cdl::write(source).as_bytes()).map_err(|e| format!("{}: {e}", path.display()))?;
+    Ok(path)
+}

@@ -148,7 +148,18 @@ fn draw(args: &[String]) -> Result<(), String> {
     let (kit, rules) = setup(&options)?;
     let start = Instant::now();
     let mut failed = Vec::new();
+    let drafts: Vec<String> = cells::drafts().into_iter().map(|c| c.name).collect();
     for source in &sources {
+        if drafts.contains(&source.name) {
+            match bedge::draw::schematic(source, &options.build) {
+                Ok(path) => println!("{:<16} draft, schematic only: {}", source.name, path.display()),
+                Err(message) => {
+                    eprintln!("{message}");
+                    failed.push(source.name.clone());
+                }
+            }
+            continue;
+        }
         match bedge::draw::draw(source, &kit, &rules, &options.build) {
             Ok(layout) => println!(
                 "{:<16} {:>3} sites  {:>6.2} x {:.2} um",

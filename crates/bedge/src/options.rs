@@ -64,9 +64,11 @@ impl Options {
         Ok(options)
     }
 
-    /// The named cells of the library, or all of them with --all.
+    /// The named cells of the library or its drafts, or every library cell
+    /// with --all.
     pub fn select(&self, usage: &str) -> Result<Vec<CellSource>, String> {
         let library = cells::all();
+        let drafts = cells::drafts();
         match (self.all, self.cells.is_empty()) {
             (true, true) => Ok(library),
             (true, false) => Err(format!("cell names and --all together\n{usage}")),
@@ -74,7 +76,14 @@ impl Options {
             (false, false) => self
                 .cells
                 .iter()
-                .map(|name| library.iter().find(|c| &c.name == name).cloned().ok_or(format!("no cell {name} in the library")))
+                .map(|name| {
+                    library
+                        .iter()
+                        .chain(&drafts)
+                        .find(|c| &c.name == name)
+                        .cloned()
+                        .ok_or(format!("no cell {name} in the library"))
+                })
                 .collect(),
         }
     }
@@ -192,5 +201,15 @@ mod tests {
         assert!(parse(&[]).select(USAGE).unwrap_err().starts_with("no cell named"));
         assert!(parse(&["--all", "be_xor3_1"]).select(USAGE).unwrap_err().starts_with("cell names and --all"));
         assert_eq!(parse(&["be_nothing_1"]).select(USAGE).unwrap_err(), "no cell be_nothing_1 in the library");
+    }
+
+    #[test]
+    fn drafts_are_drawn_by_name_and_never_with_all() {
+        let parse = |args: &[&str]| Options::parse(&strings(args), &["--all"], USAGE).unwrap();
+        let everything: Vec<String> = parse(&["--all"]).select(USAGE).unwrap().into_iter().map(|c| c.name).collect();
+        for draft in cells::drafts() {
+            assert!(!everything.contains(&draft.name), "{} is in --all", draft.name);
+            assert_eq!(parse(&[&draft.name]).select(USAGE).unwrap()[0].name, draft.name);
+        }
     }
 }

@@ -266,6 +266,21 @@ fn draw_all_writes_three_files_per_cell() {
 }
 
 #[test]
+fn draw_of_a_draft_writes_its_cdl_only() {
+    let build = Temp::new("build");
+    for draft in cells::drafts() {
+        let output = bedge(&["draw", &draft.name, "--build", build.path.to_str().unwrap()], Some(&pdk_root()));
+        assert!(output.status.success(), "bedge draw {} failed: {}", draft.name, stderr(&output));
+        let cdl = build.path.join("cdl").join(format!("{}.cdl", draft.name));
+        let text = fs::read_to_string(&cdl).unwrap();
+        assert!(text.contains(&format!(".SUBCKT {} ", draft.name)), "{text}");
+        assert_eq!(text.lines().filter(|line| line.starts_with('M')).count(), draft.transistors.len(), "{text}");
+    }
+    let files = build.files();
+    assert_eq!(files.len(), cells::drafts().len(), "{files:?}");
+}
+
+#[test]
 fn kit_prints_the_site() {
     let kit = Kit::from_env(KIT_NAME).unwrap_or_else(|e| panic!("{e}"));
     let output = bedge(&["kit"], Some(&pdk_root()));
