@@ -1,6 +1,6 @@
 # be_detff_1 double-edge feedback flip-flop
 
-Draft datasheet. The cell is not built, and its sizing table and schematic study are not done yet.
+Draft datasheet. The schematic is sized and simulated (section 4). The cell has no layout yet, so `bedge draw be_detff_1` writes only its CDL, and the cell stays out of the library that `make all` builds.
 
 ## 1 Function
 
@@ -17,21 +17,35 @@ The CLK pin drives two restoring inverters in series, whose output t0 is a sharp
 - C1 = NOR(t1, t4) is high for three inverter delays after a rising CLK edge;
 - C2 = NOR(t0, t3) is high for three inverter delays after a falling CLK edge.
 
-This is the plan's C2 = NOR(CLK, t3) with CLK taken after the restoring inverters. The two windows are matched at the slow and fast corners, and the pulse gates are sized for the gate load of MN1 to MN4. The CLK pin load is the first restoring inverter.
+This is the plan's C2 = NOR(CLK, t3) with CLK taken after the restoring inverters. t0 to t3 each drive a chain inverter and a pulse gate, while t4 drives only C1's gate, so t4 carries a gate load of its own (MPT5 and MNT5, a PMOS and an NMOS with source and drain on their supply). With the gates of one chain inverter there, C2 was 18.6 ps wider than C1 at the typical corner, and the load was widened until the windows matched. The pulse gates are sized for the gate load of MN1 and MN3 (or MN2 and MN4). The CLK pin load is the first restoring inverter.
 
 ### 2.2 Storage
 
-MN1, gated by C1, and MN2, gated by C2, each connect node X to the inverted data, so X is discharged through one transistor during either window. MP1 is a weak pull-up on X that keeps contention low. MP3 pulls the internal state node high when X is low. The state node is pulled low through MN3 (gate C1) or MN4 (gate C2) in series with MN5. X moves only when D differs from the stored value, so a run of constant D makes no transition on X.
+The data input D drives one inverter, whose output DB is the inverted data. MN1, gated by C1, and MN2, gated by C2, each connect node X to DB, so X is discharged through one transistor during either window and takes the value of DB. MP3 pulls the state node S high while X is low, so S holds the value of D. S is pulled low through MN3 (gate C1) or MN4 (gate C2) in series with MN5, whose gate is DB. S is therefore written low directly by the window while D is low, and never waits for X to rise through an NMOS pass device. X moves only when D differs from the stored value, so a run of constant D makes no transition on X.
 
-A weak keeper holds X at both of its levels, and a second weak keeper holds the state node at both of its levels. Each keeper loses to its write path in every window.
+The keepers are weak devices of minimum width. MP1 and MN6 form an inverter from S back to X, so X is held at both of its levels. MP1 is the weak pull-up of X. MN7, gated by X, holds S low while X is high, and MP3 holds it high while X is low, so S is static at both levels. MP1 loses to MN1 or MN2 when a 1 is written, and MN6 loses when a 0 is written. MN7 never fights a write, because it turns off as MP3 turns on.
 
 ### 2.3 Output
 
-Q is driven from the state node by a static inverter sized like the output stage of the kit's _1 cells (about 1.12 um PMOS and 0.74 um NMOS). The state node carries only a few fF and never sees the output load.
+S holds the value of D, so Q is driven through two static inverters. A small inverter (MPS, MNS) drives SB, and the output stage, sized like the kit's _1 cells (1.12 um PMOS and 0.74 um NMOS), drives Q from SB. The state node carries only the small inverter and the keepers' gates and never sees the output load.
 
 ### 2.4 Transistor count
 
-The paper counts 21 transistors, three of them clocked. The restoring inverters, the second pulse gate, the keepers and the output inverter add to that count. The cell's count is given beside the paper's once the schematic is drawn.
+The cell has 37 transistors, against the paper's 21. The counts are given in this table.
+
+| Part | Devices |
+|---|---|
+| restoring inverters after CLK | 4 |
+| delay chain t1 to t4 | 8 |
+| gate load on t4 (MPT5, MNT5) | 2 |
+| pulse gates C1 and C2 | 8 |
+| data inverter | 2 |
+| MN1 to MN5, MP1, MP3 | 7 |
+| keepers MN6 and MN7 | 2 |
+| output buffer and stage | 4 |
+| total | 37 |
+
+The paper counts three clocked transistors. Here 26 gates are driven by CLK or by a net derived from it: the 22 devices of the clock path and the pulse gates, and MN1 to MN4.
 
 ## 3 Requirements
 
@@ -44,4 +58,97 @@ The paper counts 21 transistors, three of them clocked. The restoring inverters,
 
 ## 4 Sizing and schematic study
 
-The sizing table and the schematic study are not done yet. Sizing will be done at schematic level in ngspice at the typical, slow and fast corners and with 30 mismatch samples, and its table will be given here before layout starts.
+### 4.1 Sizing
+
+The cell is sized at schematic level in ngspice. Every device has L = 0.13 um and one finger, and the widths are given in this table.
+
+| Devices | Function | PMOS W (um) | NMOS W (um) |
+|---|---|---|---|
+| MPC1, MNC1, MPC2, MNC2 | restoring inverters, CLK to CKB to t0 | 0.64 | 0.42 |
+| MPT1 to MPT4, MNT1 to MNT4 | delay chain, t0 to t4 | 0.30 | 0.20 |
+| MPT5, MNT5 | gate load on t4 | 0.75 | 0.50 |
+| MPA1, MPA2, MNA1, MNA2 | C1 = NOR(t1, t4), PMOS in series | 1.00 | 0.42 |
+| MPB1, MPB2, MNB1, MNB2 | C2 = NOR(t0, t3), PMOS in series | 1.00 | 0.42 |
+| MPD, MND | data inverter, D to DB | 1.00 | 0.74 |
+| MN1, MN2 | X from DB in C1 or C2 | | 0.80 |
+| MP3 | S high while X is low | 0.60 | |
+| MN3, MN4, MN5 | S low in C1 or C2 while DB is high | | 0.60 |
+| MP1, MN6 | weak inverter from S to X | 0.15 | 0.15 |
+| MN7 | weak hold of S low while X is high | | 0.15 |
+| MPS, MNS | output buffer, S to SB | 0.64 | 0.42 |
+| MPO, MNO | output stage, SB to Q | 1.12 | 0.74 |
+
+### 4.2 Benches
+
+The three schematic decks are given in this table. Each prints its figures as `name = value` lines.
+
+| Deck | Stimulus | Figures |
+|---|---|---|
+| benches/detff_capture.sp | 8 edges 4 ns apart, 31 ps ramps, D captured as 0 0 1 0 0 1 0 0, one instance into 1 fF and one into 300 fF | capture at every edge, CLK to Q for each edge and direction |
+| benches/detff_windows.sp | as detff_capture.sp, into 23.4 fF | width and peak of each window, stray level of each window at the other edge, write margin of X and of S for each edge and value |
+| benches/detff_levels.sp | CLK held high for 18 ns and low for 18 ns, D changing every 4 ns | C1 and C2 in mid-phase, whether Q follows D |
+
+A write margin is the time from the node's 50% crossing to the 50% crossing at which its window closes. A positive margin of X means that the keeper on X lost its fight within the window.
+
+Each run composes the deck as the signoff benches are composed: the deck's title line, then `.lib cornerMOSlv.lib SECTION` from the kit's ngspice models, `.temp`, `.param vdd`, and `.include be_detff_1.spice`, which is build/cdl/be_detff_1.cdl converted by benches/netlist.sh. Each run is one `ngspice -b` process with one thread under `taskset -c 2,3`, and the corners of a deck run in parallel. The corners are given in this table.
+
+| Corner | Section | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ | mos_tt | 1.20 | 25 |
+| slow | mos_ss | 1.08 | 125 |
+| fast | mos_ff | 1.32 | -40 |
+| sf fast, fs fast | mos_sf, mos_fs | 1.32 | -40 |
+| sf slow, fs slow | mos_sf, mos_fs | 1.08 | 125 |
+
+All figures below come from the CDL of commit 0968d57. Every run exited with status 0 and no error in its log.
+
+### 4.3 Capture and CLK to Q
+
+Both loads captured the value of D at all 8 edges at every corner of the table (capture_1f = 1 and capture_300f = 1). CLK to Q is given in this table, in ps, as the slowest of the four edge and direction cases and, in parentheses, the fastest.
+
+| Corner | 1 fF | 300 fF |
+|---|---|---|
+| typ | 310.8 (235.1) | 1138.3 (894.5) |
+| slow | 493.2 (370.9) | 1789.8 (1404.2) |
+| fast | 206.3 (157.1) | 731.9 (599.3) |
+| sf fast | 248.5 (188.2) | 838.9 (783.4) |
+| fs fast | 251.4 (190.2) | 973.6 (676.7) |
+| sf slow | 387.4 (296.2) | 1336.3 (1212.2) |
+| fs slow | 393.4 (298.1) | 1539.4 (1059.2) |
+
+The slowest case is the rising edge with Q rising at every corner but sf slow, where it is the rising edge with Q falling at 300 fF.
+
+### 4.4 Windows and writes
+
+The windows and the least write margin are given in this table, in ps. The peak is the highest level of each window, and the stray level is the highest level of each window within 1 ns of the other edge.
+
+| Corner | C1 width | C2 width | C1 less C2 | Peaks C1, C2 (V) | Stray C1, C2 (mV) | Least write margin | Node and write |
+|---|---|---|---|---|---|---|---|
+| typ | 131.7 | 131.8 | -0.1 | 1.24, 1.25 | 9.8, 19.1 | 43.1 | S, 1 at the rising edge |
+| slow | 216.7 | 214.7 | 2.0 | 1.13, 1.13 | 9.5, 19.3 | 76.7 | S, 1 at the rising edge |
+| fast | 84.9 | 83.9 | 1.0 | 1.34, 1.38 | 13.8, 22.5 | 27.1 | S, 1 at either edge |
+| sf fast | 108.9 | 104.8 | 4.1 | 1.40, 1.39 | 12.2, 23.0 | 37.3 | S, 1 at the falling edge |
+| fs fast | 102.9 | 104.8 | -1.9 | 1.33, 1.36 | 10.3, 19.5 | 32.0 | S, 1 at the rising edge |
+| sf slow | 170.3 | 163.0 | 7.3 | 1.13, 1.14 | 11.4, 20.9 | 55.4 | S, 1 at the falling edge |
+| fs slow | 161.1 | 164.8 | -3.7 | 1.07, 1.11 | 10.2, 17.8 | 49.0 | S, 1 at the rising edge |
+
+Every one of the eight write margins is positive at every corner, so X and S are both written inside the window, and MP1 and MN6 lose every fight against MN1 or MN2, the fast, sf and fs corners included. The least margin of X is 32.9 ps (a 0 at the rising edge, fast corner). At the slow corner the write of S leaves 76.7 ps of a 216.7 ps window.
+
+### 4.5 Exchanged taps
+
+benches/detff_levels.sp was run on the CDL and on a copy in which the gates of MPA2 and MNA2 were moved from t4 to t3 and those of MPB2 and MNB2 from t3 to t4 (C1 = NOR(t1, t3), C2 = NOR(t0, t4)). The results are given in this table.
+
+| Corner | Netlist | C1 in the high phase (V) | C2 in the low phase (V) | Q follows D, high phase | Q follows D, low phase |
+|---|---|---|---|---|---|
+| typ | cell | 0.000 | 0.000 | 0 | 0 |
+| slow | cell | 0.000 | 0.000 | 0 | 0 |
+| fast | cell | 0.000 | 0.000 | 0 | 0 |
+| typ | taps exchanged | 1.200 | 1.200 | 1 | 1 |
+| slow | taps exchanged | 1.080 | 1.080 | 1 | 1 |
+| fast | taps exchanged | 1.320 | 1.320 | 1 | 1 |
+
+With the exchanged taps each window is a level for the whole phase, and Q follows D while CLK is steady, as requirement 5 states.
+
+### 4.6 Not yet simulated
+
+Hold and the shortest CLK phase (detff_hold, detff_pulse), the transitions of X with D held (detff_x_quiet), retention (detff_retention), the slowest CLK slew (detff_slow_clock) and the mismatch rows (detff_mismatch, detff_write_margin) have no bench yet. The decks of section 4.2 are run by no Makefile target and judged by no check yet.
