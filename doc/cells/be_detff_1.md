@@ -202,3 +202,24 @@ benches/detff_slow_clock.sp drives CLK with ramps of 2.5074 ns from 20% to 80%, 
 | slow | 1 | 1 | 1 | 999.6 (rise, Q rising) | 216.6 | 223.4 |
 
 The restoring inverters keep both windows within 9.2 ps of their width at 18.6 ps slews (section 4.4).
+
+### 4.10 Mismatch
+
+benches/detff_mismatch.sp runs 30 samples, each one 48 ns transient of one instance. The run names the kit's mismatch section of the MOS corner library (mos_tt_mismatch and so on), whose sg13_lv devices draw Gaussian deviations of width, length, threshold and mobility for every instance while their parameter mm_ok is 1, its default. Sample n is drawn by `setseed n` and `mc_source`. Before the deck was written, a probe of two inverter chains on mos_tt_mismatch gave a different delay for each chain and for each seed, the same delays for the same seed, and one delay for every seed on mos_tt.
+
+Each transient holds 15 events, and an event captures when Q crosses VDD/2 once after the edge, to the expected value, and stays within 10% of VDD of that rail until the next edge. Four events write 1 and 0 at both edges with D held, seven return D at the stated hold after the edge, and four follow the edge by the opposite edge at the stated pulse width with D held. The stated values are the figures of section 4.6 plus the Liberty's margin of 2 ps, 233.3 ps and 104.6 ps at the typical corner and 372.8 ps and 167.4 ps at the slow one. The fast run uses the typical values. The write margin of a sample is the least of its eight write margins, as defined in section 4.2, and detff_write_margin is their mean less five standard deviations. Each corner ran `taskset -c 2,3 ngspice -b detff_mismatch.sp`. The results are given in this table, with times in ps.
+
+| Corner | Samples that missed an event | detff_mismatch (limit at least 1) | Mean write margin | Standard deviation | Least | Mean less 5 sigma |
+|---|---|---|---|---|---|---|
+| typ | 3 | 0 | 41.4 | 5.7 | 30.1 | 12.8 |
+| slow | 9 | 0 | 72.3 | 10.9 | 44.6 | 17.8 |
+| fast | 0 | 1 | 25.8 | 3.5 | 19.7 | 8.4 |
+
+The fast corner is the worst of the three for the write margin, so detff_write_margin is 8.4 ps (limit at least 0). The runs on mos_sf_mismatch and mos_fs_mismatch were stopped after 7 and 8 samples and give no figure.
+
+detff_mismatch misses its limit at the typical and slow corners. The deck prints one verdict a sample and does not name the event that missed. The stated hold and pulse width lie 2 ps above the nominal boundary, so a sample whose own boundary is later misses at them.
+
+### 4.11 Not yet simulated
+
+The fights of MP1 and both keepers at the fast corner are covered only by the write margins of section 4.4. The decks of section 4.2 are run by no Makefile target and judged by no check yet, and the mismatch runs on the sf and fs sections did not finish.
+
