@@ -217,7 +217,7 @@ Each transient holds 15 events, and an event captures when Q crosses VDD/2 once 
 
 The fast corner is the worst of the three for the write margin, so detff_write_margin is 8.4 ps (limit at least 0). The runs on mos_sf_mismatch and mos_fs_mismatch were stopped after 7 and 8 samples and give no figure.
 
-detff_mismatch misses its limit at the typical and slow corners. The deck prints one verdict a sample and does not name the event that missed. The stated hold and pulse width lie 2 ps above the nominal boundary, so a sample whose own boundary is later misses at them.
+detff_mismatch misses its limit at the typical and slow corners. The deck prints one verdict a sample and does not name the event that missed, and the failing samples were not examined further. Note that the stated hold and pulse width lie only 2 ps above the nominal boundaries.
 
 ### 4.11 Not yet simulated
 
