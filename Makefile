@@ -117,6 +117,41 @@ pending:
 times:
 	@bash scripts/times.sh
 
+# be_detff_1 on its schematic, each deck judged by the rows of its limits
+# files. The exchanged taps (C1 = NOR(t1, t3), C2 = NOR(t0, t4)) must turn
+# both windows into levels.
+JOBS         ?= $(shell nproc)
+DETFF_CDL    := build/cdl/be_detff_1.cdl
+DETFF_TAPS   := build/bench/be_detff_1_taps.cdl
+BENCH_ROWS   := signoff/central.limits.toml benches/corners.toml
+DETFF_ROWS   := $(BENCH_ROWS) signoff/detff.limits.toml benches/be_detff_1.limits.toml
+TAPS_ROWS    := $(BENCH_ROWS) benches/be_detff_1_taps.limits.toml
+DETFF_BENCH  := $(BEDGE) bench --jobs $(JOBS) $(DETFF_ROWS:%=--limits %)
+TAPS_BENCH   := $(BEDGE) bench --jobs $(JOBS) $(TAPS_ROWS:%=--limits %)
+TYP_SLOW     := --corner typ_1p20V_25C --corner slow_1p08V_125C
+TYP_SLOW_FAST := $(TYP_SLOW) --corner fast_1p32V_m40C
+
+.PHONY: bench-detff
+bench-detff: $(DETFF_CDL) $(DETFF_TAPS)
+	$(DETFF_BENCH) benches/detff_capture.sp $(DETFF_CDL) $(TYP_SLOW_FAST)
+	$(DETFF_BENCH) benches/detff_windows.sp $(DETFF_CDL) $(TYP_SLOW_FAST) --corner sf_1p32V_m40C --corner fs_1p32V_m40C
+	$(DETFF_BENCH) benches/detff_levels.sp $(DETFF_CDL) $(TYP_SLOW_FAST)
+	$(TAPS_BENCH) benches/detff_levels.sp $(DETFF_TAPS) $(TYP_SLOW_FAST)
+	$(DETFF_BENCH) benches/detff_activity.sp $(DETFF_CDL) $(TYP_SLOW)
+	$(DETFF_BENCH) benches/detff_slow_clock.sp $(DETFF_CDL) $(TYP_SLOW)
+	$(DETFF_BENCH) benches/detff_retention.sp $(DETFF_CDL) --corner ff_1p32V_125C
+	$(DETFF_BENCH) benches/detff_constraints.sp $(DETFF_CDL) $(TYP_SLOW)
+	$(DETFF_BENCH) benches/detff_mismatch.sp $(DETFF_CDL) $(TYP_SLOW_FAST)
+
+$(DETFF_CDL): $(BEDGE)
+	$(BEDGE) draw be_detff_1
+
+# The gates of the second input of each pulse gate trade taps t3 and t4.
+$(DETFF_TAPS): $(DETFF_CDL)
+	mkdir -p $(@D)
+	awk '$$1 ~ /^M(PA2|NA2)$$/ { $$3 = "T3" } $$1 ~ /^M(PB2|NB2)$$/ { $$3 = "T4" } { print }' $< > $@
+	test "$$(diff $< $@ | grep -c '^>')" -eq 4
+
 # be_detff_tg_1 on its drawn schematic: captures and CLK to Q at both CI corners,
 # then hold and shortest CLK phase, each with its second method.
 .PHONY: bench-detff-tg bench-detff-tg-constraints

@@ -1,29 +1,24 @@
-be_detff_1 capture and write margin over mismatch samples
+be_detff_1 capture and write margin of one mismatch sample
 * ============================================================================
-* detff_mismatch.sp : be_detff_1 30 mismatch samples, one transient each
+* detff_mismatch.sp : be_detff_1 one mismatch sample, one transient
 * ============================================================================
 
-* signoff bench: the run supplies the models, .temp, vdd and the cell.
-* The run names the kit's mismatch section of cornerMOSlv.lib (mos_tt_mismatch,
-* mos_ss_mismatch and so on), whose sg13_lv devices draw agauss deviations
-* of w, l, delvto and factuo for every instance while mm_ok = 1, the
-* default. Sample n is drawn after `setseed n` by mc_source.
+* signoff bench: the run supplies the models, .temp, vdd, the seed and the
+* cell. With the kit's mismatch section of cornerMOSlv.lib (mos_tt_mismatch
+* and so on) the sg13_lv devices draw agauss deviations of w, l, delvto and
+* factuo for every instance, from the seed of `.option seed`.
 * Figures:
-*   mismatch       1 when every sample captures at every event
-*   failed         samples that missed at least one event
-*   write_margin   mean less 5 standard deviations over the samples of
-*                  each sample's least write margin (s)
-*   write_mean, write_sigma, write_least   the same samples' mean,
-*                  standard deviation (n - 1) and least value (s)
+*   captures       1 when the sample captures at every event
+*   write_margin   least of the sample's eight write margins (s)
 * A write margin is the time from the 50 % crossing of node X or the state
 * node S to the 50 % crossing at which its window closes, so the window
 * width less the width needed to write. An event captures when, after its
 * edge's 50 % point and before the next edge, Q crosses VDD/2 once, to the
 * expected value, and then stays within 10 % of VDD of that rail.
 
-* stated constraints, replaced by the run at each corner
-.param hold_offset = 233.3p
-.param pulse_width = 104.6p
+* hold and pulse width at the limits of detff_hold and detff_pulse
+.param hold_offset = 200p
+.param pulse_width = 400p
 .param ramp = 31p
 
 * stimulus
@@ -82,93 +77,66 @@ compose event_value values 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0
 compose event_end   values 7.9n 9.9n 13.9n 15.9n 19.9n 21.9n 23.9n 25.9n 29.9n 31.9n 33.9n 39.9n 41.9n 45.9n 47.9n
 let events = length(event_edge)
 
-* per-sample results, in the constant plot
-let samples = 30
-let margins = vector(samples)
-let sample_passes = vector(samples)
-let sample = 0
+tran 1p 48n 0 5p
+
+let rail = v(vdd)[0]
+let half = 0.5*rail
+let band = 0.1*rail
+let last = length(time) - 1
+let before_last = last - 1
+let above = v(q) gt half
+let change = above[1,$&last] - above[0,$&before_last]
+let later = time[1,$&last]
+
+* captures
+let passes = 1
 let event = 0
-let passes = 0
-let least = 0
-
-while sample lt samples
-    let seed = sample + 1
-    setseed $&seed
-    mc_source
-    tran 1p 48n 0 5p
-
-    let rail = v(vdd)[0]
-    let half = 0.5*rail
-    let band = 0.1*rail
-    let last = length(time) - 1
-    let before_last = last - 1
-    let above = v(q) gt half
-    let change = above[1,$&last] - above[0,$&before_last]
-    let later = time[1,$&last]
-
-    * captures
-    let passes = 1
-    let event = 0
-    while event lt events
-        let from = event_edge[event]
-        let until = event_end[event]
-        let watched = (later ge from) and (later le until)
-        let crossings = floor(mean(abs(change)*watched)*length(change) + 0.5)
-        let passed = 0
-        if crossings eq 1
-            meas tran crossed when v(q)=$&half td=$&from cross=1
-            let window = (time ge from) and (time le until)
-            let inside = abs(v(q) - event_value[event]*rail) le band
-            let entered = inside*window*(time gt crossed)
-            let first_in = vecmin(time*entered + (1 - entered))
-            let last_out = vecmax(time*(1 - inside)*window)
-            let passed = (first_in lt 1) and (last_out lt first_in)
-        end
-        let passes = passes and passed
-        let event = event + 1
+while event lt events
+    let from = event_edge[event]
+    let until = event_end[event]
+    let watched = (later ge from) and (later le until)
+    let crossings = floor(mean(abs(change)*watched)*length(change) + 0.5)
+    let passed = 0
+    if crossings eq 1
+        meas tran crossed when v(q)=$&half td=$&from cross=1
+        let window = (time ge from) and (time le until)
+        let inside = abs(v(q) - event_value[event]*rail) le band
+        let entered = inside*window*(time gt crossed)
+        let first_in = vecmin(time*entered + (1 - entered))
+        let last_out = vecmax(time*(1 - inside)*window)
+        let passed = (first_in lt 1) and (last_out lt first_in)
     end
-    let sample_passes[sample] = passes
-
-    * write margins: X falls and S rises for a 1, the reverse for a 0
-    meas tran shut_r1 when v(xdut.c1)=$&half td=5.9n fall=1
-    meas tran shut_f0 when v(xdut.c2)=$&half td=7.9n fall=1
-    meas tran shut_f1 when v(xdut.c2)=$&half td=11.9n fall=1
-    meas tran shut_r0 when v(xdut.c1)=$&half td=13.9n fall=1
-    meas tran x_r1 when v(xdut.x)=$&half td=5.9n fall=1
-    meas tran s_r1 when v(xdut.s)=$&half td=5.9n rise=1
-    meas tran x_f0 when v(xdut.x)=$&half td=7.9n rise=1
-    meas tran s_f0 when v(xdut.s)=$&half td=7.9n fall=1
-    meas tran x_f1 when v(xdut.x)=$&half td=11.9n fall=1
-    meas tran s_f1 when v(xdut.s)=$&half td=11.9n rise=1
-    meas tran x_r0 when v(xdut.x)=$&half td=13.9n rise=1
-    meas tran s_r0 when v(xdut.s)=$&half td=13.9n fall=1
-    let write_x_r1 = shut_r1 - x_r1
-    let write_s_r1 = shut_r1 - s_r1
-    let write_x_f0 = shut_f0 - x_f0
-    let write_s_f0 = shut_f0 - s_f0
-    let write_x_f1 = shut_f1 - x_f1
-    let write_s_f1 = shut_f1 - s_f1
-    let write_x_r0 = shut_r0 - x_r0
-    let write_s_r0 = shut_r0 - s_r0
-    compose writes values $&write_x_r1 $&write_s_r1 $&write_x_f0 $&write_s_f0 $&write_x_f1 $&write_s_f1 $&write_x_r0 $&write_s_r0
-    let least = vecmin(writes)
-    let margins[sample] = least
-    echo "sample $&seed: captures $&passes, least write margin $&least s"
-
-    destroy all
-    let sample = sample + 1
+    let passes = passes and passed
+    let event = event + 1
 end
+let captures = passes
 
-* figures
-let mismatch = vecmin(sample_passes)
-let failed = samples - floor(mean(sample_passes)*samples + 0.5)
-let write_mean = mean(margins)
-let write_sigma = sqrt(mean((margins - write_mean)^2)*samples/(samples - 1))
-let write_margin = write_mean - 5*write_sigma
-let write_least = vecmin(margins)
+* write margins: X falls and S rises for a 1, the reverse for a 0
+meas tran shut_r1 when v(xdut.c1)=$&half td=5.9n fall=1
+meas tran shut_f0 when v(xdut.c2)=$&half td=7.9n fall=1
+meas tran shut_f1 when v(xdut.c2)=$&half td=11.9n fall=1
+meas tran shut_r0 when v(xdut.c1)=$&half td=13.9n fall=1
+meas tran x_r1 when v(xdut.x)=$&half td=5.9n fall=1
+meas tran s_r1 when v(xdut.s)=$&half td=5.9n rise=1
+meas tran x_f0 when v(xdut.x)=$&half td=7.9n rise=1
+meas tran s_f0 when v(xdut.s)=$&half td=7.9n fall=1
+meas tran x_f1 when v(xdut.x)=$&half td=11.9n fall=1
+meas tran s_f1 when v(xdut.s)=$&half td=11.9n rise=1
+meas tran x_r0 when v(xdut.x)=$&half td=13.9n rise=1
+meas tran s_r0 when v(xdut.s)=$&half td=13.9n fall=1
+let write_x_r1 = shut_r1 - x_r1
+let write_s_r1 = shut_r1 - s_r1
+let write_x_f0 = shut_f0 - x_f0
+let write_s_f0 = shut_f0 - s_f0
+let write_x_f1 = shut_f1 - x_f1
+let write_s_f1 = shut_f1 - s_f1
+let write_x_r0 = shut_r0 - x_r0
+let write_s_r0 = shut_r0 - s_r0
+compose writes values $&write_x_r1 $&write_s_r1 $&write_x_f0 $&write_s_f0 $&write_x_f1 $&write_s_f1 $&write_x_r0 $&write_s_r0
+let write_margin = vecmin(writes)
 
 echo figures
-print mismatch failed write_margin write_mean write_sigma write_least
+print captures write_margin
 .endc
 
 .end

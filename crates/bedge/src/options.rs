@@ -15,6 +15,8 @@ pub struct Options {
     /// every --corner, in order
     pub corners: Vec<String>,
     pub limits: Vec<PathBuf>,
+    /// pending list whose bench: rows are open
+    pub pending: Option<PathBuf>,
     pub rules: PathBuf,
     pub kit: String,
     pub jobs: Option<usize>,
@@ -32,6 +34,7 @@ impl Options {
             corner: None,
             corners: Vec::new(),
             limits: Vec::new(),
+            pending: None,
             rules: PathBuf::from("tech/sg13g2_rules.toml"),
             kit: tech::KIT_NAME.to_string(),
             jobs: None,
@@ -59,6 +62,7 @@ impl Options {
                     options.corner = Some(corner);
                 }
                 "--limits" => options.limits.push(value()?.into()),
+                "--pending" => options.pending = Some(value()?.into()),
                 "--rules" => options.rules = value()?.into(),
                 "--kit" => options.kit = value()?,
                 "--jobs" => {
@@ -120,6 +124,7 @@ pub fn help(usage: &str, summary: &str, allowed: &[&str]) -> Result<String, Stri
         let (form, text) = match *option {
             "--all"    => ("--all", "every cell of the library".to_string()),
             "--corner" => ("--corner NAME", "corner of the [[corner]] tables in signoff/central.limits.toml (bench: of its limits files, one or more)".to_string()),
+            "--pending" => ("--pending FILE", "pending list whose bench:ROW rows hold failing rows open".to_string()),
             "--limits" => ("--limits FILE", "limits file of corners and [[spec]] rows, one per --limits (default signoff/central.limits.toml)".to_string()),
             "--jobs"   => ("--jobs N", "ngspice runs at once (default: one per core)".to_string()),
             "--build"  => ("--build DIR", format!("build folder (default {})", defaults.build.display())),

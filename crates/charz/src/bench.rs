@@ -42,6 +42,18 @@ pub struct Row {
     pub corners: Option<Vec<String>>,
     /// printed, gates nothing
     pub stretch: bool,
+    /// how the samples of a corner are judged
+    pub statistic: Statistic,
+}
+
+/// Judgement of a row's mismatch samples at one corner.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Statistic {
+    /// every sample holds
+    Worst,
+    /// the mean less five standard deviations holds a min, the mean plus
+    /// five a max; signoff's statistics stop at three
+    FiveSigma,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -51,7 +63,7 @@ pub struct Limits {
 }
 
 /// Row keys that change nothing here.
-const WORDS: [&str; 3] = ["unit", "about", "out_of_reach"];
+const WORDS: [&str; 4] = ["unit", "about", "reason", "out_of_reach"];
 
 impl Limits {
     /// Corners and rows of several limits files; a name given twice fails.
@@ -118,9 +130,9 @@ fn row(value: &toml::Value) -> Result<Row, String> {
     // keys this runner does not evaluate must not pass as judged
     for key in table.keys() {
         match key.as_str() {
-            "name" | "figure" | "min" | "max" | "cell" | "samples" | "corners" | "stretch" => {}
+            "name" | "figure" | "min" | "max" | "cell" | "samples" | "corners" | "stretch" | "statistic" => {}
             key if WORDS.contains(&key) => {}
-            "statistic" | "at" => return Err(at(&format!("{key} is not run by bedge bench"))),
+            "at" => return Err(at(&format!("{key} is not run by bedge bench"))),
             other => return Err(at(&format!("unknown key {other}"))),
         }
     }
@@ -155,8 +167,14 @@ fn row(value: &toml::Value) -> Result<Row, String> {
         Some(_) => return Err(at("stretch is not true or false")),
         None => false,
     };
+    let statistic = match text("statistic")?.as_deref() {
+        None | Some("worst") => Statistic::Worst,
+        Some("5sigma") if samples > 1 => Statistic::FiveSigma,
+        Some("5sigma") => return Err(at("5sigma needs two samples or more")),
+        Some(other) => return Err(at(&format!("statistic {other} is not run by bedge bench (worst, 5sigma)"))),
+    };
     let (unit, cell) = (text("unit")?.unwrap_or_default(), text("cell")?);
-    Ok(Row { name: name.clone(), bench, figure, min, max, unit, cell, samples, corners, stretch })
+    Ok(Row { name: name.clone(), bench, figure, min, max, unit, cell, samples, corners, stretch, statistic })
 }
 
 fn is_name(text: &str) -> bool {
@@ -415,6 +433,42 @@ pub fn worst<'a>(row: &Row, values: &'a [Value]) -> Option<&'a Value> {
     })
 }
 
+/// Mean and standard deviation (n - 1) of two values or more.
+pub fn mean_sigma(values: &[f64]) -> Option<(f64, f64)> {
+    if values.len() < 2 {
+        return None;
+    }
+    let count = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / count;
+    let sum: f64 = values.iter().map(|v| (v - mean).powi(2)).sum();
+    Some((mean, (sum / (count - 1.0)).sqrt()))
+}
+
+/// The values a row is judged on: each sample's for Worst, and for
+/// FiveSigma one value a corner, the mean five standard deviations toward
+/// the nearer limit.
+pub fn judged(row: &Row, values: &[Value]) -> Result<Vec<Value>, String> {
+    if row.statistic == Statistic::Worst {
+        return Ok(values.to_vec());
+    }
+    let mut corners: Vec<&str> = Vec::new();
+    for value in values {
+        if !corners.contains(&value.corner.as_str()) {
+            corners.push(&value.corner);
+        }
+    }
+    let mut out = Vec::new();
+    for corner in corners {
+        let here: Vec<f64> = values.iter().filter(|v| v.corner == corner).map(|v| v.value).collect();
+        let (mean, sigma) = mean_sigma(&here).ok_or_else(|| format!("row {}: one sample at {corner}", row.name))?;
+        let low = mean - 5.0 * sigma;
+        let high = mean + 5.0 * sigma;
+        let value = if margin(row, low) <= margin(row, high) { low } else { high };
+        out.push(Value { corner: corner.to_string(), sample: None, value });
+    }
+    Ok(out)
+}
+
 // ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
@@ -429,6 +483,8 @@ pub struct Setup {
     pub build: PathBuf,
     pub workers: usize,
     pub ngspice: PathBuf,
+    /// rows listed as not met, by name, with their reasons
+    pub listed: BTreeMap<String, String>,
 }
 
 /// One ngspice run: a corner, and a sample's seed where it has mismatch.
@@ -439,8 +495,12 @@ pub struct Run {
 }
 
 pub struct Outcome {
+    /// every figure printed, at each corner
+    pub figures: String,
     pub table: String,
     pub passed: usize,
+    /// failed and listed
+    pub open: usize,
     pub failed: usize,
 }
 
@@ -512,6 +572,7 @@ pub fn run(setup: &Setup) -> Result<Outcome, String> {
         None => corners[run.corner].name.clone(),
     };
     let mut results: BTreeMap<Run, BTreeMap<String, Vec<f64>>> = BTreeMap::new();
+    let mut printed: BTreeMap<Run, Vec<(String, f64)>> = BTreeMap::new();
     let outcome = pool::run(
         runs.into_iter().collect(),
         setup.workers,
@@ -527,17 +588,23 @@ pub fn run(setup: &Setup) -> Result<Outcome, String> {
                 .map_err(|e| format!("deck {} at {}: {e}", deck.name, label(run)))
         },
         |run, result| {
-            results.insert(run, result?);
+            let (figures, section) = result?;
+            printed.insert(run.clone(), section);
+            results.insert(run, figures);
             Ok(Vec::new())
         },
     );
     outcome.map_err(|errors| errors.join("\n"))?;
 
-    Ok(judge(&rows, &corners, &results))
+    let mut outcome = judge(&rows, &corners, &results, &setup.listed)?;
+    outcome.figures = figure_table(&corners, &printed);
+    Ok(outcome)
 }
 
+type Figures = (BTreeMap<String, Vec<f64>>, Vec<(String, f64)>);
+
 /// Writes and runs one deck in a fresh folder and reads its figures.
-fn one(deck: &Deck, netlist: &Netlist, context: &Context, seed: u32, folder: &Path, names: &[&str]) -> Result<BTreeMap<String, Vec<f64>>, String> {
+fn one(deck: &Deck, netlist: &Netlist, context: &Context, seed: u32, folder: &Path, names: &[&str]) -> Result<Figures, String> {
     let io = |path: &Path, e: std::io::Error| format!("{}: {e}", path.display());
     if folder.exists() {
         fs::remove_dir_all(folder).map_err(|e| io(folder, e))?;
@@ -559,16 +626,111 @@ fn one(deck: &Deck, netlist: &Netlist, context: &Context, seed: u32, folder: &Pa
     }
     measure::check_log(&log).map_err(at_log)?;
     check_temperature(&log, context.corner.temp).map_err(at_log)?;
-    figures(&log, names).map_err(at_log)
+    let judged = figures(&log, names).map_err(at_log)?;
+    let section = figure_section(&log).map_err(at_log)?;
+    Ok((judged, section))
+}
+
+/// Marker line that the decks echo before their figures.
+const SECTION: &str = "figures";
+
+/// The `name = number` lines after the last line that reads "figures";
+/// other lines there are ngspice's own and are passed over.
+pub fn figure_section(log: &str) -> Result<Vec<(String, f64)>, String> {
+    let lines: Vec<&str> = log.lines().collect();
+    let Some(start) = lines.iter().rposition(|line| line.trim() == SECTION) else {
+        return Err(format!("no line '{SECTION}' in the log"));
+    };
+    let mut section = Vec::new();
+    for line in &lines[start + 1..] {
+        let Some((left, right)) = line.split_once('=') else { continue };
+        let name = left.trim();
+        if !is_name(name) {
+            continue;
+        }
+        let value = figure_value(right).ok_or_else(|| format!("{name}: unparsed value in '{}'", line.trim()))?;
+        section.push((name.to_string(), value));
+    }
+    if section.is_empty() {
+        return Err(format!("no figure after the line '{SECTION}'"));
+    }
+    Ok(section)
+}
+
+/// Every printed figure at each corner; samples as mean, standard
+/// deviation, least and greatest.
+pub fn figure_table(corners: &[Corner], printed: &BTreeMap<Run, Vec<(String, f64)>>) -> String {
+    let mut names: Vec<String> = Vec::new();
+    for section in printed.values() {
+        for (name, _) in section {
+            if !names.contains(name) {
+                names.push(name.clone());
+            }
+        }
+    }
+    let mut header = vec!["figure".to_string()];
+    header.extend(corners.iter().map(|c| c.name.clone()));
+    let mut lines = vec![header];
+    for name in &names {
+        let mut line = vec![name.clone()];
+        for (k, _) in corners.iter().enumerate() {
+            let nominal: Vec<f64> = printed
+                .iter()
+                .filter(|(run, _)| run.corner == k && run.sample.is_none())
+                .flat_map(|(_, section)| section.iter().filter(|(n, _)| n == name).map(|(_, v)| *v))
+                .collect();
+            let sampled: Vec<f64> = printed
+                .iter()
+                .filter(|(run, _)| run.corner == k && run.sample.is_some())
+                .flat_map(|(_, section)| section.iter().filter(|(n, _)| n == name).map(|(_, v)| *v))
+                .collect();
+            let mut cell: Vec<String> = nominal.iter().map(|v| value_text(*v)).collect();
+            if let Some((mean, sigma)) = mean_sigma(&sampled) {
+                let least = sampled.iter().cloned().fold(f64::INFINITY, f64::min);
+                let greatest = sampled.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+                cell.push(format!(
+                    "{} samples: mean {} sigma {} from {} to {}",
+                    sampled.len(),
+                    value_text(mean),
+                    value_text(sigma),
+                    value_text(least),
+                    value_text(greatest)
+                ));
+            } else if let [value] = sampled[..] {
+                cell.push(format!("1 sample: {}", value_text(value)));
+            }
+            line.push(if cell.is_empty() { "-".to_string() } else { cell.join(", ") });
+        }
+        lines.push(line);
+    }
+    columns(&lines)
+}
+
+fn columns(lines: &[Vec<String>]) -> String {
+    let widths: Vec<usize> = (0..lines[0].len()).map(|k| lines.iter().map(|l| l[k].len()).max().unwrap_or(0)).collect();
+    let mut table = String::new();
+    for line in lines {
+        let cells: Vec<String> = line.iter().zip(&widths).map(|(cell, &width)| format!("{cell:<width$}")).collect();
+        table += cells.join("  ").trim_end();
+        table.push('\n');
+    }
+    table
 }
 
 /// The table of every row at every corner, its worst value and verdict.
-pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap<String, Vec<f64>>>) -> Outcome {
+/// A failing row that is listed is open; a listed row that passes fails,
+/// since its row must go.
+pub fn judge(
+    rows: &[&Row],
+    corners: &[Corner],
+    results: &BTreeMap<Run, BTreeMap<String, Vec<f64>>>,
+    listed: &BTreeMap<String, String>,
+) -> Result<Outcome, String> {
     let mut header = vec!["row".to_string(), "limit".to_string()];
     header.extend(corners.iter().map(|c| c.name.clone()));
     header.extend(["worst".to_string(), "at".to_string(), "verdict".to_string()]);
     let mut lines = vec![header];
-    let (mut passed, mut failed) = (0, 0);
+    let (mut passed, mut open, mut failed) = (0, 0, 0);
 
     for row in rows {
         let held = row_corners(row, corners);
@@ -580,10 +742,12 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
             if run.sample.is_some_and(|seed| seed > row.samples) {
                 continue;
             }
-            for &value in &figures[&row.figure] {
+            let printed = figures.get(&row.figure).ok_or_else(|| format!("row {}: no figure {} at {}", row.name, row.figure, corners[run.corner].name))?;
+            for &value in printed {
                 values.push(Value { corner: corners[run.corner].name.clone(), sample: run.sample, value });
             }
         }
+        let values = judged(row, &values)?;
 
         let limit = match (row.min, row.max) {
             (Some(min), Some(max)) => format!("{} to {}", limit_text(min), limit_text(max)),
@@ -591,7 +755,11 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
             (None, Some(max)) => format!("max {}", limit_text(max)),
             (None, None) => unreachable!("a row has a limit"),
         };
-        let mut line = vec![row.name.clone(), format!("{limit} {}", row.unit).trim_end().to_string()];
+        let statistic = match row.statistic {
+            Statistic::Worst => String::new(),
+            Statistic::FiveSigma => " (5 sigma)".to_string(),
+        };
+        let mut line = vec![row.name.clone(), format!("{limit} {}{statistic}", row.unit).trim_end().to_string()];
         for (k, corner) in corners.iter().enumerate() {
             let here: Vec<Value> = values.iter().filter(|v| v.corner == corner.name).cloned().collect();
             line.push(match worst(row, &here) {
@@ -599,32 +767,30 @@ pub fn judge(rows: &[&Row], corners: &[Corner], results: &BTreeMap<Run, BTreeMap
                 _ => "-".to_string(),
             });
         }
-        let worst = worst(row, &values).expect("every run of a row has its figure");
+        let worst = worst(row, &values).ok_or_else(|| format!("row {}: no value", row.name))?;
         let pass = margin(row, worst.value) >= 0.0;
-        let verdict = match (pass, row.stretch) {
-            (true, false) => "pass",
-            (false, false) => "FAIL",
-            (true, true) => "met (stretch)",
-            (false, true) => "missed (stretch)",
+        let is_listed = listed.contains_key(&row.name);
+        let verdict = match (pass, row.stretch, is_listed) {
+            (true, false, false) => "pass",
+            (false, false, false) => "FAIL",
+            (false, false, true) => "open (listed)",
+            (true, false, true) => "FAIL (met, but listed as not met)",
+            (true, true, _) => "met (stretch)",
+            (false, true, _) => "missed (stretch)",
         };
-        match (pass, row.stretch) {
-            (true, false) => passed += 1,
-            (false, false) => failed += 1,
+        match (pass, row.stretch, is_listed) {
+            (true, false, false) => passed += 1,
+            (false, false, true) => open += 1,
+            (_, false, _) => failed += 1,
             _ => {}
         }
         line.extend([value_text(worst.value), worst.place(), verdict.to_string()]);
         lines.push(line);
     }
 
-    let widths: Vec<usize> = (0..lines[0].len()).map(|k| lines.iter().map(|l| l[k].len()).max().unwrap_or(0)).collect();
-    let mut table = String::new();
-    for line in &lines {
-        let cells: Vec<String> = line.iter().zip(&widths).map(|(cell, &width)| format!("{cell:<width$}")).collect();
-        table += cells.join("  ").trim_end();
-        table.push('\n');
-    }
-    table += &format!("{passed} passed, {failed} failed\n");
-    Outcome { table, passed, failed }
+    let mut table = columns(&lines);
+    table += &format!("{passed} passed, {open} open, {failed} failed\n");
+    Ok(Outcome { figures: String::new(), table, passed, open, failed })
 }
 
 /// Values of a deck that prints seconds or farads show their exponent.
@@ -681,6 +847,7 @@ about  = "hold time after either CLK edge"
             samples: 0,
             corners: None,
             stretch: false,
+            statistic: Statistic::Worst,
         }
     }
 
@@ -708,7 +875,11 @@ about  = "hold time after either CLK edge"
         assert!(with("detff_constraints.hold", "hold").contains("is not BENCH.NAME"));
         assert!(with("detff_constraints.hold", "detff_constraints.").contains("is not BENCH.NAME"));
         assert!(with("unit   = \"ps\"", "samples = 0").contains("samples is not a count"));
-        assert!(with("unit   = \"ps\"", "statistic = \"mean\"").contains("statistic is not run by bedge bench"));
+        assert!(with("unit   = \"ps\"", "statistic = \"mean\"").contains("statistic mean is not run by bedge bench"));
+        assert!(with("unit   = \"ps\"", "statistic = \"5sigma\"").contains("5sigma needs two samples or more"));
+        assert!(with("unit   = \"ps\"", "samples = 1\nstatistic = \"5sigma\"").contains("5sigma needs two samples or more"));
+        assert!(with("unit   = \"ps\"", "at = {temp = [125]}").contains("at is not run by bedge bench"));
+        assert_eq!(Limits::parse(&LIMITS.replace("unit   = \"ps\"", "samples = 2\nstatistic = \"5sigma\"")).unwrap().rows[0].statistic, Statistic::FiveSigma);
         assert!(with("unit   = \"ps\"", "units = \"ps\"").contains("unknown key units"));
         assert!(with("unit   = \"ps\"", "corners = []").contains("corners is not a list of names"));
         assert!(Limits::parse("[[spec]]\nfigure = \"a.b\"\nmax = 1\n").unwrap_err().contains("has no name"));
@@ -733,6 +904,21 @@ about  = "hold time after either CLK edge"
         let error = Limits::load(&[folder.join("absent.toml")]).unwrap_err();
         assert!(error.contains("absent.toml"), "{error}");
         fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn the_figure_section_starts_at_the_last_figures_line() {
+        let log = "figures\nold = 1\nNote: text\nfigures\nhold = 1.5e-10\n\nNote: Simulation executed\nwidth = 2\n";
+        assert_eq!(figure_section(log).unwrap(), [("hold".to_string(), 1.5e-10), ("width".to_string(), 2.0)]);
+        assert_eq!(figure_section("hold = 1\n").unwrap_err(), "no line 'figures' in the log");
+        assert_eq!(figure_section("figures\nNote: none\n").unwrap_err(), "no figure after the line 'figures'");
+        assert!(figure_section("figures\nhold = x\n").unwrap_err().starts_with("hold: unparsed value"));
+    }
+
+    #[test]
+    fn mean_and_sigma_of_samples() {
+        assert_eq!(mean_sigma(&[10.0, 12.0, 14.0]), Some((12.0, 2.0)));
+        assert_eq!(mean_sigma(&[3.0]), None);
     }
 
     #[test]

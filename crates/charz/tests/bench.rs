@@ -4,6 +4,7 @@
 
 mod common;
 
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::PathBuf;
 
@@ -76,6 +77,7 @@ fn bench(name: &str, deck: &str, rows: &str, corners: &[&str]) -> Bench {
         build: folder.clone(),
         workers: 2,
         ngspice: case("bench_ngspice.sh"),
+        listed: BTreeMap::new(),
     };
     Bench { folder, setup }
 }
@@ -107,7 +109,7 @@ fn row<'a>(outcome: &'a Outcome, name: &str) -> Vec<&'a str> {
 fn a_figure_just_inside_each_limit_passes_and_at_it_too() {
     let outcome = judged("inside", "*> 1.2 delay = 99.999\n*> 1.08 delay = 100\n*> any swing = 50.001", &[TYPICAL, SLOW]);
     assert_eq!((outcome.passed, outcome.failed), (2, 0), "{}", outcome.table);
-    assert!(outcome.table.ends_with("2 passed, 0 failed\n"), "{}", outcome.table);
+    assert!(outcome.table.ends_with("2 passed, 0 open, 0 failed\n"), "{}", outcome.table);
 }
 
 #[test]
@@ -115,7 +117,7 @@ fn a_figure_just_past_the_max_fails() {
     let outcome = judged("past_max", "*> any delay = 100.001\n*> any swing = 60", &[TYPICAL, SLOW]);
     assert_eq!((outcome.passed, outcome.failed), (1, 1), "{}", outcome.table);
     assert_eq!(row(&outcome, "probe_delay").last(), Some(&"FAIL"), "{}", outcome.table);
-    assert!(outcome.table.ends_with("1 passed, 1 failed\n"), "{}", outcome.table);
+    assert!(outcome.table.ends_with("1 passed, 0 open, 1 failed\n"), "{}", outcome.table);
 }
 
 #[test]
@@ -191,6 +193,67 @@ samples = 3
     assert_eq!(folders, ["typ_1p20V_25C_sample001", "typ_1p20V_25C_sample002", "typ_1p20V_25C_sample003"]);
     let deck = fs::read_to_string(runs.join("typ_1p20V_25C_sample002/deck.sp")).unwrap();
     assert!(deck.contains(" mos_tt_mismatch\n") && deck.contains(".option seed=2\n"), "{deck}");
+}
+
+#[test]
+fn five_sigma_is_judged_on_the_mean_less_five_standard_deviations() {
+    // samples 10, 12 and 14: mean 12, standard deviation 2, so 2 less 5 sigma
+    let rows = |min: f64| format!("[[spec]]\nname = \"probe_margin\"\nfigure = \"probe.margin\"\nmin = {min}\nsamples = 3\nstatistic = \"5sigma\"\n");
+    let deck = "*> seed1 margin = 10\n*> seed2 margin = 12\n*> seed3 margin = 14";
+    for (min, verdict) in [(1.999, "pass"), (2.0, "pass"), (2.001, "FAIL")] {
+        let bench = bench(&format!("sigma_{min}"), deck, &rows(min), &[TYPICAL]);
+        let outcome = bench::run(&bench.setup).unwrap();
+        assert_eq!(row(&outcome, "probe_margin")[5..], ["2.0000", "2.0000", TYPICAL, verdict], "{}", outcome.table);
+    }
+}
+
+#[test]
+fn five_sigma_takes_the_worst_corner_in_either_order() {
+    let rows = "[[spec]]\nname = \"probe_margin\"\nfigure = \"probe.margin\"\nmin = 0\nsamples = 2\nstatistic = \"5sigma\"\ncorners = [\"tt\", \"ss\"]\n";
+    // 10 and 12 give 11 less 5 x 1.41421, 3.9289; 20 and 20.1 give 19.6964
+    let wide = |vdd: &str| format!("*> {vdd}/seed1 margin = 10\n*> {vdd}/seed2 margin = 12\n");
+    let narrow = |vdd: &str| format!("*> {vdd}/seed1 margin = 20\n*> {vdd}/seed2 margin = 20.1\n");
+
+    let probe = bench("sigma_typ", &format!("{}{}", wide("1.2"), narrow("1.08")), rows, &[TYPICAL, SLOW]);
+    let outcome = bench::run(&probe.setup).unwrap();
+    assert_eq!(row(&outcome, "probe_margin")[5..], ["3.9289", "19.6964", "3.9289", TYPICAL, "pass"], "{}", outcome.table);
+
+    let probe = bench("sigma_slow", &format!("{}{}", narrow("1.2"), wide("1.08")), rows, &[TYPICAL, SLOW]);
+    let outcome = bench::run(&probe.setup).unwrap();
+    assert_eq!(row(&outcome, "probe_margin")[5..], ["19.6964", "3.9289", "3.9289", SLOW, "pass"], "{}", outcome.table);
+}
+
+#[test]
+fn a_listed_row_that_fails_is_open_and_one_that_passes_fails() {
+    let mut probe = bench("listed_open", "*> any delay = 120\n*> any swing = 60", ROWS, &[TYPICAL]);
+    probe.setup.listed.insert("probe_delay".to_string(), "a reason".to_string());
+    let outcome = bench::run(&probe.setup).unwrap();
+    assert_eq!((outcome.passed, outcome.open, outcome.failed), (1, 1, 0), "{}", outcome.table);
+    assert_eq!(row(&outcome, "probe_delay")[6..], [TYPICAL, "open", "(listed)"], "{}", outcome.table);
+
+    let mut probe = bench("listed_met", "*> any delay = 90\n*> any swing = 60", ROWS, &[TYPICAL]);
+    probe.setup.listed.insert("probe_delay".to_string(), "a reason".to_string());
+    let outcome = bench::run(&probe.setup).unwrap();
+    assert_eq!((outcome.passed, outcome.open, outcome.failed), (1, 0, 1), "{}", outcome.table);
+    assert!(outcome.table.contains("FAIL (met, but listed as not met)"), "{}", outcome.table);
+}
+
+#[test]
+fn every_printed_figure_is_tabled_and_samples_are_summed_up() {
+    let rows = "[[spec]]\nname = \"probe_margin\"\nfigure = \"probe.margin\"\nmin = 0\nsamples = 3\n";
+    let deck = "*> seed1 margin = 10\n*> seed2 margin = 12\n*> seed3 margin = 14\n*> any spare = 3";
+    let bench = bench("table", deck, rows, &[TYPICAL]);
+    let outcome = bench::run(&bench.setup).unwrap();
+    let margin = outcome.figures.lines().find(|l| l.starts_with("margin ")).unwrap();
+    assert!(margin.ends_with("3 samples: mean 12.0000 sigma 2.0000 from 10.0000 to 14.0000"), "{}", outcome.figures);
+    assert!(outcome.figures.lines().any(|l| l.starts_with("spare ")), "{}", outcome.figures);
+}
+
+#[test]
+fn a_log_without_its_figures_line_fails() {
+    let error = failure("bare", "*bare\n*> any delay = 10\n*> any swing = 60");
+    assert!(names_deck_and_corner(&error), "{error}");
+    assert!(error.contains("no line 'figures' in the log"), "{error}");
 }
 
 // ----------------------------------------------------------------------------
