@@ -299,6 +299,7 @@ end
 * figures
 let hold = hold_worst
 let pulse = pulse_worst
+echo figures
 print hold
 print pulse
 .endc

@@ -132,7 +132,17 @@ let write_x_f1 = shut_f1 - x_f1
 let write_s_f1 = shut_f1 - s_f1
 let write_x_r0 = shut_r0 - x_r0
 let write_s_r0 = shut_r0 - s_r0
-compose writes values $&write_x_r1 $&write_s_r1 $&write_x_f0 $&write_s_f0 $&write_x_f1 $&write_s_f1 $&write_x_r0 $&write_s_r0
+* Each element is set on its own, since compose reads a negative value
+* after another as a difference and merges the two.
+let writes = vector(8)
+let writes[0] = write_x_r1
+let writes[1] = write_s_r1
+let writes[2] = write_x_f0
+let writes[3] = write_s_f0
+let writes[4] = write_x_f1
+let writes[5] = write_s_f1
+let writes[6] = write_x_r0
+let writes[7] = write_s_r0
 let write_margin = vecmin(writes)
 
 echo figures

@@ -83,7 +83,17 @@ let write_x_fall_1 = shut_f1 - x_f1
 let write_s_fall_1 = shut_f1 - s_f1
 let write_x_rise_0 = shut_r0 - x_r0
 let write_s_rise_0 = shut_r0 - s_r0
-compose writes values $&write_x_rise_1 $&write_s_rise_1 $&write_x_fall_0 $&write_s_fall_0 $&write_x_fall_1 $&write_s_fall_1 $&write_x_rise_0 $&write_s_rise_0
+* Each element is set on its own, since compose reads a negative value
+* after another as a difference and merges the two.
+let writes = vector(8)
+let writes[0] = write_x_rise_1
+let writes[1] = write_s_rise_1
+let writes[2] = write_x_fall_0
+let writes[3] = write_s_fall_0
+let writes[4] = write_x_fall_1
+let writes[5] = write_s_fall_1
+let writes[6] = write_x_rise_0
+let writes[7] = write_s_rise_0
 let write_worst = vecmin(writes)
 
 echo figures
