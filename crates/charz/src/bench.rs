@@ -196,8 +196,9 @@ pub struct Netlist {
 
 /// Reads a CDL netlist as `bedge draw` writes it, or an extracted one. The
 /// kit's sg13_lv devices are subcircuits, so each M line becomes an X
-/// instance. A line that is no comment, continuation, .SUBCKT, .ENDS or
-/// M, X, R or C device is refused.
+/// instance. B sources are taken for the stand-in cells of the deck tests.
+/// A line that is no comment, continuation, .SUBCKT, .ENDS or M, X, R, C
+/// or B device is refused.
 pub fn convert(text: &str, source: &str) -> Result<Netlist, String> {
     let mut head: Option<(String, Vec<String>)> = None;
     let mut closed = false;
@@ -238,7 +239,7 @@ pub fn convert(text: &str, source: &str) -> Result<Netlist, String> {
             out += line;
         } else if first.starts_with('+') && inside {
             out += line;
-        } else if matches!(upper.chars().next(), Some('M' | 'X' | 'R' | 'C')) && is_name(first) {
+        } else if matches!(upper.chars().next(), Some('M' | 'X' | 'R' | 'C' | 'B')) && is_name(first) {
             if !inside {
                 return Err(at("device outside .SUBCKT".to_string()));
             }
