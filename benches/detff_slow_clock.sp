@@ -11,6 +11,7 @@ be_detff_1 capture on both edges at the slowest CLK slew
 *   delay_rise_1, delay_fall_0,  CLK to Q of each write, between 50 %
 *   delay_fall_1, delay_rise_0   points (s)
 *   window_rise, window_fall     width of C1 and C2 at this slew (s)
+* The delays and widths are printed only when slow_clock is 1.
 * Q is sampled 2.5 ns before each edge's 50 % point, before CLK starts to
 * move, and 4.5 ns after it, and must lie within 10 % of VDD of the rail.
 * The first edge loads Q from an unknown state and is judged after only.
@@ -68,27 +69,33 @@ while index lt 8
 end
 let slow_clock = capture_rise and capture_fall
 
-* CLK to Q of the writes
-meas tran q_r1 when v(q)=$&half td=24n rise=1
-meas tran q_f0 when v(q)=$&half td=34n fall=1
-meas tran q_f1 when v(q)=$&half td=54n rise=1
-meas tran q_r0 when v(q)=$&half td=64n fall=1
-let delay_rise_1 = q_r1 - 25n
-let delay_fall_0 = q_f0 - 35n
-let delay_fall_1 = q_f1 - 55n
-let delay_rise_0 = q_r0 - 65n
+* A cell that misses a capture may leave a crossing below untimed, and the
+* meas error would hide the capture figures, so these wait for both captures.
+if slow_clock eq 1
+    * CLK to Q of the writes
+    meas tran q_r1 when v(q)=$&half td=24n rise=1
+    meas tran q_f0 when v(q)=$&half td=34n fall=1
+    meas tran q_f1 when v(q)=$&half td=54n rise=1
+    meas tran q_r0 when v(q)=$&half td=64n fall=1
+    let delay_rise_1 = q_r1 - 25n
+    let delay_fall_0 = q_f0 - 35n
+    let delay_fall_1 = q_f1 - 55n
+    let delay_rise_0 = q_r0 - 65n
 
-* windows at this slew
-meas tran open_rise when v(xdut.c1)=$&half td=22n rise=1
-meas tran shut_rise when v(xdut.c1)=$&half td=22n fall=1
-meas tran open_fall when v(xdut.c2)=$&half td=32n rise=1
-meas tran shut_fall when v(xdut.c2)=$&half td=32n fall=1
-let window_rise = shut_rise - open_rise
-let window_fall = shut_fall - open_fall
+    * windows at this slew
+    meas tran open_rise when v(xdut.c1)=$&half td=22n rise=1
+    meas tran shut_rise when v(xdut.c1)=$&half td=22n fall=1
+    meas tran open_fall when v(xdut.c2)=$&half td=32n rise=1
+    meas tran shut_fall when v(xdut.c2)=$&half td=32n fall=1
+    let window_rise = shut_rise - open_rise
+    let window_fall = shut_fall - open_fall
+end
 
 echo figures
 print capture_rise capture_fall slow_clock
-print delay_rise_1 delay_fall_0 delay_fall_1 delay_rise_0 window_rise window_fall
+if slow_clock eq 1
+    print delay_rise_1 delay_fall_0 delay_fall_1 delay_rise_0 window_rise window_fall
+end
 .endc
 
 .end
