@@ -10,6 +10,7 @@
 # output.
 
 import os
+import re
 import sys
 
 # ----------------------------------------------------------------------------
@@ -55,9 +56,11 @@ BASE = {
     "s_leak": None,          # from S to VSS while DB is high
     "x_direct": False,       # S written from DB and X left without keeper
     "q_drive": 1e-2,
-    "q_dynamic": False,      # Q pulled up only while a window is open
+    "q_dynamic": False,      # Q pulled up only for 1 ns after an edge
     "q_leak": None,          # from Q to VSS
     "kit_writes": False,     # MN1 and MN2 as sg13_lv_nmos
+    "missing": None,         # a probed net under another name
+    "extra": None,           # a further device line
 }
 
 
@@ -132,16 +135,26 @@ def cell(values, about):
 
     lines += ["", "* output"]
     if v["q_dynamic"]:
+        # the pull-up runs for 1 ns after each CLK edge
+        edge = f"({high('CLK')}*{low('K3')}+{low('CLK')}*{high('K3')})"
         lines += [
-            f"BQ VSS Q I={v['q_drive']:g}*{opened}*{high('S')}*({RAIL}-{node('Q')})",
+            "RK3 CLK K3 14.4k",
+            "CK3 K3 VSS 100f",
+            f"BQ VSS Q I={v['q_drive']:g}*{edge}*{high('S')}*({RAIL}-{node('Q')})",
             f"+ -{v['q_drive']:g}*{low('S')}*{node('Q')}",
         ]
     else:
         lines.append(f"BQ VSS Q I={v['q_drive']:g}*({RAIL}*{high('S')}-{node('Q')})")
     if v["q_leak"] is not None:
         lines.append(f"RQ Q VSS {v['q_leak']:g}")
+    if v["extra"] is not None:
+        lines.append(v["extra"])
     lines += [".ENDS be_detff_1", ""]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    if v["missing"] is not None:
+        old, new = v["missing"]
+        text = "\n".join(line if line.startswith("*") else re.sub(rf"\b{old}\b", new, line) for line in text.split("\n"))
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -151,8 +164,8 @@ def cell(values, about):
 CASES = {
     "good": ({}, "working cell, the base of the cases"),
     "capture_1f": (
-        {"q_dynamic": True, "q_leak": 1e6},
-        "Q pulled up only in a window and then leaking, so 1 fF loses it",
+        {"q_dynamic": True, "q_drive": 1e-3, "q_leak": 1.6e7},
+        "Q pulled up only for 1 ns after an edge and then leaking, so 1 fF loses it",
     ),
     "capture_300f": ({"q_drive": 1.8e-4}, "Q driver too weak to reach 90 % of 300 fF in 3.5 ns"),
     "window_skew": ({"fall_delay": 2.012e3}, "C2 tap shorter, so C1 outlasts C2 by just over 10 ps"),
@@ -171,12 +184,14 @@ CASES = {
         "S leaks to VSS past its keeper while D is 0",
     ),
     "slow_clock": ({"clock_gain": 5}, "soft window gates, so a slow CLK gives runt windows"),
-    "hold": ({"rise_delay": 3.03e3, "fall_delay": 3.03e3}, "windows long enough for a hold just over 200 ps"),
+    "hold": ({"rise_delay": 3.06e3, "fall_delay": 3.06e3}, "windows long enough for a hold just over 200 ps"),
     "pulse": (
-        {"rise_delay": 7.2e3, "fall_delay": 7.2e3, "data_delay": 5.77e3, "x_write": 1.73e-5, "x_pull_up": 1e-6},
+        {"rise_delay": 7.2e3, "fall_delay": 7.2e3, "data_delay": 5.77e3, "x_write": 1.70e-5, "x_pull_up": 1e-6},
         "X written slowly in a long window, D delayed to keep the hold short",
     ),
-    "write_margin": ({"kit_writes": True, "x_cap": 10e-15}, "MN1 and MN2 as kit devices, whose mismatch sets the write of X"),
+    "missing_c2": ({"missing": ("C2", "W2")}, "C2 named W2, so a deck that probes C2 finds no such net"),
+    "sim_error": ({"extra": "XBAD X S nokit_inverter"}, "an instance of a subcircuit that no file defines"),
+    "write_margin": ({"kit_writes": True, "x_cap": 10.7e-15}, "MN1 and MN2 as kit devices, whose mismatch sets the write of X"),
 }
 
 

@@ -1008,6 +1008,20 @@ about  = "hold time after either CLK edge"
     }
 
     #[test]
+    fn behavioural_sources_pass_and_other_letters_fail() {
+        let good = ".SUBCKT cell Q A VDD VSS\nBQ VSS Q I=1e-3*(V(A,VSS)-V(Q,VSS))\n+ +1e-6\nCQ Q VSS 1f\n.ENDS cell\n";
+        let netlist = convert(good, "cell.cdl").unwrap();
+        assert!(netlist.text.contains("\nBQ VSS Q I=1e-3*(V(A,VSS)-V(Q,VSS))\n+ +1e-6\n"), "{}", netlist.text);
+
+        let with = |old: &str, new: &str| convert(&good.replace(old, new), "cell.cdl").unwrap_err();
+        assert_eq!(with("BQ VSS Q", "VQ VSS Q"), "cell.cdl:2: unparsed line");
+        assert_eq!(with("BQ VSS Q", "EQ VSS Q"), "cell.cdl:2: unparsed line");
+        assert_eq!(with("BQ VSS Q", "SQ VSS Q"), "cell.cdl:2: unparsed line");
+        assert_eq!(with("CQ Q VSS 1f", "bq Q VSS 1f"), "cell.cdl:4: second device named bq");
+        assert_eq!(convert(&format!("BQ Q 0 V=1\n{good}"), "cell.cdl").unwrap_err(), "cell.cdl:1: device outside .SUBCKT");
+    }
+
+    #[test]
     fn a_deck_leaves_models_and_temperature_to_the_run() {
         let deck = Deck::parse("probe", "probe deck\n.param vdd=1.2\nvin a 0 {vdd}\n.end\n").unwrap();
         assert_eq!(deck.body, [".param vdd=1.2", "vin a 0 {vdd}"]);
