@@ -173,6 +173,10 @@ CASES = {
         {"fall_delay": 2.27e3, "s_pull_up": 4.7e-5, "x_pull_up": 1e-5},
         "S rises late, after C1 closes and before C2 does",
     ),
+    "write_worst_fall": (
+        {"rise_delay": 2.27e3, "s_pull_up": 4.7e-5, "x_pull_up": 1e-5},
+        "S rises late, after C2 closes and before C1 does",
+    ),
     "follows_high": ({"c1": "level"}, "C1 open for the whole high phase"),
     "follows_low": ({"c2": "level"}, "C2 open for the whole low phase"),
     "x_quiet": (
@@ -184,7 +188,8 @@ CASES = {
         "S leaks to VSS past its keeper while D is 0",
     ),
     "slow_clock": ({"clock_gain": 5}, "soft window gates, so a slow CLK gives runt windows"),
-    "hold": ({"rise_delay": 3.06e3, "fall_delay": 3.06e3}, "windows long enough for a hold just over 200 ps"),
+    "hold": ({"rise_delay": 3.06e3}, "C1 long enough for a hold just over 200 ps after a rising edge"),
+    "hold_fall": ({"fall_delay": 3.06e3}, "C2 long enough for a hold just over 200 ps after a falling edge"),
     "pulse": (
         {"rise_delay": 7.2e3, "fall_delay": 7.2e3, "data_delay": 5.77e3, "x_write": 1.70e-5, "x_pull_up": 1e-6},
         "X written slowly in a long window, D delayed to keep the hold short",
