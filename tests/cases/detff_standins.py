@@ -56,6 +56,7 @@ BASE = {
     "s_leak": None,          # from S to VSS while DB is high
     "x_direct": False,       # S written from DB and X left without keeper
     "q_drive": 1e-2,
+    "q_high": 1,             # level of a high Q, a fraction of VDD
     "q_dynamic": False,      # Q pulled up only for 1 ns after an edge
     "q_leak": None,          # from Q to VSS
     "kit_writes": False,     # MN1 and MN2 as sg13_lv_nmos
@@ -144,7 +145,8 @@ def cell(values, about):
             f"+ -{v['q_drive']:g}*{low('S')}*{node('Q')}",
         ]
     else:
-        lines.append(f"BQ VSS Q I={v['q_drive']:g}*({RAIL}*{high('S')}-{node('Q')})")
+        level = RAIL if v["q_high"] == 1 else f"{v['q_high']:g}*{RAIL}"
+        lines.append(f"BQ VSS Q I={v['q_drive']:g}*({level}*{high('S')}-{node('Q')})")
     if v["q_leak"] is not None:
         lines.append(f"RQ Q VSS {v['q_leak']:g}")
     if v["extra"] is not None:
@@ -183,6 +185,7 @@ CASES = {
         {"x_direct": True, "x_write": 1.32e-5},
         "X written too weakly, so it creeps across VDD/2 once",
     ),
+    "q_held": ({"q_high": 0.89}, "Q high at 89 % of VDD"),
     "retention": (
         {"x_direct": True, "s_keeper": 1e-9, "s_leak": 1.5e-9},
         "S leaks to VSS past its keeper while D is 0",

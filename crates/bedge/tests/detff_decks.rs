@@ -176,6 +176,12 @@ fn one_crossing_of_x_with_d_held_fails() {
 }
 
 #[test]
+fn a_q_short_of_its_rail_voids_the_x_count() {
+    let run = bench("detff_activity", "q_held", &DETFF, TYPICAL, None);
+    fails(&run, "activity_q_held", 0.0, 0.0, Some("detff_x_quiet"));
+}
+
+#[test]
 fn runt_windows_at_the_slowest_clock_slew_fail() {
     let run = bench("detff_slow_clock", "slow_clock", &DETFF, TYPICAL, None);
     fails(&run, "detff_slow_clock", 0.0, 0.0, None);
