@@ -126,8 +126,8 @@ DETFF_TAPS   := build/bench/be_detff_1_taps.cdl
 BENCH_ROWS   := signoff/central.limits.toml benches/corners.toml
 DETFF_ROWS   := $(BENCH_ROWS) signoff/detff.limits.toml benches/be_detff_1.limits.toml
 TAPS_ROWS    := $(BENCH_ROWS) benches/be_detff_1_taps.limits.toml
-DETFF_BENCH  := $(BEDGE) bench --jobs $(JOBS) $(DETFF_ROWS:%=--limits %)
-TAPS_BENCH   := $(BEDGE) bench --jobs $(JOBS) $(TAPS_ROWS:%=--limits %)
+DETFF_BENCH  := $(BEDGE) bench --jobs $(JOBS) --pending signoff/pending $(DETFF_ROWS:%=--limits %)
+TAPS_BENCH   := $(BEDGE) bench --jobs $(JOBS) --pending signoff/pending $(TAPS_ROWS:%=--limits %)
 TYP_SLOW     := --corner typ_1p20V_25C --corner slow_1p08V_125C
 TYP_SLOW_FAST := $(TYP_SLOW) --corner fast_1p32V_m40C
 
@@ -217,6 +217,7 @@ check:
 	$(STAGE) views $(MAKE) --no-print-directory all
 	$(STAGE) block-central $(MAKE) --no-print-directory block-central
 	$(STAGE) bench $(MAKE) --no-print-directory test-bench
+	$(STAGE) bench-detff $(MAKE) --no-print-directory bench-detff
 	$(STAGE) signoff-central $(MAKE) --no-print-directory signoff-central
 	$(STAGE) test-pins $(MAKE) --no-print-directory test-pins
 	$(STAGE) test-blocks $(MAKE) --no-print-directory test-blocks

@@ -7,9 +7,9 @@ be_detff_1 hold and pulse width constraints
 * Figures, in ps:
 *   hold   the least time from a CLK edge to D leaving the captured value
 *          from which every later time passes, worst of the four cases
-*          hold_rise_d_rise ... hold_fall_d_fall
+*          hold_rise_d_rise ... hold_fall_d_fall, each printed too
 *   pulse  the shortest CLK high or low phase from which every longer phase
-*          passes, worst of pulse_high_d1 ... pulse_low_d0
+*          passes, worst of pulse_high_d1 ... pulse_low_d0, each printed too
 * A trial passes when, after the test edge's 50% point, Q crosses VDD/2
 * once, to the captured value, with CLK to Q at most 1.10 times the
 * settled delay, and then stays within 10% of VDD of the captured rail to
@@ -91,6 +91,8 @@ let last_out = 0
 let found = 0
 let hold_worst = -1e6
 let pulse_worst = -1e6
+let case_index = 0
+let case_figures = vector(8)
 
 foreach figure_kind 1 2
     foreach rising 1 0
@@ -275,6 +277,8 @@ foreach figure_kind 1 2
             let found = highest*1e12
             let $case = found
             print $case
+            let case_figures[case_index] = found
+            let case_index = case_index + 1
             let settled_ps = settled*1e12
             let first_ps = first*1e12
             let failing_ps = failing*1e12
@@ -296,9 +300,20 @@ foreach figure_kind 1 2
     end
 end
 
-* figures
+* figures, cases in the order of the loops
+let hold_rise_d_fall = case_figures[0]
+let hold_rise_d_rise = case_figures[1]
+let hold_fall_d_fall = case_figures[2]
+let hold_fall_d_rise = case_figures[3]
+let pulse_high_d1 = case_figures[4]
+let pulse_high_d0 = case_figures[5]
+let pulse_low_d1 = case_figures[6]
+let pulse_low_d0 = case_figures[7]
 let hold = hold_worst
 let pulse = pulse_worst
+echo figures
+print hold_rise_d_rise hold_rise_d_fall hold_fall_d_rise hold_fall_d_fall
+print pulse_high_d1 pulse_high_d0 pulse_low_d1 pulse_low_d0
 print hold
 print pulse
 .endc
