@@ -187,7 +187,7 @@ fn unknown_option_fails() {
 const HELP: [(&str, &[&str]); 8] = [
     ("draw",    &["CELL...", "--all", "--build DIR", "--rules FILE", "--kit NAME"]),
     ("char",    &["CELL...", "--all", "--corner NAME", "--jobs N", "--build DIR", "--rules FILE", "--kit NAME"]),
-    ("bench",   &["--corner NAME", "--limits FILE", "--jobs N", "--build DIR"]),
+    ("bench",   &["--corner NAME", "--limits FILE", "--pending FILE", "--jobs N", "--build DIR"]),
     ("liberty", &["CELL...", "--all", "--corner NAME", "--build DIR", "--rules FILE", "--kit NAME"]),
     ("verilog", &["CELL...", "--all", "--build DIR"]),
     ("sheet",   &["CELL...", "--all", "--build DIR"]),
@@ -308,6 +308,11 @@ fn bench_needs_a_deck_a_netlist_and_a_corner() {
 
 /// bench on the stand-in ngspice, with the central corners and a rows file of its own.
 fn bench_run(build: &Temp, slow_delay: &str) -> Output {
+    bench_listed(build, slow_delay, None)
+}
+
+/// A bench run, with a pending list of the given text where there is one.
+fn bench_listed(build: &Temp, slow_delay: &str, pending: Option<&str>) -> Output {
     fs::create_dir_all(&build.path).unwrap();
     let deck = build.path.join("probe.sp");
     fs::write(&deck, format!("probe bench\n*> 1.2 delay = 99\n*> 1.08 delay = {slow_delay}\n.end\n")).unwrap();
@@ -332,6 +337,14 @@ fn bench_run(build: &Temp, slow_delay: &str) -> Output {
         "--jobs".to_string(),
         "2".to_string(),
     ];
+    let mut args = args.to_vec();
+    if let Some(text) = pending {
+        let list = build.path.join("pending");
+        if text != "absent" {
+            fs::write(&list, text).unwrap();
+        }
+        args.extend(["--pending".to_string(), path(&list)]);
+    }
     Command::new(env!("CARGO_BIN_EXE_bedge"))
         .args(args)
         .current_dir(repository())
@@ -346,12 +359,35 @@ fn bench_prints_its_table_and_fails_on_a_row_past_its_limit() {
     let build = Temp::new("bench-pass");
     let output = bench_run(&build, "100");
     assert!(output.status.success(), "{}", stderr(&output));
-    assert!(stdout(&output).ends_with("1 passed, 0 failed\n"), "{}", stdout(&output));
+    assert!(stdout(&output).ends_with("1 passed, 0 open, 0 failed\n"), "{}", stdout(&output));
     assert!(build.path.join("bench/probe/slow_1p08V_125C/ngspice.log").is_file());
 
     let build = Temp::new("bench-fail");
     let output = bench_run(&build, "100.01");
     assert!(!output.status.success());
-    assert!(stdout(&output).ends_with("0 passed, 1 failed\n"), "{}", stdout(&output));
+    assert!(stdout(&output).ends_with("0 passed, 0 open, 1 failed\n"), "{}", stdout(&output));
     assert_eq!(stderr(&output), "bedge: 1 of 1 rows failed\n");
+}
+
+#[test]
+fn bench_holds_a_row_of_the_pending_list_open_and_refuses_a_bad_list() {
+    let build = Temp::new("bench-open");
+    let output = bench_listed(&build, "100.01", Some("# list\nbench:probe_delay   slow corner past its limit\ncentral:drc  other rows\n"));
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(stdout(&output).ends_with("0 passed, 1 open, 0 failed\n"), "{}", stdout(&output));
+
+    let build = Temp::new("bench-stale");
+    let output = bench_listed(&build, "100", Some("bench:probe_delay   slow corner past its limit\n"));
+    assert!(!output.status.success());
+    assert!(stdout(&output).contains("FAIL (met, but listed as not met)"), "{}", stdout(&output));
+
+    let build = Temp::new("bench-no-reason");
+    let output = bench_listed(&build, "100.01", Some("bench:probe_delay\n"));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("row bench:probe_delay has no reason"), "{}", stderr(&output));
+
+    let build = Temp::new("bench-no-list");
+    let output = bench_listed(&build, "100.01", Some("absent"));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("pending"), "{}", stderr(&output));
 }
