@@ -2,7 +2,7 @@
 
 bedge is a library of IHP SG13G2 standard cells that sg13g2_stdcell does not have, and the Rust tool that draws, characterises and documents them. Every cell sits in the kit's CoreSite rows (0.48 x 3.78 um) beside the kit's own cells and is built from 1.2 V sg13_lv devices. The library's core is a pair of double-edge triggered flip-flops, and arithmetic cells complete it. The cells, corners and specification rows are listed in doc/spec.md.
 
-Each cell has one Rust source in cells/src/, which gives its ports, its logic function, its transistors and a symbolic placement of those transistors and their wires. `bedge draw` turns a source into GDS, a CDL schematic and LEF. `bedge char` characterises the netlist that `signoff extract` writes, at the typical and slow corners, and `bedge liberty`, `bedge verilog` and `bedge sheet` write Liberty, the Verilog model with its timing and the datasheet from those measurements. `bedge merge` joins the views of all cells into the library files in build/views/: bedge.lef, a Liberty file per corner, bedge.v, bedge.cdl and bedge.gds, which holds every cell's layout as `bedge draw` drew it. `bedge --help` lists the commands, and `bedge COMMAND --help` lists a command's options. No cell of the kit is copied, and every rule value that the generator uses is traced to the kit's DRC deck in tech/sg13g2_rules.toml.
+Each cell has one Rust source in cells/src/, which gives its ports, its logic function, its transistors and a symbolic placement of those transistors and their wires. `bedge draw` turns a source into GDS, a CDL schematic and LEF. `bedge char` characterises the netlist that `signoff extract` writes, at the typical and slow corners, and `bedge liberty`, `bedge verilog` and `bedge sheet` write Liberty, the Verilog model with its timing and the datasheet from those measurements. `bedge merge` joins the views of all cells into the library files in build/views/: bedge.lef, a Liberty file per corner, bedge.v, bedge.cdl and bedge.gds, which holds every cell's layout as `bedge draw` drew it. `bedge bench` runs a bench deck on a cell netlist at named corners and judges the rows of the limits files whose figures it prints, with mismatch samples where a row asks for them. `bedge --help` lists the commands, and `bedge COMMAND --help` lists a command's options. No cell of the kit is copied, and every rule value that the generator uses is traced to the kit's DRC deck in tech/sg13g2_rules.toml.
 
 ## 1 Use
 
@@ -13,7 +13,7 @@ Two commands serve on a fresh machine, from the repository's root:
 | `make` | builds every view of every cell that exists into build/, and the datasheets into doc/datasheets/ |
 | `make check` | runs every test and sign-off, prints the pending list and the stage times |
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. Its stages run the Rust tests, build the views, place and route the central block (`make block-central`), run the schematic benches (`make test-bench`), sign off, check every pin's access from the router's tracks (`make test-pins`), check that the block's flow read bedge's Liberty at each corner (`make test-blocks`), choose the kit cells for the abutment check (`make abut-cover`), check the flop's constraints by a second method (`make test-constraints`) and the energy, leakage and pin capacitance figures by a second simulation (`make test-figures`), compare the full adder with the kit's composite (`make study-cells`) and check the pending list against the plan (`make test-plan`). The library files in views/ are committed, except the GDS, which stays under build/. `make views` copies the text views of build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. Its stages run the Rust tests, build the views, place and route the central block (`make block-central`), run the schematic benches (`make test-bench`) and those of be_detff_1, whose layout is not drawn yet (`make bench-detff`), sign off, check every pin's access from the router's tracks (`make test-pins`), check that the block's flow read bedge's Liberty at each corner (`make test-blocks`), choose the kit cells for the abutment check (`make abut-cover`), check the flop's constraints by a second method (`make test-constraints`) and the energy, leakage and pin capacitance figures by a second simulation (`make test-figures`), compare the full adder with the kit's composite (`make study-cells`) and check the pending list against the plan (`make test-plan`). The library files in views/ are committed, except the GDS, which stays under build/. `make views` copies the text views of build/views/ into views/ after a change, and signoff fails a landing whose committed views differ from those just built. CI never runs it.
 
 The double-edge flip-flops are marked dont_use in bedge's Liberty, so that no synthesis tool maps a single-edge register onto them. A design instantiates them by name.
 
