@@ -5,6 +5,7 @@
 pub mod bisect;
 pub mod circuit;
 pub mod constraints;
+pub mod detff;
 pub mod figures;
 pub mod liberty;
 pub mod report;

@@ -8,14 +8,16 @@ use std::process::ExitCode;
 use second::liberty::Library;
 use second::report::{self, Row};
 use second::session::{Setup, TEMPERATURE, VDD};
-use second::{constraints, figures};
+use second::{constraints, detff, figures};
 
-const USAGE: &str = "usage: second constraints|figures [--liberty FILE] [--netlists DIR] [--out DIR] [--ngspice COMMAND]";
+const USAGE: &str = "usage: second constraints|figures [--liberty FILE] [--netlists DIR] [--out DIR] [--ngspice COMMAND]\n       second detff [--netlist FILE] [--bench DIR] [--out DIR] [--ngspice COMMAND]";
 
 struct Options {
     command: String,
     liberty: PathBuf,
     netlists: PathBuf,
+    netlist: PathBuf,
+    bench: PathBuf,
     out: PathBuf,
     ngspice: PathBuf,
 }
@@ -23,7 +25,7 @@ struct Options {
 fn options() -> Result<Options, String> {
     let mut words = std::env::args().skip(1);
     let command = words.next().ok_or(USAGE)?;
-    if command != "constraints" && command != "figures" {
+    if !["constraints", "figures", "detff"].contains(&command.as_str()) {
         return Err(USAGE.to_string());
     }
     let mut options = Options {
@@ -31,6 +33,8 @@ fn options() -> Result<Options, String> {
         command,
         liberty: PathBuf::from("build/views/bedge_typ_1p20V_25C.lib"),
         netlists: PathBuf::from("build/extracted"),
+        netlist: PathBuf::from("build/cdl/be_detff_1.cdl"),
+        bench: PathBuf::from("build/bench"),
         ngspice: PathBuf::from("ngspice"),
     };
     while let Some(word) = words.next() {
@@ -38,6 +42,8 @@ fn options() -> Result<Options, String> {
         match word.as_str() {
             "--liberty" => options.liberty = PathBuf::from(value),
             "--netlists" => options.netlists = PathBuf::from(value),
+            "--netlist" => options.netlist = PathBuf::from(value),
+            "--bench" => options.bench = PathBuf::from(value),
             "--out" => options.out = PathBuf::from(value),
             "--ngspice" => options.ngspice = PathBuf::from(value),
             _ => return Err(format!("unknown option {word}\n{USAGE}")),
@@ -63,6 +69,13 @@ fn library(path: &Path) -> Result<Library, String> {
 fn rows(options: &Options) -> Result<Vec<Row>, String> {
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
     let setup = Setup::new(&options.ngspice, pdk_root.as_deref())?;
+    if options.command == "detff" {
+        if !options.netlist.is_file() {
+            return Err(format!("netlist {} not found", options.netlist.display()));
+        }
+        std::fs::create_dir_all(&options.out).map_err(|e| format!("{}: {e}", options.out.display()))?;
+        return Ok(detff::run(&setup, &options.netlist, &options.bench, &options.out));
+    }
     let library = library(&options.liberty)?;
     std::fs::create_dir_all(&options.out).map_err(|e| format!("{}: {e}", options.out.display()))?;
     if options.command == "constraints" {
@@ -90,7 +103,12 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    let title = format!("second {}: {} at the typical corner, 18.6 ps slews", options.command, options.liberty.display());
-    let (_, failed) = report::print(&title, &rows);
+    let (_, failed) = if options.command == "detff" {
+        let title = format!("second detff: {} against the decks of {} at {}", options.netlist.display(), options.bench.display(), detff::CORNER);
+        report::print_against(&title, "deck", &rows)
+    } else {
+        let title = format!("second {}: {} at the typical corner, 18.6 ps slews", options.command, options.liberty.display());
+        report::print(&title, &rows)
+    };
     if failed == 0 && !rows.is_empty() { ExitCode::SUCCESS } else { ExitCode::FAILURE }
 }

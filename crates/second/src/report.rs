@@ -38,12 +38,18 @@ pub fn greatest<'a>(values: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
     })
 }
 
-/// Prints the rows and gives the counts passed and failed.
+/// Prints the rows against the Liberty and gives the counts passed and
+/// failed.
 pub fn print(title: &str, rows: &[Row]) -> (usize, usize) {
+    print_against(title, "Liberty", rows)
+}
+
+/// Prints the rows with the reference column headed as given.
+pub fn print_against(title: &str, reference: &str, rows: &[Row]) -> (usize, usize) {
     let number = |value: Option<f64>| value.map_or("-".to_string(), |v| format!("{v:.3}"));
     println!("{title}");
     println!();
-    println!("{:<34} {:>10} {:>10} {:>9} {:<18} {:<7} note", "figure", "second", "Liberty", "ratio", "bound", "verdict");
+    println!("{:<34} {:>10} {:>10} {:>9} {:<18} {:<7} note", "figure", "second", reference, "ratio", "bound", "verdict");
     for row in rows {
         let ratio = match (row.second, row.liberty) {
             (Some(s), Some(l)) if s != 0.0 => format!("{:.3}", l / s),
