@@ -173,6 +173,19 @@ test-figures: merge
 	$(CARGO) test --release --locked -p second
 	$(CARGO) run --release --locked -p second -- figures --liberty build/views/bedge_$(TYPICAL).lib
 
+# be_detff_1's schematic figures at the typical corner against a second method:
+# the typical logs of the three decks it reads, which a run of bench-detff
+# writes too, then the tests and the check. A failed bench run leaves no log.
+DETFF_LOGS := $(patsubst %,build/bench/%/$(TYPICAL)/ngspice.log,detff_capture detff_windows detff_constraints)
+
+build/bench/detff_%/$(TYPICAL)/ngspice.log: benches/detff_%.sp $(DETFF_CDL)
+	$(DETFF_BENCH) $< $(DETFF_CDL) --corner $(TYPICAL) || { rm -f $@; exit 1; }
+
+.PHONY: test-detff-second
+test-detff-second: $(DETFF_LOGS)
+	$(CARGO) test --release --locked -p second
+	$(CARGO) run --release --locked -p second -- detff --netlist $(DETFF_CDL) --bench build/bench
+
 # be_fa_1 against the kit's composite full adder, from the merged typical Liberty.
 .PHONY: study-cells
 study-cells:
