@@ -30,6 +30,12 @@ pub const LOAD: f64 = 23.4;
 const RAMP: f64 = SLEW / 0.6;
 const BAND: f64 = 0.10;
 
+/// Source points (ps, V).
+type Points = Vec<(f64, f64)>;
+
+/// Measured figures (ps), each or its error.
+type Measures<K> = Vec<(K, Result<f64, String>)>;
+
 // ----------------------------------------------------------------------------
 // Figures of the decks
 // ----------------------------------------------------------------------------
@@ -80,10 +86,19 @@ pub fn log_path(bench: &Path, deck: &str) -> std::path::PathBuf {
 }
 
 /// Figures printed after the last line "figures", as `name = value`.
-/// Every analysis must have run at the corner's temperature, and every
-/// line after "figures" must be a figure or an ngspice note.
+/// The log must tell of no failure, every analysis must have run at the
+/// corner's temperature, and every line after "figures" must be a figure
+/// or an ngspice note.
 pub fn parse_log(text: &str) -> Result<BTreeMap<String, f64>, String> {
     let lines: Vec<&str> = text.lines().collect();
+
+    // failures
+    if let Some(line) = lines.iter().find(|line| {
+        let lower = line.to_lowercase();
+        session::FAILURES.iter().any(|word| lower.contains(word))
+    }) {
+        return Err(format!("ngspice: {}", line.trim()));
+    }
 
     // temperature
     let temperatures: Vec<&str> =
@@ -255,8 +270,8 @@ const ARC_PRESET: f64 = 200.0;
 const ARC_DATA: f64 = 600.0;
 const ARC_STEP: f64 = 5.0;
 
-/// Test edge and stop (ps): Q settles from the preset edge, and later
-/// settles after the test edge, in a time that grows with the load.
+/// Test edge and stop (ps), both later for a heavier load, which Q takes
+/// longer to swing.
 fn arc_times(load: f64) -> (f64, f64) {
     let edge = 1500.0 + 12.0 * load;
     (edge, edge + 1500.0 + 10.0 * load)
@@ -265,7 +280,7 @@ fn arc_times(load: f64) -> (f64, f64) {
 /// CLK starts at the test edge's final level, so that its other edge at
 /// the preset writes the old Q. D takes the new value well before the
 /// test edge.
-pub fn arc_stimulus(arc: &Arc) -> (Vec<(f64, f64)>, Vec<(f64, f64)>, f64, f64) {
+pub fn arc_stimulus(arc: &Arc) -> (Points, Points, f64, f64) {
     let (edge, stop) = arc_times(arc.load);
     let mut clock = vec![(0.0, level(arc.clock_rising))];
     clock.extend(ramp(ARC_PRESET, arc.clock_rising, !arc.clock_rising));
@@ -306,7 +321,7 @@ pub fn clock_to_q(wave: &Wave, arc: &Arc, edge: f64) -> Result<f64, String> {
 }
 
 /// The four arcs at one load, one transient each, in one ngspice process.
-fn arc_run(setup: &Setup, folder: &Path, netlist: &Path, load: f64) -> Result<Vec<(Arc, Result<f64, String>)>, String> {
+fn arc_run(setup: &Setup, folder: &Path, netlist: &Path, load: f64) -> Result<Measures<Arc>, String> {
     let title = format!("* second: {CELL} CLK to Q into {load} fF");
     let deck = circuit::deck(setup, &title, netlist, CELL, &["CLK", "D"], &[("Q", load)])?;
     let mut session = Session::start(setup, folder, netlist, &deck)?;
@@ -337,7 +352,7 @@ const WINDOW_STEP: f64 = 1.0;
 
 pub const WINDOW_VECTORS: [&str; 7] = ["v(clk)", "v(d)", "v(q)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.x)", "v(xdut.s)"];
 
-pub fn window_stimulus() -> (Vec<(f64, f64)>, Vec<(f64, f64)>) {
+pub fn window_stimulus() -> (Points, Points) {
     let mut clock = vec![(0.0, 0.0)];
     clock.extend(ramp(WINDOW_PRESETS[0], false, true));
     clock.extend(ramp(WINDOW_PRESETS[1], true, false));
@@ -370,7 +385,7 @@ pub fn written(wave: &Wave, node: &str, rising: bool, from: f64, to: f64) -> Res
 }
 
 /// Window widths and write margins (ps) by figure name.
-pub fn window_figures(wave: &Wave) -> Vec<(&'static str, Result<f64, String>)> {
+pub fn window_figures(wave: &Wave) -> Measures<&'static str> {
     let rise = (WINDOW_RISE - 100.0, WINDOW_D_DOWN);
     let fall = (WINDOW_FALL - 100.0, WINDOW_STOP);
     let c1 = window(wave, "v(xdut.c1)", rise.0, rise.1);
@@ -388,7 +403,7 @@ pub fn window_figures(wave: &Wave) -> Vec<(&'static str, Result<f64, String>)> {
     ]
 }
 
-fn window_run(setup: &Setup, folder: &Path, netlist: &Path) -> Result<Vec<(&'static str, Result<f64, String>)>, String> {
+fn window_run(setup: &Setup, folder: &Path, netlist: &Path) -> Result<Measures<&'static str>, String> {
     let title = format!("* second: {CELL} windows and writes into {LOAD} fF");
     let deck = circuit::deck(setup, &title, netlist, CELL, &["CLK", "D"], &[("Q", LOAD)])?;
     let mut session = Session::start(setup, folder, netlist, &deck)?;
@@ -435,7 +450,7 @@ pub const CASES: [Case; 8] = [
 const CASE_PRESET: f64 = 100.0;
 const CASE_DATA: f64 = 400.0;
 const CASE_EDGE: f64 = 1000.0;
-const CASE_AFTER: f64 = 900.0;
+const CASE_AFTER: f64 = 600.0;
 const CASE_STEP: f64 = 5.0;
 
 /// A settled pulse case has this phase (ps).

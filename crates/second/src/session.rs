@@ -25,7 +25,7 @@ const LOG: &str = "ngspice.log";
 const DONE: &str = "@@batch";
 
 /// Log words that void a run.
-const FAILURES: [&str; 7] = ["error", "too small", "no such", "can't", "cannot", "not found", "abort"];
+pub const FAILURES: [&str; 7] = ["error", "too small", "no such", "can't", "cannot", "not found", "abort"];
 
 /// Simulator and kit files of every run.
 #[derive(Debug, Clone)]

@@ -87,6 +87,12 @@ fn garbled_logs_fail() {
         assert!(parse_log(&garbled).is_err(), "{to}");
     }
     assert!(parse_log("").is_err());
+
+    // a failure before the figures
+    let failed = text.replacen("\nfigures\n", "\nError: measure  t_rise_up_1f  (TRIG) : out of interval\nfigures\n", 1);
+    assert!(parse_log(&failed).unwrap_err().contains("out of interval"));
+    let stopped = text.replacen("\nfigures\n", "\ndoAnalyses: TRAN:  Timestep too small\nfigures\n", 1);
+    assert!(parse_log(&stopped).unwrap_err().contains("too small"));
     let logs = logs_of(|deck, text| if deck == "detff_windows" { text.replace("window_rise = 1.316600e-10", "window_rise = 1.3166e-10e") } else { text });
     assert!(deck_value(&logs, figure("window_rise")).unwrap_err().contains("unparsed line"));
     assert!(deck_value(&logs, figure("write_s_rise_1")).is_err());
