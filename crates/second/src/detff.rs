@@ -140,11 +140,18 @@ pub fn parse_log(text: &str) -> Result<BTreeMap<String, f64>, String> {
     Ok(figures)
 }
 
-/// The figures of one deck's log.
-pub fn read_log(bench: &Path, deck: &str) -> Result<BTreeMap<String, f64>, String> {
+/// The figures of one deck's log, whose run folder must hold the same
+/// circuit as the netlist given, so that a log of an older CDL fails.
+pub fn read_log(bench: &Path, deck: &str, netlist: &str) -> Result<BTreeMap<String, f64>, String> {
     let path = log_path(bench, deck);
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
-    parse_log(&text).map_err(|e| format!("{}: {e}", path.display()))
+    let figures = parse_log(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    let used = path.with_file_name(format!("{CELL}.spice"));
+    let used = std::fs::read_to_string(&used).map_err(|e| format!("{}: {e}", used.display()))?;
+    if !same_circuit(&used, netlist) {
+        return Err(format!("{}: the run was of another netlist than the CDL", path.display()));
+    }
+    Ok(figures)
 }
 
 /// A figure of the deck's log in ps.
@@ -178,13 +185,24 @@ pub fn spice_of_cdl(text: &str) -> Result<String, String> {
     Ok(lines.join("\n") + "\n")
 }
 
+/// Equal circuits: the same lines but for comments, case and spacing.
+pub fn same_circuit(one: &str, other: &str) -> bool {
+    let lines = |text: &str| -> Vec<String> {
+        text.lines()
+            .filter(|line| !line.trim().is_empty() && !line.trim_start().starts_with('*'))
+            .map(|line| line.split_whitespace().collect::<Vec<_>>().join(" ").to_lowercase())
+            .collect()
+    };
+    lines(one) == lines(other)
+}
+
 /// Writes the CDL's ngspice netlist into the run folder.
-pub fn netlist(cdl: &Path, out: &Path) -> Result<std::path::PathBuf, String> {
+pub fn netlist(cdl: &Path, out: &Path) -> Result<(std::path::PathBuf, String), String> {
     let text = std::fs::read_to_string(cdl).map_err(|e| format!("netlist {}: {e}", cdl.display()))?;
     let spice = spice_of_cdl(&text).map_err(|e| format!("netlist {}: {e}", cdl.display()))?;
     let path = out.join(format!("{CELL}.spice"));
-    std::fs::write(&path, spice).map_err(|e| format!("{}: {e}", path.display()))?;
-    Ok(path)
+    std::fs::write(&path, &spice).map_err(|e| format!("{}: {e}", path.display()))?;
+    Ok((path, spice))
 }
 
 // ----------------------------------------------------------------------------
@@ -545,15 +563,15 @@ type Measured = (Vec<String>, Result<Vec<(String, Result<f64, String>, String)>,
 /// Every figure, two ngspice runs at a time, against the decks' logs
 /// under the bench folder.
 pub fn run(setup: &Setup, cdl: &Path, bench: &Path, out: &Path) -> Vec<Row> {
-    let mut logs = BTreeMap::new();
-    for deck in [CAPTURE, WINDOWS, CONSTRAINTS] {
-        logs.insert(deck, read_log(bench, deck));
-    }
-    let netlist = match netlist(cdl, out) {
-        Ok(path) => path,
-        Err(e) => return FIGURES.iter().map(|f| compare(f.name, deck_value(&logs, f), Err(e.clone()), String::new())).collect(),
+    let (netlist, spice) = match netlist(cdl, out) {
+        Ok(written) => written,
+        Err(e) => return FIGURES.iter().map(|f| compare(f.name, Err(e.clone()), Err(e.clone()), String::new())).collect(),
     };
     let netlist = netlist.as_path();
+    let mut logs = BTreeMap::new();
+    for deck in [CAPTURE, WINDOWS, CONSTRAINTS] {
+        logs.insert(deck, read_log(bench, deck, &spice));
+    }
 
     // the constraint searches are longest, so they go first
     type Job<'a> = Box<dyn FnOnce() -> Measured + Send + 'a>;

@@ -100,16 +100,30 @@ fn garbled_logs_fail() {
 
 #[test]
 fn absent_log_fails() {
-    let error = detff::read_log(&cases().join("absent"), "detff_capture").unwrap_err();
+    let error = detff::read_log(&cases().join("absent"), "detff_capture", &spice()).unwrap_err();
     assert!(error.contains("detff_capture/typ_1p20V_25C/ngspice.log"), "{error}");
+}
+
+fn spice() -> String {
+    spice_of_cdl(&std::fs::read_to_string(cases().join("be_detff_1.cdl")).unwrap()).unwrap()
 }
 
 #[test]
 fn cdl_devices_become_calls() {
-    let spice = spice_of_cdl(&std::fs::read_to_string(cases().join("be_detff_1.cdl")).unwrap()).unwrap();
+    let spice = spice();
     assert!(spice.contains("\nXMNO Q CLK VSS VSS sg13_lv_nmos"), "{spice}");
     assert!(spice.contains("*.PININFO") && spice.contains(".SUBCKT be_detff_1 Q CLK D VDD VSS"));
     assert!(spice_of_cdl(".SUBCKT be_detff_1 Q CLK D VDD VSS\n.ENDS\n").is_err());
+}
+
+#[test]
+fn circuits_compared_but_for_comments_case_and_spacing() {
+    let spice = spice();
+    let respaced = spice.replace("XMNO Q CLK", "xmno  q clk").replace("* Stand-in", "* Another comment");
+    assert!(detff::same_circuit(&spice, &respaced));
+    assert!(!detff::same_circuit(&spice, &spice.replace("w=740.00n", "w=640.00n")));
+    assert!(!detff::same_circuit(&spice, &spice.replace("Q CLK VSS VSS", "Q D VSS VSS")));
+    assert!(!detff::same_circuit(&spice, &spice.replace(".ENDS\n", "")));
 }
 
 // ----------------------------------------------------------------------------
@@ -232,12 +246,14 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-/// A bench folder of the case logs, one edited.
+/// A bench folder of the case logs, one edited, each beside the netlist
+/// of the stand-in CDL.
 fn bench(folder: &Path, edit: impl Fn(&str, String) -> String) -> PathBuf {
     let bench = folder.join("bench");
     for deck in DECKS {
         let path = detff::log_path(&bench, deck);
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(path.with_file_name("be_detff_1.spice"), spice()).unwrap();
         std::fs::write(path, edit(deck, log_text(deck))).unwrap();
     }
     bench
@@ -295,6 +311,20 @@ fn missing_and_garbled_logs_fail_their_rows() {
     assert!(row("cq_rise_down_1f").contains("no figure cq_rise_down_1f"), "{text}");
     assert!(row("window_rise").contains("unparsed line"), "{text}");
     assert!(row("pulse_low_d0").contains("ngspice.log"), "{text}");
+}
+
+#[test]
+fn log_of_another_netlist_fails() {
+    let folder = scratch("another");
+    let bench = bench(&folder, |_, text| text);
+    let used = detff::log_path(&bench, "detff_windows").with_file_name("be_detff_1.spice");
+    std::fs::write(&used, spice().replace("w=740.00n", "w=640.00n")).unwrap();
+    let (code, text) = second(&folder, &cases().join("be_detff_1.cdl"), &bench, "ngspice_fails.sh");
+    assert_eq!(code, Some(1), "{text}");
+    let row = text.lines().find(|line| line.starts_with("window_rise ")).unwrap().to_string();
+    assert!(row.contains("another netlist"), "{text}");
+    let row = text.lines().find(|line| line.starts_with("cq_rise_up_1f ")).unwrap().to_string();
+    assert!(row.contains("310.784") && !row.contains("another netlist"), "{text}");
 }
 
 #[test]
