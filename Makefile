@@ -231,6 +231,7 @@ check:
 	$(STAGE) block-central $(MAKE) --no-print-directory block-central
 	$(STAGE) bench $(MAKE) --no-print-directory test-bench
 	$(STAGE) bench-detff $(MAKE) --no-print-directory bench-detff
+	$(STAGE) test-detff-second $(MAKE) --no-print-directory test-detff-second
 	$(STAGE) signoff-central $(MAKE) --no-print-directory signoff-central
 	$(STAGE) test-pins $(MAKE) --no-print-directory test-pins
 	$(STAGE) test-blocks $(MAKE) --no-print-directory test-blocks
