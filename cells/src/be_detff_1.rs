@@ -5,24 +5,32 @@
 // A draft: the transistors are settled at schematic level and the cell has
 // no placement yet, so `bedge draw` writes its CDL only.
 
-use layout::{CellSource, Direction};
+use layout::{CellSource, Direction, MosKind};
 
 // ----------------------------------------------------------------------------
 // Widths (nm)
 // ----------------------------------------------------------------------------
 
-/// Restoring inverters after the CLK pin.
+/// Restoring inverters after the CLK pin. The second one's NMOS is narrow, so t0
+/// falls later than it rises and the falling edge's window closes nearer the
+/// rising edge's, which starts one chain stage later.
 const P_CLK: i64 = 640;
 const N_CLK: i64 = 420;
+const N_CLK_SLOW: i64 = 150;
 /// Delay chain t1 to t4; its four stages set the width of both windows.
 const P_CHAIN: i64 = 300;
 const N_CHAIN: i64 = 200;
-/// Gate load on t4 as t3 has, which matches the two windows within 2 ps at tt, ss and ff.
-const P_DUMMY: i64 = 750;
-const N_DUMMY: i64 = 500;
+/// Gate load on t4, sized so that the two windows match within 3 ps at tt, ss and ff.
+const P_DUMMY: i64 = 900;
+const N_DUMMY: i64 = 600;
 /// Pulse gates, sized for the gates of MN1 and MN3 (or MN2 and MN4).
 const P_NOR: i64 = 1000;
 const N_NOR: i64 = 420;
+/// Data delay ahead of DB. Hold is the window's close less this delay. The long
+/// devices carry a falling D, which otherwise reaches DB sooner than a rising one.
+const W_DELAY: i64 = 150;
+const L_DELAY_FALL: i64 = 280;
+const L_DELAY_RISE: i64 = 170;
 /// Inverted data, which writes X through MN1 or MN2.
 const P_DATA: i64 = 1000;
 const N_DATA: i64 = 740;
@@ -52,7 +60,7 @@ pub fn cell() -> CellSource {
 
     // ---- restoring inverters: t0 is a sharp copy of CLK
     c.pmos("MPC1", "CKB", "CLK", "VDD", P_CLK).nmos("MNC1", "CKB", "CLK", "VSS", N_CLK);
-    c.pmos("MPC2", "T0", "CKB", "VDD", P_CLK).nmos("MNC2", "T0", "CKB", "VSS", N_CLK);
+    c.pmos("MPC2", "T0", "CKB", "VDD", P_CLK).nmos("MNC2", "T0", "CKB", "VSS", N_CLK_SLOW);
 
     // ---- delay chain
     c.pmos("MPT1", "T1", "T0", "VDD", P_CHAIN).nmos("MNT1", "T1", "T0", "VSS", N_CHAIN);
@@ -69,8 +77,12 @@ pub fn cell() -> CellSource {
     c.pmos("MPB1", "B1", "T0", "VDD", P_NOR).pmos("MPB2", "C2", "T3", "B1", P_NOR);
     c.nmos("MNB1", "C2", "T0", "VSS", N_NOR).nmos("MNB2", "C2", "T3", "VSS", N_NOR);
 
-    // ---- inverted data
-    c.pmos("MPD", "DB", "D", "VDD", P_DATA).nmos("MND", "DB", "D", "VSS", N_DATA);
+    // ---- data delay and inverted data
+    c.mos("MPD1", MosKind::Pmos, "D1", "D", "VDD", W_DELAY, L_DELAY_FALL, 1);
+    c.mos("MND1", MosKind::Nmos, "D1", "D", "VSS", W_DELAY, L_DELAY_RISE, 1);
+    c.mos("MPD2", MosKind::Pmos, "D2", "D1", "VDD", W_DELAY, L_DELAY_RISE, 1);
+    c.mos("MND2", MosKind::Nmos, "D2", "D1", "VSS", W_DELAY, L_DELAY_FALL, 1);
+    c.pmos("MPD", "DB", "D2", "VDD", P_DATA).nmos("MND", "DB", "D2", "VSS", N_DATA);
 
     // ---- node X: written from DB in either window, held from the state node
     c.nmos("MN1", "X", "C1", "DB", N_PASS).nmos("MN2", "X", "C2", "DB", N_PASS);
