@@ -17,11 +17,15 @@ The CLK pin drives two restoring inverters in series, whose output t0 is a sharp
 - C1 = NOR(t1, t4) is high for three inverter delays after a rising CLK edge;
 - C2 = NOR(t0, t3) is high for three inverter delays after a falling CLK edge.
 
-This is the plan's C2 = NOR(CLK, t3) with CLK taken after the restoring inverters. t0 to t3 each drive a chain inverter and a pulse gate, while t4 drives only C1's gate, so t4 carries a gate load of its own (MPT5 and MNT5, a PMOS and an NMOS with source and drain on their supply). With the gates of one chain inverter there, C2 was 18.6 ps wider than C1 at the typical corner, and the load was widened until the windows matched. The pulse gates are sized for the gate load of MN1 and MN3 (or MN2 and MN4). The CLK pin load is the first restoring inverter.
+This is the plan's C2 = NOR(CLK, t3) with CLK taken after the restoring inverters. C1 opens from t1, one chain stage later than C2 opens from t0, so the rising edge's window closes later after its edge than the falling edge's. The NMOS of the second restoring inverter (MNC2) is therefore narrow, so t0 falls later than it rises and the two windows close at more nearly the same time after their edges.
+
+t0 to t3 each drive a chain inverter and a pulse gate, while t4 drives only C1's gate, so t4 carries a gate load of its own (MPT5 and MNT5, a PMOS and an NMOS with source and drain on their supply). The load is sized so that the two windows match within 3 ps at the typical, slow and fast corners (section 4.4). The pulse gates are sized for the gate load of MN1 and MN3 (or MN2 and MN4). The CLK pin load is the first restoring inverter.
 
 ### 2.2 Storage
 
-The data input D drives one inverter, whose output DB is the inverted data. MN1, gated by C1, and MN2, gated by C2, each connect node X to DB, so X is discharged through one transistor during either window and takes the value of DB. MP3 pulls the state node S high while X is low, so S holds the value of D. S is pulled low through MN3 (gate C1) or MN4 (gate C2) in series with MN5, whose gate is DB. S is therefore written low directly by the window while D is low, and never waits for X to rise through an NMOS pass device. X moves only when D differs from the stored value, so a run of constant D makes no transition on X.
+The data input D passes through two small inverters (nets D1 and D2) and then the data inverter, whose output DB is the inverted data. A D change that reaches DB while a window is open is written, so hold is the time from CLK to the window's close less the delay from D to DB, and the two small inverters lengthen that delay. Their devices are 0.15 um wide and longer than minimum. The devices that carry a falling D (MPD1 and MND2) are longer than those that carry a rising one, because a falling D otherwise reaches DB sooner. The D pin load is the first small inverter.
+
+MN1, gated by C1, and MN2, gated by C2, each connect node X to DB, so X is discharged through one transistor during either window and takes the value of DB. MP3 pulls the state node S high while X is low, so S holds the value of D. S is pulled low through MN3 (gate C1) or MN4 (gate C2) in series with MN5, whose gate is DB. S is therefore written low directly by the window while D is low, and never waits for X to rise through an NMOS pass device. X moves only when D differs from the stored value, so a run of constant D makes no transition on X.
 
 The keepers are weak devices of minimum width. MP1 and MN6 form an inverter from S back to X, so X is held at both of its levels. MP1 is the weak pull-up of X. MN7, gated by X, holds S low while X is high, and MP3 holds it high while X is low, so S is static at both levels. MP1 loses to MN1 or MN2 when a 1 is written, and MN6 loses when a 0 is written. MN7 never fights a write, because it turns off as MP3 turns on.
 
@@ -31,7 +35,7 @@ S holds the value of D, so Q is driven through two static inverters. A small inv
 
 ### 2.4 Transistor count
 
-The cell has 37 transistors, against the paper's 21. The counts are given in this table.
+The cell has 41 transistors, against the paper's 21. The counts are given in this table.
 
 | Part | Devices |
 |---|---|
@@ -39,11 +43,11 @@ The cell has 37 transistors, against the paper's 21. The counts are given in thi
 | delay chain t1 to t4 | 8 |
 | gate load on t4 (MPT5, MNT5) | 2 |
 | pulse gates C1 and C2 | 8 |
-| data inverter | 2 |
+| data delay and data inverter | 6 |
 | MN1 to MN5, MP1, MP3 | 7 |
 | keepers MN6 and MN7 | 2 |
 | output buffer and stage | 4 |
-| total | 37 |
+| total | 41 |
 
 The paper counts three clocked transistors. Here 26 gates are driven by CLK or by a net derived from it: the 22 devices of the clock path and the pulse gates, and MN1 to MN4.
 
@@ -60,16 +64,19 @@ The paper counts three clocked transistors. Here 26 gates are driven by CLK or b
 
 ### 4.1 Sizing
 
-The cell is sized at schematic level in ngspice. Every device has L = 0.13 um and one finger, and the widths are given in this table.
+The cell is sized at schematic level in ngspice. Every device has one finger and L = 0.13 um, except the four devices of the data delay, whose lengths are given in parentheses. The widths are given in this table.
 
 | Devices | Function | PMOS W (um) | NMOS W (um) |
 |---|---|---|---|
-| MPC1, MNC1, MPC2, MNC2 | restoring inverters, CLK to CKB to t0 | 0.64 | 0.42 |
+| MPC1, MNC1 | first restoring inverter, CLK to CKB | 0.64 | 0.42 |
+| MPC2, MNC2 | second restoring inverter, CKB to t0 | 0.64 | 0.15 |
 | MPT1 to MPT4, MNT1 to MNT4 | delay chain, t0 to t4 | 0.30 | 0.20 |
-| MPT5, MNT5 | gate load on t4 | 0.75 | 0.50 |
+| MPT5, MNT5 | gate load on t4 | 0.90 | 0.60 |
 | MPA1, MPA2, MNA1, MNA2 | C1 = NOR(t1, t4), PMOS in series | 1.00 | 0.42 |
 | MPB1, MPB2, MNB1, MNB2 | C2 = NOR(t0, t3), PMOS in series | 1.00 | 0.42 |
-| MPD, MND | data inverter, D to DB | 1.00 | 0.74 |
+| MPD1, MND1 | data delay, D to D1 | 0.15 (L 0.28) | 0.15 (L 0.17) |
+| MPD2, MND2 | data delay, D1 to D2 | 0.15 (L 0.17) | 0.15 (L 0.28) |
+| MPD, MND | data inverter, D2 to DB | 1.00 | 0.74 |
 | MN1, MN2 | X from DB in C1 or C2 | | 0.80 |
 | MP3 | S high while X is low | 0.60 | |
 | MN3, MN4, MN5 | S low in C1 or C2 while DB is high | | 0.60 |
@@ -95,7 +102,7 @@ The schematic decks are given in this table. Each prints its figures as `name = 
 
 A write margin is the time from the node's 50% crossing to the 50% crossing at which its window closes. A positive margin of X means that the keeper on X lost its fight within the window.
 
-Each run composes the deck as the signoff benches are composed: the deck's title line, then `.lib cornerMOSlv.lib SECTION` from the kit's ngspice models, `.temp`, `.param vdd`, and `.include be_detff_1.spice`, which is build/cdl/be_detff_1.cdl converted by benches/netlist.sh. Each run is one `ngspice -b` process with one thread under `taskset -c 2,3`, and the corners of a deck run in parallel. The corners are given in this table.
+Each run composes the deck as the signoff benches are composed: the deck's title line, then `.lib cornerMOSlv.lib SECTION` from the kit's ngspice models, `.temp`, `.param vdd`, and `.include be_detff_1.spice`, which is build/cdl/be_detff_1.cdl converted by benches/netlist.sh. Each run is one `ngspice -b` process with one thread, and the corners of a deck run in parallel. The corners are given in this table.
 
 | Corner | Section | VDD (V) | Temperature (C) |
 |---|---|---|---|
@@ -108,7 +115,7 @@ Each run composes the deck as the signoff benches are composed: the deck's title
 
 The mismatch deck runs on the mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch sections at the voltages and temperatures of typ, slow and fast.
 
-All figures below come from the CDL of commit 0968d57. Every run exited with status 0 and no error in its log.
+The figures of sections 4.3 to 4.10 come from the CDL of commit 43796a8, except those that a paragraph names as of commit 0968d57, the sizing before the data delay was added. Every run exited with status 0 and no error in its log.
 
 ### 4.3 Capture and CLK to Q
 
@@ -116,15 +123,15 @@ Both loads captured the value of D at all 8 edges at every corner of the table (
 
 | Corner | 1 fF | 300 fF |
 |---|---|---|
-| typ | 310.8 (235.1) | 1138.3 (894.5) |
-| slow | 493.2 (370.9) | 1789.8 (1404.2) |
-| fast | 206.3 (157.1) | 731.9 (599.3) |
-| sf fast | 248.5 (188.2) | 838.9 (783.4) |
-| fs fast | 251.4 (190.2) | 973.6 (676.7) |
-| sf slow | 387.4 (296.2) | 1336.3 (1212.2) |
-| fs slow | 393.4 (298.1) | 1539.4 (1059.2) |
+| typ | 303.2 (250.5) | 1130.6 (910.0) |
+| slow | 480.2 (396.5) | 1776.9 (1433.4) |
+| fast | 201.1 (168.2) | 726.6 (610.4) |
+| sf fast | 242.6 (205.3) | 832.6 (800.3) |
+| fs fast | 245.1 (202.2) | 967.3 (688.5) |
+| sf slow | 377.2 (318.9) | 1326.6 (1233.2) |
+| fs slow | 383.5 (313.0) | 1529.5 (1074.9) |
 
-The slowest case is the rising edge with Q rising at every corner but sf slow, where it is the rising edge with Q falling at 300 fF.
+The slowest case is the rising edge with Q rising at every corner but sf slow, where it is the rising edge with Q falling at 300 fF. The fastest case is now slower than at commit 0968d57, because the narrow MNC2 delays the falling edge's window.
 
 ### 4.4 Windows and writes
 
@@ -132,19 +139,19 @@ The windows and the least write margin are given in this table, in ps. The peak 
 
 | Corner | C1 width | C2 width | C1 less C2 | Peaks C1, C2 (V) | Stray C1, C2 (mV) | Least write margin | Node and write |
 |---|---|---|---|---|---|---|---|
-| typ | 131.7 | 131.8 | -0.1 | 1.24, 1.25 | 9.8, 19.1 | 43.1 | S, 1 at the rising edge |
-| slow | 216.7 | 214.7 | 2.0 | 1.13, 1.13 | 9.5, 19.3 | 76.7 | S, 1 at the rising edge |
-| fast | 84.9 | 83.9 | 1.0 | 1.34, 1.38 | 13.8, 22.5 | 27.1 | S, 1 at either edge |
-| sf fast | 108.9 | 104.8 | 4.1 | 1.40, 1.39 | 12.2, 23.0 | 37.3 | S, 1 at the falling edge |
-| fs fast | 102.9 | 104.8 | -1.9 | 1.33, 1.36 | 10.3, 19.5 | 32.0 | S, 1 at the rising edge |
-| sf slow | 170.3 | 163.0 | 7.3 | 1.13, 1.14 | 11.4, 20.9 | 55.4 | S, 1 at the falling edge |
-| fs slow | 161.1 | 164.8 | -3.7 | 1.07, 1.11 | 10.2, 17.8 | 49.0 | S, 1 at the rising edge |
+| typ | 137.4 | 136.6 | 0.8 | 1.25, 1.26 | 9.3, 19.7 | 49.0 | S, 1 at the falling edge |
+| slow | 225.6 | 222.6 | 3.0 | 1.14, 1.13 | 8.6, 19.7 | 84.8 | S, 1 at the falling edge |
+| fast | 88.5 | 87.9 | 0.6 | 1.35, 1.38 | 12.9, 23.3 | 30.8 | S, 1 at the falling edge |
+| sf fast | 113.1 | 109.9 | 3.2 | 1.40, 1.40 | 11.5, 23.6 | 41.8 | S, 1 at the falling edge |
+| fs fast | 107.7 | 108.4 | -0.6 | 1.35, 1.37 | 9.7, 20.1 | 37.3 | S, 1 at the rising edge |
+| sf slow | 176.5 | 171.3 | 5.2 | 1.13, 1.14 | 10.7, 21.6 | 62.8 | S, 1 at the falling edge |
+| fs slow | 168.6 | 170.3 | -1.8 | 1.08, 1.11 | 9.3, 18.4 | 57.2 | S, 1 at the rising edge |
 
-Every one of the eight write margins is positive at every corner, so X and S are both written inside the window, and MP1 and MN6 lose every fight against MN1 or MN2, the fast, sf and fs corners included. The least margin of X is 32.9 ps (a 0 at the rising edge, fast corner). At the slow corner the write of S leaves 76.7 ps of a 216.7 ps window.
+Every one of the eight write margins is positive at every corner, so X and S are both written inside the window, and MP1 and MN6 lose every fight against MN1 or MN2, the fast, sf and fs corners included. The least margin of X is 36.5 ps (a 0 at the rising edge, fast corner). At the slow corner the write of S leaves 84.8 ps of a 225.6 ps window.
 
 ### 4.5 Exchanged taps
 
-benches/detff_levels.sp was run on the CDL and on a copy in which the gates of MPA2 and MNA2 were moved from t4 to t3 and those of MPB2 and MNB2 from t3 to t4 (C1 = NOR(t1, t3), C2 = NOR(t0, t4)). The results are given in this table.
+benches/detff_levels.sp was run on the CDL and on a copy of it in which the gates of MPA2 and MNA2 were moved from t4 to t3 and those of MPB2 and MNB2 from t3 to t4 (C1 = NOR(t1, t3), C2 = NOR(t0, t4)). The results are given in this table.
 
 | Corner | Netlist | C1 in the high phase (V) | C2 in the low phase (V) | Q follows D, high phase | Q follows D, low phase |
 |---|---|---|---|---|---|
@@ -159,65 +166,75 @@ With the exchanged taps each window is a level for the whole phase, and Q follow
 
 ### 4.6 Hold and shortest CLK phase
 
-benches/detff_constraints.sp searches hold and the shortest CLK phase on the push-out criterion of the library specification (section 6), at the outermost boundary, with 18.6 ps CLK and D slews and Q into 23.4 fF. It is the search of benches/detff_tg_constraints.sp with be_detff_1 in place of be_detff_tg_1. Each case ran `taskset -c 2,3 ngspice -b detff_constraints.sp` on its composed deck, and no scan point above a first boundary was rejected. The results are given in this table, in ps.
+benches/detff_constraints.sp searches hold and the shortest CLK phase on the push-out criterion of the library specification (section 6), at the outermost boundary, with 18.6 ps CLK and D slews and Q into 23.4 fF. It is the search of benches/detff_tg_constraints.sp with be_detff_1 in place of be_detff_tg_1. The typical and slow corners each ran `ngspice -b detff_constraints.sp` on the composed deck, and no scan point above a first boundary was rejected. The results are given in this table, in ps.
 
 | Case | typ | slow |
 |---|---|---|
-| hold, rising edge, D rising (captures 0) | 221.7 | 359.1 |
-| hold, rising edge, D falling (captures 1) | 231.3 | 370.8 |
-| hold, falling edge, D rising (captures 0) | 177.0 | 284.3 |
-| hold, falling edge, D falling (captures 1) | 185.5 | 294.5 |
-| detff_hold, worst (limit at most 200) | 231.3 | 370.8 |
-| high phase, captures 1 | 90.4 | 147.8 |
-| high phase, captures 0 | 94.8 | 155.1 |
-| low phase, captures 1 | 90.9 | 144.1 |
-| low phase, captures 0 | 102.6 | 165.4 |
-| detff_pulse, worst (limit at most 400) | 102.6 | 165.4 |
+| hold, rising edge, D rising (captures 0) | 102.8 | 160.9 |
+| hold, rising edge, D falling (captures 1) | 110.0 | 166.4 |
+| hold, falling edge, D rising (captures 0) | 78.2 | 120.2 |
+| hold, falling edge, D falling (captures 1) | 85.7 | 125.7 |
+| detff_hold, worst (limit at most 200) | 110.0 | 166.4 |
+| high phase, captures 1 | 75.9 | 123.4 |
+| high phase, captures 0 | 79.1 | 129.1 |
+| low phase, captures 1 | 112.0 | 178.5 |
+| low phase, captures 0 | 124.6 | 202.2 |
+| detff_pulse, worst (limit at most 400) | 124.6 | 202.2 |
 
-detff_pulse meets its limit at both corners. detff_hold misses it at both, by 31.3 ps at the typical corner and by 170.8 ps at the slow one, and no resize was tried. The hold of this circuit is set by the time from CLK to the closing of the window, less the delay of the data inverter, because a D change that reaches X or S while the window is open is written. The rising edge's hold is 46 ps longer than the falling edge's, because C1 opens from t1, one inverter later than C2 opens from t0. At the slow corner the window is 216.7 ps wide and the write of S uses all but 76.7 ps of it (section 4.4), so narrowing the window to the least write time would still leave a hold of about 294 ps. The row can only be met by a faster write and clock path or by a different window, and the row stays listed as a miss.
+detff_hold and detff_pulse meet their limits at both corners. The hold of this circuit is set by the time from CLK to the closing of the window less the delay from D to DB, because a D change that reaches X or S while the window is open is written. At commit 0968d57, with one inverter from D to DB, the hold was 231.3 ps at the typical corner and 370.8 ps at the slow one, a miss at both. The data delay of section 2.2 now leaves 90.0 ps to the limit at the typical corner and 33.6 ps at the slow one, and the windows were not narrowed.
+
+The rising edge's hold was 46 ps longer than the falling edge's at commit 0968d57, because C1 opens from t1, one inverter later than C2 opens from t0. With the narrow MNC2 it is 24.3 ps longer at the typical corner and 40.7 ps at the slow one. The later fall of t0 also lengthens the shortest low phase, from 102.6 ps to 124.6 ps at the typical corner and from 165.4 ps to 202.2 ps at the slow one, while the shortest high phase shortens.
 
 ### 4.7 Node X with D held
 
-benches/detff_activity.sp counts the crossings of VDD/2 by node X over 16 CLK edges with D held at 0 in one instance and at 1 in another. Each corner ran `taskset -c 2,3 ngspice -b detff_activity.sp`. The results are given in this table.
+benches/detff_activity.sp counts the crossings of VDD/2 by node X over 16 CLK edges with D held at 0 in one instance and at 1 in another. Each corner ran `ngspice -b detff_activity.sp`. The results are given in this table.
 
 | Corner | Crossings, D = 0 | Crossings, D = 1 | detff_x_quiet (limit at most 0) | Largest departure of X, D = 0, D = 1 (mV) | Q held |
 |---|---|---|---|---|---|
-| typ | 0 | 0 | 0 | 66.8, 37.5 | 1 |
-| slow | 0 | 0 | 0 | 61.0, 30.8 | 1 |
-| fast | 0 | 0 | 0 | 72.1, 49.9 | 1 |
+| typ | 0 | 0 | 0 | 67.1, 37.6 | 1 |
+| slow | 0 | 0 | 0 | 61.3, 30.9 | 1 |
+| fast | 0 | 0 | 0 | 72.7, 50.3 | 1 |
 
-The departures are the coupling of the windows into X through MN1 and MN2. A copy of the deck with D pulsed high from 8 to 14 ns and from 22 to 28 ns counted 4 crossings at the typical corner and reported Q held as 0, so the count sees a moving X.
+The departures are the coupling of the windows into X through MN1 and MN2. On the CDL of commit 0968d57, a copy of the deck with D pulsed high from 8 to 14 ns and from 22 to 28 ns counted 4 crossings at the typical corner and reported Q held as 0, so the count sees a moving X.
 
 ### 4.8 Retention
 
-benches/detff_retention.sp loads 1 or 0, stops CLK high or low, turns D opposite and holds it for 10 us, in four instances of one transient. It ran as `taskset -c 2,3 ngspice -b detff_retention.sp` with the mos_ff section at 1.32 V and 125 C. All four values were held, so detff_retention is 1 (limit at least 1). The largest departures from the rail over the 10 us were 0.07 mV on Q, 6.1 mV on S and 13.3 mV on X.
+benches/detff_retention.sp loads 1 or 0, stops CLK high or low, turns D opposite and holds it for 10 us, in four instances of one transient. It ran as `ngspice -b detff_retention.sp` with the mos_ff section at 1.32 V and 125 C. All four values were held, so detff_retention is 1 (limit at least 1). The largest departures from the rail over the 10 us were 0.03 mV on Q, 1.9 mV on S and 4.2 mV on X.
 
 ### 4.9 Slowest CLK slew
 
-benches/detff_slow_clock.sp drives CLK with ramps of 2.5074 ns from 20% to 80%, the slowest input slew of the tables, and samples Q before and after each of 8 edges. Each corner ran `taskset -c 2,3 ngspice -b detff_slow_clock.sp`. The results are given in this table, with times in ps.
+benches/detff_slow_clock.sp drives CLK with ramps of 2.5074 ns from 20% to 80%, the slowest input slew of the tables, and samples Q before and after each of 8 edges. Each corner ran `ngspice -b detff_slow_clock.sp`. The results are given in this table, with times in ps.
 
 | Corner | Capture, rising edges | Capture, falling edges | detff_slow_clock (limit at least 1) | CLK to Q, slowest | C1 width | C2 width |
 |---|---|---|---|---|---|---|
-| typ | 1 | 1 | 1 | 653.6 (rise, Q rising) | 132.2 | 141.0 |
-| slow | 1 | 1 | 1 | 999.6 (rise, Q rising) | 216.6 | 223.4 |
+| typ | 1 | 1 | 1 | 616.4 (rise, Q rising) | 137.8 | 143.3 |
+| slow | 1 | 1 | 1 | 948.2 (rise, Q rising) | 225.4 | 227.5 |
+| fast | 1 | 1 | 1 | 412.5 (rise, Q rising) | 89.4 | 96.0 |
 
-The restoring inverters keep both windows within 9.2 ps of their width at 18.6 ps slews (section 4.4).
+The restoring inverters keep both windows within 8.1 ps of their width at 18.6 ps slews (section 4.4).
 
 ### 4.10 Mismatch
 
 benches/detff_mismatch.sp runs 30 samples, each one 48 ns transient of one instance. The run names the kit's mismatch section of the MOS corner library (mos_tt_mismatch and so on), whose sg13_lv devices draw Gaussian deviations of width, length, threshold and mobility for every instance while their parameter mm_ok is 1, its default. Sample n is drawn by `setseed n` and `mc_source`. Before the deck was written, a probe of two inverter chains on mos_tt_mismatch gave a different delay for each chain and for each seed, the same delays for the same seed, and one delay for every seed on mos_tt.
 
-Each transient holds 15 events, and an event captures when Q crosses VDD/2 once after the edge, to the expected value, and stays within 10% of VDD of that rail until the next edge. Four events write 1 and 0 at both edges with D held, seven return D at the stated hold after the edge, and four follow the edge by the opposite edge at the stated pulse width with D held. The stated values are the figures of section 4.6 plus the Liberty's margin of 2 ps, 233.3 ps and 104.6 ps at the typical corner and 372.8 ps and 167.4 ps at the slow one. The fast run uses the typical values. The write margin of a sample is the least of its eight write margins, as defined in section 4.2, and detff_write_margin is their mean less five standard deviations. Each corner ran `taskset -c 2,3 ngspice -b detff_mismatch.sp`. The results are given in this table, with times in ps.
+Each transient holds 15 events, and an event captures when Q crosses VDD/2 once after the edge, to the expected value, and stays within 10% of VDD of that rail until the next edge. Four events write 1 and 0 at both edges with D held, seven return D at the stated hold after the edge, and four follow the edge by the opposite edge at the stated pulse width with D held. The stated values are the figures of section 4.6 plus the Liberty's margin of 2 ps, a hold of 112.0 ps and a pulse width of 126.6 ps at the typical corner and 168.4 ps and 204.2 ps at the slow one. The deck's .param lines hold the typical values, the slow run used a copy with the slow ones, and the fast run uses the typical values. The write margin of a sample is the least of its eight write margins, as defined in section 4.2, and detff_write_margin is their mean less five standard deviations. Each corner ran `ngspice -b detff_mismatch.sp`. The results are given in this table, with times in ps.
 
 | Corner | Samples that missed an event | detff_mismatch (limit at least 1) | Mean write margin | Standard deviation | Least | Mean less 5 sigma |
 |---|---|---|---|---|---|---|
-| typ | 3 | 0 | 41.4 | 5.7 | 30.1 | 12.8 |
-| slow | 9 | 0 | 72.3 | 10.9 | 44.6 | 17.8 |
-| fast | 0 | 1 | 25.8 | 3.5 | 19.7 | 8.4 |
+| typ | 8 | 0 | 46.3 | 6.2 | 34.6 | 15.5 |
+| slow | 11 | 0 | 79.7 | 12.0 | 51.5 | 19.9 |
+| fast | 0 | 1 | 29.2 | 3.7 | 22.3 | 10.5 |
 
-The fast corner is the worst of the three for the write margin, so detff_write_margin is 8.4 ps (limit at least 0). The runs on mos_sf_mismatch and mos_fs_mismatch were stopped after 7 and 8 samples and give no figure.
+The fast corner is the worst of the three for the write margin, so detff_write_margin is 10.5 ps (limit at least 0). The mos_sf_mismatch and mos_fs_mismatch sections were not run on this CDL. At commit 0968d57 their runs were stopped after 7 and 8 samples and gave no figure.
 
-detff_mismatch misses its limit at the typical and slow corners. The deck prints one verdict a sample and does not name the event that missed, and the failing samples were not examined further. Note that the stated hold and pulse width lie only 2 ps above the nominal boundaries.
+detff_mismatch misses its limit at the typical and slow corners. At commit 0968d57, with that CDL's stated values, 3 samples missed at the typical corner and 9 at the slow one. The deck prints one verdict a sample, so a copy of it that also prints every missed event was run at both corners with the same seeds, and it failed the same samples. The missed events are given in this table.
+
+| Corner | Pulse width, low phase, captures 0 (46 ns) | Hold, rising edge, D rising (30 ns) | Hold, rising edge, D falling (18 and 22 ns) | Capture with D held |
+|---|---|---|---|---|
+| typ | 7 samples | none | 1 sample (13) | none |
+| slow | 9 samples | 5 samples | 1 sample (13) | none |
+
+In every hold miss Q did not move at the edge, so the returning D was written in the window. Each hold miss is followed by a miss of the next event (32 ns, or 20 and 24 ns), because Q already holds that event's value and does not cross. The stated hold and pulse width lie only 2 ps above the nominal boundaries, and mismatch moves the boundaries of these cases further than that.
 
 ### 4.11 Not yet simulated
 
