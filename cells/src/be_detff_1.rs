@@ -26,11 +26,15 @@ const N_DUMMY: i64 = 600;
 /// Pulse gates, sized for the gates of MN1 and MN3 (or MN2 and MN4).
 const P_NOR: i64 = 1000;
 const N_NOR: i64 = 420;
-/// Data delay ahead of DB. Hold is the window's close less this delay. The long
-/// devices carry a falling D, which otherwise reaches DB sooner than a rising one.
+/// Data delay ahead of DB. Hold is the window's close less this delay. The first
+/// inverter's long devices set the delay, and its NMOS is the longer one so that a
+/// rising and a falling D arrive together. The second inverter restores a sharp
+/// edge, which keeps setup from growing more than hold shrinks.
 const W_DELAY: i64 = 150;
-const L_DELAY_FALL: i64 = 280;
-const L_DELAY_RISE: i64 = 170;
+const L_DELAY_P: i64 = 300;
+const L_DELAY_N: i64 = 520;
+const P_SHARPEN: i64 = 150;
+const N_SHARPEN: i64 = 200;
 /// Inverted data, which writes X through MN1 or MN2.
 const P_DATA: i64 = 1000;
 const N_DATA: i64 = 740;
@@ -78,10 +82,9 @@ pub fn cell() -> CellSource {
     c.nmos("MNB1", "C2", "T0", "VSS", N_NOR).nmos("MNB2", "C2", "T3", "VSS", N_NOR);
 
     // ---- data delay and inverted data
-    c.mos("MPD1", MosKind::Pmos, "D1", "D", "VDD", W_DELAY, L_DELAY_FALL, 1);
-    c.mos("MND1", MosKind::Nmos, "D1", "D", "VSS", W_DELAY, L_DELAY_RISE, 1);
-    c.mos("MPD2", MosKind::Pmos, "D2", "D1", "VDD", W_DELAY, L_DELAY_RISE, 1);
-    c.mos("MND2", MosKind::Nmos, "D2", "D1", "VSS", W_DELAY, L_DELAY_FALL, 1);
+    c.mos("MPD1", MosKind::Pmos, "D1", "D", "VDD", W_DELAY, L_DELAY_P, 1);
+    c.mos("MND1", MosKind::Nmos, "D1", "D", "VSS", W_DELAY, L_DELAY_N, 1);
+    c.pmos("MPD2", "D2", "D1", "VDD", P_SHARPEN).nmos("MND2", "D2", "D1", "VSS", N_SHARPEN);
     c.pmos("MPD", "DB", "D2", "VDD", P_DATA).nmos("MND", "DB", "D2", "VSS", N_DATA);
 
     // ---- node X: written from DB in either window, held from the state node
