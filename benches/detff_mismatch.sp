@@ -22,7 +22,7 @@ be_detff_1 capture and write margin over mismatch samples
 * expected value, and then stays within 10 % of VDD of that rail.
 
 * stated constraints, replaced by the run at each corner
-.param hold_offset = 112.0p
+.param hold_offset = 113.3p
 .param pulse_width = 126.6p
 .param ramp = 31p
 

@@ -23,7 +23,7 @@ t0 to t3 each drive a chain inverter and a pulse gate, while t4 drives only C1's
 
 ### 2.2 Storage
 
-The data input D passes through two small inverters (nets D1 and D2) and then the data inverter, whose output DB is the inverted data. A D change that reaches DB while a window is open is written, so hold is the time from CLK to the window's close less the delay from D to DB, and the two small inverters lengthen that delay. Their devices are 0.15 um wide and longer than minimum. The devices that carry a falling D (MPD1 and MND2) are longer than those that carry a rising one, because a falling D otherwise reaches DB sooner. The D pin load is the first small inverter.
+The data input D passes through two small inverters (nets D1 and D2) and then the data inverter, whose output DB is the inverted data. A D change that reaches DB while a window is open is written, so hold is the time from CLK to the window's close less the delay from D to DB, and the two small inverters lengthen that delay. The first one sets the delay with long devices, and its NMOS is longer than its PMOS so that a rising and a falling D reach DB at nearly the same time. The second one has minimum length and restores a sharp edge for the data inverter, because a slow edge at DB lengthens setup by more than it shortens hold. The D pin load is the first small inverter.
 
 MN1, gated by C1, and MN2, gated by C2, each connect node X to DB, so X is discharged through one transistor during either window and takes the value of DB. MP3 pulls the state node S high while X is low, so S holds the value of D. S is pulled low through MN3 (gate C1) or MN4 (gate C2) in series with MN5, whose gate is DB. S is therefore written low directly by the window while D is low, and never waits for X to rise through an NMOS pass device. X moves only when D differs from the stored value, so a run of constant D makes no transition on X.
 
@@ -64,7 +64,7 @@ The paper counts three clocked transistors. Here 26 gates are driven by CLK or b
 
 ### 4.1 Sizing
 
-The cell is sized at schematic level in ngspice. Every device has one finger and L = 0.13 um, except the four devices of the data delay, whose lengths are given in parentheses. The widths are given in this table.
+The cell is sized at schematic level in ngspice. Every device has one finger and L = 0.13 um, except MPD1 and MND1, whose lengths are given in parentheses. The widths are given in this table.
 
 | Devices | Function | PMOS W (um) | NMOS W (um) |
 |---|---|---|---|
@@ -74,8 +74,8 @@ The cell is sized at schematic level in ngspice. Every device has one finger and
 | MPT5, MNT5 | gate load on t4 | 0.90 | 0.60 |
 | MPA1, MPA2, MNA1, MNA2 | C1 = NOR(t1, t4), PMOS in series | 1.00 | 0.42 |
 | MPB1, MPB2, MNB1, MNB2 | C2 = NOR(t0, t3), PMOS in series | 1.00 | 0.42 |
-| MPD1, MND1 | data delay, D to D1 | 0.15 (L 0.28) | 0.15 (L 0.17) |
-| MPD2, MND2 | data delay, D1 to D2 | 0.15 (L 0.17) | 0.15 (L 0.28) |
+| MPD1, MND1 | data delay, D to D1 | 0.15 (L 0.30) | 0.15 (L 0.52) |
+| MPD2, MND2 | data delay, D1 to D2 | 0.15 | 0.20 |
 | MPD, MND | data inverter, D2 to DB | 1.00 | 0.74 |
 | MN1, MN2 | X from DB in C1 or C2 | | 0.80 |
 | MP3 | S high while X is low | 0.60 | |
@@ -115,7 +115,7 @@ Each run composes the deck as the signoff benches are composed: the deck's title
 
 The mismatch deck runs on the mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch sections at the voltages and temperatures of typ, slow and fast.
 
-The figures of sections 4.3 to 4.10 come from the CDL of commit 43796a8, except those that a paragraph names as of commit 0968d57, the sizing before the data delay was added. Every run exited with status 0 and no error in its log.
+The figures of sections 4.3 to 4.10 come from the CDL of commit d811eec, except those that a paragraph names as of commit 0968d57, the sizing before the data delay was added. Every run exited with status 0 and no error in its log.
 
 ### 4.3 Capture and CLK to Q
 
@@ -123,13 +123,13 @@ Both loads captured the value of D at all 8 edges at every corner of the table (
 
 | Corner | 1 fF | 300 fF |
 |---|---|---|
-| typ | 303.2 (250.5) | 1130.6 (910.0) |
-| slow | 480.2 (396.5) | 1776.9 (1433.4) |
-| fast | 201.1 (168.2) | 726.6 (610.4) |
-| sf fast | 242.6 (205.3) | 832.6 (800.3) |
-| fs fast | 245.1 (202.2) | 967.3 (688.5) |
-| sf slow | 377.2 (318.9) | 1326.6 (1233.2) |
-| fs slow | 383.5 (313.0) | 1529.5 (1074.9) |
+| typ | 303.3 (250.5) | 1130.7 (910.0) |
+| slow | 480.5 (396.5) | 1777.1 (1433.4) |
+| fast | 201.3 (168.2) | 726.7 (610.4) |
+| sf fast | 242.7 (205.3) | 832.8 (800.3) |
+| fs fast | 245.2 (202.2) | 967.4 (688.5) |
+| sf slow | 377.4 (319.0) | 1326.7 (1233.5) |
+| fs slow | 383.7 (313.1) | 1529.7 (1075.0) |
 
 The slowest case is the rising edge with Q rising at every corner but sf slow, where it is the rising edge with Q falling at 300 fF. The fastest case is now slower than at commit 0968d57, because the narrow MNC2 delays the falling edge's window.
 
@@ -139,15 +139,15 @@ The windows and the least write margin are given in this table, in ps. The peak 
 
 | Corner | C1 width | C2 width | C1 less C2 | Peaks C1, C2 (V) | Stray C1, C2 (mV) | Least write margin | Node and write |
 |---|---|---|---|---|---|---|---|
-| typ | 137.4 | 136.6 | 0.8 | 1.25, 1.26 | 9.3, 19.7 | 49.0 | S, 1 at the falling edge |
-| slow | 225.6 | 222.6 | 3.0 | 1.14, 1.13 | 8.6, 19.7 | 84.8 | S, 1 at the falling edge |
-| fast | 88.5 | 87.9 | 0.6 | 1.35, 1.38 | 12.9, 23.3 | 30.8 | S, 1 at the falling edge |
-| sf fast | 113.1 | 109.9 | 3.2 | 1.40, 1.40 | 11.5, 23.6 | 41.8 | S, 1 at the falling edge |
-| fs fast | 107.7 | 108.4 | -0.6 | 1.35, 1.37 | 9.7, 20.1 | 37.3 | S, 1 at the rising edge |
-| sf slow | 176.5 | 171.3 | 5.2 | 1.13, 1.14 | 10.7, 21.6 | 62.8 | S, 1 at the falling edge |
-| fs slow | 168.6 | 170.3 | -1.8 | 1.08, 1.11 | 9.3, 18.4 | 57.2 | S, 1 at the rising edge |
+| typ | 137.4 | 136.6 | 0.8 | 1.25, 1.26 | 9.3, 19.6 | 48.8 | S, 1 at the falling edge |
+| slow | 225.6 | 222.6 | 3.0 | 1.14, 1.13 | 8.6, 19.7 | 84.6 | S, 1 at the falling edge |
+| fast | 88.5 | 88.0 | 0.6 | 1.35, 1.38 | 12.9, 23.2 | 30.7 | S, 1 at the falling edge |
+| sf fast | 113.1 | 109.9 | 3.2 | 1.40, 1.40 | 11.5, 23.5 | 41.7 | S, 1 at the falling edge |
+| fs fast | 107.7 | 108.3 | -0.6 | 1.35, 1.37 | 9.7, 20.1 | 37.2 | S, 1 at the rising edge |
+| sf slow | 176.5 | 171.3 | 5.2 | 1.13, 1.14 | 10.8, 21.5 | 62.6 | S, 1 at the falling edge |
+| fs slow | 168.6 | 170.3 | -1.8 | 1.08, 1.11 | 9.3, 18.3 | 57.0 | S, 1 at the rising edge |
 
-Every one of the eight write margins is positive at every corner, so X and S are both written inside the window, and MP1 and MN6 lose every fight against MN1 or MN2, the fast, sf and fs corners included. The least margin of X is 36.5 ps (a 0 at the rising edge, fast corner). At the slow corner the write of S leaves 84.8 ps of a 225.6 ps window.
+Every one of the eight write margins is positive at every corner, so X and S are both written inside the window, and MP1 and MN6 lose every fight against MN1 or MN2, the fast, sf and fs corners included. The least margin of X is 36.5 ps (a 0 at the rising edge, fast corner). At the slow corner the write of S leaves 84.6 ps of a 225.6 ps window.
 
 ### 4.5 Exchanged taps
 
@@ -170,20 +170,31 @@ benches/detff_constraints.sp searches hold and the shortest CLK phase on the pus
 
 | Case | typ | slow |
 |---|---|---|
-| hold, rising edge, D rising (captures 0) | 102.8 | 160.9 |
-| hold, rising edge, D falling (captures 1) | 110.0 | 166.4 |
-| hold, falling edge, D rising (captures 0) | 78.2 | 120.2 |
-| hold, falling edge, D falling (captures 1) | 85.7 | 125.7 |
-| detff_hold, worst (limit at most 200) | 110.0 | 166.4 |
+| hold, rising edge, D rising (captures 0) | 102.1 | 148.9 |
+| hold, rising edge, D falling (captures 1) | 111.3 | 164.3 |
+| hold, falling edge, D rising (captures 0) | 78.2 | 108.6 |
+| hold, falling edge, D falling (captures 1) | 86.7 | 123.6 |
+| detff_hold, worst (limit at most 200) | 111.3 | 164.3 |
 | high phase, captures 1 | 75.9 | 123.4 |
 | high phase, captures 0 | 79.1 | 129.1 |
-| low phase, captures 1 | 112.0 | 178.5 |
+| low phase, captures 1 | 112.0 | 178.8 |
 | low phase, captures 0 | 124.6 | 202.2 |
 | detff_pulse, worst (limit at most 400) | 124.6 | 202.2 |
 
-detff_hold and detff_pulse meet their limits at both corners. The hold of this circuit is set by the time from CLK to the closing of the window less the delay from D to DB, because a D change that reaches X or S while the window is open is written. At commit 0968d57, with one inverter from D to DB, the hold was 231.3 ps at the typical corner and 370.8 ps at the slow one, a miss at both. The data delay of section 2.2 now leaves 90.0 ps to the limit at the typical corner and 33.6 ps at the slow one, and the windows were not narrowed.
+detff_hold and detff_pulse meet their limits at both corners. The hold of this circuit is set by the time from CLK to the closing of the window less the delay from D to DB, because a D change that reaches X or S while the window is open is written. At commit 0968d57, with one inverter from D to DB, the hold was 231.3 ps at the typical corner and 370.8 ps at the slow one, a miss at both. The data delay of section 2.2 now leaves 88.7 ps to the limit at the typical corner and 35.7 ps at the slow one, and the windows were not narrowed.
 
-The rising edge's hold was 46 ps longer than the falling edge's at commit 0968d57, because C1 opens from t1, one inverter later than C2 opens from t0. With the narrow MNC2 it is 24.3 ps longer at the typical corner and 40.7 ps at the slow one. The later fall of t0 also lengthens the shortest low phase, from 102.6 ps to 124.6 ps at the typical corner and from 165.4 ps to 202.2 ps at the slow one, while the shortest high phase shortens.
+The rising edge's hold was 46 ps longer than the falling edge's at commit 0968d57, because C1 opens from t1, one inverter later than C2 opens from t0. With the narrow MNC2 it is 24.6 ps longer at the typical corner and 40.7 ps at the slow one. The later fall of t0 also lengthens the shortest low phase, from 102.6 ps to 124.6 ps at the typical corner and from 165.4 ps to 202.2 ps at the slow one, while the shortest high phase shortens.
+
+Setup has no row of its own. A copy of benches/detff_constraints.sp that bisects setup on the same criterion, which is not among the benches, gave the figures of this table, in ps, on the CDL of commit d811eec and, in parentheses, of commit 0968d57. A negative setup is a D change after the CLK edge that is still captured.
+
+| Case | typ | slow |
+|---|---|---|
+| setup, rising edge, D rising (captures 1) | -35.1 (-179.3) | -29.5 (-288.6) |
+| setup, rising edge, D falling (captures 0) | -18.1 (-154.5) | -11.6 (-249.9) |
+| setup, falling edge, D rising (captures 1) | -9.4 (-131.9) | 14.4 (-207.6) |
+| setup, falling edge, D falling (captures 0) | 5.3 (-108.8) | 28.2 (-173.1) |
+
+Setup moves later by more than hold moves earlier. With a first sizing of the data delay as two minimum-width inverters of long devices (commit 43796a8), the hold was within 2.1 ps of today's, while the worst setup was 20.8 ps at the typical corner and 52.5 ps at the slow one. The second inverter was therefore given minimum length.
 
 ### 4.7 Node X with D held
 
@@ -199,7 +210,7 @@ The departures are the coupling of the windows into X through MN1 and MN2. On th
 
 ### 4.8 Retention
 
-benches/detff_retention.sp loads 1 or 0, stops CLK high or low, turns D opposite and holds it for 10 us, in four instances of one transient. It ran as `ngspice -b detff_retention.sp` with the mos_ff section at 1.32 V and 125 C. All four values were held, so detff_retention is 1 (limit at least 1). The largest departures from the rail over the 10 us were 0.03 mV on Q, 1.9 mV on S and 4.2 mV on X.
+benches/detff_retention.sp loads 1 or 0, stops CLK high or low, turns D opposite and holds it for 10 us, in four instances of one transient. It ran as `ngspice -b detff_retention.sp` with the mos_ff section at 1.32 V and 125 C. All four values were held, so detff_retention is 1 (limit at least 1). The largest departures from the rail over the 10 us were 0.03 mV on Q, 2.2 mV on S and 5.0 mV on X.
 
 ### 4.9 Slowest CLK slew
 
@@ -207,9 +218,9 @@ benches/detff_slow_clock.sp drives CLK with ramps of 2.5074 ns from 20% to 80%, 
 
 | Corner | Capture, rising edges | Capture, falling edges | detff_slow_clock (limit at least 1) | CLK to Q, slowest | C1 width | C2 width |
 |---|---|---|---|---|---|---|
-| typ | 1 | 1 | 1 | 616.4 (rise, Q rising) | 137.8 | 143.3 |
-| slow | 1 | 1 | 1 | 948.2 (rise, Q rising) | 225.4 | 227.5 |
-| fast | 1 | 1 | 1 | 412.5 (rise, Q rising) | 89.4 | 96.0 |
+| typ | 1 | 1 | 1 | 616.5 (rise, Q rising) | 137.8 | 143.3 |
+| slow | 1 | 1 | 1 | 948.5 (rise, Q rising) | 225.4 | 227.5 |
+| fast | 1 | 1 | 1 | 412.6 (rise, Q rising) | 89.4 | 96.0 |
 
 The restoring inverters keep both windows within 8.1 ps of their width at 18.6 ps slews (section 4.4).
 
@@ -217,26 +228,26 @@ The restoring inverters keep both windows within 8.1 ps of their width at 18.6 p
 
 benches/detff_mismatch.sp runs 30 samples, each one 48 ns transient of one instance. The run names the kit's mismatch section of the MOS corner library (mos_tt_mismatch and so on), whose sg13_lv devices draw Gaussian deviations of width, length, threshold and mobility for every instance while their parameter mm_ok is 1, its default. Sample n is drawn by `setseed n` and `mc_source`. Before the deck was written, a probe of two inverter chains on mos_tt_mismatch gave a different delay for each chain and for each seed, the same delays for the same seed, and one delay for every seed on mos_tt.
 
-Each transient holds 15 events, and an event captures when Q crosses VDD/2 once after the edge, to the expected value, and stays within 10% of VDD of that rail until the next edge. Four events write 1 and 0 at both edges with D held, seven return D at the stated hold after the edge, and four follow the edge by the opposite edge at the stated pulse width with D held. The stated values are the figures of section 4.6 plus the Liberty's margin of 2 ps, a hold of 112.0 ps and a pulse width of 126.6 ps at the typical corner and 168.4 ps and 204.2 ps at the slow one. The deck's .param lines hold the typical values, the slow run used a copy with the slow ones, and the fast run uses the typical values. The write margin of a sample is the least of its eight write margins, as defined in section 4.2, and detff_write_margin is their mean less five standard deviations. Each corner ran `ngspice -b detff_mismatch.sp`. The results are given in this table, with times in ps.
+Each transient holds 15 events, and an event captures when Q crosses VDD/2 once after the edge, to the expected value, and stays within 10% of VDD of that rail until the next edge. Four events write 1 and 0 at both edges with D held, seven return D at the stated hold after the edge, and four follow the edge by the opposite edge at the stated pulse width with D held. The stated values are the figures of section 4.6 plus the Liberty's margin of 2 ps, a hold of 113.3 ps and a pulse width of 126.6 ps at the typical corner and 166.3 ps and 204.2 ps at the slow one. The deck's .param lines hold the typical values, the slow run used a copy with the slow ones, and the fast run uses the typical values. The write margin of a sample is the least of its eight write margins, as defined in section 4.2, and detff_write_margin is their mean less five standard deviations. Each corner ran `ngspice -b detff_mismatch.sp`. The results are given in this table, with times in ps.
 
 | Corner | Samples that missed an event | detff_mismatch (limit at least 1) | Mean write margin | Standard deviation | Least | Mean less 5 sigma |
 |---|---|---|---|---|---|---|
-| typ | 8 | 0 | 46.3 | 6.2 | 34.6 | 15.5 |
-| slow | 11 | 0 | 79.7 | 12.0 | 51.5 | 19.9 |
-| fast | 0 | 1 | 29.2 | 3.7 | 22.3 | 10.5 |
+| typ | 8 | 0 | 46.1 | 6.2 | 34.5 | 15.3 |
+| slow | 10 | 0 | 79.5 | 12.0 | 51.4 | 19.7 |
+| fast | 0 | 1 | 29.1 | 3.7 | 22.2 | 10.4 |
 
-The fast corner is the worst of the three for the write margin, so detff_write_margin is 10.5 ps (limit at least 0). The mos_sf_mismatch and mos_fs_mismatch sections were not run on this CDL. At commit 0968d57 their runs were stopped after 7 and 8 samples and gave no figure.
+The fast corner is the worst of the three for the write margin, so detff_write_margin is 10.4 ps (limit at least 0). The mos_sf_mismatch and mos_fs_mismatch sections were not run on this CDL. At commit 0968d57 their runs were stopped after 7 and 8 samples and gave no figure.
 
 detff_mismatch misses its limit at the typical and slow corners. At commit 0968d57, with that CDL's stated values, 3 samples missed at the typical corner and 9 at the slow one. The deck prints one verdict a sample, so a copy of it that also prints every missed event was run at both corners with the same seeds, and it failed the same samples. The missed events are given in this table.
 
 | Corner | Pulse width, low phase, captures 0 (46 ns) | Hold, rising edge, D rising (30 ns) | Hold, rising edge, D falling (18 and 22 ns) | Capture with D held |
 |---|---|---|---|---|
 | typ | 7 samples | none | 1 sample (13) | none |
-| slow | 9 samples | 5 samples | 1 sample (13) | none |
+| slow | 9 samples | 1 sample (13) | 1 sample (13) | none |
 
 In every hold miss Q did not move at the edge, so the returning D was written in the window. Each hold miss is followed by a miss of the next event (32 ns, or 20 and 24 ns), because Q already holds that event's value and does not cross. The stated hold and pulse width lie only 2 ps above the nominal boundaries, and mismatch moves the boundaries of these cases further than that.
 
 ### 4.11 Not yet simulated
 
-The fights of MP1 and both keepers at the fast corner are covered only by the write margins of section 4.4. The decks of section 4.2 are run by no Makefile target and judged by no check yet, and the mismatch runs on the sf and fs sections did not finish.
+The fights of MP1 and both keepers at the fast corner are covered only by the write margins of section 4.4. The decks of section 4.2 are run by no Makefile target and judged by no check yet, and the mismatch deck was not run on the sf and fs sections of the current CDL.
 
