@@ -8,12 +8,12 @@
 use layout::{CellSource, Direction, MosKind};
 
 // ----------------------------------------------------------------------------
-// Widths (nm)
+// Sizes (nm)
 // ----------------------------------------------------------------------------
 
 /// Restoring inverters after the CLK pin. The second one's NMOS is narrow, so t0
-/// falls later than it rises and the falling edge's window closes nearer the
-/// rising edge's, which starts one chain stage later.
+/// falls later than it rises. This moves the falling edge's window later, toward
+/// the rising edge's, which opens one chain stage after its edge.
 const P_CLK: i64 = 640;
 const N_CLK: i64 = 420;
 const N_CLK_SLOW: i64 = 150;

@@ -194,7 +194,7 @@ Setup has no row of its own. A copy of benches/detff_constraints.sp that bisects
 | setup, falling edge, D rising (captures 1) | -9.4 (-131.9) | 14.4 (-207.6) |
 | setup, falling edge, D falling (captures 0) | 5.3 (-108.8) | 28.2 (-173.1) |
 
-Setup moves later by more than hold moves earlier. With a first sizing of the data delay as two minimum-width inverters of long devices (commit 43796a8), the hold was within 2.1 ps of today's, while the worst setup was 20.8 ps at the typical corner and 52.5 ps at the slow one. The second inverter was therefore given minimum length.
+Setup moves later by more than hold moves earlier. With a first sizing of the data delay as two minimum-width inverters of long devices (commit 43796a8), the hold was within 2.1 ps of the current one, while the worst setup was 20.8 ps at the typical corner and 52.5 ps at the slow one. The second inverter was therefore given minimum length.
 
 ### 4.7 Node X with D held
 
