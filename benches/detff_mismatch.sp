@@ -77,7 +77,7 @@ compose event_value values 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0
 compose event_end   values 7.9n 9.9n 13.9n 15.9n 19.9n 21.9n 23.9n 25.9n 29.9n 31.9n 33.9n 39.9n 41.9n 45.9n 47.9n
 let events = length(event_edge)
 
-tran 1p 48n 0 10p
+tran 1p 48n 0 5p
 
 let rail = v(vdd)[0]
 let half = 0.5*rail
