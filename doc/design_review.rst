@@ -53,7 +53,12 @@ the case that fails.
        static inverter (the plan, section 5.1).
      - CLK-to-Q tables complete up to 300 fF at both corners, and the
        schematic study of be_detff_1.
-     - Open until be_detff_1 is built.
+     - Open until the extracted netlist passes. On the schematic,
+       benches/detff_capture.sp captures at all 8 edges into 1 fF and
+       300 fF at the typical, slow and fast corners (rows capture_1f and
+       capture_300f of make bench-detff), with CLK to Q at most 303.3 and
+       1130.7 ps at the typical corner and 480.5 and 1777.1 ps at the slow
+       one (two-core CI run of commit 2040d5f).
    * - DR3
      - MN1 and MN2 are parallel devices, as are MN3 and MN4, so exchanging C1
        and C2 yields the same netlist with names exchanged, and the logic
@@ -64,7 +69,13 @@ the case that fails.
        plan, sections 5.1 and 7.3).
      - A schematic run of the exchanged taps, and the fault dfff_taps_swapped
        caught by logic.
-     - Open until be_detff_1 and its fault are built.
+     - Open until the layout and the fault dfff_taps_swapped are built. On
+       the schematic, make bench-detff runs benches/detff_levels.sp on the
+       cell and on a copy with the taps exchanged. Both windows stay at VDD
+       for the whole phase in the copy, and Q follows D in both phases
+       (rows taps_follow_high and taps_follow_low), while in the cell it
+       follows in neither (rows follows_high and follows_low), at the
+       typical, slow and fast corners.
    * - DR4
      - A NOR of CLKB and CLKD gives no window, and a NOR of CLKB and CLKBD
        gives a level that lasts the whole high phase.
@@ -74,7 +85,12 @@ the case that fails.
        now taken after two restoring inverters (SR2).
      - Schematic runs of both windows at the typical, slow and fast corners
        in the sizing table of be_detff_1.
-     - Open until be_detff_1 is built.
+     - Open until the extracted netlist passes. On the schematic,
+       benches/detff_windows.sp gives C1 137.4 and C2 136.6 ps at the
+       typical corner, 225.6 and 222.6 ps at the slow one and 88.6 and
+       88.0 ps at the fast one, and the row window_skew holds them within
+       10 ps of each other at those corners and at sf and fs at 1.32 V and
+       -40 C (make bench-detff).
    * - DR5
      - The flow's platform reads bedge's Liberty only through its per-corner
        variables, so synthesis stops on a missing module, and CI builds no
@@ -134,7 +150,11 @@ the case that fails.
      - One transient a sample at the stated pulse width and hold (the plan,
        section 7.2).
      - The mismatch bench of the row detff_mismatch.
-     - Open until be_detff_1 and its benches are built.
+     - Open until the extracted netlist passes. benches/detff_mismatch.sp is
+       one 48 ns transient a sample with 15 events, and make bench-detff
+       runs 30 samples at the typical, slow and fast corners on the
+       schematic, where every sample captures at the specification's hold
+       and pulse width.
    * - DR10
      - The compressor's stages need more contacted columns than a width of
        30 sites holds.
@@ -168,8 +188,13 @@ row of the pending list holds the case open.
        flop loses its state.
      - be_detff_1 with CLK stopped at either level
      - Weak keepers on X and on the state node, each losing to its write
-       path, and the retention row detff_retention.
-     - unbuilt:spec:detff_retention
+       path, and the retention row detff_retention. On the schematic,
+       benches/detff_retention.sp holds both values with CLK stopped at
+       either level for 10 us at ff, 1.32 V and 125 C (make bench-detff),
+       and the least write margin is 30.7 ps at the fast corner (row
+       write_worst, also at sf and fs), so both keepers lose their fights.
+     - tool:schematic-rows, until signoff judges the row on the extracted
+       netlist
    * - SR2
      - C2 = NOR(CLK, t3) compares the CLK pin itself with a tap behind the
        first inverter. The NOR and that inverter switch at different
@@ -181,8 +206,12 @@ row of the pending list holds the case open.
      - be_detff_1 at the slowest CLK slew of the tables
      - Two restoring inverters between the CLK pin and the chain, with every
        tap taken after them, and the slowest table slew in the sizing study
-       and in the row detff_slow_clock.
-     - unbuilt:spec:detff_slow_clock
+       and in the row detff_slow_clock. On the schematic,
+       benches/detff_slow_clock.sp captures at both edges at the typical
+       and slow corners with 2.51 ns CLK slews, where the windows are
+       within 6.7 ps of their width at 18.6 ps slews (make bench-detff).
+     - tool:schematic-rows, until signoff judges the row on the extracted
+       netlist
    * - SR3
      - The fallback Liberty model, an ff group with clocked_on_also, is read
        by a mapper as a flop of one edge, which may then put a DET flop where
@@ -202,7 +231,10 @@ row of the pending list holds the case open.
        says little about a block's yield.
      - be_detff_1's write window under mismatch
      - The row detff_write_margin, judged as the mean less five standard
-       deviations, beside detff_mismatch.
+       deviations, beside detff_mismatch. On the schematic it is 15.3,
+       19.7 and 10.4 ps at the typical, slow and fast corners over 30
+       samples each (make bench-detff). signoff's statistics stop at three
+       standard deviations, so bedge bench judges the row.
      - unbuilt:spec:detff_write_margin
 
 3 Findings of the review of the plan's changes
