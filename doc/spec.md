@@ -39,7 +39,7 @@ The library is characterised at the corners of the following table. Their names 
 
 ## 4 Specification rows
 
-Each row of the following table is judged by signoff on the extracted netlists at every corner of its configuration, unless its figure names other conditions. The rows of be_detff_tg_1 are built, with CLK and D slews of 18.6 ps, and the others are listed in the pending list.
+Each row of the following table is judged by signoff on the extracted netlists at every corner of its configuration, unless its figure names other conditions. The rows of be_detff_tg_1 are built, with CLK and D slews of 18.6 ps. The rows of be_detff_1 are written in signoff/detff.limits.toml, except detff_write_margin, whose statistic signoff does not take and which stands in benches/be_detff_1.limits.toml. Until the cell has a layout, `make bench-detff` judges them on its schematic with `bedge bench`, as the pending list states. A mismatch row is held over 30 samples at the typical and slow corners, and detff_write_margin at the typical, slow and fast corners, the worst deciding. The other rows are listed in the pending list.
 
 | Row | Cell | Figure | Limit |
 |---|---|---|---|
