@@ -36,7 +36,7 @@ The Rust crates gds21 and lef21 (3.0.0-pre.2) serialise GDS and LEF. The geometr
 
 ## 3 Sign-off
 
-The library is signed off by the machine's `signoff` command, from signoff/central.toml for the central cells. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which also holds every planned cell, corner, view, study and fault that is not built yet. `make check` fails when signoff says FAIL or ERROR, or ends without a verdict.
+The library is signed off by the machine's `signoff` command, from signoff/central.toml for the central cells. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which also holds every planned cell, corner, view, study and fault that is not built yet. `make check` fails when signoff says FAIL or ERROR, or ends without a verdict. be_detff_1 has no layout yet, so signoff cannot judge its rows. Until it has, `make bench-detff` judges them on its schematic with `bedge bench`, and the pending list says why under rows whose reasons begin with 'tool:'.
 
 ## 4 Use in ORFS
 
