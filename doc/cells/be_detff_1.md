@@ -51,6 +51,54 @@ The cell has 41 transistors, against the paper's 21. The counts are given in thi
 
 The paper counts three clocked transistors. Here 26 gates are driven by CLK or by a net derived from it: the 22 devices of the clock path and the pulse gates, and MN1 to MN4.
 
+### 2.5 Schematic
+
+The connections of every transistor are given in this table, as `bedge draw be_detff_1` writes them into the CDL (commit d811eec). Each bulk is on its supply, VDD for a PMOS and VSS for an NMOS. MPT5 and MNT5 have their source and drain on the supply, so they are gate load only.
+
+| Device | Kind | Drain | Gate | Source |
+|---|---|---|---|---|
+| MPC1 | PMOS | CKB | CLK | VDD |
+| MNC1 | NMOS | CKB | CLK | VSS |
+| MPC2 | PMOS | T0 | CKB | VDD |
+| MNC2 | NMOS | T0 | CKB | VSS |
+| MPT1 | PMOS | T1 | T0 | VDD |
+| MNT1 | NMOS | T1 | T0 | VSS |
+| MPT2 | PMOS | T2 | T1 | VDD |
+| MNT2 | NMOS | T2 | T1 | VSS |
+| MPT3 | PMOS | T3 | T2 | VDD |
+| MNT3 | NMOS | T3 | T2 | VSS |
+| MPT4 | PMOS | T4 | T3 | VDD |
+| MNT4 | NMOS | T4 | T3 | VSS |
+| MPT5 | PMOS | VDD | T4 | VDD |
+| MNT5 | NMOS | VSS | T4 | VSS |
+| MPA1 | PMOS | A1 | T1 | VDD |
+| MPA2 | PMOS | C1 | T4 | A1 |
+| MNA1 | NMOS | C1 | T1 | VSS |
+| MNA2 | NMOS | C1 | T4 | VSS |
+| MPB1 | PMOS | B1 | T0 | VDD |
+| MPB2 | PMOS | C2 | T3 | B1 |
+| MNB1 | NMOS | C2 | T0 | VSS |
+| MNB2 | NMOS | C2 | T3 | VSS |
+| MPD1 | PMOS | D1 | D | VDD |
+| MND1 | NMOS | D1 | D | VSS |
+| MPD2 | PMOS | D2 | D1 | VDD |
+| MND2 | NMOS | D2 | D1 | VSS |
+| MPD | PMOS | DB | D2 | VDD |
+| MND | NMOS | DB | D2 | VSS |
+| MN1 | NMOS | X | C1 | DB |
+| MN2 | NMOS | X | C2 | DB |
+| MP1 | PMOS | X | S | VDD |
+| MN6 | NMOS | X | S | VSS |
+| MP3 | PMOS | S | X | VDD |
+| MN7 | NMOS | S | X | VSS |
+| MN3 | NMOS | S | C1 | W |
+| MN4 | NMOS | S | C2 | W |
+| MN5 | NMOS | W | DB | VSS |
+| MPS | PMOS | SB | S | VDD |
+| MNS | NMOS | SB | S | VSS |
+| MPO | PMOS | Q | SB | VDD |
+| MNO | NMOS | Q | SB | VSS |
+
 ## 3 Requirements
 
 1. Node X and the state node are static. With CLK stopped at either level and D opposite to the stored value, the keepers hold both stored values at the leakiest condition. The row detff_retention judges this.
