@@ -283,7 +283,7 @@ Each transient holds 15 events, and an event captures when Q crosses VDD/2 once 
 | slow | 0 | 1 | 79.5 | 12.0 | 51.4 | 19.7 |
 | fast | 0 | 1 | 29.1 | 3.7 | 22.2 | 10.4 |
 
-The fast corner is the worst of the three for the write margin, so detff_write_margin is 10.4 ps (limit at least 0). The mos_sf_mismatch and mos_fs_mismatch sections were not run on this CDL.
+The fast corner is the worst of the three for the write margin, so detff_write_margin is 10.4 ps (limit at least 0). A study run at commit 3b94d44 put the same deck through `bedge bench` on mos_sf_mismatch and mos_fs_mismatch at 1.32 V and -40 C, with two rows of its own held at those corners. Every one of the 30 samples captured at both, and the mean less 5 sigma was 16.6 ps at sf (mean 40.2 ps, sigma 4.7 ps) and 12.5 ps at fs (mean 35.4 ps, sigma 4.6 ps), so neither is worse than the fast corner.
 
 Note that the Liberty of the layout issue will state each constraint as the characteriser's boundary plus 2 ps. A study run of the CDL of commit d811eec, with the deck's hold and pulse width set to the nominal figures of section 4.6 plus 2 ps (113.3 ps and 126.6 ps at the typical corner, 166.3 ps and 204.2 ps at the slow one) in a copy of the deck that also printed every missed event, missed in 8 of 30 samples at the typical corner and 10 at the slow one, and in none at the fast corner with the typical values. The missed events are given in this table.
 
@@ -300,4 +300,4 @@ In every hold miss Q did not move at the edge, so the returning D was written in
 
 ### 4.12 Not covered
 
-The mismatch deck was not run on the sf and fs sections of this CDL. Setup has no row and no committed bench, and its figures in section 4.6 come from a study run. The stated constraints of the mismatch row will change to the Liberty's when the layout issue characterises the cell.
+The mismatch deck is run on the sf and fs sections only by the study run of section 4.10, not by `make bench-detff`. Setup has no row and no committed bench, and its figures in section 4.6 come from a study run. The stated constraints of the mismatch row will change to the Liberty's when the layout issue characterises the cell.
