@@ -2,29 +2,31 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit a0f7bc3, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run. The run ended with exit 0, and signoff central ended in SIGNOFF OPEN, with the hold of be_detff_tg_1 open in the pending list.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit 2040d5f, with an empty HOME and the run held to two cores by `taskset -c 6,7`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run. The run took 53 min 47 s from start to end, installs included, and ended with exit 0. signoff central ended in SIGNOFF OPEN, with the hold of be_detff_tg_1 open in the pending list.
 
 The stages and their times are given in the following table, as `make check` printed them. The budget column is that of the plan, section 10, whose budgets are set for nine cells and two blocks.
 
 | Stage | Seconds | Budget (min) | Contents |
 |---|---|---|---|
-| cargo-test | 218.7 | 5 | fetch and compile the workspace in release, run every Rust test, one of which characterises parts of be_detff_tg_1 |
-| views | 938.0 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
-| block-central | 149.5 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
-| bench | 610.8 | 5 | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
-| signoff-central | 353.6 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
-| test-pins | 351.3 | 5, with the next five | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
-| test-blocks | 4.2 | | the Liberty read check's 16 cases, then the block's 17 logs |
-| abut-cover | 8.1 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
-| test-constraints | 45.5 | 1 | the second method's tests, then the flop's setup, hold and pulse widths at one table point against its Liberty |
-| test-figures | 4.3 | | the second method's tests, then energy, leakage and pin capacitance at one point against a second simulation |
-| study-cells | 8.3 | | the comparison of be_fa_1 with the kit's composite and its 14 cases |
+| cargo-test | 284.8 | 5 | fetch and compile the workspace in release, run every Rust test, among them be_detff_1's decks on 18 stand-in cells and one of which characterises parts of be_detff_tg_1 |
+| views | 879.7 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
+| block-central | 139.3 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
+| bench | 545.7 | 5, with the next | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
+| bench-detff | 547.2 | | be_detff_1's eight decks on its schematic, 14 runs without mismatch, the constraint searches at both CI corners and 90 mismatch samples |
+| test-detff-second | 65.1 | 5, with the next seven | the second method's tests, then 20 figures of be_detff_1 at the typical corner against the decks |
+| signoff-central | 352.4 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
+| test-pins | 351.7 | | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
+| test-blocks | 4.5 | | the Liberty read check's 16 cases, then the block's 17 logs |
+| abut-cover | 10.0 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
+| test-constraints | 32.5 | 1 | the second method's tests, then the flop's setup, hold and pulse widths at one table point against its Liberty |
+| test-figures | 4.9 | | the second method's tests, then energy, leakage and pin capacitance at one point against a second simulation |
+| study-cells | 8.1 | | the comparison of be_fa_1 with the kit's composite and its 14 cases |
 | test-plan | 0.2 | | every planned item built or listed |
-| total | 2692.5 | 58 | |
+| total | 3226.1 | 58 | |
 
-The characterisation inside the views stage printed 81 jobs and 810.8 s of CPU at the typical corner and 80 jobs and 1044.2 s at the slow corner, of which be_detff_tg_1 took 653.8 s and 862.5 s. Most of the flop's time goes to the hold searches, which scan every 20 ps above each boundary for the outermost one (the specification, section 6). The bench stage grew from 291.4 s, because the flop's constraint bench now runs a settled run and a scan for each case and its own second check runs up to three transients of many instances. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
+The characterisation inside the views stage printed 81 jobs and 787.4 s of CPU at the typical corner and 80 jobs and 951.2 s at the slow corner, of which be_detff_tg_1 took 620.5 s and 758.8 s. The schematic benches of be_detff_1 take as long as those of the three drawn cells. Of their time, the 90 mismatch runs took 524 s of CPU when run alone on 4 cores at commit 2040d5f's CDL, about 4.4 minutes on 2 cores. The constraint deck is one ngspice run a corner, and on the CDL before the resize the slow corner's took 2.5 minutes while the typical one took about half of that, so the second core is idle for part of it. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
 
-The run of commit d9d3662, before the push-out criterion and energy per class, took 1983.5 s: cargo-test 189.8, views 409.9, block-central 77.3, bench 291.4, signoff-central 337.4, test-pins 343.0, test-blocks 4.1, abut-cover 8.2, test-constraints 314.1 (a sweep of 1 ps steps), study-cells 8.0 and test-plan 0.3. The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
+The run of commit a0f7bc3, before be_detff_1's benches, took 2692.5 s: cargo-test 218.7, views 938.0, block-central 149.5, bench 610.8, signoff-central 353.6, test-pins 351.3, test-blocks 4.2, abut-cover 8.1, test-constraints 45.5, test-figures 4.3, study-cells 8.3 and test-plan 0.2. The run of commit d9d3662, before the push-out criterion and energy per class, took 1983.5 s: cargo-test 189.8, views 409.9, block-central 77.3, bench 291.4, signoff-central 337.4, test-pins 343.0, test-blocks 4.1, abut-cover 8.2, test-constraints 314.1 (a sweep of 1 ps steps), study-cells 8.0 and test-plan 0.3. The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
 
 ## 2 Characterisation
 
