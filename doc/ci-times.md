@@ -24,7 +24,7 @@ The stages and their times are given in the following table, as `make check` pri
 | test-plan | 0.2 | | every planned item built or listed |
 | total | 3226.1 | 58 | |
 
-The characterisation inside the views stage printed 81 jobs and 787.4 s of CPU at the typical corner and 80 jobs and 951.2 s at the slow corner, of which be_detff_tg_1 took 620.5 s and 758.8 s. The schematic benches of be_detff_1 take as long as those of the three drawn cells. Of their time, the 90 mismatch runs took 524 s of CPU when run alone on 4 cores at commit 2040d5f's CDL, about 4.4 minutes on 2 cores. The constraint deck is one ngspice run a corner, and on the CDL before the resize the slow corner's took 2.5 minutes while the typical one took about half of that, so the second core is idle for part of it. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
+The characterisation inside the views stage printed 81 jobs and 787.4 s of CPU at the typical corner and 80 jobs and 951.2 s at the slow corner, of which be_detff_tg_1 took 620.5 s and 758.8 s. The schematic benches of be_detff_1 take as long as those of the three drawn cells. Of their time, the 90 mismatch runs took 524 s of CPU when run alone on 4 cores on the CDL of commit d811eec, about 4.4 minutes on 2 cores. The constraint deck is one ngspice run a corner, and on the CDL before the resize the slow corner's took 2.5 minutes while the typical one took about half of that, so the second core is idle for part of it. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
 
 The run of commit a0f7bc3, before be_detff_1's benches, took 2692.5 s: cargo-test 218.7, views 938.0, block-central 149.5, bench 610.8, signoff-central 353.6, test-pins 351.3, test-blocks 4.2, abut-cover 8.1, test-constraints 45.5, test-figures 4.3, study-cells 8.3 and test-plan 0.2. The run of commit d9d3662, before the push-out criterion and energy per class, took 1983.5 s: cargo-test 189.8, views 409.9, block-central 77.3, bench 291.4, signoff-central 337.4, test-pins 343.0, test-blocks 4.1, abut-cover 8.2, test-constraints 314.1 (a sweep of 1 ps steps), study-cells 8.0 and test-plan 0.3. The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
 
