@@ -162,7 +162,7 @@ A write margin is the time from the node's 50% crossing to the 50% crossing at w
 
 The exchanged taps of section 4.5 are a copy of the CDL that the target writes with the gates of MPA2 and MNA2 on t3 and those of MPB2 and MNB2 on t4, and it fails unless exactly these four lines change. The mismatch deck runs on the kit's mismatch sections of the same processes (mos_tt_mismatch and so on), one run a sample with seeds 1 to 30.
 
-The figures of sections 4.3 to 4.10 are those that `make bench-detff` printed in the two-core CI run of commit 2040d5f, on the CDL that commit d811eec introduced. The rows sf slow and fs slow (sf and fs at 1.08 V and 125 C), the setup figures and the mismatch runs at the nominal constraints come from study runs of the same CDL outside the target, each composed the same way, and are named where they appear. Figures of commit 0968d57, the sizing before the data delay was added, are named as such. Every run exited with status 0 and no error in its log.
+The figures of sections 4.3 to 4.10 are those that `make bench-detff` printed in the two-core CI run of commit 2040d5f, on the CDL that commit d811eec introduced. The figures of the sf and fs corners in section 4.3, the rows sf slow and fs slow (sf and fs at 1.08 V and 125 C) in section 4.4, the fast rows of sections 4.7 and 4.9, the setup figures and the mismatch runs at the nominal constraints and at sf and fs come from study runs of the same CDL outside the target, each composed the same way. Figures of commit 0968d57, the sizing before the data delay was added, are named as such. Every run exited with status 0 and no error in its log.
 
 ### 4.3 Capture and CLK to Q
 
@@ -213,7 +213,7 @@ With the exchanged taps each window is a level for the whole phase, and Q follow
 
 ### 4.6 Hold and shortest CLK phase
 
-benches/detff_constraints.sp searches hold and the shortest CLK phase on the push-out criterion of the library specification (section 6), at the outermost boundary, with 18.6 ps CLK and D slews and Q into 23.4 fF. It is the search of benches/detff_tg_constraints.sp with be_detff_1 in place of be_detff_tg_1. The typical and slow corners each ran `ngspice -b detff_constraints.sp` on the composed deck, and no scan point above a first boundary was rejected. The results are given in this table, in ps.
+benches/detff_constraints.sp searches hold and the shortest CLK phase on the push-out criterion of the library specification (section 6), at the outermost boundary, with 18.6 ps CLK and D slews and Q into 23.4 fF. It is the search of benches/detff_tg_constraints.sp with be_detff_1 in place of be_detff_tg_1. `make bench-detff` runs it at the typical and slow corners. In the study runs of the same CDL no scan point above a first boundary was rejected. The results are given in this table, in ps.
 
 | Case | typ | slow |
 |---|---|---|
@@ -245,7 +245,7 @@ Setup moves later by more than hold moves earlier. With a first sizing of the da
 
 ### 4.7 Node X with D held
 
-benches/detff_activity.sp counts the crossings of VDD/2 by node X over 16 CLK edges with D held at 0 in one instance and at 1 in another. Each corner ran `ngspice -b detff_activity.sp`. The results are given in this table.
+benches/detff_activity.sp counts the crossings of VDD/2 by node X over 16 CLK edges with D held at 0 in one instance and at 1 in another. `make bench-detff` runs it at the typical and slow corners, and the fast row comes from a study run of the same CDL. The results are given in this table.
 
 | Corner | Crossings, D = 0 | Crossings, D = 1 | detff_x_quiet (limit at most 0) | Largest departure of X, D = 0, D = 1 (mV) | Q held |
 |---|---|---|---|---|---|
@@ -257,11 +257,11 @@ The departures are the coupling of the windows into X through MN1 and MN2. On th
 
 ### 4.8 Retention
 
-benches/detff_retention.sp loads 1 or 0, stops CLK high or low, turns D opposite and holds it for 10 us, in four instances of one transient. It ran as `ngspice -b detff_retention.sp` with the mos_ff section at 1.32 V and 125 C. All four values were held, so detff_retention is 1 (limit at least 1). The largest departures from the rail over the 10 us were 0.03 mV on Q, 2.2 mV on S and 5.0 mV on X.
+benches/detff_retention.sp loads 1 or 0, stops CLK high or low, turns D opposite and holds it for 10 us, in four instances of one transient. `make bench-detff` runs it at ff_1p32V_125C (the mos_ff section at 1.32 V and 125 C). All four values were held, so detff_retention is 1 (limit at least 1). The largest departures from the rail over the 10 us were 0.03 mV on Q, 2.2 mV on S and 5.0 mV on X.
 
 ### 4.9 Slowest CLK slew
 
-benches/detff_slow_clock.sp drives CLK with ramps of 2.5074 ns from 20% to 80%, the slowest input slew of the tables, and samples Q before and after each of 8 edges. Each corner ran `ngspice -b detff_slow_clock.sp`. The results are given in this table, with times in ps.
+benches/detff_slow_clock.sp drives CLK with ramps of 2.5074 ns from 20% to 80%, the slowest input slew of the tables, and samples Q before and after each of 8 edges. `make bench-detff` runs it at the typical and slow corners, and the fast row comes from a study run of the same CDL. The results are given in this table, with times in ps.
 
 | Corner | Capture, rising edges | Capture, falling edges | detff_slow_clock (limit at least 1) | CLK to Q, slowest | C1 width | C2 width |
 |---|---|---|---|---|---|---|
