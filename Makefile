@@ -168,10 +168,13 @@ test-constraints: merge
 	$(CARGO) test --release --locked -p second
 	$(CARGO) run --release --locked -p second -- constraints --liberty build/views/bedge_$(TYPICAL).lib
 
-# Energy, leakage and pin capacitance at one point against a second simulation.
+# Energy, leakage and pin capacitance at one point against a second simulation,
+# at each CI corner; both corners run before the verdict.
 test-figures: merge
 	$(CARGO) test --release --locked -p second
-	$(CARGO) run --release --locked -p second -- figures --liberty build/views/bedge_$(TYPICAL).lib
+	status=0; for corner in $(CORNERS); do \
+	    $(CARGO) run --release --locked -p second -- figures --corner $$corner --liberty build/views/bedge_$$corner.lib || status=1; \
+	done; exit $$status
 
 # be_detff_1's schematic figures at the typical corner against a second method:
 # the typical logs of the three decks it reads, which a run of bench-detff

@@ -4,7 +4,7 @@
 
 use std::path::Path;
 
-use crate::session::{Setup, VDD};
+use crate::session::Setup;
 
 /// Ports of the cell's .subckt line in the netlist, which must be the
 /// expected ones in some order.
@@ -52,7 +52,7 @@ pub fn deck(setup: &Setup, title: &str, netlist: &Path, cell: &str, inputs: &[&s
     let mut text = setup.preamble(title);
     text += &format!(".include {name}\n");
     text += &format!("xdut {} {cell}\n", ports.join(" "));
-    text += &format!("vvdd VDD 0 {VDD}\nvvss VSS 0 0\n");
+    text += &format!("vvdd VDD 0 {}\nvvss VSS 0 0\n", setup.corner.vdd);
     for pin in inputs {
         text += &format!("{} {pin} 0 pwl(0 0 1n 0)\n", source(pin));
     }

@@ -7,13 +7,14 @@ use std::process::ExitCode;
 
 use second::liberty::Library;
 use second::report::{self, Row};
-use second::session::{Setup, TEMPERATURE, VDD};
+use second::session::{Corner, Setup, TYPICAL};
 use second::{constraints, detff, figures};
 
-const USAGE: &str = "usage: second constraints|figures [--liberty FILE] [--netlists DIR] [--out DIR] [--ngspice COMMAND]\n       second detff [--netlist FILE] [--bench DIR] [--out DIR] [--ngspice COMMAND]";
+const USAGE: &str = "usage: second constraints [--liberty FILE] [--netlists DIR] [--out DIR] [--ngspice COMMAND]\n       second figures [--corner NAME] [--liberty FILE] [--netlists DIR] [--out DIR] [--ngspice COMMAND]\n       second detff [--netlist FILE] [--bench DIR] [--out DIR] [--ngspice COMMAND]";
 
 struct Options {
     command: String,
+    corner: Corner,
     liberty: PathBuf,
     netlists: PathBuf,
     netlist: PathBuf,
@@ -29,26 +30,32 @@ fn options() -> Result<Options, String> {
         return Err(USAGE.to_string());
     }
     let mut options = Options {
-        out: PathBuf::from("build/second").join(&command),
+        out: PathBuf::new(),
         command,
-        liberty: PathBuf::from("build/views/bedge_typ_1p20V_25C.lib"),
+        corner: TYPICAL,
+        liberty: PathBuf::new(),
         netlists: PathBuf::from("build/extracted"),
         netlist: PathBuf::from("build/cdl/be_detff_1.cdl"),
         bench: PathBuf::from("build/bench"),
         ngspice: PathBuf::from("ngspice"),
     };
+    let (mut liberty, mut out) = (None, None);
     while let Some(word) = words.next() {
         let value = words.next().ok_or_else(|| format!("{word} needs a value\n{USAGE}"))?;
         match word.as_str() {
-            "--liberty" => options.liberty = PathBuf::from(value),
+            "--corner" if options.command == "figures" => options.corner = Corner::named(&value)?,
+            "--liberty" => liberty = Some(PathBuf::from(value)),
             "--netlists" => options.netlists = PathBuf::from(value),
             "--netlist" => options.netlist = PathBuf::from(value),
             "--bench" => options.bench = PathBuf::from(value),
-            "--out" => options.out = PathBuf::from(value),
+            "--out" => out = Some(PathBuf::from(value)),
             "--ngspice" => options.ngspice = PathBuf::from(value),
             _ => return Err(format!("unknown option {word}\n{USAGE}")),
         }
     }
+    let corner = options.corner.name;
+    options.liberty = liberty.unwrap_or_else(|| PathBuf::from(format!("build/views/bedge_{corner}.lib")));
+    options.out = out.unwrap_or_else(|| PathBuf::from("build/second").join(&options.command).join(corner));
     Ok(options)
 }
 
@@ -57,18 +64,18 @@ fn netlist(options: &Options, cell: &str) -> Result<PathBuf, String> {
     if path.is_file() { Ok(path) } else { Err(format!("netlist {} not found", path.display())) }
 }
 
-fn library(path: &Path) -> Result<Library, String> {
+fn library(path: &Path, corner: &Corner) -> Result<Library, String> {
     let library = Library::read(path)?;
     let (voltage, temperature) = library.nominal()?;
-    if (voltage - VDD).abs() > 1e-6 || (temperature - TEMPERATURE).abs() > 1e-6 {
-        return Err(format!("{}: nominal {voltage} V {temperature} C, not the typical corner", path.display()));
+    if (voltage - corner.vdd).abs() > 1e-6 || (temperature - corner.temperature).abs() > 1e-6 {
+        return Err(format!("{}: nominal {voltage} V {temperature} C, not the corner {}", path.display(), corner.name));
     }
     Ok(library)
 }
 
 fn rows(options: &Options) -> Result<Vec<Row>, String> {
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
-    let setup = Setup::new(&options.ngspice, pdk_root.as_deref())?;
+    let setup = Setup::new(&options.ngspice, pdk_root.as_deref(), options.corner)?;
     if options.command == "detff" {
         if !options.netlist.is_file() {
             return Err(format!("netlist {} not found", options.netlist.display()));
@@ -76,7 +83,7 @@ fn rows(options: &Options) -> Result<Vec<Row>, String> {
         std::fs::create_dir_all(&options.out).map_err(|e| format!("{}: {e}", options.out.display()))?;
         return Ok(detff::run(&setup, &options.netlist, &options.bench, &options.out));
     }
-    let library = library(&options.liberty)?;
+    let library = library(&options.liberty, &options.corner)?;
     std::fs::create_dir_all(&options.out).map_err(|e| format!("{}: {e}", options.out.display()))?;
     if options.command == "constraints" {
         let netlist = netlist(options, constraints::CELL)?;
@@ -107,7 +114,7 @@ fn main() -> ExitCode {
         let title = format!("second detff: {} against the decks of {} at {}", options.netlist.display(), options.bench.display(), detff::CORNER);
         report::print_against(&title, "deck", &rows)
     } else {
-        let title = format!("second {}: {} at the typical corner, 18.6 ps slews", options.command, options.liberty.display());
+        let title = format!("second {}: {} at {}", options.command, options.liberty.display(), options.corner.name);
         report::print(&title, &rows)
     };
     if failed == 0 && !rows.is_empty() { ExitCode::SUCCESS } else { ExitCode::FAILURE }

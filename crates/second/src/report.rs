@@ -49,14 +49,14 @@ pub fn print_against(title: &str, reference: &str, rows: &[Row]) -> (usize, usiz
     let number = |value: Option<f64>| value.map_or("-".to_string(), |v| format!("{v:.3}"));
     println!("{title}");
     println!();
-    println!("{:<34} {:>10} {:>10} {:>9} {:<18} {:<7} note", "figure", "second", reference, "ratio", "bound", "verdict");
+    println!("{:<40} {:>10} {:>10} {:>9} {:<18} {:<7} note", "figure", "second", reference, "ratio", "bound", "verdict");
     for row in rows {
         let ratio = match (row.second, row.liberty) {
             (Some(s), Some(l)) if s != 0.0 => format!("{:.3}", l / s),
             _ => "-".to_string(),
         };
         println!(
-            "{:<34} {:>10} {:>10} {:>9} {:<18} {:<7} {}",
+            "{:<40} {:>10} {:>10} {:>9} {:<18} {:<7} {}",
             format!("{} ({})", row.name, row.unit),
             number(row.second),
             number(row.liberty),

@@ -14,11 +14,40 @@ use crate::wave::Wave;
 /// Concurrent ngspice runs, one thread each.
 pub const WORKERS: usize = 2;
 
-/// Analysis temperature of the typical corner (C).
-pub const TEMPERATURE: f64 = 25.0;
+/// A corner: its name, MOS model section, supply (V) and temperature (C).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub section: &'static str,
+    pub vdd: f64,
+    pub temperature: f64,
+}
 
-/// Supply of the typical corner (V).
-pub const VDD: f64 = 1.2;
+pub const TYPICAL: Corner = Corner { name: "typ_1p20V_25C", section: "mos_tt", vdd: 1.2,  temperature: 25.0 };
+pub const SLOW:    Corner = Corner { name: "slow_1p08V_125C", section: "mos_ss", vdd: 1.08, temperature: 125.0 };
+
+/// The corners that CI characterises.
+pub const CORNERS: [Corner; 2] = [TYPICAL, SLOW];
+
+/// Analysis temperature (C) and supply (V) of the typical corner, the one
+/// corner of the constraint and be_detff_1 checks.
+pub const TEMPERATURE: f64 = TYPICAL.temperature;
+pub const VDD: f64 = TYPICAL.vdd;
+
+impl Corner {
+    pub fn named(name: &str) -> Result<Corner, String> {
+        CORNERS.into_iter().find(|c| c.name == name).ok_or_else(|| {
+            let names: Vec<&str> = CORNERS.iter().map(|c| c.name).collect();
+            format!("no corner {name} (corners: {})", names.join(", "))
+        })
+    }
+
+    /// abstol as signoff's decks scale it with the supply: 4e-10 at 1.2 V.
+    pub fn abstol(&self) -> String {
+        let value: f64 = format!("{:.2e}", self.vdd / 3e9).parse().expect("a formatted number parses");
+        format!("{value:e}")
+    }
+}
 
 const DECK: &str = "deck.sp";
 const LOG: &str = "ngspice.log";
@@ -34,11 +63,12 @@ pub struct Setup {
     pub models: PathBuf,
     pub spiceinit: PathBuf,
     pub pdk_root: PathBuf,
+    pub corner: Corner,
 }
 
 impl Setup {
-    /// The kit under PDK_ROOT, whose files must exist.
-    pub fn new(ngspice: &Path, pdk_root: Option<&Path>) -> Result<Setup, String> {
+    /// The kit under PDK_ROOT, whose files must exist, at a corner.
+    pub fn new(ngspice: &Path, pdk_root: Option<&Path>, corner: Corner) -> Result<Setup, String> {
         let pdk_root = pdk_root.ok_or("PDK_ROOT is not set")?.to_path_buf();
         let tech = pdk_root.join("ihp-sg13g2/libs.tech/ngspice");
         let models = tech.join("models/cornerMOSlv.lib");
@@ -48,16 +78,18 @@ impl Setup {
                 return Err(format!("kit file {} not found", file.display()));
             }
         }
-        Ok(Setup { ngspice: ngspice.to_path_buf(), models, spiceinit, pdk_root })
+        Ok(Setup { ngspice: ngspice.to_path_buf(), models, spiceinit, pdk_root, corner })
     }
 
     /// Deck lines ahead of the circuit: models, temperature and options.
-    /// abstol is the one signoff's decks use at 1.2 V.
     pub fn preamble(&self, title: &str) -> String {
         format!(
-            "{title}\n.lib {} mos_tt\n.temp {TEMPERATURE}\n.option seed=1\n\
-             .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol=4e-10\n",
-            self.models.display()
+            "{title}\n.lib {} {}\n.temp {}\n.option seed=1\n\
+             .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol={}\n",
+            self.models.display(),
+            self.corner.section,
+            self.corner.temperature,
+            self.corner.abstol()
         )
     }
 }
@@ -70,6 +102,7 @@ pub struct Session {
     log: File,
     folder: PathBuf,
     batches: usize,
+    temperature: f64,
 }
 
 impl Session {
@@ -104,8 +137,15 @@ impl Session {
         // the writing ends must close here, so that a read sees ngspice end
         drop(command);
         let input = child.stdin.take().ok_or("ngspice has no input")?;
-        let mut session =
-            Session { child: Some(child), input, output: BufReader::new(reader), log, folder: folder.to_path_buf(), batches: 0 };
+        let mut session = Session {
+            child: Some(child),
+            input,
+            output: BufReader::new(reader),
+            log,
+            folder: folder.to_path_buf(),
+            batches: 0,
+            temperature: setup.corner.temperature,
+        };
         session.run(&["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"])?;
         Ok(session)
     }
@@ -162,8 +202,8 @@ impl Session {
             .and_then(|rest| rest.split_whitespace().next())
             .and_then(|word| word.parse::<f64>().ok());
         match temperature {
-            Some(t) if (t - TEMPERATURE).abs() < 1e-3 => {}
-            Some(t) => return Err(format!("{}: {name} ran at {t} C, not {TEMPERATURE} C", self.folder.display())),
+            Some(t) if (t - self.temperature).abs() < 1e-3 => {}
+            Some(t) => return Err(format!("{}: {name} ran at {t} C, not {} C", self.folder.display(), self.temperature)),
             None => return Err(format!("{}: {name}: no analysis in the log", self.folder.display())),
         }
         Wave::read(&path, vectors, stop)

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use second::constraints;
-use second::figures::{self, compare_capacitance, compare_energy, compare_leakage};
+use second::figures::{self, compare_capacitance, compare_clock_edges, compare_energy, compare_leakage};
 use second::liberty::Library;
 use second::when::state;
 
@@ -62,6 +62,35 @@ fn d_pin_and_leakage_entries() {
     let capacitance = library.capacitance("be_fa_1", "A").unwrap();
     assert_eq!(capacitance.rise_range, Some((0.00700, 0.00804)));
     assert_eq!(library.capacitance("be_fa_1", "B").unwrap().rise_range, None);
+}
+
+#[test]
+fn d_entries_in_every_state_and_q_tables_of_both_directions() {
+    let library = library();
+    let wanted = [
+        ((false, false), 13.1, 9.7),
+        ((false, true), 13.2, 21.1),
+        ((true, false), 15.0, 19.7),
+        ((true, true), 21.1, 8.8),
+    ];
+    for ((clock, stored), rise, fall) in wanted {
+        let (value, parts) = figures::data_event(&library, clock, stored, true).unwrap();
+        assert!(close(value, rise) && parts == "D rise_power", "{clock} {stored}: {value} {parts}");
+        let (value, parts) = figures::data_event(&library, clock, stored, false).unwrap();
+        assert!(close(value, fall) && parts == "D fall_power", "{clock} {stored}: {value} {parts}");
+    }
+    let (rise, parts) = figures::clock_event(&library, true).unwrap();
+    assert!(close(rise, 35.9) && parts == "Q rise_power", "{rise} {parts}");
+    let (fall, parts) = figures::clock_event(&library, false).unwrap();
+    assert!(close(fall, 36.3) && parts == "Q fall_power", "{fall} {parts}");
+
+    // a group gone, and a table read off its index
+    let library = edited("when : \"CLK&!Q\";", "when : \"CLK&Q&!Q\";").unwrap();
+    assert!(figures::data_event(&library, true, false, true).unwrap_err().contains("no group's when holds"));
+    let library = edited("related_pin : \"CLK\";\n        rise_power", "related_pin : \"D\";\n        rise_power").unwrap();
+    assert!(figures::clock_event(&library, true).unwrap_err().contains("no group's when holds"));
+    let library = edited("index_2 (\"0.001, 0.0234\");\n          values ( \\\n            \"0.0322", "index_2 (\"0.001, 0.0233\");\n          values ( \\\n            \"0.0322").unwrap();
+    assert!(figures::clock_event(&library, false).unwrap_err().contains("index_2 holds no 0.0234"));
 }
 
 #[test]
@@ -154,6 +183,49 @@ fn d_pin_energy_within_ten_percent() {
     }
     let missing = compare_energy("D rise", 12.5, Err("no group".to_string()));
     assert!(!missing.passed && missing.second == Some(12.5));
+}
+
+#[test]
+fn d_energy_of_every_state_within_ten_percent() {
+    for (clock, stored) in figures::FLOP_STATES {
+        for rising in [true, false] {
+            let (value, _) = figures::data_event(&library(), clock, stored, rising).unwrap();
+            for (second, passes) in [(value / 1.0999, true), (value / 1.1001, false), (value / 0.9001, true), (value / 0.8999, false)] {
+                let row = compare_energy("D", second, figures::data_event(&library(), clock, stored, rising));
+                assert_eq!(row.passed, passes, "{clock} {stored} {rising} {second}");
+            }
+        }
+    }
+    // the other edge's table of the state CLK&!Q, which differs by a third
+    let (rise, _) = figures::data_event(&library(), true, false, true).unwrap();
+    assert!(!compare_energy("D", rise, figures::data_event(&library(), true, false, false)).passed);
+}
+
+#[test]
+fn q_energy_mean_of_both_edges_within_five_percent() {
+    let liberty = || figures::clock_event(&library(), true);
+    let value = 35.9;
+    // unequal edges in both orders: only their mean is judged
+    for (rising_edge, falling_edge) in [(33.0, 38.8), (38.8, 33.0)] {
+        assert!(compare_clock_edges("Q rise", rising_edge, falling_edge, liberty()).passed);
+    }
+    for (mean, passes) in [(value / 1.0499, true), (value / 1.0501, false), (value / 0.9501, true), (value / 0.9499, false)] {
+        for (rising_edge, falling_edge) in [(mean - 2.0, mean + 2.0), (mean + 2.0, mean - 2.0)] {
+            let row = compare_clock_edges("Q rise", rising_edge, falling_edge, liberty());
+            assert_eq!(row.passed, passes, "{rising_edge} {falling_edge}");
+            assert!(row.note.contains("Q rise_power") && row.note.contains("rising edge"), "{}", row.note);
+        }
+    }
+    // one edge 11% off moves the mean 5.5%, and one edge 9% off 4.5%
+    assert!(!compare_clock_edges("Q rise", value * 1.11, value, liberty()).passed);
+    assert!(!compare_clock_edges("Q rise", value, value * 1.11, liberty()).passed);
+    assert!(compare_clock_edges("Q rise", value * 1.09, value, liberty()).passed);
+    assert!(compare_clock_edges("Q rise", value, value * 1.09, liberty()).passed);
+    // the other direction's table, a factor of 2, and a missing table
+    assert!(!compare_clock_edges("Q rise", 33.0, 32.0, figures::clock_event(&library(), false)).passed);
+    assert!(!compare_clock_edges("Q rise", value / 2.0, value / 2.0, liberty()).passed);
+    let missing = compare_clock_edges("Q rise", value, value, Err("no group".to_string()));
+    assert!(!missing.passed && missing.second == Some(value));
 }
 
 #[test]
@@ -257,6 +329,33 @@ fn silent_ngspice_fails() {
 }
 
 #[test]
+fn corner_unknown_or_unlike_the_liberty_fails() {
+    let run = |arguments: &[&str]| {
+        let folder = scratch(&format!("corner_{}", arguments.join("_")));
+        let output = Command::new(env!("CARGO_BIN_EXE_second"))
+            .args(arguments)
+            .arg("--liberty")
+            .arg(cases().join("cells.lib"))
+            .arg("--netlists")
+            .arg(cases())
+            .arg("--out")
+            .arg(folder.join("out"))
+            .arg("--ngspice")
+            .arg(cases().join("ngspice_silent.sh"))
+            .env("PDK_ROOT", folder.join("pdk"))
+            .output()
+            .unwrap();
+        (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+    };
+    let (passed, text) = run(&["figures", "--corner", "nocorner"]);
+    assert!(!passed && text.contains("no corner nocorner"), "{text}");
+    let (passed, text) = run(&["figures", "--corner", "slow_1p08V_125C"]);
+    assert!(!passed && text.contains("not the corner slow_1p08V_125C"), "{text}");
+    let (passed, text) = run(&["constraints", "--corner", "slow_1p08V_125C"]);
+    assert!(!passed && text.contains("unknown option --corner"), "{text}");
+}
+
+#[test]
 fn absent_kit_fails() {
     let output = Command::new(env!("CARGO_BIN_EXE_second"))
         .args(["figures", "--liberty"])
@@ -266,4 +365,43 @@ fn absent_kit_fails() {
         .unwrap();
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("kit file"));
+}
+
+// ----------------------------------------------------------------------------
+// Corners and runs
+// ----------------------------------------------------------------------------
+
+#[test]
+fn corners_by_name_with_their_abstol() {
+    use second::session::{Corner, SLOW, TYPICAL};
+    assert_eq!(Corner::named("typ_1p20V_25C").unwrap(), TYPICAL);
+    assert_eq!(Corner::named("slow_1p08V_125C").unwrap(), SLOW);
+    assert!(Corner::named("nocorner").unwrap_err().contains("no corner nocorner"));
+    assert_eq!((TYPICAL.abstol(), SLOW.abstol()), ("4e-10".to_string(), "3.6e-10".to_string()));
+    assert_eq!((SLOW.section, SLOW.vdd, SLOW.temperature), ("mos_ss", 1.08, 125.0));
+}
+
+#[test]
+fn edges_ramp_about_their_centres_and_d_runs_give_each_direction() {
+    let points = figures::edges(true, &[1000.0, 3000.0], 96.6, 1.08);
+    let ramp = 96.6 / 0.6;
+    let want = [
+        (0.0, 1.08),
+        (1000.0 - ramp / 2.0, 1.08),
+        (1000.0 + ramp / 2.0, 0.0),
+        (3000.0 - ramp / 2.0, 0.0),
+        (3000.0 + ramp / 2.0, 1.08),
+    ];
+    assert_eq!(points.len(), want.len());
+    for ((t, v), (wt, wv)) in points.iter().zip(want) {
+        assert!((t - wt * 1e-12).abs() < 1e-18 && *v == wv, "{t} {v}");
+    }
+
+    let edge = |energy: f64| figures::Edge { energy, capacitance: 1.0, leakage: 1.0 };
+    for stored in [false, true] {
+        let run = figures::DataRun { clock: true, stored, leave: edge(1.0), back: edge(2.0) };
+        // D rises when it leaves a stored 0 and when it returns to a stored 1
+        assert_eq!(run.edge(true).energy, if stored { 2.0 } else { 1.0 });
+        assert_eq!(run.edge(false).energy, if stored { 1.0 } else { 2.0 });
+    }
 }

@@ -129,6 +129,25 @@ library (second_case) {
       direction : "output";
       state_function : "IQ";
       internal_node : "IQ";
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_2x2) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0301, 0.0342", \
+            "0.0305, 0.0359" \
+          );
+        }
+        fall_power (POWER_2x2) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0322, 0.0348", \
+            "0.0327, 0.0363" \
+          );
+        }
+      }
     }
     pin (CLK) {
       clock : true;
@@ -186,6 +205,36 @@ library (second_case) {
           index_1 ("0.0186, 0.0966");
           values ( \
             "0.0093, 0.0097" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&Q";
+        rise_power (PASSIVE_POWER_2) {
+          index_1 ("0.0186, 0.0966");
+          values ( \
+            "0.0129, 0.0132" \
+          );
+        }
+        fall_power (PASSIVE_POWER_2) {
+          index_1 ("0.0186, 0.0966");
+          values ( \
+            "0.0206, 0.0211" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (PASSIVE_POWER_2) {
+          index_1 ("0.0186, 0.0966");
+          values ( \
+            "0.0146, 0.0150" \
+          );
+        }
+        fall_power (PASSIVE_POWER_2) {
+          index_1 ("0.0186, 0.0966");
+          values ( \
+            "0.0193, 0.0197" \
           );
         }
       }

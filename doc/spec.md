@@ -97,7 +97,7 @@ The internal energy of an input event is the supply energy over the event less t
 
 Pin capacitance is the charge drawn from the input's source over a ramp of the smallest slew, divided by the supply. The Liberty's rise_capacitance and fall_capacitance are those of the input's first sensitising state (of !CLK&!Q for D and of !D&!Q for CLK). Capacitance is also measured in every side state: every state of the other inputs of a combinational cell, every state of CLK and Q for D, and the states with D equal to Q for CLK. Where a pin's greatest value exceeds its least by more than 5%, the pin gets rise_capacitance_range and fall_capacitance_range over those states.
 
-A second simulation, written apart from the characteriser, checks one point of each figure kind that signoff does not simulate closely (`make test-figures`), at the typical corner with 18.6 ps slews and 0.001 pF loads. Its testbenches read the extracted netlists and the merged Liberty. The following table gives each comparison and its tolerance, each tight enough to catch a factor of 2 or a table of the other edge or output.
+A second simulation, written apart from the characteriser, checks one point of each figure kind that signoff does not simulate closely (`make test-figures`), at both CI corners. be_fa_1 is driven with 18.6 ps slews into 0.001 pF loads. be_detff_tg_1 is driven with 96.6 ps slews, with Q loaded with 0.0234 pF where CLK moves it and 0.001 pF where D moves. Its testbenches read the extracted netlists and the merged Liberty of the corner. The following table gives each comparison and its tolerance, each tight enough to catch a factor of 2 or a table of the other edge or output.
 
 | Figure | Case | Tolerance |
 |---|---|---|
@@ -105,7 +105,8 @@ A second simulation, written apart from the characteriser, checks one point of e
 | internal energy, one output | be_fa_1, A rising with B = CI = 0, against the S entry | 10% |
 | leakage | be_fa_1 in state !A&!B&CI and be_detff_tg_1 in state !CLK&!D&!Q | 5% |
 | pin capacitance | be_fa_1 A in every side state, both edges, against its range | range widened by 5% at each end |
-| D-pin energy | be_detff_tg_1, D rising and falling with CLK and Q low | 10% |
+| D-pin energy | be_detff_tg_1, D rising and falling in every state of CLK and Q | 10% |
+| Q energy at CLK edges | be_detff_tg_1, Q rising and Q falling, the mean over the rising and the falling CLK edge against Q's table, which holds that mean | 5%, because an error at one edge moves the mean by half of it |
 
 Setup, hold and pulse width of the DET flops are taken at a push-out of 10% of the CLK-to-Q delay. The settled delay is CLK to Q (50% to 50%) at the same clock slew, data slew and load with D set long before the deciding clock edge, or held long after it for hold. A trial passes when, after the deciding edge's 50% point, Q crosses half the supply exactly once, to the captured value, no later than 1.10 times the settled delay, and then stays within 10% of the supply of the captured rail until the run ends. Setup is the least time from D's 50% point to CLK's 50% point that passes, and hold the least time from CLK's 50% point to D leaving the captured value. The pulse width is the shortest phase for which the pulse's first edge passes against its settled delay with a long phase and Q still holds the value after the second edge. The characteriser loads Q with 0.0234 pF. The specification rows detff_tg_hold and detff_tg_pulse use the same criterion on their own bench at the table's first point (18.6 ps slews and 0.0234 pF), so each is the Liberty's worst at that point. Each point is searched to within 0.5 ps, and the Liberty value is the passing end of the search plus a margin of 2 ps.
 
