@@ -18,11 +18,11 @@ pub const LOG: &str = "ngspice.log";
 pub const SPICEINIT: &str = ".spiceinit";
 
 /// Supply charge meter: a capacitor fed with the supply's current, beside
-/// a resistor that gives its node an operating point. The charge is the
-/// capacitor's gain plus what the resistor carried, its mean voltage over
-/// the time over its value.
-pub const CHARGE_FARADS: f64 = 1e-12;
-pub const CHARGE_OHMS:   f64 = 1e9;
+/// an inductor that carries the operating point's current, so the node
+/// starts at 0 V. The charge is the capacitor's gain plus what the
+/// inductor carried, its mean current over the time.
+pub const CHARGE_FARADS:  f64 = 1e-12;
+pub const CHARGE_HENRIES: f64 = 1.0;
 
 // ----------------------------------------------------------------------------
 // Model setup
@@ -209,9 +209,13 @@ pub fn circuit(title: &str, cell: &Cell, corner: &Corner, models: &Models, piece
     // own Gear steps: meas integ sums the current by trapezoids, which missed
     // 0.37 fJ of the 94 fJ that be_fa_1 draws on a 64.8 fF load at a step of
     // 51 ps, nearly half of that event's internal energy.
+    // The operating point's current flows in the inductor, so the node
+    // starts at 0 V whatever that current is. meas find keeps 7 digits, and
+    // a node far from 0 V reads in coarse steps (a latch left at its
+    // metastable point draws 12 uA at the slow corner).
     line("fq_vdd 0 qvdd vvdd 1".to_string());
     line(format!("cq_vdd qvdd 0 {}", number(CHARGE_FARADS)));
-    line(format!("rq_vdd qvdd 0 {}", number(CHARGE_OHMS)));
+    line(format!("lq_vdd qvdd 0 {}", number(CHARGE_HENRIES)));
     line(format!("vvss {} 0 0", cell.ground));
     for input in &cell.inputs {
         if piecewise {
@@ -290,9 +294,8 @@ fn measure_command(name: &str, measure: &Measure, vdd: f64) -> String {
             )
         }
         Measure::SupplyCharge => format!(
-            "meas tran {name}_mean avg v(qvdd)\nlet {name} = (v(qvdd)[length(time)-1] - v(qvdd)[0]) * {} + {name}_mean * (time[length(time)-1] - time[0]) / {}",
-            number(CHARGE_FARADS),
-            number(CHARGE_OHMS)
+            "meas tran {name}_mean avg i(lq_vdd)\nlet {name} = (v(qvdd)[length(time)-1] - v(qvdd)[0]) * {} + {name}_mean * (time[length(time)-1] - time[0])",
+            number(CHARGE_FARADS)
         ),
         Measure::InputCharge { input } => format!("meas tran {name} integ i(vin_{input})"),
         Measure::First { node } => format!("let {name} = v({node})[0]"),
@@ -304,10 +307,9 @@ fn measure_command(name: &str, measure: &Measure, vdd: f64) -> String {
             let (from, to) = (number(from * 1e-9), number(to * 1e-9));
             format!(
                 "meas tran {name}_from find v(qvdd) at={from}\nmeas tran {name}_to find v(qvdd) at={end}\n\
-                 meas tran {name}_mean avg v(qvdd) from={from} to={to}\n\
-                 let {name} = ({name}_to - {name}_from) * {} + {name}_mean * ({to} - {from}) / {}",
-                number(CHARGE_FARADS),
-                number(CHARGE_OHMS)
+                 meas tran {name}_mean avg i(lq_vdd) from={from} to={to}\n\
+                 let {name} = ({name}_to - {name}_from) * {} + {name}_mean * ({to} - {from})",
+                number(CHARGE_FARADS)
             )
         }
         Measure::InputChargeIn { input, from, to } => {
@@ -426,7 +428,7 @@ mod tests {
         assert!(lines.contains(&".temp 25"));
         assert!(lines.contains(&"xdut X A B VDD VSS be_test_1"));
         assert!(lines.contains(&"vvdd VDD 0 1.2"));
-        assert!(lines.contains(&"fq_vdd 0 qvdd vvdd 1") && lines.contains(&"cq_vdd qvdd 0 1e-12"), "{lines:?}");
+        assert!(lines.contains(&"fq_vdd 0 qvdd vvdd 1") && lines.contains(&"cq_vdd qvdd 0 1e-12") && lines.contains(&"lq_vdd qvdd 0 1e0"), "{lines:?}");
         assert!(deck.contains("abstol=4e-10\n"));
         assert!(lines.contains(&"alter @vin_B[pulse] = [ 1.2e0 1.2e0 2e-11 1e-11 1e-11 1e0 2e0 ]"));
         assert!(lines.contains(&"alter cload_X c=3e-13"));
@@ -463,12 +465,12 @@ mod tests {
         assert_eq!(
             command(Measure::SupplyChargeIn { from: 1.5, to: 4.0 }),
             "meas tran m2_from find v(qvdd) at=1.5e-9\nmeas tran m2_to find v(qvdd) at=3.9999975e-9\n\
-             meas tran m2_mean avg v(qvdd) from=1.5e-9 to=4e-9\n\
-             let m2 = (m2_to - m2_from) * 1e-12 + m2_mean * (4e-9 - 1.5e-9) / 1e9"
+             meas tran m2_mean avg i(lq_vdd) from=1.5e-9 to=4e-9\n\
+             let m2 = (m2_to - m2_from) * 1e-12 + m2_mean * (4e-9 - 1.5e-9)"
         );
         assert_eq!(
             command(Measure::SupplyCharge),
-            "meas tran m2_mean avg v(qvdd)\nlet m2 = (v(qvdd)[length(time)-1] - v(qvdd)[0]) * 1e-12 + m2_mean * (time[length(time)-1] - time[0]) / 1e9"
+            "meas tran m2_mean avg i(lq_vdd)\nlet m2 = (v(qvdd)[length(time)-1] - v(qvdd)[0]) * 1e-12 + m2_mean * (time[length(time)-1] - time[0])"
         );
         assert_eq!(
             command(Measure::InputChargeIn { input: "CLK".to_string(), from: 0.631, to: 1.162 }),
