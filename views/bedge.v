@@ -17,16 +17,16 @@ module be_detff_tg_1 (Q, CLK, D);
     // CLK to Q: cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF;
     // setup and hold: the constraint tables at data and clock slew 0.0186 ns, as its Liberty carries them
     specify
-        (posedge CLK => (Q +: D)) = (0.297991, 0.244131);
-        (negedge CLK => (Q +: D)) = (0.253469, 0.310887);
-        $setup(posedge D, posedge CLK, 0.0629444);
-        $setup(negedge D, posedge CLK, 0.107607);
-        $hold(posedge CLK, posedge D, 0.108883);
-        $hold(posedge CLK, negedge D, 0.000331431);
-        $setup(posedge D, negedge CLK, 0.0966926);
-        $setup(negedge D, negedge CLK, 0.0804357);
-        $hold(negedge CLK, posedge D, 0.153307);
-        $hold(negedge CLK, negedge D, -0.0396512);
+        (posedge CLK => (Q +: D)) = (0.297991, 0.24413);
+        (negedge CLK => (Q +: D)) = (0.253469, 0.310868);
+        $setup(posedge D, posedge CLK, 0.0629482);
+        $setup(negedge D, posedge CLK, 0.107612);
+        $hold(posedge CLK, posedge D, 0.108835);
+        $hold(posedge CLK, negedge D, 0.000334131);
+        $setup(posedge D, negedge CLK, 0.0966941);
+        $setup(negedge D, negedge CLK, 0.0804418);
+        $hold(negedge CLK, posedge D, 0.153557);
+        $hold(negedge CLK, negedge D, -0.039617);
     endspecify
 
 endmodule
@@ -45,12 +45,12 @@ module be_fa_1 (CO, S, A, B, CI);
 
     // cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF, as its Liberty carries them
     specify
-        (A => CO) = (0.244219, 0.264191);
-        (B => CO) = (0.244226, 0.263882);
-        (CI => CO) = (0.229137, 0.248185);
-        (A => S) = (0.369952, 0.344474);
-        (B => S) = (0.362918, 0.337224);
-        (CI => S) = (0.351002, 0.328936);
+        (A => CO) = (0.244232, 0.264183);
+        (B => CO) = (0.24424, 0.263826);
+        (CI => CO) = (0.229171, 0.248185);
+        (A => S) = (0.369987, 0.34448);
+        (B => S) = (0.362925, 0.337199);
+        (CI => S) = (0.351029, 0.328944);
     endspecify
 
 endmodule
@@ -67,9 +67,9 @@ module be_xor3_1 (X, A, B, C);
 
     // cell_rise and cell_fall of the typ_1p20V_25C tables at slew 0.0966 ns, load 0.0234 pF, as its Liberty carries them
     specify
-        (A => X) = (0.406307, 0.413036);
-        (B => X) = (0.353276, 0.366386);
-        (C => X) = (0.198183, 0.199785);
+        (A => X) = (0.406279, 0.413033);
+        (B => X) = (0.353249, 0.366362);
+        (C => X) = (0.198256, 0.199807);
     endspecify
 
 endmodule

@@ -39,33 +39,33 @@ Delays from CLK to Q run from 50% of the clock edge to 50% of the output edge, a
 
 | Clock edge | Corner | Output edge | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
-| rising | typical | rise | 298.0 | 110.3 | 1063.7 | 1215.2 |
+| rising | typical | rise | 298.0 | 110.3 | 1063.3 | 1214.5 |
 | rising | typical | fall | 244.1 | 89.4 | 857.8 | 909.7 |
 | rising | slow | rise | 462.5 | 171.8 | 1661.0 | 1875.5 |
 | rising | slow | fall | 374.3 | 145.9 | 1396.7 | 1503.9 |
-| falling | typical | rise | 253.5 | 109.3 | 1018.7 | 1216.1 |
-| falling | typical | fall | 310.9 | 94.5 | 927.5 | 911.2 |
-| falling | slow | rise | 384.3 | 169.9 | 1581.4 | 1876.6 |
-| falling | slow | fall | 480.4 | 153.3 | 1507.1 | 1503.9 |
+| falling | typical | rise | 253.5 | 109.3 | 1018.7 | 1216.2 |
+| falling | typical | fall | 310.9 | 94.4 | 927.6 | 910.7 |
+| falling | slow | rise | 384.3 | 170.0 | 1581.6 | 1875.0 |
+| falling | slow | fall | 480.4 | 153.4 | 1507.2 | 1502.1 |
 
 Setup is the least time by which D must settle before a clock edge, and hold the least time for which it must stay after it, both between 50% points; a negative figure lets D change on the far side of the edge. Each is taken where CLK to Q is 10% longer than with D settled, at a load of 23.4 fF, and is moved to the safe side by the characteriser's margin of 2 ps. The following table gives them in ps for each clock edge and data edge at a data and clock slew of 18.6 ps.
 
 | Clock edge | Corner | Data edge | Setup (ps) | Hold (ps) |
 | --- | --- | --- | ---: | ---: |
-| rising | typical | rise | 62.9 | 108.9 |
+| rising | typical | rise | 62.9 | 108.8 |
 | rising | typical | fall | 107.6 | 0.3 |
 | rising | slow | rise | 106.2 | 171.7 |
 | rising | slow | fall | 171.7 | 4.1 |
-| falling | typical | rise | 96.7 | 153.3 |
-| falling | typical | fall | 80.4 | -39.7 |
-| falling | slow | rise | 171.0 | 10.4 |
-| falling | slow | fall | 130.8 | 79.5 |
+| falling | typical | rise | 96.7 | 153.6 |
+| falling | typical | fall | 80.4 | -39.6 |
+| falling | slow | rise | 171.0 | 10.0 |
+| falling | slow | fall | 130.5 | 79.7 |
 
 The shortest high and low phase of CLK, between 50% points, for which the phase's first edge still gives CLK to Q within 10% of its settled delay and Q keeps its value after the second edge, is given in ps at a clock slew of 18.6 ps.
 
 | Corner | High (ps) | Low (ps) |
 | --- | ---: | ---: |
-| typical | 120.3 | 143.8 |
+| typical | 120.3 | 143.4 |
 | slow | 194.7 | 229.2 |
 
 ## 5 Energy
@@ -76,11 +76,11 @@ The following table gives the internal energy in fJ of each output edge for each
 | --- | --- | --- | ---: |
 | rising | typical | rise | 34.66 |
 | rising | typical | fall | 32.20 |
-| rising | slow | rise | 28.23 |
+| rising | slow | rise | 28.22 |
 | rising | slow | fall | 26.24 |
 | falling | typical | rise | 37.12 |
-| falling | typical | fall | 40.50 |
-| falling | slow | rise | 35.07 |
+| falling | typical | fall | 40.49 |
+| falling | slow | rise | 30.05 |
 | falling | slow | fall | 32.65 |
 
 An edge of CLK that leaves Q as it is, or an edge of D with CLK steady, draws the internal energy of the following table, in fJ at an input slew of 96.6 ps, in each state that the table names.
@@ -94,10 +94,10 @@ An edge of CLK that leaves Q as it is, or an edge of D with CLK steady, draws th
 | D | `!CLK&!Q` | typical | 16.90 | 17.46 |
 | D | `!CLK&Q` | typical | 13.23 | 21.09 |
 | D | `CLK&!Q` | typical | 14.96 | 19.71 |
-| D | `CLK&Q` | typical | 11.57 | 23.08 |
+| D | `CLK&Q` | typical | 11.57 | 23.09 |
 | D | `!CLK&!Q` | slow | 13.95 | 14.21 |
 | D | `!CLK&Q` | slow | 10.99 | 17.14 |
-| D | `CLK&!Q` | slow | 19.50 | 8.70 |
+| D | `CLK&!Q` | slow | 12.38 | 16.03 |
 | D | `CLK&Q` | slow | 9.65 | 18.79 |
 
 ## 6 Leakage

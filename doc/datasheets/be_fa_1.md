@@ -49,30 +49,30 @@ Delays run from 50% of the input edge to 50% of the output edge, and transitions
 
 | Arc | Corner | Output edge | State, 23.4 fF | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | State, 300.0 fF | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |
 | --- | --- | --- | --- | ---: | ---: | --- | ---: | ---: |
-| A to CO | typical | rise | `!B&CI` | 244.2 | 114.4 | `B&!CI` | 1013.6 | 1217.2 |
-| A to CO | typical | fall | `!B&CI` | 264.2 | 101.9 | `B&!CI` | 885.6 | 909.0 |
-| A to CO | slow | rise | `B&!CI` | 381.9 | 180.0 | `B&!CI` | 1587.2 | 1877.9 |
-| A to CO | slow | fall | `!B&CI` | 407.1 | 164.7 | `!B&CI` | 1442.5 | 1504.1 |
-| B to CO | typical | rise | `A&!CI` | 244.2 | 115.0 | `A&!CI` | 1013.7 | 1216.8 |
-| B to CO | typical | fall | `!A&CI` | 263.9 | 101.9 | `!A&CI` | 885.4 | 912.6 |
-| B to CO | slow | rise | `A&!CI` | 379.9 | 180.0 | `A&!CI` | 1585.6 | 1877.4 |
-| B to CO | slow | fall | `!A&CI` | 403.2 | 164.9 | `!A&CI` | 1438.2 | 1504.8 |
-| CI to CO | typical | rise | `A&!B` | 229.1 | 114.4 | `A&!B` | 997.9 | 1216.2 |
-| CI to CO | typical | fall | `A&!B` | 248.2 | 104.3 | `A&!B` | 871.0 | 908.3 |
-| CI to CO | slow | rise | `A&!B` | 353.6 | 179.2 | `A&!B` | 1557.5 | 1877.0 |
-| CI to CO | slow | fall | `A&!B` | 377.9 | 168.6 | `A&!B` | 1413.2 | 1503.4 |
-| A to S | typical | rise | `B&!CI` | 370.0 | 111.0 | `B&!CI` | 1135.7 | 1217.0 |
-| A to S | typical | fall | `!B&CI` | 344.5 | 92.8 | `!B&CI` | 957.8 | 911.7 |
+| A to CO | typical | rise | `!B&CI` | 244.2 | 114.4 | `!B&CI` | 1013.2 | 1214.9 |
+| A to CO | typical | fall | `!B&CI` | 264.2 | 101.9 | `!B&CI` | 885.7 | 912.5 |
+| A to CO | slow | rise | `B&!CI` | 381.9 | 180.0 | `B&!CI` | 1587.2 | 1877.8 |
+| A to CO | slow | fall | `!B&CI` | 407.2 | 164.8 | `!B&CI` | 1442.1 | 1504.7 |
+| B to CO | typical | rise | `A&!CI` | 244.2 | 115.0 | `A&!CI` | 1013.4 | 1215.0 |
+| B to CO | typical | fall | `!A&CI` | 263.8 | 101.9 | `!A&CI` | 885.9 | 911.6 |
+| B to CO | slow | rise | `A&!CI` | 379.9 | 180.1 | `A&!CI` | 1585.2 | 1878.1 |
+| B to CO | slow | fall | `!A&CI` | 403.1 | 164.9 | `!A&CI` | 1438.2 | 1504.7 |
+| CI to CO | typical | rise | `A&!B` | 229.2 | 114.5 | `A&!B` | 997.7 | 1215.7 |
+| CI to CO | typical | fall | `A&!B` | 248.2 | 104.3 | `A&!B` | 871.0 | 908.9 |
+| CI to CO | slow | rise | `A&!B` | 353.7 | 179.3 | `A&!B` | 1558.0 | 1876.0 |
+| CI to CO | slow | fall | `A&!B` | 378.0 | 168.6 | `A&!B` | 1413.1 | 1503.3 |
+| A to S | typical | rise | `B&!CI` | 370.0 | 110.8 | `B&!CI` | 1135.8 | 1217.2 |
+| A to S | typical | fall | `!B&CI` | 344.5 | 92.8 | `!B&CI` | 957.4 | 912.3 |
 | A to S | slow | rise | `B&!CI` | 576.6 | 173.0 | `B&!CI` | 1775.3 | 1877.4 |
 | A to S | slow | fall | `!B&CI` | 543.6 | 151.1 | `!B&CI` | 1566.4 | 1503.9 |
-| B to S | typical | rise | `!A&CI` | 362.9 | 110.4 | `!A&CI` | 1127.8 | 1215.1 |
-| B to S | typical | fall | `A&!CI` | 337.2 | 92.2 | `A&!CI` | 949.9 | 910.1 |
-| B to S | slow | rise | `!A&CI` | 563.0 | 171.5 | `!A&CI` | 1760.3 | 1876.5 |
+| B to S | typical | rise | `!A&CI` | 362.9 | 110.3 | `!A&CI` | 1127.7 | 1214.5 |
+| B to S | typical | fall | `A&!CI` | 337.2 | 92.2 | `A&!CI` | 950.0 | 908.8 |
+| B to S | slow | rise | `!A&CI` | 563.0 | 171.4 | `!A&CI` | 1760.3 | 1876.5 |
 | B to S | slow | fall | `A&!CI` | 530.8 | 149.9 | `A&!CI` | 1552.6 | 1503.3 |
-| CI to S | typical | rise | `!A&B` | 351.0 | 111.1 | `!A&B` | 1116.8 | 1217.1 |
-| CI to S | typical | fall | `A&!B` | 328.9 | 92.9 | `A&!B` | 941.9 | 912.3 |
-| CI to S | slow | rise | `!A&B` | 543.7 | 172.8 | `!A&B` | 1742.6 | 1876.4 |
-| CI to S | slow | fall | `A&!B` | 515.0 | 151.1 | `A&!B` | 1538.1 | 1504.1 |
+| CI to S | typical | rise | `!A&B` | 351.0 | 110.9 | `!A&B` | 1115.9 | 1215.2 |
+| CI to S | typical | fall | `A&!B` | 328.9 | 92.8 | `A&!B` | 942.4 | 911.5 |
+| CI to S | slow | rise | `!A&B` | 543.6 | 172.9 | `!A&B` | 1742.3 | 1877.2 |
+| CI to S | slow | fall | `A&!B` | 515.0 | 151.1 | `A&!B` | 1537.7 | 1503.9 |
 
 ## 5 Energy
 

@@ -47,18 +47,18 @@ Delays run from 50% of the input edge to 50% of the output edge, and transitions
 
 | Arc | Corner | Output edge | State, 23.4 fF | Delay, 23.4 fF (ps) | Transition, 23.4 fF (ps) | State, 300.0 fF | Delay, 300.0 fF (ps) | Transition, 300.0 fF (ps) |
 | --- | --- | --- | --- | ---: | ---: | --- | ---: | ---: |
-| A to X | typical | rise | `!B&C` | 406.3 | 108.6 | `!B&C` | 1170.6 | 1216.5 |
-| A to X | typical | fall | `!B&C` | 413.0 | 91.3 | `!B&C` | 1024.2 | 911.5 |
-| A to X | slow | rise | `!B&C` | 645.1 | 169.5 | `!B&C` | 1841.3 | 1875.2 |
-| A to X | slow | fall | `!B&C` | 655.0 | 148.3 | `!B&C` | 1674.8 | 1503.1 |
-| B to X | typical | rise | `!A&C` | 353.3 | 109.0 | `!A&C` | 1117.8 | 1216.4 |
-| B to X | typical | fall | `!A&C` | 366.4 | 91.2 | `!A&C` | 977.5 | 911.7 |
-| B to X | slow | rise | `!A&C` | 556.9 | 169.6 | `!A&C` | 1753.0 | 1875.2 |
-| B to X | slow | fall | `!A&C` | 578.5 | 148.4 | `!A&C` | 1598.4 | 1503.2 |
-| C to X | typical | rise | `!A&B` | 198.2 | 109.4 | `!A&B` | 962.5 | 1216.1 |
-| C to X | typical | fall | `!A&B` | 199.8 | 91.0 | `!A&B` | 810.9 | 911.7 |
-| C to X | slow | rise | `!A&B` | 296.7 | 169.8 | `A&!B` | 1493.0 | 1875.2 |
-| C to X | slow | fall | `!A&B` | 301.9 | 148.1 | `!A&B` | 1321.9 | 1503.1 |
+| A to X | typical | rise | `!B&C` | 406.3 | 109.0 | `!B&C` | 1170.8 | 1216.5 |
+| A to X | typical | fall | `!B&C` | 413.0 | 91.3 | `!B&C` | 1024.6 | 911.1 |
+| A to X | slow | rise | `!B&C` | 645.1 | 169.6 | `!B&C` | 1841.2 | 1875.3 |
+| A to X | slow | fall | `!B&C` | 655.0 | 148.3 | `!B&C` | 1674.7 | 1503.0 |
+| B to X | typical | rise | `!A&C` | 353.2 | 108.5 | `!A&C` | 1117.6 | 1216.5 |
+| B to X | typical | fall | `!A&C` | 366.4 | 91.4 | `!A&C` | 977.5 | 911.6 |
+| B to X | slow | rise | `!A&C` | 556.9 | 169.2 | `!A&C` | 1753.0 | 1875.2 |
+| B to X | slow | fall | `!A&C` | 578.5 | 148.4 | `!A&C` | 1598.4 | 1501.5 |
+| C to X | typical | rise | `!A&B` | 198.3 | 109.3 | `!A&B` | 962.4 | 1215.7 |
+| C to X | typical | fall | `A&!B` | 199.8 | 91.0 | `A&!B` | 811.4 | 910.3 |
+| C to X | slow | rise | `!A&B` | 296.8 | 169.6 | `A&!B` | 1493.1 | 1874.9 |
+| C to X | slow | fall | `!A&B` | 301.9 | 148.0 | `A&!B` | 1321.9 | 1502.9 |
 
 ## 5 Energy
 
@@ -67,25 +67,25 @@ The following table gives the internal energy of each output edge in fJ at an in
 | Arc | Corner | Output edge | Class | Energy (fJ) |
 | --- | --- | --- | --- | ---: |
 | A to X | typical | rise | `(B&C)\|(!B&!C)` | 21.66 |
-| A to X | typical | rise | `(B&!C)\|(!B&C)` | 25.77 |
+| A to X | typical | rise | `(B&!C)\|(!B&C)` | 25.76 |
 | A to X | typical | fall | `(B&C)\|(!B&!C)` | 28.15 |
 | A to X | typical | fall | `(B&!C)\|(!B&C)` | 24.09 |
 | A to X | slow | rise | `(B&C)\|(!B&!C)` | 17.80 |
-| A to X | slow | rise | `(B&!C)\|(!B&C)` | 21.01 |
-| A to X | slow | fall | `(B&C)\|(!B&!C)` | 22.84 |
-| A to X | slow | fall | `(B&!C)\|(!B&C)` | 19.67 |
+| A to X | slow | rise | `(B&!C)\|(!B&C)` | 21.00 |
+| A to X | slow | fall | `(B&C)\|(!B&!C)` | 22.83 |
+| A to X | slow | fall | `(B&!C)\|(!B&C)` | 19.66 |
 | B to X | typical | rise | `(A&C)\|(!A&!C)` | 16.18 |
-| B to X | typical | rise | `(A&!C)\|(!A&C)` | 23.29 |
-| B to X | typical | fall | `(A&C)\|(!A&!C)` | 24.01 |
+| B to X | typical | rise | `(A&!C)\|(!A&C)` | 23.28 |
+| B to X | typical | fall | `(A&C)\|(!A&!C)` | 24.00 |
 | B to X | typical | fall | `(A&!C)\|(!A&C)` | 21.15 |
 | B to X | slow | rise | `(A&C)\|(!A&!C)` | 13.32 |
-| B to X | slow | rise | `(A&!C)\|(!A&C)` | 18.77 |
+| B to X | slow | rise | `(A&!C)\|(!A&C)` | 18.76 |
 | B to X | slow | fall | `(A&C)\|(!A&!C)` | 19.32 |
 | B to X | slow | fall | `(A&!C)\|(!A&C)` | 17.05 |
 | C to X | typical | rise | `(A&B)\|(!A&!B)` | 4.05 |
 | C to X | typical | rise | `(A&!B)\|(!A&B)` | 11.54 |
-| C to X | typical | fall | `(A&B)\|(!A&!B)` | 10.04 |
-| C to X | typical | fall | `(A&!B)\|(!A&B)` | 7.96 |
+| C to X | typical | fall | `(A&B)\|(!A&!B)` | 10.03 |
+| C to X | typical | fall | `(A&!B)\|(!A&B)` | 7.95 |
 | C to X | slow | rise | `(A&B)\|(!A&!B)` | 3.40 |
 | C to X | slow | rise | `(A&!B)\|(!A&B)` | 9.17 |
 | C to X | slow | fall | `(A&B)\|(!A&!B)` | 8.08 |
