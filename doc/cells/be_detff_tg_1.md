@@ -47,15 +47,15 @@ The pins are drawn for the router, which reaches a pin from a Metal2 track. D an
 
 ## 5 Timing beside the kit's flop
 
-The following table sets the cell's timing beside sg13g2_dfrbp_1, the kit's rising-edge flop with reset, at both CI corners. CLK-to-Q is read at a CLK slew of 96.6 ps and a load of 23.4 fF, and setup, hold and pulse width at the smallest slews, 18.6 ps, all in ps. bedge's figures come from its Liberty as `make` writes it at commit a0f7bc3, and the kit's from its own Liberty files. Setup and hold are the worst of D rising and falling, and for be_detff_tg_1 the worst of both edges. be_detff_tg_1's setup, hold and pulse width are taken at 10% push-out of CLK to Q (the specification, section 6), and the kit's Liberty does not state its criterion.
+The following table sets the cell's timing beside sg13g2_dfrbp_1, the kit's rising-edge flop with reset, at both CI corners. CLK-to-Q is read at a CLK slew of 96.6 ps and a load of 23.4 fF, and setup, hold and pulse width at the smallest slews, 18.6 ps, all in ps. bedge's figures come from its Liberty as `make` writes it at commit a336441, and the kit's from its own Liberty files. Setup and hold are the worst of D rising and falling, and for be_detff_tg_1 the worst of both edges. be_detff_tg_1's setup, hold and pulse width are taken at 10% push-out of CLK to Q (the specification, section 6), and the kit's Liberty does not state its criterion.
 
 | Figure | be_detff_tg_1 typ | sg13g2_dfrbp_1 typ | be_detff_tg_1 slow | sg13g2_dfrbp_1 slow |
 |---|---:|---:|---:|---:|
 | CLK to Q, rising edge (Q rise / fall) | 298.0 / 244.1 | 286.6 / 261.6 | 462.5 / 374.3 | 429.1 / 398.3 |
 | CLK to Q, falling edge (Q rise / fall) | 253.5 / 310.9 | | 384.3 / 480.4 | |
 | setup | 107.6 | 114.9 | 171.7 | 188.3 |
-| hold | 153.3 | -31.8 | 171.7 | -46.5 |
-| pulse width high / low | 120.3 / 143.8 | 111.8 / 131.1 | 194.7 / 229.2 | 175.9 / 214.4 |
+| hold | 153.6 | -31.8 | 171.7 | -46.5 |
+| pulse width high / low | 120.3 / 143.4 | 111.8 / 131.1 | 194.7 / 229.2 | 175.9 / 214.4 |
 
 Taken as the boundary between capture and failure, as before commit a0f7bc3, setup was 78.2 ps and hold 0.0 ps at the typical corner and 125.0 ps and -7.8 ps at the slow one. The hold grew most, because a D change that reaches the newly transparent latch while Q is still moving slows Q by about 10% up to 150 ps after the edge, and it misses the specification's 100 ps (the pending list). The first layout, at commit 18def04, gave CLK to Q of 279.8 / 236.7 and 247.0 / 287.2 ps at the typical corner, setup 56.7 ps and hold 15.7 ps. The layout redrawn for the router carries DN2 and Y across the cell on Metal2, and its CLK to Q is up to 8% longer at the typical corner.
 
