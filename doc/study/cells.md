@@ -58,7 +58,7 @@ The sums of all six paths are given in the following table, in ps.
 
 ## 5 Commands
 
-Every figure above was made by `make study-cells` at commit 0bcb6fc, working tree clean, with Yosys 0.69+post and OpenSTA 3.1.0. The run reads the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/views/bedge_typ_1p20V_25C.lib, whose SHA-256 begins 373923675e8e. The target runs flow/synth/composite.sh build/study/cells/run, whose commands are listed in the following table.
+Every figure above was made by `make study-cells` at commit 7d59e21, working tree clean, with Yosys 0.69+post and OpenSTA 3.1.0. The run reads the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/views/bedge_typ_1p20V_25C.lib, whose SHA-256 begins 8f7e7d8808d1. The target runs flow/synth/composite.sh build/study/cells/run, whose commands are listed in the following table.
 
 | Figure | Command |
 |---|---|
