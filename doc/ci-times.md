@@ -2,31 +2,33 @@
 
 ## 1 Run
 
-The stage times below were measured by one run of `.ci/run` on a clean clone of commit 2040d5f, with an empty HOME and the run held to two cores by `taskset -c 6,7`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. Other work ran on the machine's remaining cores during this run. The run took 53 min 47 s from start to end, installs included, and ended with exit 0. signoff central ended in SIGNOFF OPEN, with the hold of be_detff_tg_1 open in the pending list.
+The stage times below were measured by one run of `.ci/run` on a clean clone of commit b11757f, with an empty HOME and the run held to two cores by `taskset -c 0,1`. The clone started with no build folder and no Cargo cache, so the first stage includes fetching and compiling every crate. No other work ran on the machine during this run. The run took 82 min 19 s from start to end, installs included, and ended with exit 0, past the 60 minutes that the plan's section 10 allows, and the pending list holds the miss. signoff central ended in SIGNOFF OPEN, with the hold of be_detff_tg_1 open in the pending list.
 
-The stages and their times are given in the following table, as `make check` printed them. The budget column is that of the plan, section 10, whose budgets are set for nine cells and two blocks.
+The stages and their times are given in the following table, as `make check` printed them, beside those of the run of commit 2040d5f, held to two cores by `taskset -c 6,7` while other work ran on the machine's remaining cores. The budget column is that of the plan, section 10, whose budgets are set for nine cells and two blocks.
 
-| Stage | Seconds | Budget (min) | Contents |
-|---|---|---|---|
-| cargo-test | 284.8 | 5 | fetch and compile the workspace in release, run every Rust test, among them be_detff_1's decks on 18 stand-in cells and one of which characterises parts of be_detff_tg_1 |
-| views | 879.7 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
-| block-central | 139.3 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
-| bench | 545.7 | 5, with the next | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
-| bench-detff | 547.2 | | be_detff_1's eight decks on its schematic, 14 runs without mismatch, the constraint searches at both CI corners and 90 mismatch samples |
-| test-detff-second | 65.1 | 5, with the next seven | the second method's tests, then 20 figures of be_detff_1 at the typical corner against the decks |
-| signoff-central | 352.4 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
-| test-pins | 351.7 | | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
-| test-blocks | 4.5 | | the Liberty read check's 16 cases, then the block's 17 logs |
-| abut-cover | 10.0 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
-| test-constraints | 32.5 | 1 | the second method's tests, then the flop's setup, hold and pulse widths at one table point against its Liberty |
-| test-figures | 4.9 | | the second method's tests, then energy, leakage and pin capacitance at one point against a second simulation |
-| study-cells | 8.1 | | the comparison of be_fa_1 with the kit's composite and its 14 cases |
-| test-plan | 0.2 | | every planned item built or listed |
-| total | 3226.1 | 58 | |
+| Stage | Seconds, b11757f | Seconds, 2040d5f | Budget (min) | Contents |
+|---|---|---|---|---|
+| cargo-test | 355.7 | 284.8 | 5 | fetch and compile the workspace in release, run every Rust test, among them be_detff_1's decks on 18 stand-in cells and one of which characterises parts of be_detff_tg_1 |
+| views | 1458.5 | 879.7 | 18 | draw, extract and characterise be_xor3_1, be_fa_1 and be_detff_tg_1 at both CI corners, Liberty, Verilog, datasheets and merge |
+| block-central | 189.4 | 139.3 | 5 | the central block through the ORFS flow with 2 threads, from an empty folder to the final GDS |
+| bench | 767.6 | 545.7 | 5, with the next | the schematic benches of the three cells and the flop's constraint bench at both CI corners, with their cases |
+| bench-detff | 848.3 | 547.2 | | be_detff_1's eight decks on its schematic, 14 runs without mismatch, the constraint searches at both CI corners and 90 mismatch samples |
+| test-detff-second | 115.9 | 65.1 | 5, with the next seven | the second method's tests, then 20 figures of be_detff_1 at the typical corner against the decks |
+| signoff-central | 499.2 | 352.4 | 7 | `signoff run signoff/central.toml`, with the routed block, the abutment with nine kit cells, its specification rows and both Liberty faults |
+| test-pins | 603.3 | 351.7 | | the pin access check's 60 cases, then every pin of the three cells at 112 placements |
+| test-blocks | 5.4 | 4.5 | | the Liberty read check's 16 cases, then the block's 17 logs |
+| abut-cover | 11.4 | 10.0 | | the cover's 30 cases, then the cover of the kit's 84 cells against the committed one |
+| test-constraints | 50.5 | 32.5 | 1 | the second method's tests, then the flop's setup, hold and pulse widths at one table point against its Liberty |
+| test-figures | 23.7 | 4.9 | | the second method's tests, then energy, leakage and pin capacitance against a second simulation, at one corner at 2040d5f and at both CI corners with every D state and both CLK edges of be_detff_tg_1 at b11757f |
+| study-cells | 9.3 | 8.1 | | the comparison of be_fa_1 with the kit's composite and its 14 cases |
+| test-plan | 0.3 | 0.2 | | every planned item built or listed |
+| total | 4938.5 | 3226.1 | 58 | |
 
-The characterisation inside the views stage printed 81 jobs and 787.4 s of CPU at the typical corner and 80 jobs and 951.2 s at the slow corner, of which be_detff_tg_1 took 620.5 s and 758.8 s. The schematic benches of be_detff_1 take as long as those of the three drawn cells. Of their time, the 90 mismatch runs took 524 s of CPU when run alone on 4 cores on the CDL of commit d811eec, about 4.4 minutes on 2 cores. The constraint deck is one ngspice run a corner, and on the CDL before the resize the slow corner's took 2.5 minutes while the typical one took about half of that, so the second core is idle for part of it. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
+Every stage but test-figures, which now makes four times as many runs, took 1.1 to 1.8 times as long as at commit 2040d5f, the stages whose code did not change among them (bench-detff 1.55, test-pins 1.72), so the machine, not the change, set most of the difference. The characteriser inside the views stage printed 84 jobs and 1237.7 s of CPU at the typical corner and 81 jobs and 1646.8 s at the slow corner. To separate the change from the machine, the characteriser of commit 7c4b0b2 and that of commit b11757f, whose supply charge meter carries the operating point's current in an inductor, characterised be_detff_tg_1 and be_xor3_1 at the typical corner at the same time on this machine, each held to two cores and two workers, on the netlists of one extraction. The earlier one took 1093.6 s of CPU for be_detff_tg_1 and the later one 1106.6 s, 1.2% more, where the run of 2040d5f took 620.5 s. be_xor3_1 took 82.8 s in 23 jobs and 92.8 s in 25, because one more side state crossed another inside a table and took a full table of its own. In the last run of a table job of be_detff_tg_1 at the slow corner, the new meter needed 2.3% more time points and Newton iterations.
 
-The run of commit a0f7bc3, before be_detff_1's benches, took 2692.5 s: cargo-test 218.7, views 938.0, block-central 149.5, bench 610.8, signoff-central 353.6, test-pins 351.3, test-blocks 4.2, abut-cover 8.1, test-constraints 45.5, test-figures 4.3, study-cells 8.3 and test-plan 0.2. The run of commit d9d3662, before the push-out criterion and energy per class, took 1983.5 s: cargo-test 189.8, views 409.9, block-central 77.3, bench 291.4, signoff-central 337.4, test-pins 343.0, test-blocks 4.1, abut-cover 8.2, test-constraints 314.1 (a sweep of 1 ps steps), study-cells 8.0 and test-plan 0.3. The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
+The characterisation of the three cells takes most of the time. The 90 mismatch runs of be_detff_1's benches took 524 s of CPU when run alone on 4 cores on the CDL of commit d811eec, about 4.4 minutes on 2 cores. The constraint deck is one ngspice run a corner, and on the CDL before the resize the slow corner's took 2.5 minutes while the typical one took about half of that, so the second core is idle for part of it. Pin access takes most of the own checks, because each cell is placed 112 times. The stages of the second cells, the full block and the other studies do not exist yet and take no time.
+
+The run of commit 2040d5f took 53 min 47 s from start to end, installs included, and its characterisation printed 81 jobs and 787.4 s of CPU at the typical corner and 80 jobs and 951.2 s at the slow corner, of which be_detff_tg_1 took 620.5 s and 758.8 s. The run of commit a0f7bc3, before be_detff_1's benches, took 2692.5 s: cargo-test 218.7, views 938.0, block-central 149.5, bench 610.8, signoff-central 353.6, test-pins 351.3, test-blocks 4.2, abut-cover 8.1, test-constraints 45.5, test-figures 4.3, study-cells 8.3 and test-plan 0.2. The run of commit d9d3662, before the push-out criterion and energy per class, took 1983.5 s: cargo-test 189.8, views 409.9, block-central 77.3, bench 291.4, signoff-central 337.4, test-pins 343.0, test-blocks 4.1, abut-cover 8.2, test-constraints 314.1 (a sweep of 1 ps steps), study-cells 8.0 and test-plan 0.3. The first landing's run, at commit 18def04, took 1989.8 s in the stages of that time: cargo-test 288.7, views 564.5, bench 331.1, signoff-central 381.1, test-constraints 414.3, study-cells 9.7 and test-plan 0.4.
 
 ## 2 Characterisation
 
