@@ -136,9 +136,9 @@ pub fn edges(start: bool, centres: &[f64], slew: f64, vdd: f64) -> Vec<(f64, f64
     points
 }
 
-/// A level held over the run.
+/// A level held over a be_fa_1 run.
 fn held(high: bool, vdd: f64) -> Vec<(f64, f64)> {
-    vec![(0.0, level(high, vdd)), (CLOCK_STOP * 1e-12, level(high, vdd))]
+    vec![(0.0, level(high, vdd)), (STOP * 1e-12, level(high, vdd))]
 }
 
 // ----------------------------------------------------------------------------

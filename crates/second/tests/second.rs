@@ -408,17 +408,14 @@ fn edges_ramp_about_their_centres_and_d_runs_give_each_direction() {
 
 #[test]
 fn corners_as_the_specification_states_them() {
-    let limits = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../signoff/central.limits.toml")).unwrap();
-    let blocks: Vec<&str> = limits.split("[[corner]]").skip(1).map(|block| block.split("\n[").next().unwrap()).collect();
-    assert_eq!(blocks.len(), second::session::CORNERS.len());
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../signoff/central.limits.toml");
+    let limits: toml::Value = std::fs::read_to_string(path).unwrap().parse().unwrap();
+    let corners = limits["corner"].as_array().unwrap();
+    assert_eq!(corners.len(), second::session::CORNERS.len());
     for corner in second::session::CORNERS {
-        let field = |block: &str, key: &str| -> String {
-            let line = block.lines().find(|line| line.split('=').next().unwrap().trim() == key).unwrap();
-            line.split('=').nth(1).unwrap().trim().trim_matches('"').to_string()
-        };
-        let block = blocks.iter().find(|block| field(block, "name") == corner.name).unwrap_or_else(|| panic!("no corner {}", corner.name));
-        assert_eq!(format!("mos_{}", field(block, "process")), corner.section);
-        assert_eq!(field(block, "vdd").parse::<f64>().unwrap(), corner.vdd);
-        assert_eq!(field(block, "temp").parse::<f64>().unwrap(), corner.temperature);
+        let stated = corners.iter().find(|c| c["name"].as_str() == Some(corner.name)).unwrap_or_else(|| panic!("no corner {}", corner.name));
+        let number = |key: &str| stated[key].as_float().or_else(|| stated[key].as_integer().map(|n| n as f64)).unwrap();
+        assert_eq!(format!("mos_{}", stated["process"].as_str().unwrap()), corner.section);
+        assert_eq!((number("vdd"), number("temp")), (corner.vdd, corner.temperature));
     }
 }
